@@ -1,0 +1,54 @@
+# Drovel: build every netlist and layout from design/sizing.tcl, test, and sign off.
+#   make            netlists, layouts, then the whole sign-off (signoff run)
+#   make test       tests/all.tcl
+# Netlists and layouts depend on design/sizing.tcl alone (design review R14).
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+SIGNOFF_JOBS ?= $(shell nproc)
+
+CELLS    := bcam_cell
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+GDS      := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all netlists layout test signoff clean
+all: netlists layout signoff
+
+netlists: $(NETLISTS)
+layout: $(GDS)
+
+# xschem: numeric sizes from design/sizing.tcl through tcleval(); one run per cell. xschem exits 0
+# even when a tcleval() fails (it writes "?"), so the netlist is checked here: every value a number,
+# a .subckt of the cell; otherwise it is deleted and the build fails.
+build/netlist/%.spice: xschem/%.sch xschem/%.sym design/sizing.tcl
+	@mkdir -p build/netlist build/log $(HOME)/.xschem
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; source $(CURDIR)/design/sizing.tcl' \
+	  -o $(CURDIR)/build/netlist -N $*.spice $(CURDIR)/xschem/$*.sch > build/log/$*.xschem.log 2>&1
+	@test -s $@ || { cat build/log/$*.xschem.log; echo "xschem wrote no $@"; exit 1; }
+	@if grep -n "^[^*].*[?'@]\|tcleval" $@; then rm -f $@; \
+	  echo "$@: a value is not a number (tcleval failed: sizing.tcl not sourced?)"; exit 1; fi
+	@grep -q "^\.subckt $* " $@ || { rm -f $@; echo "$@: no .subckt $* (top_is_subckt?)"; exit 1; }
+
+# Magic: the generator draws the cell from design/sizing.tcl and writes .mag and GDS. The build
+# fails when Magic corrects a parameter ("must be >=", R7) or reports a Tcl error.
+build/gds/%.gds: layout/%.tcl design/sizing.tcl
+	@mkdir -p build/gds build/mag build/log
+	@rm -f $@ build/mag/$*.mag
+	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
+	  < /dev/null > $(CURDIR)/build/log/$*.magic.log 2>&1
+	@! grep -n "must be >=" build/log/$*.magic.log
+	@! grep -n -i "^error\|invalid command\|can't read" build/log/$*.magic.log
+	@test -s $@ && test -s build/mag/$*.mag || { tail -20 build/log/$*.magic.log; exit 1; }
+
+test:
+	tclsh tests/all.tcl
+
+signoff: netlists layout
+	signoff run signoff/bcam16.toml -j $(SIGNOFF_JOBS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,247 @@
+# drovel/lib/ngspice.tcl -- run a bench deck on a cell netlist at a corner, and read its figures.
+#
+# One run folder a run (under build/), one thread a run (num_threads=1), the kit's fixed seed.
+# The deck is built as signoff builds it: title, the kit's section for the corner, .temp, seed 1, the cell
+# netlist, the bench's body with {vdd} replaced, then .param vdd and the corner's parameters.
+# Every failure is an error, never 0 or an empty result: no ngspice, an ngspice error or a non-zero
+# exit, a measure that failed (unless listed in may_fail), no analysis run, a figure line whose
+# value is not a number, a figure that is missing or printed a wrong number of times.
+#
+#   set c [ngspice::corner tt_27]
+#   set v [ngspice::simulate bench/write_margin.sp build/netlist/bcam_cell.spice $c build/tests/wm]
+#   ngspice::least [ngspice::figure $v wm_mv 2]
+
+namespace eval ngspice {
+    variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
+    # Lines of an ngspice log that make its results worthless.
+    variable error_lines {
+        {^\s*((Error|ERROR|Fatal|FATAL)\M(?!\s*=)|error:)}
+        {simulation\(s\) aborted}
+        {interrupted due to error}
+        {Timestep too small}
+        {no such command}
+        {is not a valid .* line, ignored}
+        {^Undefined parameter}
+        {Unable to open input file}
+        {Message: .*(failed to|cannot open|mismatched)}
+        {^Too (few|many) parameters for subcircuit}
+        {Warning from checkvalid:}
+        {^Warning: (upper|lower) limit}
+        {^Warning : IC on non-existent node}
+        {^\s*no such vector}
+        {[Cc]an't evaluate}
+    }
+    # Lines that only follow from an error named elsewhere in the log.
+    variable follow_on {is not available|RHS .* invalid|no such vector|[Cc]an't evaluate|Undefined parameter}
+    variable counter 0
+}
+
+# The kit's model library.
+proc ngspice::kit_lib {} {
+    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set lib [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $lib]} { error "ngspice: no model library at $lib (PDK_ROOT)" }
+    return $lib
+}
+
+# A corner of signoff/bcam16.limits.toml by name (tt_27, ss_m40, ...): a dict
+# {name process temp vdd params}. vdd and vret are the specification's.
+proc ngspice::corner {name {vdd 1.8} {params {vret 0.9}}} {
+    if {![regexp {^(tt|ss|ff|sf|fs)_(m?)(\d+)$} $name -> process minus t]} {
+        error "ngspice: no corner named '$name' (process_temp, e.g. tt_27 or ss_m40)"
+    }
+    set temp [expr {$minus eq "m" ? -$t : $t}]
+    return [dict create name $name process $process temp $temp vdd $vdd params $params]
+}
+
+# A fresh folder for one run: BASE/TAG.PID.N. Never reuses a folder.
+proc ngspice::rundir {base tag} {
+    variable counter
+    file mkdir $base
+    for {set i 0} {$i < 1000} {incr i} {
+        set dir [file join $base $tag.[pid].[incr counter]]
+        if {![file exists $dir]} {
+            file mkdir $dir
+            return [file normalize $dir]
+        }
+    }
+    error "ngspice: no free run folder under $base"
+}
+
+# The .spiceinit of a run folder.
+proc ngspice::spiceinit {dir} {
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $f
+}
+
+proc ngspice::read_file {path} {
+    if {![file readable $path]} { error "ngspice: can't read $path" }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# The text of a deck: the bench's body (title line and .end dropped) with the kit's models for the
+# corner, its temperature, the cell netlist file (an .include), and {vdd} set to the corner's.
+proc ngspice::deck {bench_text cells_file corner} {
+    foreach key {process temp vdd} {
+        if {![dict exists $corner $key]} { error "ngspice: the corner has no $key: $corner" }
+    }
+    set lines [split [string trimright $bench_text] \n]
+    if {![llength $lines]} { error "ngspice: the bench deck is empty" }
+    # ngspice takes the first line as the title.
+    if {![string match .* [string trim [lindex $lines 0]]]} { set lines [lrange $lines 1 end] }
+    set body {}
+    foreach line $lines {
+        if {[string tolower [string trim $line]] eq ".end"} { continue }
+        lappend body $line
+    }
+    set vdd [dict get $corner vdd]
+    set body [string map [list "{vdd}" $vdd] [join $body \n]]
+    set out [list "* drovel run at [dict get $corner process] [dict get $corner temp] C, vdd $vdd" \
+                 ".lib [kit_lib] [dict get $corner process]" \
+                 ".temp [dict get $corner temp]" \
+                 ".option seed=1" \
+                 ".include \"$cells_file\"" \
+                 $body \
+                 ".param vdd=$vdd"]
+    if {[dict exists $corner params]} {
+        dict for {k v} [dict get $corner params] { lappend out ".param $k=$v" }
+    }
+    lappend out .end
+    return [join $out \n]\n
+}
+
+# Run ngspice -b on DECK_TEXT in DIR (a fresh run folder). Returns the log's text; raises on any
+# failure (see the file's head). may_fail names measures that are allowed to fail.
+proc ngspice::run {dir deck_text {may_fail {}} {temp ""}} {
+    variable error_lines
+    variable follow_on
+    set exe [auto_execok ngspice]
+    if {$exe eq ""} { error "ngspice: no ngspice on PATH" }
+    spiceinit $dir
+    set deck [file join $dir deck.sp]
+    set log [file join $dir run.log]
+    set f [open $deck w]
+    puts -nonewline $f $deck_text
+    close $f
+    set here [pwd]
+    set had [info exists ::env(SPICE_USERINIT_DIR)]
+    if {$had} { set old $::env(SPICE_USERINIT_DIR) }
+    set ::env(SPICE_USERINIT_DIR) $dir
+    cd $dir
+    set rc [catch {exec {*}$exe -b deck.sp >& run.log} msg]
+    cd $here
+    if {$had} { set ::env(SPICE_USERINIT_DIR) $old } else { unset ::env(SPICE_USERINIT_DIR) }
+    set text [expr {[file exists $log] ? [read_file $log] : ""}]
+    # Every line that voids the run; the first that is not a consequence of another is named.
+    set bad {}
+    foreach line [split $text \n] {
+        if {[failed_measure $line] ne ""} { continue }
+        foreach re $error_lines {
+            if {[regexp -- $re $line]} { lappend bad [string trim $line]; break }
+        }
+    }
+    set causes [lsearch -all -inline -not -regexp $bad $follow_on]
+    set why [lrange [expr {[llength $causes] ? $causes : $bad}] 0 0]
+    foreach name [failed_measures $text] {
+        if {[string tolower $name] ni [string tolower $may_fail]} { lappend why "the measure $name failed" }
+    }
+    if {$rc && ![llength $why]} { lappend why [string trim $msg] }
+    if {[llength $why]} { error "ngspice failed in $dir: [join $why {; }]; see $log" }
+    set temps [regexp -all -inline {Doing analysis at TEMP = (\S+)} $text]
+    if {![llength $temps]} { error "ngspice ran no analysis in $dir; see $log" }
+    if {$temp ne ""} {
+        foreach {- t} $temps {
+            if {abs($t - $temp) > 0.01} { error "ngspice ran at $t C, not $temp C, in $dir" }
+        }
+    }
+    return $text
+}
+
+# The name of the measure that a log line says has failed, or "".
+proc ngspice::failed_measure {line} {
+    if {[regexp -nocase {^\s*error: measure\s+(\S+)} $line -> n]
+        || [regexp -nocase {^\s*\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!} $line -> n]
+        || [regexp {^(\w+) *= +failed *$} $line -> n]} {
+        return $n
+    }
+    return ""
+}
+
+# The names of the measures that failed in a log.
+proc ngspice::failed_measures {text} {
+    set names {}
+    foreach line [split $text \n] {
+        set n [failed_measure $line]
+        if {$n ne "" && $n ni $names} { lappend names $n }
+    }
+    return $names
+}
+
+# Every "name = number" line of a log, as a dict name (lower case) -> list of numbers in order.
+# A "name = VALUE" line whose VALUE is not a plain number (7.1.2, nan, failed) is an error, but
+# for "NAME = failed" where NAME is in may_fail, which gives no value.
+proc ngspice::values {text {may_fail {}}} {
+    variable number
+    set r [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$} $line -> name value rest]} { continue }
+        if {[string trim $rest] eq "bytes."} { continue }
+        if {$value eq "failed" && [string tolower $name] in [string tolower $may_fail]} { continue }
+        if {![regexp $number $value]} {
+            error "ngspice: garbled figure line: [string trim $line]"
+        }
+        dict lappend r [string tolower $name] [expr {double($value)}]
+    }
+    return $r
+}
+
+# The values printed under NAME; an error when there are none, or not COUNT of them.
+proc ngspice::figure {values name {count ""}} {
+    set name [string tolower $name]
+    if {![dict exists $values $name]} { error "ngspice: no figure $name was printed" }
+    set list [dict get $values $name]
+    if {$count ne "" && [llength $list] != $count} {
+        error "ngspice: $name was printed [llength $list] times, not $count: $list"
+    }
+    return $list
+}
+
+# The least and the greatest of a list of numbers (the worst for a min row and a max row).
+proc ngspice::least {list} {
+    if {![llength $list]} { error "ngspice: no value to take the least of" }
+    foreach x $list {
+        if {![string is double -strict $x]} { error "ngspice: '$x' is not a number" }
+    }
+    return [tcl::mathfunc::min {*}$list]
+}
+
+proc ngspice::greatest {list} {
+    if {![llength $list]} { error "ngspice: no value to take the greatest of" }
+    foreach x $list {
+        if {![string is double -strict $x]} { error "ngspice: '$x' is not a number" }
+    }
+    return [tcl::mathfunc::max {*}$list]
+}
+
+# Build, run and read one bench: BENCH deck file, CELLS netlist file, CORNER dict, BASE folder for
+# the run. The netlist is copied into the run folder (cells.spice) less any .end line. Returns the
+# dict of figures; the run folder is in the error message of any failure.
+proc ngspice::simulate {bench cells corner base {may_fail {}}} {
+    set bench_text [read_file $bench]
+    set cells_text [read_file $cells]
+    if {![regexp -nocase -line {^\s*\.subckt\s} $cells_text]} { error "ngspice: $cells holds no .subckt" }
+    set dir [rundir $base [file rootname [file tail $bench]]_[dict get $corner process]_[dict get $corner temp]]
+    set kept {}
+    foreach line [split $cells_text \n] {
+        if {[string tolower [string trim $line]] ne ".end"} { lappend kept $line }
+    }
+    set f [open [file join $dir cells.spice] w]
+    puts $f [join $kept \n]
+    close $f
+    set text [run $dir [deck $bench_text cells.spice $corner] $may_fail [dict get $corner temp]]
+    return [values $text $may_fail]
+}

@@ -1,0 +1,105 @@
+# tests/all.tcl -- Drovel's test suite: every tests/*.test file, each in its own tclsh.
+#
+#   tclsh tests/all.tcl            (make test)
+#
+# A skipped test counts as failed (design review R8): a missing ngspice or xschem fails the suite.
+# A failing test whose name is listed in signoff/pending as `drovel:miss:NAME` is a listed miss:
+# it runs and prints, and is excused by that name only; a listed miss that passes fails the suite,
+# so that its row is removed. The last line printed is "N passed, N failed".
+
+package require tcltest 2.5
+namespace eval ::drovel_tests {
+    variable here [file normalize [file dirname [info script]]]
+    variable root [file dirname $here]
+    variable log  [file join $root build tests all.out]
+}
+file mkdir [file dirname $::drovel_tests::log]
+file delete $::drovel_tests::log
+
+file mkdir [file join $::drovel_tests::root build tests tmp]
+::tcltest::configure -testdir $::drovel_tests::here -file *.test -singleproc 0 \
+    -tmpdir [file join $::drovel_tests::root build tests tmp] -verbose {body pass skip error}
+if {[llength $argv]} { ::tcltest::configure {*}$argv }
+
+# Listed misses: `drovel:miss:NAME reason` rows of signoff/pending.
+proc ::drovel_tests::misses {pending} {
+    set names {}
+    if {![file exists $pending]} { return $names }
+    set f [open $pending]
+    foreach line [split [read $f] \n] {
+        if {[regexp {^drovel:miss:(\S+)\s} "$line " -> name]} { lappend names $name }
+    }
+    close $f
+    return $names
+}
+
+# Count the outcome of every test from tcltest's verbose output. Returns a dict of lists:
+# passed, failed, skipped, errors (test file errors).
+proc ::drovel_tests::tally {text} {
+    set r [dict create passed {} failed {} skipped {} errors {}]
+    foreach line [split $text \n] {
+        if {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> n]} {
+            dict lappend r passed $n
+        } elseif {[regexp {^==== (\S+) FAILED} $line -> n]} {
+            dict lappend r failed $n
+        } elseif {[regexp {^\+\+\+\+ (\S+) SKIPPED} $line -> n]} {
+            dict lappend r skipped $n
+        } elseif {[regexp {^Test file error: (.*)$} $line -> msg]} {
+            dict lappend r errors $msg
+        }
+    }
+    return $r
+}
+
+# Wrap tcltest's runner: run it with its output to a file, print that, then judge it ourselves.
+rename ::tcltest::runAllTests ::tcltest::DrovelOriginalRunAll
+proc ::tcltest::runAllTests {} {
+    ::tcltest::configure -outfile $::drovel_tests::log
+    set rc [::tcltest::DrovelOriginalRunAll]
+    ::tcltest::outputChannel stdout
+    set f [open $::drovel_tests::log]
+    set text [read $f]
+    close $f
+    puts -nonewline $text
+
+    set t [::drovel_tests::tally $text]
+    set misses [::drovel_tests::misses [file join $::drovel_tests::root signoff pending]]
+    set passed 0
+    set failed 0
+    foreach n [dict get $t passed] {
+        if {$n in $misses} {
+            puts "listed miss passed, remove its row from signoff/pending: $n"
+            incr failed
+        } else {
+            incr passed
+        }
+    }
+    foreach n [dict get $t failed] {
+        if {$n in $misses} {
+            puts "listed miss (excused by name): $n"
+        } else {
+            puts "failed: $n"
+            incr failed
+        }
+    }
+    foreach n [dict get $t skipped] {
+        puts "skipped, counted as failed: $n"
+        incr failed
+    }
+    foreach m [dict get $t errors] {
+        puts "test file error, counted as failed: $m"
+        incr failed
+    }
+    if {$passed + $failed == 0} {
+        puts "no test ran, counted as failed"
+        incr failed
+    }
+    if {$rc != 0 && $failed == 0 && [llength [dict get $t failed]] == 0} {
+        puts "tcltest reported a failure that no test line shows, counted as failed"
+        incr failed
+    }
+    puts "$passed passed, $failed failed"
+    return [expr {$failed > 0}]
+}
+
+exit [tcltest::runAllTests]

@@ -1,0 +1,260 @@
+# tests/netlist.test -- xschem/bcam_cell.sch netlisted by `make netlists` (with an empty HOME):
+# the .subckt ports in the plan's order, the nine devices once each with the model of their flavour,
+# their nets, and numeric W (= w * nf), L, nf and ad/as/pd/ps/nrd/nrs equal to design/sizing.tcl.
+# A missing xschem or a failing build fails (never skips). The checks are procs in ::nlcheck, tested
+# on the small netlists tests/cases/netlist_*.spice.
+source [file join [file dirname [info script]] common.tcl]
+
+namespace eval nlcheck {
+    variable cell bcam_cell
+    variable ports {bl blb wl sl slb ml vgnd vdd vss}
+    # nets of each device in the kit's pin order: drain gate source body
+    variable nets {
+        pu1 {q qb vdd vdd}   pu2 {qb q vdd vdd}
+        pd1 {q qb vgnd vss}  pd2 {qb q vgnd vss}
+        ax1 {bl wl q vss}    ax2 {blb wl qb vss}
+        m1  {sl qb g vss}    m2  {slb q g vss}    m3 {ml g vss vss}
+    }
+    # devices whose drain and source may be exchanged (bl <-> q, sl <-> g)
+    variable symmetric {ax1 ax2 m1 m2}
+    variable keys {W L nf ad as pd ps nrd nrs}
+}
+
+# True when v is a plain decimal number (no unit suffix, no expression).
+proc nlcheck::num {v} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v
+}
+
+# Logical lines of a spice text: "+" continuations joined, comments and blank lines dropped.
+proc nlcheck::lines {text} {
+    set out {}
+    foreach l [split $text \n] {
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] eq "*"} continue
+        if {[string index $l 0] eq "+" && [llength $out]} {
+            lset out end "[lindex $out end] [string range $l 1 end]"
+        } else {
+            lappend out $l
+        }
+    }
+    return $out
+}
+
+# Words of one line; a quoted value (k='...') is one word.
+proc nlcheck::words {line} {
+    regexp -all -inline {\S+='[^']*'|\S+} $line
+}
+
+# Ports of `.subckt cell ...`; an error when there is none.
+proc nlcheck::ports {lines cell} {
+    foreach l $lines {
+        set w [words $l]
+        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $cell} {
+            return [lrange $w 2 end]
+        }
+    }
+    error "no .subckt $cell"
+}
+
+# Kit instances (X lines): a dict name (X prefix dropped) -> list of {nets model params}, one entry
+# per line, so that a device written twice shows twice.
+proc nlcheck::devices {lines} {
+    set d [dict create]
+    foreach l $lines {
+        if {![string match -nocase x* $l]} continue
+        set w [words $l]
+        set pos {}
+        set params [dict create]
+        foreach t [lrange $w 1 end] {
+            if {[regexp {^([^=]+)=(.*)$} $t -> k v]} { dict set params $k $v } else { lappend pos $t }
+        }
+        dict lappend d [string range [lindex $w 0] 1 end] [list [lrange $pos 0 end-1] [lindex $pos end] $params]
+    }
+    return $d
+}
+
+# The sizing as a dict dev -> {flavour w l nf}, from ::sizing (load_sizing first).
+proc nlcheck::sizing {} {
+    set s [dict create]
+    foreach d $::sizing::devices {
+        foreach k {flavour w l nf} { dict set s $d $k [set ::sizing::${d}_$k] }
+    }
+    return $s
+}
+
+# What the netlist must hold for one device: W, L, nf and the kit symbol's own formulas.
+proc nlcheck::expected {w l nf} {
+    set W [expr {$w * $nf}]
+    set a [expr {int(($nf + 1) / 2)}]
+    set b [expr {int(($nf + 2) / 2)}]
+    dict create W $W L $l nf $nf \
+        ad [expr {$a * $W / $nf * 0.29}] as [expr {$b * $W / $nf * 0.29}] \
+        pd [expr {2 * $a * ($W / $nf + 0.29)}] ps [expr {2 * $b * ($W / $nf + 0.29)}] \
+        nrd [expr {0.29 / $W}] nrs [expr {0.29 / $W}]
+}
+
+# Everything wrong with the netlist file at path against the sizing dict; {} when it is right.
+proc nlcheck::problems {path sizing} {
+    variable cell
+    variable ports
+    variable nets
+    variable symmetric
+    variable keys
+    set f [open $path]
+    set lines [lines [read $f]]
+    close $f
+    if {[catch {ports $lines $cell} got]} { return [list $got] }
+    set bad {}
+    if {$got ne $ports} { lappend bad "ports $got" }
+    set inside 0
+    foreach l $lines {
+        set w [string tolower [lindex [words $l] 0]]
+        if {$w eq ".subckt"} { set inside 1 } elseif {$w eq ".ends"} { set inside 0 } elseif {!$inside} {
+            lappend bad "outside .subckt: $l"
+        }
+    }
+    set devs [devices $lines]
+    foreach d [dict keys $devs] {
+        if {![dict exists $sizing $d]} { lappend bad "extra $d" }
+    }
+    dict for {d s} $sizing {
+        if {![dict exists $devs $d]} { lappend bad "missing $d"; continue }
+        set n [llength [dict get $devs $d]]
+        if {$n != 1} { lappend bad "$d $n times"; continue }
+        lassign [lindex [dict get $devs $d] 0] dn model params
+        if {$model ne "sky130_fd_pr__[dict get $s flavour]"} {
+            lappend bad "$d model $model, sizing [dict get $s flavour]"
+        }
+        set want [dict get $nets $d]
+        set swapped [lreplace $want 0 2 [lindex $want 2] [lindex $want 1] [lindex $want 0]]
+        if {$dn ne $want && !($d in $symmetric && $dn eq $swapped)} { lappend bad "$d nets $dn" }
+        dict for {k v} $params {
+            if {![num $v]} { lappend bad "$d $k not a number: $v" }
+        }
+        set e [expected [dict get $s w] [dict get $s l] [dict get $s nf]]
+        foreach k $keys {
+            if {![dict exists $params $k]} { lappend bad "$d $k missing"; continue }
+            set v [dict get $params $k]
+            if {[num $v] && abs($v - [dict get $e $k]) > 1e-9} {
+                lappend bad "$d $k $v, sizing [dict get $e $k]"
+            }
+        }
+    }
+    return $bad
+}
+
+# Instance properties of the .sch: dict name -> {symbol property-text}.
+proc nlcheck::sch_instances {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set d [dict create]
+    foreach {- sym name prop} [regexp -all -inline -line \
+            {^C \{([^\}]+)\} [-0-9.]+ [-0-9.]+ [0-9] [0-9] \{name=(\S+)((?:\n[^C].*)*)} $text] {
+        dict set d $name [list $sym $prop]
+    }
+    return $d
+}
+
+# Pin names of a .sym, in the file's order (xschem's .subckt order).
+proc nlcheck::sym_pins {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set pins {}
+    foreach {- n} [regexp -all -inline -line {^B 5 [^\{]*\{name=(\S+)} $text] { lappend pins $n }
+    return $pins
+}
+
+set netlist [file join $::root build netlist bcam_cell.spice]
+set cases [file join $::root tests cases]
+# The sizing the case netlists were written from (the first sizing); independent of sizing.tcl.
+set case_sizing {
+    pu1 {flavour pfet_01v8_hvt w 0.44 l 0.165 nf 1}  pu2 {flavour pfet_01v8_hvt w 0.44 l 0.165 nf 1}
+    pd1 {flavour nfet_01v8 w 1.21 l 0.165 nf 1}      pd2 {flavour nfet_01v8 w 1.21 l 0.165 nf 1}
+    ax1 {flavour nfet_01v8 w 0.42 l 0.18 nf 2}       ax2 {flavour nfet_01v8 w 0.42 l 0.18 nf 2}
+    m1  {flavour nfet_01v8_lvt w 0.42 l 0.15 nf 1}   m2  {flavour nfet_01v8_lvt w 0.42 l 0.15 nf 1}
+    m3  {flavour nfet_01v8_lvt w 0.42 l 0.15 nf 1}
+}
+proc case {name} { file join $::cases netlist_$name.spice }
+
+# --- the built netlist ---------------------------------------------------------------------
+test netlist-build {make -B netlists, with an empty HOME, writes the netlist} -body {
+    set home [file join $::root build tests home_netlist]
+    file delete -force $home
+    file mkdir $home
+    exec env HOME=$home make -B -C $::root netlists 2>@1
+    file size $netlist
+} -match regexp -result {^[1-9][0-9]*$}
+
+test netlist-ports {.subckt bcam_cell has the plan's ports in the plan's order} -body {
+    set f [open $netlist]
+    set p [nlcheck::ports [nlcheck::lines [read $f]] bcam_cell]
+    close $f
+    set p
+} -result {bl blb wl sl slb ml vgnd vdd vss}
+
+test netlist-sizing {nine devices once each: model, nets, numeric sizes of design/sizing.tcl} -body {
+    load_sizing
+    nlcheck::problems $netlist [nlcheck::sizing]
+} -result {}
+
+test netlist-sym-pins {the symbol's pins are in the plan's order} -body {
+    nlcheck::sym_pins [file join $::root xschem bcam_cell.sym]
+} -result {bl blb wl sl slb ml vgnd vdd vss}
+
+test netlist-sch-tcleval {every device sets model, W, L, nf, ad ... nrs by tcleval() from ::sizing} -body {
+    set bad {}
+    set inst [nlcheck::sch_instances [file join $::root xschem bcam_cell.sch]]
+    foreach d {pu1 pu2 pd1 pd2 ax1 ax2 m1 m2 m3} {
+        if {![dict exists $inst $d]} { lappend bad "missing $d"; continue }
+        set prop [lindex [dict get $inst $d] 1]
+        foreach k [list model {*}$nlcheck::keys] {
+            if {![regexp "\n$k=\"?tcleval\\(\[^\n\]*\\\$sizing::${d}_" $prop]} { lappend bad $d.$k }
+        }
+    }
+    set bad
+} -result {}
+
+# --- the checks themselves, on small netlists -----------------------------------------------
+test netlist-num {plain numbers pass; garbled values and expressions do not} -body {
+    lmap v {0.84 1 1e-3 -.5 0.8x4 ? 0.42u 'W/nf' {}} { nlcheck::num $v }
+} -result {1 1 1 1 0 0 0 0 0}
+
+test netlist-case-good {the copy of a right netlist passes} -body {
+    nlcheck::problems [case good] $case_sizing
+} -result {}
+
+test netlist-case-swapped-ports {ports in another order fail} -body {
+    nlcheck::problems [case swapped_ports] $case_sizing
+} -result {{ports blb bl wl sl slb ml vgnd vdd vss}}
+
+test netlist-case-w-step {a W one 5 nm step off fails} -body {
+    nlcheck::problems [case w_step] $case_sizing
+} -result {{ax1 W 0.845, sizing 0.84}}
+
+test netlist-case-missing {a missing device fails} -body {
+    nlcheck::problems [case missing_device] $case_sizing
+} -result {{missing m3}}
+
+test netlist-case-duplicate {a device written twice fails} -body {
+    nlcheck::problems [case duplicate_device] $case_sizing
+} -result {{m2 2 times}}
+
+test netlist-case-garbled-w {a garbled W fails} -body {
+    nlcheck::problems [case garbled_w] $case_sizing
+} -result {{ax1 W not a number: 0.8x4}}
+
+test netlist-case-wrong-model {a model other than the sizing's flavour fails} -body {
+    nlcheck::problems [case wrong_model] $case_sizing
+} -result {{m1 model sky130_fd_pr__nfet_01v8, sizing nfet_01v8_lvt}}
+
+test netlist-case-symbol-default {the kit symbol's default expressions fail} -body {
+    lmap p [nlcheck::problems [case symbol_default] $case_sizing] { lrange [split $p] 0 1 }
+} -result {{pu1 ad} {pu1 as} {pu1 pd} {pu1 ps} {pu1 nrd} {pu1 nrs}}
+
+test netlist-case-no-file {a missing netlist is an error, not a pass} -body {
+    nlcheck::problems [case no_such] $case_sizing
+} -returnCodes error -match glob -result {couldn't open*}
+
+cleanupTests
