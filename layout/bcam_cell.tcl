@@ -5,13 +5,13 @@
 # writes build/mag/bcam_cell.mag and build/gds/bcam_cell.gds. Painted geometry, no kit cell.
 #
 # Floor plan (x right, y up; all devices have vertical poly, diffusion strips run in x):
-#   top edge     ntap + vdd rail (m1), shared with the cell mirrored above
+#   top edge     ntap + vdd rail (m1), shared with the cell mirrored above (taps 95 nm from the edge)
 #   pfet strip   [q] pu1 [vdd] pu2 [qb]                          (nwell, hvt)
 #   upper gap    cross-coupling on li: q -> P_q at y_a, qb -> P_qb at y_b; wl (m1) across
 #   storage      [q'] ax1 [bl] ax1 [q] pd1 [vgnd] pd2 [qb] ax2 [blb] ax2 [qb']
 #   lower gap    ml (m1) across
 #   search       [sl] m1 [g] m2 [slb]    [ml] m3 [vss]            (lvt)
-#   bottom edge  ptap + vss rail (m1), shared with the cell mirrored below
+#   bottom edge  ptap + vss rail (m1), shared with the cell mirrored below (taps 95 nm from the edge)
 # P_qb (gate of pu1, pd1, m1) and P_q (gate of pu2, pd2, m2) are single vertical poly lines.
 # bl, blb, sl, slb, vgnd run vertically on m2 across the cell; wl, ml, vdd, vss horizontally on m1.
 # Coordinates are integers in nm; every edge lands on the 5 nm grid.
@@ -175,7 +175,7 @@ namespace eval bcam_layout {
         set W [expr {($W + 4) / 5 * 5}]
 
         # ---- y plan -------------------------------------------------------------------------
-        set yr1 250                        ;# ptap and vss rail: 0 .. 250
+        set yr1 310                        ;# ptap and vss rail: 0 .. 310
         set ygc [expr {$yr1 + 235 + 85}]   ;# poly contact of m3 (g), 235 from the p tap
         set ym0 [expr {$ygc + 85 + 190}]   ;# search strip
         set ymw [expr {max($m1w, $m3w)}]
@@ -189,17 +189,17 @@ namespace eval bcam_layout {
         set yp0 [expr {$ya + 85 + 235}]    ;# pfet strip
         set yp1 [expr {$yp0 + max($pu1w, $pu2w)}]
         set yt0 [expr {$yp1 + 270}]        ;# ntap and vdd rail
-        set H [expr {$yt0 + 250}]
+        set H [expr {$yt0 + 310}]
 
         # ---- substrate tap and vss rail -------------------------------------------------------
         r psd 0 0 $W $yr1
         set tapx {}
         for {set tx 200} {$tx + 170 <= $W - 200} {incr tx 500} { lappend tapx $tx }
         foreach tx $tapx {
-            r psc $tx 40 [expr {$tx + 170}] 210
-            r mcon $tx 40 [expr {$tx + 170}] 210
+            r psc $tx 95 [expr {$tx + 170}] 265
+            r mcon $tx 95 [expr {$tx + 170}] 265
         }
-        r li 0 40 $W 210
+        r li 0 0 $W 265
         r m1 0 0 $W $yr1
 
         # ---- n-well, n tap and vdd rail -------------------------------------------------------
@@ -207,10 +207,10 @@ namespace eval bcam_layout {
         r nsd 180 $yt0 [expr {$W - 180}] $H
         foreach tx $tapx {
             if {$tx < 400 || $tx + 170 > $W - 400} { continue }
-            r nsc $tx [expr {$yt0 + 40}] [expr {$tx + 170}] [expr {$yt0 + 210}]
-            r mcon $tx [expr {$yt0 + 40}] [expr {$tx + 170}] [expr {$yt0 + 210}]
+            r nsc $tx [expr {$H - 265}] [expr {$tx + 170}] [expr {$H - 95}]
+            r mcon $tx [expr {$H - 265}] [expr {$tx + 170}] [expr {$H - 95}]
         }
-        r li 180 [expr {$yt0 + 40}] [expr {$W - 180}] [expr {$yt0 + 210}]
+        r li 180 [expr {$H - 265}] [expr {$W - 180}] $H
         r m1 0 $yt0 $W $H
 
         # ---- storage strip --------------------------------------------------------------------
@@ -328,7 +328,7 @@ namespace eval bcam_layout {
             r li $cx [expr {$cy0 - 80}] [expr {$cx + $CW}] [expr {$yb + 85}]
         }
         # vdd: pfet middle contact up to the n tap
-        r li $pv_cx [expr {$pcy - 80}] [expr {$pv_cx + $CW}] [expr {$yt0 + 210}]
+        r li $pv_cx [expr {$pcy - 80}] [expr {$pv_cx + $CW}] [expr {$H - 95}]
         # g: search middle contact down and across to the m3 gate contact
         r li $g_cx [expr {$ygc - 85}] [expr {$g_cx + $CW}] [expr {$scy + $CW + 80}]
         r li $g_cx [expr {$ygc - 85}] [expr {$gpcx + $CW + 80}] [expr {$ygc + 85}]
@@ -404,8 +404,8 @@ namespace eval bcam_layout {
             slb m2 [dict get $m2x slb] $yp0 \
             ml m1 [expr {$W / 2}] $yml \
             vgnd m2 [dict get $m2x vgnd] $yp0 \
-            vdd m1 100 [expr {$yt0 + 125}] \
-            vss m1 100 125] {
+            vdd m1 100 [expr {$yt0 + 155}] \
+            vss m1 100 155] {
             incr i
             box values [expr {$x / 5}] [expr {$y / 5}] [expr {$x / 5}] [expr {$y / 5}]
             label $name c $layer
