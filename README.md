@@ -47,4 +47,4 @@ xschem with an empty HOME needs `$HOME/.xschem` (the Makefile makes it).
 | `signoff/pending` | open items, one a row |
 | `tests/` | `all.tcl`, `*.test`, `cases/` (own inputs), `faults/` (planted bugs) |
 | `docs/review.md` | each design-review finding and what covers it |
-| `doc/design_review.rst` | the cases of the second review and their short simulations |
+| `doc/design_review.rst`, `bench/study/` | the cases of the second review, their short simulations (`bench/study/run.sh all`) and verdicts |
