@@ -54,15 +54,8 @@ namespace eval bcam_layout {
     # Diffusion contacts stacked in y inside [y1, y2] at x [x1, x1 + CW], 60 nm from the ends.
     proc contacts {type x1 y1 y2} {
         variable CW
-        set n [expr {max(1, ($y2 - $y1 - 120 + 170) / 340)}]
-        set span [expr {$n * $CW + ($n - 1) * 170}]
-        set y [expr {$y1 + (($y2 - $y1 - $span) / 2) / 5 * 5}]
-        set ys {}
-        for {set i 0} {$i < $n} {incr i} {
-            r $type $x1 $y [expr {$x1 + $CW}] [expr {$y + $CW}]
-            lappend ys $y
-            incr y 340
-        }
+        set ys [contacts_y $y1 $y2]
+        foreach y $ys { r $type $x1 $y [expr {$x1 + $CW}] [expr {$y + $CW}] }
         return $ys
     }
 
