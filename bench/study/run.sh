@@ -14,7 +14,8 @@ variant() {
   d=build/study/$2
   mkdir -p "$d"
   printf "${4:-set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n}" > "$d/.spiceinit"
-  sed -e "$3" "$STUDY/$1.sp" > "$d/$1.sp"
+  # the decks name the kit at /opt/pdk; a PDK_ROOT elsewhere takes its place
+  sed -e "s|/opt/pdk/|${PDK_ROOT:-/opt/pdk}/|" -e "$3" "$STUDY/$1.sp" > "$d/$1.sp"
   cp build/netlist/bcam_cell.spice "$d/"
   echo "$d/$1.sp"
 }
