@@ -1,37 +1,23 @@
-* standby_entry.sp -- case 1 of the note "Design review cases: simulations": does the order of standby
-* entry lose stored data? One column of 16 bcam_cell sharing vgnd, one sleep_footer (an nfet from vgnd
-* to vss, gate wake), checkerboard stored by .ic, bl = blb = vdd (precharged), wl = sl = slb = 0,
-* ml = 0 (clamped). vdd slews at 1 V/us; wake = vdd * wen (the controller's wake is a vdd-domain
-* signal; 10 ns edges).
-*   mode 0, order A (the mirror of wake-up): idle 1 us; wake falls at 1.8 V; vgnd settles for ts at
-*           1.8 V; vdd falls to 0.9 V; standby for tsb; wake-up: vdd to 1.8 V, 0.1 us later wake
-*           rises; idle 1 us.
-*   mode 1, order B (the proposed fix): idle 1 us; vdd falls to 0.9 V with wake = 1; 0.1 us later wake
-*           falls; standby; the same wake-up at the same instant as in order A.
-*   mode 2, settle: idle 1 us, wake falls at 1.8 V and vdd stays at 1.8 V for tlong: how long vgnd
-*           takes to settle (sets ts).
-* Prints (name = value): peak vgnd, least vdd - vgnd, least |v(q) - v(qb)| over the 16 cells, the
-* same at the end of settle and of standby, vgnd there, and flips: the number of
-* cells whose sign of q - qb after wake-up differs from the stored one.
-* Footers, fingers of one width: footer_lvt60 = nfet_01v8_lvt 10 x 6 um, footer_std5 = nfet_01v8
-* 10 x 0.5 um ("Drovel: architecture", section 6); footer_stdw = nfet_01v8 10 x wf um (sweep).
-* As written: fs_125, footer_lvt60, mode 0. run.sh writes the variants (sed on the .lib, .temp, Xfoot
-* and .param mode lines) into run folders under build/study/.
-* Run (from the repository root): bench/study/run.sh settle ; bench/study/run.sh standby_entry
-*   one variant by hand: mkdir -p build/study/x && cd build/study/x && (write .spiceinit:
-*   set ngbehavior=hsa / set ng_nomodcheck / set num_threads=1) &&
-*   cp ../../../bench/study/standby_entry.sp ../../../build/netlist/bcam_cell.spice . &&
-*   ngspice -b standby_entry.sp
+* ------------------------------------------------------------------------------------------------
+* standby_entry.sp -- standby entry order on a 16-cell column
+* ------------------------------------------------------------------------------------------------
 
+* As written: fs_125, footer_lvt60, mode 0; run.sh writes the other variants. Modes (.param mode):
+*   0  order A: wake falls at 1.8 V, vgnd settles for ts, then vdd falls to 0.9 V
+*   1  order B: vdd falls to 0.9 V with wake = 1, then wake falls tg later
+*   2  settle: wake falls at 1.8 V and vdd stays there for tlong
+* Orders A and B end with the same wake-up: vdd to 1.8 V, then wake rises tg later.
+
+* --- models ---------------------------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice fs
 .temp 125
 .include bcam_cell.spice
 .option gmin=1e-15 method=gear abstol=1e-14 chgtol=1e-17
 
+* --- timing ---------------------------------------------------------------------------------------
 .param mode=0
-* ts = 1 ms: 3x the slowest 99 % settle of vgnd at 1.8 V found by mode 2 (330 us, std5 at ff_125)
+* ts = 1 ms is 3x the slowest 99 % settle of vgnd at 1.8 V in mode 2 (330 us, std5 at ff_125).
 .param tidle=1u te=10n tr=0.9u tg=0.1u ts=1m tsb=20m tlong=100m
-* order A: wake falls first (twf), vdd falls ts later (tvf); order B: vdd falls first, wake tg after
 .param twf={mode==1 ? tidle+tr+tg : tidle}
 .param tvf={mode==0 ? tidle+te+ts : (mode==1 ? tidle : 10)}
 .param tvu={mode==2 ? 20 : tidle+te+ts+tr+tsb}
@@ -40,28 +26,31 @@
 .param tmx={mode==2 ? tlong/2000 : 2u}
 .tran 1n {tstop} 0 {tmx}
 
+* --- footers --------------------------------------------------------------------------------------
 .subckt footer_lvt60 vgnd wake vss
 Xf vgnd wake vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 mult=1 m=1
 .ends footer_lvt60
 .subckt footer_std5 vgnd wake vss
 Xf vgnd wake vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=10 ad=0.725 as=0.87 pd=7.9 ps=9.48 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
 .ends footer_std5
-* nfet_01v8 footer of 10 fingers of width wf (um), for the footer sweep of run.sh (sweep)
+* 10 fingers of wf um, for the sweep
 .subckt footer_stdw vgnd wake vss wf=0.5
 Xf vgnd wake vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={10*wf} nf=10 ad={5*wf*0.29} as={6*wf*0.29} pd={10*(wf+0.29)} ps={12*(wf+0.29)} nrd={0.029/wf} nrs={0.029/wf} sa=0 sb=0 sd=0 mult=1 m=1
 .ends footer_stdw
 
+* --- supply and wake ------------------------------------------------------------------------------
+* wake is a vdd-domain signal of the controller, so it follows vdd while high.
 Vdd vdd 0 PWL(0 1.8 {tvf} 1.8 {tvf+tr} 0.9 {tvu} 0.9 {tvu+tr} 1.8 {tvu+tr+1} 1.8)
 Vwen wen 0 PWL(0 1 {twf} 1 {twf+te} 0 {twu} 0 {twu+te} 1 {twu+te+1} 1)
 Bwake wake 0 V = v(vdd) * v(wen)
 Xfoot vgnd wake 0 footer_lvt60
-* the times, read back in .control
+* times read back in .control
 Vpm pmode 0 {mode}
 Vptwf ptwf 0 {twf}
 Vptvf ptvf 0 {tvf}
 Vptvu ptvu 0 {tvu}
 
-* column: pins bl blb wl sl slb ml vgnd vdd vss
+* --- column ---------------------------------------------------------------------------------------
 X0 vdd vdd 0 0 0 0 vgnd vdd 0 bcam_cell
 X1 vdd vdd 0 0 0 0 vgnd vdd 0 bcam_cell
 X2 vdd vdd 0 0 0 0 vgnd vdd 0 bcam_cell
@@ -79,7 +68,7 @@ X13 vdd vdd 0 0 0 0 vgnd vdd 0 bcam_cell
 X14 vdd vdd 0 0 0 0 vgnd vdd 0 bcam_cell
 X15 vdd vdd 0 0 0 0 vgnd vdd 0 bcam_cell
 
-* checkerboard stored
+* --- checkerboard ---------------------------------------------------------------------------------
 .ic v(x0.q)=1.8 v(x0.qb)=0
 .ic v(x1.q)=0 v(x1.qb)=1.8
 .ic v(x2.q)=1.8 v(x2.qb)=0
@@ -97,6 +86,7 @@ X15 vdd vdd 0 0 0 0 vgnd vdd 0 bcam_cell
 .ic v(x14.q)=1.8 v(x14.qb)=0
 .ic v(x15.q)=0 v(x15.qb)=1.8
 
+* --- measures -------------------------------------------------------------------------------------
 .control
 run
 let mode = v(pmode)[0]

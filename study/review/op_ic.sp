@@ -1,14 +1,12 @@
-* op_ic.sp -- case 3 of the note "Design review cases: simulations": does ngspice's .op honour .ic?
-* Shows: v(q), v(qb) and the supply current of one bcam_cell in DC operating points, tt_27,
-* vgnd = vss, wl = sl = slb = ml = 0, bl = blb = vdd, at vdd = 1.8 V and 0.9 V, for three
-* identical cells on supplies of their own: xic* with .ic only (the leakage plan as written),
-* xns* with .nodeset, xno* with neither. A short transient then shows .ic acting at t = 0.
-* Run (from the repository root): bench/study/run.sh op_ic
-*   which copies this deck and bcam_cell.spice into build/study/op_ic, writes its .spiceinit
-*   (set ngbehavior=hsa / set ng_nomodcheck / set num_threads=1) and runs, there,
-*   ngspice -b op_ic.sp > run.log
-*   (bench/study/run.sh op_ic_nohsa: the same without ngbehavior=hsa, for comparison)
+* ------------------------------------------------------------------------------------------------
+* op_ic.sp -- stored data in a DC operating point: .ic, .nodeset, neither
+* ------------------------------------------------------------------------------------------------
 
+* As written: tt_27. Three equal cells at each supply, each on a source of its own: xic* with .ic
+* only, xns* with .nodeset, xno* with neither. The short transient at the end shows .ic acting at
+* t = 0.
+
+* --- models ---------------------------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .include bcam_cell.spice
@@ -29,12 +27,13 @@ Xic09 vic09 vic09 0 0 0 0 0 vic09 0 bcam_cell
 Xns09 vns09 vns09 0 0 0 0 0 vns09 0 bcam_cell
 Xno09 vno09 vno09 0 0 0 0 0 vno09 0 bcam_cell
 
-* stored 1 (q high) in every cell
+* --- stored 1 -------------------------------------------------------------------------------------
 .ic v(xic18.q)=1.8 v(xic18.qb)=0
 .ic v(xic09.q)=0.9 v(xic09.qb)=0
 .nodeset v(xns18.q)=1.8 v(xns18.qb)=0
 .nodeset v(xns09.q)=0.9 v(xns09.qb)=0
 
+* --- operating points -----------------------------------------------------------------------------
 .control
 op
 echo "op_ic: .op results; idd_a is the current into the cell from its supply (-i(V))"

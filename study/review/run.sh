@@ -1,32 +1,41 @@
 #!/bin/sh
-# run.sh -- runs the studies of the note "Design review cases: simulations". One run folder per deck
-# variant under build/study/, each with its own .spiceinit (set ngbehavior=hsa, set ng_nomodcheck,
-# set num_threads=1) and a copy of the deck and of the cell; one ngspice thread per run, at most 3
-# runs at a time. Prints every "name = value" line of each run's run.log.
-#   bench/study/run.sh op_ic | op_ic_nohsa | ml_float | settle | standby_entry | sweep | check_tmax | all
+# ==================================================================================================
+# run.sh -- runner of the design review studies
+# ==================================================================================================
+
 set -e
 cd "$(dirname "$0")/../.."
-STUDY=$(pwd)/bench/study
-make -s netlists   # the cell: the xschem netlist of bcam_cell
+what=${1:-all}
+case $what in
+  op_ic|op_ic_nohsa|ml_float|settle|standby_entry|sweep|check_tmax|all) ;;
+  *) echo "usage: study/review/run.sh op_ic|op_ic_nohsa|ml_float|settle|standby_entry|sweep|check_tmax|all" >&2
+     exit 2;;
+esac
+STUDY=$(pwd)/study/review
 
-# variant DECK NAME SEDSCRIPT [SPICEINIT]: the deck with the edits in build/study/NAME
+# --- cell netlist ---------------------------------------------------------------------------------
+make -s netlists
+
+# --- run folders ----------------------------------------------------------------------------------
+# variant DECK NAME SEDSCRIPT [SPICEINIT] writes the edited deck, its .spiceinit and the cell into
+# build/study/NAME and prints the deck's path.
 variant() {
   d=build/study/$2
   mkdir -p "$d"
   printf "${4:-set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n}" > "$d/.spiceinit"
-  # the decks name the kit at /opt/pdk; a PDK_ROOT elsewhere takes its place
+  # The decks name the kit at /opt/pdk; a PDK_ROOT elsewhere takes its place.
   sed -e "s|/opt/pdk/|${PDK_ROOT:-/opt/pdk}/|" -e "$3" "$STUDY/$1.sp" > "$d/$1.sp"
   cp build/netlist/bcam_cell.spice "$d/"
   echo "$d/$1.sp"
 }
 
-what=${1:-all}
+# --- variants -------------------------------------------------------------------------------------
 list=$(mktemp)
 case $what in op_ic|all)
   variant op_ic op_ic '' >> "$list";;
 esac
 case $what in op_ic_nohsa|all)
-  # the same deck without ngbehavior=hsa, for comparison only
+  # without ngbehavior=hsa
   variant op_ic op_ic_nohsa '' 'set ng_nomodcheck\nset num_threads=1\n' >> "$list";;
 esac
 case $what in ml_float|all)
@@ -47,20 +56,25 @@ case $what in standby_entry|all)
   done; done; done;;
 esac
 case $what in sweep|all)
-  # nfet_01v8 footer 10 x wf um at fs_125: where does each order start to lose the data?
+  # nfet_01v8 footer of 10 x wf um at fs_125
   for w in 0.5 0.75 1 1.5 2 2.5 3; do for o in A B; do
     m=0; [ $o = B ] && m=1
     variant standby_entry sweep_${o}_fs_125_stdw$w "s/^Xfoot .*/Xfoot vgnd wake 0 footer_stdw wf=$w/; s/^\.param mode=.*/.param mode=$m/" >> "$list"
   done; done;;
 esac
 case $what in check_tmax|all)
-  # step check of one entry run: tmax 0.2 us instead of 2 us, tighter tolerances
+  # step check: tmax 0.2 us, tighter tolerances
   variant standby_entry check_tmax "s/^\.lib \(.*\) fs\$/.lib \1 ff/; s/^Xfoot .*/Xfoot vgnd wake 0 footer_std5/; s/^\.param tmx=.*/.param tmx={mode==2 ? tlong\/2000 : 0.2u}/; s/^\.option gmin=.*/.option gmin=1e-15 method=gear abstol=1e-15 chgtol=1e-18 reltol=1e-4/" >> "$list";;
 esac
-# at most 3 ngspice runs at a time, one thread each
+
+# --- runs and figures -----------------------------------------------------------------------------
+# At most 3 ngspice runs at a time, one thread each.
 xargs -P 3 -I{} sh -c 'cd "$(dirname {})" && ngspice -b "$(basename {})" > run.log 2>&1; echo "rc=$?" >> run.log' < "$list"
+failed=0
 for f in $(cat "$list"); do
   echo "== $(dirname "$f")"
   grep -E '^[a-z0-9_.]+ ?= ?[-0-9]|^rc=' "$(dirname "$f")/run.log" | sed 's/ *= */ = /'
+  grep -q '^rc=0$' "$(dirname "$f")/run.log" || failed=$((failed + 1))
 done
 rm -f "$list"
+if [ $failed -gt 0 ]; then echo "$failed run(s) failed" >&2; exit 1; fi

@@ -1,21 +1,13 @@
-* ml_float.sp -- case 2 of the note "Design review cases: simulations": how long a precharged,
-* floating ml of a full match holds. One ml of 16 bcam_cell, checkerboard stored (.ic), search data
-* equal to the stored data (sl = q, slb = qb, so every g is held low and every m3 is off), active
-* (vdd = 1.8 V, vgnd = vss: footer conducting), bl = blb = vdd, wl = 0. ml is precharged to 1.8 V
-* by a pfet_01v8 (0.42/0.15, gate mlpre_b) that is switched off at 2 ns; se (sl or slb rising) at
-* 2.2 ns; ml then floats: no keeper, no latch (ml_sense does not exist yet).
-* Two rows side by side, identical but for the ml wiring: mlw with 10 fF (estimate: 16 cells x about
-* 4 um pitch x about 0.15 fF/um of met1/met2, sense inverter gate included), ml0 with none (16 m3
-* drains and the precharge drain only). Prints the time in ns from se (s1 at 0.9 V) until ml falls
-* by 150 mV (to 1.65 V), to 1.05 V (a vdd/2 trip plus the 150 mV match margin) and to vdd/2 (0.9 V,
-* a plain inverter's trip point), -1 when not reached within 1 ms; and v(mlw) at se and 10 ns,
-* 100 ns, 1 us and 1 ms after it.
-* Corner: tt as written (tt_27); run.sh writes the ff_125 and fs_125 variants.
-* Run (from the repository root): bench/study/run.sh ml_float
-*   which copies this deck (ff_125, fs_125: .lib ... ff or fs, .temp 125) and bcam_cell.spice
-*   into build/study/ml_float_<corner>, writes its .spiceinit (set ngbehavior=hsa /
-*   set ng_nomodcheck / set num_threads=1) and runs, there, ngspice -b ml_float.sp > run.log
+* ------------------------------------------------------------------------------------------------
+* ml_float.sp -- hold time of a floating full-match ml
+* ------------------------------------------------------------------------------------------------
 
+* As written: tt_27; run.sh writes the ff_125 and fs_125 variants. Every g is held low (search data
+* equal to the checkerboard stored), so ml floats after its precharge turns off, with no keeper.
+* Row mlw carries an estimate of its wiring (16 cells x about 4 um x about 0.15 fF/um, with a sense
+* gate); row ml0 has none. A level not reached within the 1 ms run prints -1.
+
+* --- models ---------------------------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .include bcam_cell.spice
@@ -66,7 +58,7 @@ X013 vdd vdd 0 s0 s1 ml0 0 vdd 0 bcam_cell
 X014 vdd vdd 0 s1 s0 ml0 0 vdd 0 bcam_cell
 X015 vdd vdd 0 s0 s1 ml0 0 vdd 0 bcam_cell
 
-* checkerboard stored
+* --- checkerboard ---------------------------------------------------------------------------------
 .ic v(xw0.q)=1.8 v(xw0.qb)=0
 .ic v(xw1.q)=0 v(xw1.qb)=1.8
 .ic v(xw2.q)=1.8 v(xw2.qb)=0
@@ -100,6 +92,7 @@ X015 vdd vdd 0 s0 s1 ml0 0 vdd 0 bcam_cell
 .ic v(x014.q)=1.8 v(x014.qb)=0
 .ic v(x015.q)=0 v(x015.qb)=1.8
 
+* --- measures -------------------------------------------------------------------------------------
 .control
 tran 10p 1m 0 1u
 * times in ns from se (s1 at 0.9 V, rising) until ml crosses: 1.65 V (150 mV droop), 1.05 V (a
