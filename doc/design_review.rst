@@ -1,254 +1,315 @@
-=====================================
-Design review cases: simulations
-=====================================
+=============
+Design review
+=============
 
-Three cases were filed against the plan ("Drovel: architecture", sections 1, 2, 3 and 6) without
-simulation. Each was run here on the smallest circuit that can show it. These are studies. They are
-not signoff benches, and none of them has been run on an extracted netlist.
+The plan of the 16x16 BCAM was reviewed before any part was built, then twice more: once for cases
+filed from the specification's side, and once before the tool's next parts were filed. Every
+finding is one row of the table below, with its failing case, its severity, the fix or the reason
+there is none, and the test or run that covers it. The studies that the second review's cases
+needed follow the table.
 
-Summary
-=======
+1. Findings
+===========
 
-==== ========================================== ============== ============================= ===========================
-Case Finding                                    Verdict        Resolution                    Open row (signoff/pending)
-==== ========================================== ============== ============================= ===========================
-1    standby entry order undefined; wake-first  held           not built yet: no standby     ``drovel:standby_entry``
-     entry can lose data at 1.8 -> 0.9 V                       controller or column; listed
-2    evaluation window without a length         did not hold   not built yet: no ml_sense    ``bcam16:spec:match_margin``
-     lets a floating ml fail late               at this sizing or droop bench; listed
-3    .op ignores .ic: leakage ratio passes      held           not built yet: no leakage     ``bcam16:spec:standby_leakage``
-     with no data stored                                       bench; listed
-==== ========================================== ============== ============================= ===========================
+Severity is high where the block would lose data or a failing block would pass, medium where a
+figure would be wrong or a budget missed, and low otherwise. Where the covering part is not built
+yet, the last column names the part and its key in ``signoff/pending``. Tests are cases of
+``make test``; "signoff run" is ``signoff run signoff/bcam16.toml`` as ``.ci/run`` runs it.
 
-Common setup
-============
+.. list-table::
+   :header-rows: 1
+   :widths: 5 29 8 28 30
 
-============== ================================================================================
-Item           Value
-============== ================================================================================
-Cell           ``build/netlist/bcam_cell.spice``, the xschem netlist of ``bcam_cell`` at the
-               first sizing (hvt pull-ups 0.44/0.165, pd 1.21/0.165, access 2 x 0.42/0.18,
-               lvt m1/m2/m3 0.42/0.15); ``run.sh`` runs ``make netlists`` and copies it into
-               each run folder. Schematic netlist, not extracted.
-Models         ``sky130.lib.spice`` (combined) with sections tt, ff and fs; ``.temp`` 27 or 125
-Simulator      ngspice 45. ``.spiceinit`` in each run folder: ``set ngbehavior=hsa``,
-               ``set ng_nomodcheck``, ``set num_threads=1``. gmin 1e-15 everywhere.
-Runner         ``bench/study/run.sh TARGET``. It copies the deck and the cell into
-               ``build/study/RUN/``, writes the ``.spiceinit`` and runs ``ngspice -b`` there,
-               with at most 3 runs at a time. Figures are taken from ``build/study/RUN/run.log``.
-Ideal parts    Only sources, including wake = v(vdd) * wen as a behavioural source. Every switch
-               is a transistor.
-============== ================================================================================
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A command bench under signoff gets one flat netlist with renumbered devices, so an SNM loop
+       opened by device name finds nothing; the SNM rows print nothing and the tenth-footer fault
+       is caught only by a crash.
+     - high
+     - The loop is opened by net (gate on q or its pieces, drain or source on qb), one procedure for
+       both netlists, the number of devices moved checked against the schematic's.
+     - Not built: ``bench/snm.tcl`` with tests on a trimmed flat netlist and on a wrong count
+       (``drovel:snm``, ``bcam16:spec:read_snm``, ``bcam16:spec:hold_snm``).
+   * - R2
+     - A row with samples and no corners is sampled at tt_m40, the mildest corner for hold.
+     - high
+     - The locked rows name their corners: hold_snm_mc at tt_27, ff_125 and fs_125, read_snm_mc at
+       tt_27.
+     - The locked limits; signoff run's notes on hold_snm_mc and read_snm_mc state the same
+       corners. The samples run with the SNM bench (``bcam16:spec:hold_snm_mc``,
+       ``bcam16:spec:read_snm_mc``); the test that holds the input dict's corners equal to the
+       limits file comes with the dict (``drovel:engine``).
+   * - R3
+     - With 8 cells per footer the engine sizes a footer for 8 cells while the column hangs 16 on
+       it, and the supply and bitline parts of the leakage cannot be told apart.
+     - high
+     - The column is generated with 16/N footers for N dividing 16; a column leakage deck puts bl
+       and blb on sources of their own.
+     - Not built: ``drovel:bcam_column``, ``drovel:leakage_split``.
+   * - R4
+     - Only the write through bl was measured, and the fault halved both access devices; ax2 at
+       half width alone barely moves that write.
+     - high
+     - The bench makes both writes and prints wm_mv for each; the faults ax1_half and ax2_half
+       halve one device each.
+     - ``tests/write_margin.test`` (wm-schematic-tt27, wm-second-method); the faults check of
+       signoff run. Both faults still write (523.8 and 523.3 mV worst, at fs_125) and stand as
+       listed misses (``bcam16:faults:ax1_half``, ``bcam16:faults:ax2_half``); the cell is not
+       weakened for them.
+   * - R5
+     - S = 1.15 gives L = 0.1725 um, which Magic draws 1.4% off, past LVS's 1%.
+     - medium
+     - Every W and L is snapped to 0.005 um before it is simulated; S and the snapped sizes are
+       recorded.
+     - ``tests/sizing.test`` (sizing-grid, sizing-scaling, sizing-grid-past); the layout generator
+       refuses an off-grid size; lvs of signoff run. Snapping a swept S: ``drovel:engine``.
+   * - R6
+     - A collapsed cell gives no butterfly lobe and a write that never flips voids its measure, so
+       a fault run crashes or a worst taken over the corners that printed passes.
+     - high
+     - SNM is signed per lobe (negative when a lobe is gone); wm_mv = 0 when the cell has not
+       flipped, decided from a measure that always exists; a corner with no figure is an error.
+     - ``tests/write_margin.test`` (wm-noflip on ``tests/cases/wm_noflip.spice``,
+       wm-swapped-edge); ``tests/ngspice.test`` (a missing or garbled figure is an error). Signed
+       SNM and the tenth footer: ``drovel:snm``, ``drovel:fault_footer_tenth``.
+   * - R7
+     - Half of a 0.42 to 0.67 um access device is under the kit's 0.42 um minimum, so the fault
+       cannot be drawn or simulated and is caught by LVS or a crash, not by the write margin.
+     - medium
+     - The access devices have two fingers of at least 0.42 um and the fault takes one away; the
+       footer has a multiple of 10 fingers and its fault keeps a tenth; the layout build fails on a
+       "must be >=" line of Magic.
+     - ``tests/sizing.test`` (sizing-minw, sizing-access-fingers); the Makefile's layout rule; in
+       the fault runs of signoff run the one-finger layout matched its schematic and the bench ran
+       on it. Refusing W < 0.42 um in the input: ``drovel:engine``.
+   * - R8
+     - tcltest's runner returns 1 without exiting, and tests guarded by a "tool found" constraint
+       skip silently, so failing tests pass CI.
+     - high
+     - ``exit [tcltest::runAllTests]``; a skip counts as a failure; listed misses are excused by
+       name only; ``.ci/run`` runs under ``set -e``.
+     - ``tests/runner.test`` (a failing, skipped, garbled and listed case in a copied suite);
+       ``tests/ngspice.test`` (ngspice-missing).
+   * - R9
+     - At 27 C vgnd stays within millivolts of vss, so a strict footer trend fails with no fault and
+       a tolerant one passes a column with vgnd tied to vss.
+     - high
+     - The footer trends run at tt_125 and fs_125, sweep nf across the collapse and require each
+       step to exceed a stated resolution.
+     - Not built: ``make trends`` with the vgnd-tied test bug (``drovel:trends``).
+   * - R10
+     - Stretch rows without corners, array decks that simulate writes and faults that rerun the
+       whole table took CI to about 70 min on 2 cores.
+     - medium
+     - Stretch rows name their corners; array decks set data by .ic and run only their window;
+       faults name their row; a budget per stage.
+     - The locked limits (corners of every stretch row); ``.ci/run`` prints the minutes of each
+       stage. The array decks come with the array (``drovel:bcam16x16``).
+   * - R11
+     - A joint grid of 1,600 points at 15 corners with Monte Carlo is about 900 core-hours, and a
+       stopped session loses the staged search.
+     - medium
+     - Exhaustive grids per stage plus a coarse joint grid as the reference; a one-row search bench;
+       at most two back-steps; a resumable record; ``drovel size --count``.
+     - Not built: ``drovel:engine``.
+   * - R12
+     - At 27 C the footer does nothing, so a hold Monte Carlo at tt_27 measures a plain cell, and a
+       footer 10% inside the limit at fs_125 leaves its 30-sample minimum unjudged.
+     - high
+     - hold_snm_mc runs at tt_27, ff_125 and fs_125, and the footer stage samples the same corners.
+     - The locked limits. The bench and the tenth-footer fault on hold_snm_mc:
+       ``bcam16:spec:hold_snm_mc``, ``drovel:fault_footer_tenth``.
+   * - R13
+     - Drovel's workers and signoff's -j together start about 14 array runs of 2 GB in 23 GB; the
+       OOM killer ends one and a good point is recorded as dropped.
+     - medium
+     - One machine-wide set of slot files (flock) sized by memory; signoff's -j from the free
+       slots; a killed run stops Drovel.
+     - Not built: ``drovel:slots``.
+   * - R14
+     - If design/sizing.tcl depends on the dict and Drovel's sources, a fresh clone's timestamps
+       start hours of sizing in CI, and an edit of Drovel re-sizes the design under sign-off.
+     - medium
+     - ``make size`` is phony and the only writer; netlists and layouts depend on sizing.tcl alone;
+       CI checks the dict's digest in sizing.tcl's header.
+     - ``tests/make.test`` (make-no-sizing, make-prereqs). The digest check: ``drovel:verify``.
+   * - R15
+     - Setup and hold by bisection on the whole extracted array at 15 corners is about 40
+       core-hours.
+     - medium
+     - Constraints on their own path's small cells, delays from one array transient per corner,
+       ``make views`` outside CI, one arc compared in CI.
+     - Not built: ``drovel:views``.
+   * - R16
+     - Entering standby with wake first lets vgnd settle high at 1.8 V and stand above vdd at the
+       end of the vdd ramp; with a 15 to 20 um nfet_01v8 footer at fs_125 the column lost 6 to 7 of
+       16 bits.
+     - high
+     - Standby entry is vdd to vret with wake = 1, then wake = 0.
+     - Study 2.1. The standby-cycle transient on the column: ``drovel:standby_entry``.
+   * - R17
+     - ml floats during a search with no keeper, and the window had no length, so a long se reads
+       a full match as a miss.
+     - high
+     - se is high for at most 50 ns; match is valid from the search delay to the fall of se; the
+       droop sits in the middle and the margin is the least over the whole window.
+     - Study 2.2 (the case did not show at this sizing for windows up to 1 us with a mid-rail
+       sense). The droop bench over the full window: ``bcam16:spec:match_margin``.
+   * - R18
+     - .op ignores .ic, so a leakage bench of two operating points measures cells at q = qb and the
+       ratio passes with no data stored.
+     - high
+     - .nodeset on every q and qb; the bench fails unless every cell holds its sign with at least
+       90% swing.
+     - Study 2.3. The leakage bench and its case without .nodeset:
+       ``bcam16:spec:standby_leakage``, ``drovel:leakage_split``.
+   * - R19
+     - The record lives in build/, which a clean clone lacks, so ``drovel verify`` in CI compares
+       with nothing.
+     - high
+     - The pick's figures go into the generated header of design/sizing.tcl; verify fails when they
+       are missing.
+     - Not built: ``drovel:verify``.
+   * - R20
+     - After a re-size the fault patches no longer apply; the fault item fails, its listed miss
+       excuses it and CI stays green.
+     - high
+     - ``make size`` regenerates the patches; a test applies every patch to the committed tree.
+     - ``tests/faults.test`` (every patch applies with no offset and no fuzz and changes only its
+       own device; a stale, a shifted, an unmarked, a missing and a garbled patch are refused).
+       Regeneration by ``make size``: ``drovel:engine``.
+   * - R21
+     - At fs_125 with a 60 um lvt footer the swept cell's own current lifts vgnd from 33 to 528 mV,
+       so hold SNM reads 95 mV with vgnd floating and 330 mV with it held.
+     - high
+     - The floating figure is the row's; the held one is printed beside it; the second method
+       also runs at fs_125 in hold.
+     - Not built: ``drovel:snm``, ``bcam16:spec:hold_snm``.
+   * - R22
+     - Slots of 2 GB let eight extracted-array runs of about 3 GB start in 23 GB, and the 2-core
+       stage budgets summed to 63 min.
+     - medium
+     - Slots of 3 GB until the peak is measured, set in one place; budgets of 57 min on 2 cores;
+       fault builds remake only what their row needs.
+     - ``.ci/run`` prints the minutes of each stage. The slots: ``drovel:slots``.
+   * - R23
+     - A leakage fit at the cell's sizes misplaces the footer's vgnd: off-current per um differs
+       0.6x to 5.7x between the cell's and the footer's fingers at 125 C.
+     - medium
+     - The fit covers the footer's finger widths in every bin of its range, states its error over
+       sizes too, and refuses sizes outside it.
+     - Not built: ``drovel:hand_equations``.
 
-Case 1: standby entry order
-===========================
+2. Studies
+==========
 
-**Case.** Only wake-up has a defined order. In the mirror order (A: wake falls at 1.8 V, then vdd
-falls to 0.9 V), vgnd can settle high at 1.8 V, and when vdd falls the cells briefly lose their
-headroom. Proposed order (B): vdd falls to 0.9 V with wake = 1, then wake falls.
+The second review's cases were run on the smallest circuit that shows each. Every study runs on
+the xschem netlist of ``bcam_cell`` at the first sizing (hvt pull-ups 0.44/0.165, pull-downs
+1.21/0.165, access 2 x 0.42/0.18, lvt search stack 0.42/0.15), not on an extracted one, with the
+kit's combined models, gmin 1e-15 and signoff's start-up lines (``set ngbehavior=hsa``,
+``set ng_nomodcheck``, ``set num_threads=1``). The runner copies each deck variant and the cell
+into ``build/study/RUN/``. The only ideal elements are sources, among them wake = v(vdd) * wen as
+a behavioural source; every switch is a transistor. ``study/review/run.sh all`` reran every study
+below from this tree and reproduced every figure in the tables.
 
-**Simulation.** Deck ``bench/study/standby_entry.sp``. A column of 16 cells shares one vgnd, with
-one footer from vgnd to vss whose gate is wake. A checkerboard is stored by ``.ic``. bl = blb = vdd,
-and wl = sl = slb = ml = 0. vdd slews at 1 V/us and the wake edges take 10 ns. The sequence is
-idle 1 us, then entry, 20 ms of standby, wake-up (vdd to 1.8 V, then wake to 1 after 0.1 us), then
-idle 1 us. In order A, vdd falls 1 ms after wake.
+2.1 Standby entry order
+-----------------------
 
-Quantities in the tables:
+A column of 16 cells shares one vgnd over one footer (gate wake) and stores a checkerboard;
+bl = blb = vdd and wl = sl = slb = ml = 0. vdd slews at 1 V/us and the wake edges take 10 ns. Order
+A drops wake at 1.8 V, lets vgnd settle for 1 ms (three times the slowest 99% settling time) and
+then drops vdd. Order B drops vdd with wake = 1, then wake. Standby lasts 20 ms and ends with the
+same wake-up in both orders. It is rerun with ``study/review/run.sh settle``,
+``study/review/run.sh standby_entry`` and ``study/review/run.sh sweep``.
 
-- headroom_v = v(vdd) - v(vgnd).
-- dq_v = the least ``|v(q) - v(qb)|`` over the 16 cells.
-- flips = the number of cells whose sign after wake-up differs from the stored one.
+The table gives the least of vdd - vgnd over the run, the least ``|v(q) - v(qb)|`` over the 16
+cells, and the number of cells whose sign differs after wake-up. lvt60 is nfet_01v8_lvt
+10 x 6 um and std5 is nfet_01v8 10 x 0.5 um.
 
-Commands: ``bench/study/run.sh settle``, ``bench/study/run.sh standby_entry`` and
-``bench/study/run.sh sweep``.
+====== ====== ===== ============== ======== =====
+Footer Corner Order headroom_min_v dq_min_v flips
+====== ====== ===== ============== ======== =====
+lvt60  fs_125 A     0.867          0.867    0
+lvt60  fs_125 B     0.867          0.867    0
+lvt60  ff_125 A     0.895          0.895    0
+lvt60  ff_125 B     0.895          0.895    0
+std5   fs_125 A     -0.333         0.000    9
+std5   fs_125 B     0.268          0.000    8
+std5   ff_125 A     0.745          0.745    0
+std5   ff_125 B     0.745          0.745    0
+====== ====== ===== ============== ======== =====
 
-vgnd settling at 1.8 V with wake = 0 (mode 2, runs ``settle_<corner>_<footer>``):
+A sweep of a 10-finger nfet_01v8 footer of wf um at fs_125 shows where the order matters.
 
-================ ======= ============ ======== ======== =====================================
-Footer           Corner  vgnd_final_v t90_us   t99_us   Note
-================ ======= ============ ======== ======== =====================================
-lvt 10 x 6 um    fs_125  0.067        18       34
-lvt 10 x 6 um    ff_125  0.009        1.9      2.6
-std 10 x 0.5 um  fs_125  1.436        182      292      cells collapse at 1.8 V (dq 0 V)
-std 10 x 0.5 um  ff_125  0.530        155      327
-================ ======= ============ ======== ======== =====================================
+===== ========================== ========================== ===========
+wf_um A: least headroom / dq, V  B: least headroom / dq, V  flips A / B
+===== ========================== ========================== ===========
+1.0   -0.339 / 0.000             0.272 / 0.000              7 / 8
+1.5   -0.289 / 0.000             0.299 / 0.210              7 / 0
+2.0   -0.065 / 0.000             0.363 / 0.355              6 / 0
+2.5   0.127 / 0.131              0.455 / 0.454              0 / 0
+3.0   0.284 / 0.298              0.534 / 0.533              0 / 0
+===== ========================== ========================== ===========
 
-The settle time used in order A is 1 ms, three times the slowest t99. Standby of 20 ms is long
-enough: in every entry and sweep run, vgnd is the same 10 ms before the end of standby as at the
-end.
+The case held. With 15 to 20 um footers order A loses 6 to 7 bits and order B keeps all of them.
+The cells survive 1.8 V with wake = 0 (dq 0.46 to 0.65 V) and collapse at the end of the vdd ramp,
+when vgnd stands above vdd. Neither plan footer shows it: the 60 um lvt footer holds vgnd at 67 mV
+(fs_125) at 1.8 V, and the 5 um footer loses the data at fs_125 in both orders. A collapsed column
+resolves at random, so any flip count above zero means the data is gone. A step check (tmax 0.2 us
+instead of 2 us, reltol 1e-4, ``study/review/run.sh check_tmax``) moved no figure by more than 3 mV.
+In both orders vgnd rises to 0.24 to 0.31 V (lvt60) during wake-up, while vdd rises with the footer
+still off.
 
-The two footers from the plan (runs ``entry_<order>_<corner>_<footer>``):
+2.2 Floating ml through a long evaluation window
+------------------------------------------------
 
-====== ====== ===== =========== ============ ============== ======== ========== ============== =====
-Footer Corner Order vgnd_pre_v  vgnd_post_v  headroom_min_v dq_min_v vgnd_sb_v  vgnd_wu_peak_v flips
-====== ====== ===== =========== ============ ============== ======== ========== ============== =====
-lvt60  fs_125 A     0.067       -0.109       0.867          0.867    0.033      0.310          0
-lvt60  fs_125 B     0.000       0.000        0.867          0.867    0.033      0.310          0
-lvt60  ff_125 A     0.009       -0.062       0.895          0.895    0.005      0.242          0
-lvt60  ff_125 B     0.000       0.000        0.895          0.895    0.005      0.242          0
-std5   fs_125 A     1.436       1.233        -0.333         0.000    0.632      1.216          9
-std5   fs_125 B     0.000       0.000        0.268          0.000    0.632      1.216          8
-std5   ff_125 A     0.530       0.128        0.745          0.745    0.155      0.560          0
-std5   ff_125 B     0.000       0.000        0.745          0.745    0.155      0.560          0
-====== ====== ===== =========== ============ ============== ======== ========== ============== =====
+One ml carries 16 cells storing a checkerboard, and the search data equal the stored data, so every
+m3 is off. A pfet_01v8 of 0.42/0.15 precharges ml until 2 ns and se rises at 2.2 ns; there is no
+keeper. Row mlw carries 10 fF of estimated wiring and row ml0 none. It is rerun with
+``study/review/run.sh ml_float``.
 
-- vgnd_pre_v and vgnd_post_v are vgnd at the start and at the end of the 0.9 us vdd ramp down.
-- vgnd_sb_v is vgnd at the end of standby.
-- vgnd_wu_peak_v is the peak of vgnd during wake-up.
-- lvt60 is nfet_01v8_lvt, 10 x 6 um. std5 is nfet_01v8, 10 x 0.5 um.
-- In a collapsed column (dq 0 V) the flip count depends on how the metastable cells resolve, so
-  any count above zero means the data is gone.
+======== ====== ========= ======= ======= ========
+Corner   Row    v_100ns_v v_1us_v v_1ms_v t150_ns
+======== ====== ========= ======= ======= ========
+ff_125   mlw    1.780     1.571   1.243   593
+ff_125   ml0    n/a       n/a     1.243   171
+fs_125   mlw    1.807     1.797   1.798   never
+tt_27    mlw    1.823     1.822   1.217   190980 
+======== ====== ========= ======= ======= ========
 
-With neither plan footer does the order change the result. The 60 um lvt footer keeps vgnd at
-67 mV (fs_125) or 9 mV (ff_125) at 1.8 V with wake = 0, so the two orders give the same least
-headroom. The 5 um footer loses the data at fs_125 in both orders and keeps it at ff_125 in both.
-At ff_125 vgnd was 0.53 V when vdd began to fall, but it fell with vdd by coupling, through the
-pull-downs whose gates sit on the falling high nodes, to 0.13 V by the end of the ramp.
+The case did not hold at this sizing for windows up to 1 us with a mid-rail sense. t150 is the time
+from se until ml is 150 mV below vdd. At ff_125 ml settles at 1.24 V, where the precharge pfet's
+off-current balances the m3 devices, so a 0.9 V trip keeps 340 mV of margin forever; a sense that
+trips above about 1.42 V fails the 150 mV margin within 1 us. In these models fs is not a fast
+corner for nfet_01v8_lvt (vth0 is 27 mV above tt), so ff_125 is the worst corner for m3. The figure
+depends on the window length, the sense trip and parts not yet drawn (the precharge pfet and the
+standby ml clamp), which the droop bench must therefore include.
 
-Sweep of an nfet_01v8 footer of 10 fingers of wf um at fs_125 (runs
-``sweep_<order>_fs_125_stdw<wf>``):
+2.3 Stored data in DC operating points
+--------------------------------------
 
-====== ======================= ========================== ========================== ================
-wf_um  A: vgnd / dq at end of  A: least headroom / dq, V  B: least headroom / dq, V  flips A / B
-       1.8 V settle, V
-====== ======================= ========================== ========================== ================
-0.5    1.436 / 0.000           -0.333 / 0.000             0.268 / 0.000              7 / 8
-1.0    1.416 / 0.132           -0.339 / 0.000             0.272 / 0.000              7 / 8
-1.5    1.333 / 0.456           -0.289 / 0.000             0.299 / 0.210              **7 / 0**
-2.0    1.147 / 0.653           -0.065 / 0.000             0.363 / 0.355              **6 / 0**
-2.5    0.993 / 0.807           0.127 / 0.131              0.455 / 0.454              0 / 0
-3.0    0.868 / 0.932           0.284 / 0.298              0.534 / 0.533              0 / 0
-====== ======================= ========================== ========================== ================
+One cell per supply and initial condition at tt_27, vgnd = vss, bl = blb = vdd, q = 1 asked for.
+It is rerun with ``study/review/run.sh op_ic``.
 
-- In order A the least headroom always comes at the end of the vdd ramp (t = 1.0019 ms). In
-  order B it is the settled standby value.
-- wf 0.75 (runs ``sweep_*_stdw0.75``) behaves like 0.5 and 1.0: both orders lose the data.
-- wf 0.5 is the same circuit as std5. Its flip count in order A (7) differs from the std5 run's
-  (9) because a collapsed column resolves at random; a first run on a hand netlist of the same
-  sizes gave other counts again (14 and 4), with every voltage in these tables equal to 1 mV.
-- Step check: run ``check_tmax`` (std5, ff_125, order A) with tmax 0.2 us instead of 2 us and
-  reltol 1e-4 gives the same figures to within 3 mV.
+===== ============== ======== ========= ===============
+vdd   Initial cond.  q_v      qb_v      idd_a
+===== ============== ======== ========= ===============
+1.8   .ic only       0.726    0.726     9.48e-06
+1.8   .nodeset       1.800    0.000     2.03e-12
+1.8   neither        0.726    0.726     9.48e-06
+0.9   .ic only       0.388    0.388     2.39e-09
+0.9   .nodeset       0.900    0.000     5.26e-14
+0.9   neither        0.388    0.388     2.39e-09
+===== ============== ======== ========= ===============
 
-**Verdict: held.** With an nfet_01v8 footer of 15 to 20 um at fs_125, order A loses 6 to 7 of the
-16 bits while order B keeps all of them. The cells survive 1.8 V with wake = 0 (dq 0.46 to 0.65 V)
-and collapse at the end of the vdd ramp, when vgnd stands above vdd. At 25 to 30 um, order A still
-cuts the least dq to 0.13 to 0.30 V, against 0.45 to 0.53 V in order B. A DC hold SNM at 0.9 V
-sees only the settled state, which is order B's. Hold SNM itself was not measured at these
-footers.
-
-The case did not show with the plan's 60 um lvt footer at fs_125 or ff_125. The footer stage picks
-the least-leakage footer that keeps hold SNM. That footer may lie near the window where order A
-fails; this was not simulated.
-
-Whose rule it is:
-
-- Standby controller and mode table: entry is vdd to vret with wake = 1, then wake = 0. Wake-up is
-  unchanged.
-- Column and footer sizing: a standby-cycle transient on bcam_column at fs_125 and ff_125.
-
-A side effect to know: in both orders, vgnd rises to 0.24 to 0.31 V (lvt60) during wake-up, while
-vdd rises with the footer still off. The cells then have at least their standby headroom.
-
-Case 2: ml floating through a long evaluation window
-====================================================
-
-**Case.** During a search, ml floats. 16 off m3 devices leak it down, fastest at ff_125. The
-evaluation window has no length, so the full-match margin can pass on a short window while a
-controller that holds se for longer fails.
-
-**Simulation.** Deck ``bench/study/ml_float.sp``, run with ``bench/study/run.sh ml_float``.
-
-- One ml carries 16 cells storing a checkerboard. The search data equal the stored data, so every
-  g is held low.
-- vdd = 1.8 V and vgnd = vss.
-- A pfet_01v8 0.42/0.15 precharges ml and is switched off at 2 ns; se rises at 2.2 ns.
-- ml has no keeper.
-- Two rows run side by side. mlw has 10 fF of wiring, an estimate (16 cells x about 4 um x about
-  0.15 fF/um, plus a sense gate). ml0 has no wiring: only the 16 m3 drains and the precharge
-  drain.
-- Times are counted from se at 50 %; v_10ns_v to v_1ms_v are v(ml) that long after se. "never"
-  means the level was not reached within the 1 ms run (the deck prints -1). The deck prints
-  these voltages for mlw only, and v_1ms_v for both rows.
-
-======== ====== ====== ======== ========= ======= ======= ======= ======== ========
-Corner   Row    v_se_v v_10ns_v v_100ns_v v_1us_v v_1ms_v t150_ns t1v05_ns thalf_ns
-======== ====== ====== ======== ========= ======= ======= ======= ======== ========
-ff_125   mlw    1.827  1.821    1.780     1.571   1.243   593     never    never
-ff_125   ml0    n/a    n/a      n/a       n/a     1.243   171     never    never
-fs_125   mlw    1.827  1.823    1.807     1.797   1.798   never   never    never
-tt_27    mlw    1.823  1.823    1.823     1.822   1.217   190 980 never    never
-tt_27    ml0    n/a    n/a      n/a       n/a     0.869   64 434  491 400  845 993
-======== ====== ====== ======== ========= ======= ======= ======= ======== ========
-
-- Runs: ``ml_float_ff_125``, ``ml_float_fs_125`` and ``ml_float_tt_27``.
-- t150 is the time for ml to reach 1.65 V (150 mV below vdd). t1v05 is 1.05 V (a vdd/2 trip plus
-  the 150 mV margin). thalf is 0.9 V.
-- v_se_v is above 1.8 V because of feedthrough from mlpre_b and sl.
-- At ff_125, ml settles at 1.24 V, where the precharge pfet's off current balances the m3
-  devices.
-- In these models fs is not a fast corner for nfet_01v8_lvt: vth0 is 27 mV above tt. So ff_125 is
-  the worst corner for m3.
-
-**Verdict: did not hold at this sizing for windows up to 1 us with a mid-rail sense.**
-
-- At ff_125 a full-match ml loses 20 to 47 mV in 100 ns and 230 to 260 mV in 1 us.
-- Against a 0.9 V trip, the margin stays at or above 670 mV at 1 us. It stays at 340 mV forever,
-  because ml settles at 1.24 V.
-- Without wiring, ml loses 150 mV in 171 ns. A sense whose trip is above about 1.42 V fails the
-  150 mV margin within 1 us.
-- At tt_27, an ml without wiring falls below 0.9 V after 0.85 ms.
-
-The figure therefore depends on:
-
-- the window length, beyond about 0.2 to 0.6 us at ff_125;
-- the sense trip;
-- parts that are not built: the precharge pfet's width, and the standby ml clamp, which adds one
-  more pull-down.
-
-Whose rule it is: the ml_sense specification (latest match sampling time, keeper if needed) and
-the search benches. The droop bench runs to that latest time and holds the whole dip.
-
-Case 3: .ic and DC operating points
-===================================
-
-**Case.** ngspice's ``.ic`` sets the initial solution of a transient, not ``.op``. A leakage bench
-built from two ``.op`` points with ``.ic`` data may therefore measure cells sitting at q = qb.
-
-**Simulation.** Deck ``bench/study/op_ic.sp``, run with ``bench/study/run.sh op_ic`` (run
-``op_ic``), at tt_27. One cell on its own supply for each combination of vdd (1.8 V and 0.9 V)
-and initial condition (``.ic`` only, ``.nodeset``, neither). vgnd = vss, bl = blb = vdd, and
-wl = sl = slb = ml = 0. q = 1 is asked for. idd_a is the current from the cell's supply, bitlines
-included.
-
-===== ============== ======== ========= ============ ===============================
-vdd   Initial cond.  q_v      qb_v      idd_a        At the transient's t = 0
-===== ============== ======== ========= ============ ===============================
-1.8   .ic only       0.726    0.726     9.48e-06     q 1.8, qb 0 (.ic applied)
-1.8   .nodeset       1.800    1.6e-09   2.03e-12     q 1.8, qb 0
-1.8   neither        0.726    0.726     9.48e-06     q = qb = 0.726
-0.9   .ic only       0.388    0.388     2.39e-09     q 0.9, qb 0
-0.9   .nodeset       0.900    2.0e-11   5.26e-14     q 0.9, qb 0
-0.9   neither        0.388    0.388     2.39e-09     q = qb = 0.388
-===== ============== ======== ========= ============ ===============================
-
-**Verdict: held.** With ``.ic`` only, ``.op`` returns the metastable point q = qb, the same as with
-no initial condition. The cell then draws crossover current: 4.7 million times its leakage with
-data held at 1.8 V, and 45 000 times at 0.9 V. The standby ratio from those points is 2.5e-4, which
-passes the 0.25 limit with no data stored. With ``.nodeset`` the ratio is 0.026.
-
-Whose rule it is: the leakage bench and the column leakage split bench. Both operating points get
-``.nodeset`` on every q and qb, and a cell that does not hold its sign at full swing fails the
-bench.
-
-Aside: compatibility mode
--------------------------
-
-The same deck without ``set ngbehavior=hsa`` (``bench/study/run.sh op_ic_nohsa``, run
-``op_ic_nohsa``) gives the same metastable points. The leakage with data held is different:
-5.25e-12 A at 1.8 V and 8.27e-13 A at 0.9 V, against 2.03e-12 A and 5.26e-14 A with hsa. The
-ratio is 0.158 against 0.026. The difference does not come from gmin (1e-12 to 1e-18 was tried)
-or from junction areas (ad/as/pd/ps removed). Both checks were made on throwaway copies of the
-deck that were not kept. Its cause has not been found.
-
-Leakage figures therefore depend on the ``.spiceinit``, and a bench must run with signoff's
-``.spiceinit``.
+The case held. With .ic only, .op returns the metastable point, the same as with no initial
+condition, and the cell draws crossover current. The standby ratio from those points is 2.5e-4,
+which passes the 0.25 limit with no data stored; with .nodeset it is 0.026. The same deck without
+``set ngbehavior=hsa`` (``study/review/run.sh op_ic_nohsa``) finds the same metastable points but
+5.25e-12 A and 8.27e-13 A with data held, a ratio of 0.158. gmin from 1e-12 to 1e-18 and removing
+the junction areas did not explain the difference, so every leakage bench runs under signoff's
+start-up lines.
