@@ -1,7 +1,6 @@
-# Drovel: build every netlist and layout from design/sizing.tcl, test, and sign off.
-#   make            netlists, layouts, then the whole sign-off (signoff run)
-#   make test       tests/all.tcl
-# Netlists and layouts depend on design/sizing.tcl alone (design review R14).
+# ==================================================================================================
+# Makefile -- netlists, layouts, tests and sign-off
+# ==================================================================================================
 
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
@@ -19,9 +18,9 @@ all: netlists layout signoff
 netlists: $(NETLISTS)
 layout: $(GDS)
 
-# xschem: numeric sizes from design/sizing.tcl through tcleval(); one run per cell. xschem exits 0
-# even when a tcleval() fails (it writes "?"), so the netlist is checked here: every value a number,
-# a .subckt of the cell; otherwise it is deleted and the build fails.
+# --- netlists (xschem) ----------------------------------------------------------------------------
+# xschem exits 0 even when a tcleval() fails and writes "?" in its place, so every value of the
+# netlist is checked for a number here; a netlist that fails is deleted.
 build/netlist/%.spice: xschem/%.sch xschem/%.sym design/sizing.tcl
 	@mkdir -p build/netlist build/log $(HOME)/.xschem
 	@rm -f $@
@@ -33,8 +32,9 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym design/sizing.tcl
 	  echo "$@: a value is not a number (tcleval failed: sizing.tcl not sourced?)"; exit 1; fi
 	@grep -q "^\.subckt $* " $@ || { rm -f $@; echo "$@: no .subckt $* (top_is_subckt?)"; exit 1; }
 
-# Magic: the generator draws the cell from design/sizing.tcl and writes .mag and GDS. The build
-# fails when Magic corrects a parameter ("must be >=", R7) or reports a Tcl error.
+# --- layouts (Magic) ------------------------------------------------------------------------------
+# Magic's generators raise a parameter below the kit's minimum silently, only saying "must be >="
+# in the log, so such a line fails the build.
 build/gds/%.gds: layout/%.tcl design/sizing.tcl
 	@mkdir -p build/gds build/mag build/log
 	@rm -f $@ build/mag/$*.mag
@@ -44,6 +44,7 @@ build/gds/%.gds: layout/%.tcl design/sizing.tcl
 	@! grep -n -i "^error\|invalid command\|can't read" build/log/$*.magic.log
 	@test -s $@ && test -s build/mag/$*.mag || { tail -20 build/log/$*.magic.log; exit 1; }
 
+# --- tests and sign-off ---------------------------------------------------------------------------
 test:
 	tclsh tests/all.tcl
 

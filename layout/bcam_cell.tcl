@@ -1,28 +1,32 @@
-# layout/bcam_cell.tcl -- Magic generator of bcam_cell, the 9T BCAM bitcell, from design/sizing.tcl.
-#
-#   cd build/mag && magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#       ../../layout/bcam_cell.tcl          (make layout)
-# writes build/mag/bcam_cell.mag and build/gds/bcam_cell.gds. Painted geometry, no kit cell.
-#
-# Floor plan (x right, y up; all devices have vertical poly, diffusion strips run in x):
-#   top edge     ntap + vdd rail (m1), shared with the cell mirrored above (taps 95 nm from the edge)
-#   pfet strip   [q] pu1 [vdd] pu2 [qb]                          (nwell, hvt)
+# ==================================================================================================
+# bcam_cell.tcl -- Magic generator of the 9T bitcell
+# ==================================================================================================
+# Painted geometry, sizes from design/sizing.tcl. Magic runs it in build/mag, where it saves
+# bcam_cell.mag, and it writes build/gds/bcam_cell.gds.
+
+# --- floor plan -----------------------------------------------------------------------------------
+# x right, y up; every poly line is vertical and diffusion strips run in x. Coordinates are integer
+# nm on the 5 nm grid.
+#   top edge     ntap + vdd rail (m1), shared with the cell mirrored above
+#   pfet strip   [q] pu1 [vdd] pu2 [qb]                          (in the n-well)
 #   upper gap    cross-coupling on li: q -> P_q at y_a, qb -> P_qb at y_b; wl (m1) across
 #   storage      [q'] ax1 [bl] ax1 [q] pd1 [vgnd] pd2 [qb] ax2 [blb] ax2 [qb']
 #   lower gap    ml (m1) across
-#   search       [sl] m1 [g] m2 [slb]    [ml] m3 [vss]            (lvt)
-#   bottom edge  ptap + vss rail (m1), shared with the cell mirrored below (taps 95 nm from the edge)
+#   search       [sl] m1 [g] m2 [slb]    [ml] m3 [vss]
+#   bottom edge  ptap + vss rail (m1), shared with the cell mirrored below
 # P_qb (gate of pu1, pd1, m1) and P_q (gate of pu2, pd2, m2) are single vertical poly lines.
-# bl, blb, sl, slb, vgnd run vertically on m2 across the cell; wl, ml, vdd, vss horizontally on m1.
-# Coordinates are integers in nm; every edge lands on the 5 nm grid.
+# bl, blb, sl, slb and vgnd run on m2 across the cell; wl, ml, vdd and vss on m1.
+# The taps sit 95 nm inside the top and bottom edges, so mirrored neighbours tile clean.
 
+# --- sizes ----------------------------------------------------------------------------------------
 namespace eval bcam_layout {
     variable here [file dirname [file normalize [info script]]]
 }
 source [file join $::bcam_layout::here .. design sizing.tcl]
 
+# --- rules and drawing procs ----------------------------------------------------------------------
 namespace eval bcam_layout {
-    # Rules used (sky130, nm).
+    # sky130 rules used, nm
     variable CW   170   ;# licon / mcon size
     variable CG    55   ;# diffusion contact to gate
     variable CEND 285   ;# diffusion end with a contact: 60 + 170 + 55
@@ -31,7 +35,7 @@ namespace eval bcam_layout {
     variable VREG 400   ;# vgnd region: wide enough for the offset poly contacts above it
     variable MARG 135   ;# half the diffusion spacing, at the cell's left and right edges
 
-    # um (from sizing.tcl) to nm, refusing values off the 5 nm grid.
+    # um to nm, refusing values off the 5 nm grid
     proc nm {um} {
         set v [expr {round($um * 1000.0)}]
         if {abs($v - $um * 1000.0) > 1e-6 || $v % 5 != 0} {
@@ -41,7 +45,7 @@ namespace eval bcam_layout {
     }
     proc dev {d k} { return [set ::sizing::${d}_$k] }
 
-    # Paint a rectangle, corners in nm.
+    # rectangle, corners in nm
     proc r {layer x1 y1 x2 y2} {
         foreach v [list $x1 $y1 $x2 $y2] {
             if {$v % 5 != 0} { error "bcam_cell layout: $layer edge $v nm off the 5 nm grid" }
@@ -111,7 +115,7 @@ namespace eval bcam_layout {
             }
         }
 
-        # ---- x plan of the storage strip ----------------------------------------------------
+        # --- x plan of the storage strip ----------------------------------------------------------
         set x [expr {$MARG}]
         set sx0 $x
         set gates1 {} ;# left edges of ax1 fingers, left to right
@@ -154,7 +158,7 @@ namespace eval bcam_layout {
         incr x $CEND
         set sx1 $x
 
-        # ---- x plan of the search strip: [sl] m1 [g] m2 [slb]   [ml] m3 [vss] ---------------
+        # --- x plan of the search strip: [sl] m1 [g] m2 [slb]   [ml] m3 [vss] ---------------------
         set slx [expr {$x1L - $CEND}]
         set gx1 [expr {$x1L + $m1l}]
         set gx2 $x2L
@@ -167,7 +171,7 @@ namespace eval bcam_layout {
         set W [expr {max($sx1, $ix1) + $MARG}]
         set W [expr {($W + 4) / 5 * 5}]
 
-        # ---- y plan -------------------------------------------------------------------------
+        # --- y plan -------------------------------------------------------------------------------
         set yr1 310                        ;# ptap and vss rail: 0 .. 310
         set ygc [expr {$yr1 + 235 + 85}]   ;# poly contact of m3 (g), 235 from the p tap
         set ym0 [expr {$ygc + 85 + 190}]   ;# search strip
@@ -184,7 +188,7 @@ namespace eval bcam_layout {
         set yt0 [expr {$yp1 + 270}]        ;# ntap and vdd rail
         set H [expr {$yt0 + 310}]
 
-        # ---- substrate tap and vss rail -------------------------------------------------------
+        # --- substrate tap and vss rail -----------------------------------------------------------
         r psd 0 0 $W $yr1
         set tapx {}
         for {set tx 200} {$tx + 170 <= $W - 200} {incr tx 500} { lappend tapx $tx }
@@ -195,7 +199,7 @@ namespace eval bcam_layout {
         r li 0 0 $W 265
         r m1 0 0 $W $yr1
 
-        # ---- n-well, n tap and vdd rail -------------------------------------------------------
+        # --- n-well, n tap and vdd rail -----------------------------------------------------------
         r nwell 0 [expr {$yp0 - 180}] $W [expr {$H + 180}]
         r nsd 180 $yt0 [expr {$W - 180}] $H
         foreach tx $tapx {
@@ -206,7 +210,7 @@ namespace eval bcam_layout {
         r li 180 [expr {$H - 265}] [expr {$W - 180}] $H
         r m1 0 $yt0 $W $H
 
-        # ---- storage strip --------------------------------------------------------------------
+        # --- storage strip ------------------------------------------------------------------------
         set stepL [expr {$qx + 80}]
         set stepR [expr {$qbx + $QREG - 80}]
         r ndiff $sx0 $ys0 $sx1 $yax1
@@ -247,7 +251,7 @@ namespace eval bcam_layout {
         contacts ndc $vcx $ys0 $ys1
         contacts ndc $qbcx $ys0 $ys1
 
-        # ---- pfet strip ----------------------------------------------------------------------
+        # --- pfet strip ---------------------------------------------------------------------------
         set pqx [expr {$x1L - $CEND}]
         set pqbx [expr {$x2L + $pu2l + $CEND}]
         r pdiff $pqx $yp0 $pqbx $yp1
@@ -264,7 +268,7 @@ namespace eval bcam_layout {
             error "bcam_cell layout: q/qb contacts of the pfet and storage strips do not line up"
         }
 
-        # ---- search strip ---------------------------------------------------------------------
+        # --- search strip -------------------------------------------------------------------------
         r ndiff $slx $ym0 [expr {$slbx + $CEND}] [expr {$ym0 + $m1w}]
         r poly $x1L [expr {$ym0 - 130}] [expr {$x1L + $m1l}] $ym1
         r poly $x2L [expr {$ym0 - 130}] [expr {$x2L + $m2l}] $ym1
@@ -292,7 +296,7 @@ namespace eval bcam_layout {
         r poly [expr {$gpcx - 80}] [expr {$ygc - 135}] [expr {$m3L + $m3l}] [expr {$ygc + 135}]
         r pc $gpcx [expr {$ygc - 85}] [expr {$gpcx + $CW}] [expr {$ygc + 85}]
 
-        # ---- local interconnect -----------------------------------------------------------------
+        # --- local interconnect -------------------------------------------------------------------
         # q: storage q contacts up to the pfet q contact; q' (if any) up to y_a; q across at y_a
         set qtop [expr {$pcy + $CW}]
         set qbot [expr {[lindex $ysq 0] - 80}]
@@ -338,9 +342,9 @@ namespace eval bcam_layout {
             }
         }
 
-        # ---- wl: poly bars over the ax fingers, contacts at y_b (ax1) and y_a (ax2) ------------
-        # Two fingers: the contact sits on the bar over the bitline region between them. One finger
-        # (the planted half-access fault): beside the gate, away from the q/qb contacts.
+        # --- wl: poly bars over the ax fingers, contacts at y_b (ax1) and y_a (ax2) ---------------
+        # With two fingers the contact sits on the bar over the bitline region between them. With one
+        # (a half-width access device) it sits beside the gate, away from the q and qb contacts.
         foreach {gs L yc side} [list $gates1 $ax1l $yb left $gates2 $ax2l $ya right] {
             set a [lindex $gs 0]
             set b [expr {[lindex $gs end] + $L}]
@@ -362,7 +366,7 @@ namespace eval bcam_layout {
         }
         r m1 0 [expr {$yw - 115}] $W [expr {$yw + 115}]
 
-        # ---- m2 verticals and their via stacks --------------------------------------------------
+        # --- m2 verticals and their via stacks ----------------------------------------------------
         set m2x [dict create]
         foreach {net cy} [list bl [expr {$cy0 + 85}] blb [expr {$cy0 + 85}]] {
             set cx [lindex [dict get $net_x $net] 0]
@@ -381,13 +385,13 @@ namespace eval bcam_layout {
             r m2 [expr {$xc - 130}] 0 [expr {$xc + 130}] $H
         }
 
-        # ---- ml: m3 drain up to a horizontal m1 line in the lower gap ---------------------------
+        # --- ml: m3 drain up to a horizontal m1 line in the lower gap -----------------------------
         set yml [expr {($ym1 + $ys0) / 2 / 5 * 5}]
         r mcon $ml_cx $m3cy [expr {$ml_cx + $CW}] [expr {$m3cy + $CW}]
         r m1 [expr {$ml_cx - 45}] [expr {$m3cy - 60}] [expr {$ml_cx + $CW + 45}] [expr {$yml + 120}]
         r m1 0 [expr {$yml - 120}] $W [expr {$yml + 120}]
 
-        # ---- labels -----------------------------------------------------------------------------
+        # --- labels -------------------------------------------------------------------------------
         set i 0
         foreach {name layer x y} [list \
             bl m2 [dict get $m2x bl] $yp0 \
@@ -427,6 +431,7 @@ namespace eval bcam_layout {
     }
 }
 
+# --- draw and write -------------------------------------------------------------------------------
 drc off
 snap internal
 cellname rename (UNNAMED) bcam_cell

@@ -1,12 +1,12 @@
-# tests/all.tcl -- Drovel's test suite: every tests/*.test file, each in its own tclsh.
-#
-#   tclsh tests/all.tcl            (make test)
-#
-# A skipped test counts as failed (design review R8): a missing ngspice or xschem fails the suite.
-# A failing test whose name is listed in signoff/pending as `drovel:miss:NAME` is a listed miss:
-# it runs and prints, and is excused by that name only; a listed miss that passes fails the suite,
-# so that its row is removed. The last line printed is "N passed, N failed".
+# ==================================================================================================
+# all.tcl -- test suite runner, each test file in its own tclsh
+# ==================================================================================================
+# A skipped test counts as failed, so a missing ngspice or xschem fails the suite. A failing test
+# listed in signoff/pending as drovel:miss:NAME runs and prints and is excused by that name only; a
+# listed miss that passes fails the suite, so that its row is removed. The last line printed is
+# "N passed, N failed".
 
+# --- suite set-up ---------------------------------------------------------------------------------
 package require tcltest 2.5
 namespace eval ::drovel_tests {
     variable here [file normalize [file dirname [info script]]]
@@ -21,7 +21,9 @@ file mkdir [file join $::drovel_tests::root build tests tmp]
     -tmpdir [file join $::drovel_tests::root build tests tmp] -verbose {body pass skip error}
 if {[llength $argv]} { ::tcltest::configure {*}$argv }
 
-# Listed misses: `drovel:miss:NAME reason` rows of signoff/pending.
+# --- listed misses and the tally ------------------------------------------------------------------
+
+# listed misses of signoff/pending
 proc ::drovel_tests::misses {pending} {
     set names {}
     if {![file exists $pending]} { return $names }
@@ -33,8 +35,7 @@ proc ::drovel_tests::misses {pending} {
     return $names
 }
 
-# Count the outcome of every test from tcltest's verbose output. Returns a dict of lists:
-# passed, failed, skipped, errors (test file errors).
+# outcome of every test from the verbose output
 proc ::drovel_tests::tally {text} {
     set r [dict create passed {} failed {} skipped {} errors {}]
     foreach line [split $text \n] {
@@ -51,7 +52,10 @@ proc ::drovel_tests::tally {text} {
     return $r
 }
 
-# Wrap tcltest's runner: run it with its output to a file, print that, then judge it ourselves.
+# --- runner ---------------------------------------------------------------------------------------
+
+# tcltest's runner, judged here
+# Skips and test file errors count as failures here, so tcltest's output is read back and counted.
 rename ::tcltest::runAllTests ::tcltest::DrovelOriginalRunAll
 proc ::tcltest::runAllTests {} {
     ::tcltest::configure -outfile $::drovel_tests::log

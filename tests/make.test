@@ -1,5 +1,7 @@
-# tests/make.test -- netlists and layouts are built from design/sizing.tcl alone and never start a
-# sizing (design review R14).
+# ==================================================================================================
+# make.test -- netlists and layouts never start a sizing
+# ==================================================================================================
+
 source [file join [file dirname [info script]] common.tcl]
 
 proc dry_run {targets} {

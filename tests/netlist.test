@@ -1,8 +1,8 @@
-# tests/netlist.test -- xschem/bcam_cell.sch netlisted by `make netlists` (with an empty HOME):
-# the .subckt ports in the plan's order, the nine devices once each with the model of their flavour,
-# their nets, and numeric W (= w * nf), L, nf and ad/as/pd/ps/nrd/nrs equal to design/sizing.tcl.
-# A missing xschem or a failing build fails (never skips). The checks are procs in ::nlcheck, tested
-# on the small netlists tests/cases/netlist_*.spice.
+# ==================================================================================================
+# netlist.test -- xschem netlist of bcam_cell against the sizing
+# ==================================================================================================
+# The checks are procs in ::nlcheck, tried first on the small netlists tests/cases/netlist_*.spice.
+
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval nlcheck {
@@ -20,12 +20,12 @@ namespace eval nlcheck {
     variable keys {W L nf ad as pd ps nrd nrs}
 }
 
-# True when v is a plain decimal number (no unit suffix, no expression).
+# plain decimal number
 proc nlcheck::num {v} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v
 }
 
-# Logical lines of a spice text: "+" continuations joined, comments and blank lines dropped.
+# logical lines, continuations joined
 proc nlcheck::lines {text} {
     set out {}
     foreach l [split $text \n] {
@@ -40,12 +40,12 @@ proc nlcheck::lines {text} {
     return $out
 }
 
-# Words of one line; a quoted value (k='...') is one word.
+# words of a line, quotes kept whole
 proc nlcheck::words {line} {
     regexp -all -inline {\S+='[^']*'|\S+} $line
 }
 
-# Ports of `.subckt cell ...`; an error when there is none.
+# ports of .subckt CELL
 proc nlcheck::ports {lines cell} {
     foreach l $lines {
         set w [words $l]
@@ -56,8 +56,8 @@ proc nlcheck::ports {lines cell} {
     error "no .subckt $cell"
 }
 
-# Kit instances (X lines): a dict name (X prefix dropped) -> list of {nets model params}, one entry
-# per line, so that a device written twice shows twice.
+# kit instances by name, one entry a line
+# A device written twice shows twice, so that the check can count it.
 proc nlcheck::devices {lines} {
     set d [dict create]
     foreach l $lines {
@@ -73,7 +73,7 @@ proc nlcheck::devices {lines} {
     return $d
 }
 
-# The sizing as a dict dev -> {flavour w l nf}, from ::sizing (load_sizing first).
+# sizing dict from ::sizing
 proc nlcheck::sizing {} {
     set s [dict create]
     foreach d $::sizing::devices {
@@ -82,7 +82,7 @@ proc nlcheck::sizing {} {
     return $s
 }
 
-# What the netlist must hold for one device: W, L, nf and the kit symbol's own formulas.
+# expected W, L, nf and junction sizes
 proc nlcheck::expected {w l nf} {
     set W [expr {$w * $nf}]
     set a [expr {int(($nf + 1) / 2)}]
@@ -93,7 +93,7 @@ proc nlcheck::expected {w l nf} {
         nrd [expr {0.29 / $W}] nrs [expr {0.29 / $W}]
 }
 
-# Everything wrong with the netlist file at path against the sizing dict; {} when it is right.
+# every problem of a netlist file
 proc nlcheck::problems {path sizing} {
     variable cell
     variable ports
@@ -143,7 +143,7 @@ proc nlcheck::problems {path sizing} {
     return $bad
 }
 
-# Instance properties of the .sch: dict name -> {symbol property-text}.
+# instances of a .sch
 proc nlcheck::sch_instances {path} {
     set f [open $path]
     set text [read $f]
@@ -156,7 +156,7 @@ proc nlcheck::sch_instances {path} {
     return $d
 }
 
-# Pin names of a .sym, in the file's order (xschem's .subckt order).
+# pins of a .sym in file order
 proc nlcheck::sym_pins {path} {
     set f [open $path]
     set text [read $f]
@@ -168,7 +168,7 @@ proc nlcheck::sym_pins {path} {
 
 set netlist [file join $::root build netlist bcam_cell.spice]
 set cases [file join $::root tests cases]
-# The sizing the case netlists were written from (the first sizing); independent of sizing.tcl.
+# sizing of the case netlists, apart from sizing.tcl
 set case_sizing {
     pu1 {flavour pfet_01v8_hvt w 0.44 l 0.165 nf 1}  pu2 {flavour pfet_01v8_hvt w 0.44 l 0.165 nf 1}
     pd1 {flavour nfet_01v8 w 1.21 l 0.165 nf 1}      pd2 {flavour nfet_01v8 w 1.21 l 0.165 nf 1}
@@ -178,7 +178,7 @@ set case_sizing {
 }
 proc case {name} { file join $::cases netlist_$name.spice }
 
-# --- the built netlist ---------------------------------------------------------------------
+# --- the built netlist ----------------------------------------------------------------------------
 test netlist-build {make -B netlists, with an empty HOME, writes the netlist} -body {
     set home [file join $::root build tests home_netlist]
     file delete -force $home
@@ -187,7 +187,7 @@ test netlist-build {make -B netlists, with an empty HOME, writes the netlist} -b
     file size $netlist
 } -match regexp -result {^[1-9][0-9]*$}
 
-test netlist-ports {.subckt bcam_cell has the plan's ports in the plan's order} -body {
+test netlist-ports {.subckt bcam_cell has the cell's ports in their fixed order} -body {
     set f [open $netlist]
     set p [nlcheck::ports [nlcheck::lines [read $f]] bcam_cell]
     close $f
@@ -199,7 +199,7 @@ test netlist-sizing {nine devices once each: model, nets, numeric sizes of desig
     nlcheck::problems $netlist [nlcheck::sizing]
 } -result {}
 
-test netlist-sym-pins {the symbol's pins are in the plan's order} -body {
+test netlist-sym-pins {the symbol's pins are in the same order} -body {
     nlcheck::sym_pins [file join $::root xschem bcam_cell.sym]
 } -result {bl blb wl sl slb ml vgnd vdd vss}
 
@@ -216,7 +216,7 @@ test netlist-sch-tcleval {every device sets model, W, L, nf, ad ... nrs by tclev
     set bad
 } -result {}
 
-# --- the checks themselves, on small netlists -----------------------------------------------
+# --- the checks themselves, on small netlists -----------------------------------------------------
 test netlist-num {plain numbers pass; garbled values and expressions do not} -body {
     lmap v {0.84 1 1e-3 -.5 0.8x4 ? 0.42u 'W/nf' {}} { nlcheck::num $v }
 } -result {1 1 1 1 0 0 0 0 0}

@@ -1,13 +1,14 @@
-# tests/ngspice.test -- drovel/lib/ngspice.tcl: corners, deck building, the run folder, and that
-# every failure (no ngspice, an ngspice error, a failed measure, no analysis, a garbled or missing
-# figure) is an error, never 0 or an empty result. Small decks without the kit's models.
+# ==================================================================================================
+# ngspice.test -- bench runner: decks, run folders, failures as errors
+# ==================================================================================================
+
 source [file join [file dirname [info script]] common.tcl]
 source [file join $::root drovel lib ngspice.tcl]
 
 set base [file join $::root build tests ngspice]
 file delete -force $base
 
-# A deck of its own (no kit): one node a at 1 V, one measure that exists.
+# plain deck without the kit
 set plain "* plain\nV1 a 0 1\nR1 a 0 1k\n.tran 1n 10n\n.meas tran ty find v(a) at=5n\n.end\n"
 
 test ngspice-corner {corner names give process and temperature; a bad name is refused} -body {

@@ -1,6 +1,9 @@
-# tests/runner.test -- tests/all.tcl fails the suite when it should (design review R8).
-# Each case copies the runner and the fast sizing suite into a scratch project, adds one test file,
-# and runs it in a fresh tclsh. The added failing cases are deliberate test bugs.
+# ==================================================================================================
+# runner.test -- the suite fails when it should
+# ==================================================================================================
+# Each case copies the runner and the sizing suite into a scratch project, adds one test file and
+# runs it in a fresh tclsh. The added failing cases are deliberate test bugs.
+
 source [file join [file dirname [info script]] common.tcl]
 
 proc scratch_suite {name extra {pending ""}} {

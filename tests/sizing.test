@@ -1,5 +1,7 @@
-# tests/sizing.test -- design/sizing.tcl: every size on the 5 nm grid, every finger >= 0.42 um,
-# only flavours the plan allows at each position (design review R5, R7).
+# ==================================================================================================
+# sizing.test -- grid, minimum width and flavours of the sizing
+# ==================================================================================================
+
 source [file join [file dirname [info script]] common.tcl]
 
 set allowed {
@@ -8,7 +10,7 @@ set allowed {
     m1 {nfet_01v8 nfet_01v8_lvt} m2 {nfet_01v8 nfet_01v8_lvt} m3 {nfet_01v8 nfet_01v8_lvt}
 }
 
-test sizing-devices {sizing.tcl names the nine devices of the plan} -body {
+test sizing-devices {sizing.tcl names the nine devices of the cell} -body {
     lsort [load_sizing]
 } -result [lsort {pu1 pu2 pd1 pd2 ax1 ax2 m1 m2 m3}]
 
@@ -41,7 +43,7 @@ test sizing-flavours {each device has a flavour allowed at its position} -body {
     set bad
 } -result {}
 
-test sizing-access-fingers {ax1 and ax2 have two equal fingers each (R7)} -body {
+test sizing-access-fingers {ax1 and ax2 have two equal fingers each} -body {
     load_sizing
     list $::sizing::ax1_nf $::sizing::ax2_nf [expr {$::sizing::ax1_w == $::sizing::ax2_w}]
 } -result {2 2 1}
@@ -59,7 +61,7 @@ test sizing-scaling {pu, pd, ax sizes are S * W0 and S * 0.15 snapped to 5 nm} -
     set bad
 } -result {}
 
-# The checks themselves, on values just past each limit and on garbled input.
+# --- the checks themselves ------------------------------------------------------------------------
 test sizing-grid-past {a size 1 nm off the grid is refused, one on it passes} -body {
     list [on_grid 0.171] [on_grid 0.1725] [on_grid 0.170] [on_grid 0.42]
 } -result {0 0 1 1}

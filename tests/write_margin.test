@@ -1,7 +1,7 @@
-# tests/write_margin.test -- bench/write_margin.sp (design review R4, R6), run by
-# drovel/lib/ngspice.tcl as signoff runs it: both writes print wm_mv; a cell that cannot flip
-# prints 0, never nothing; the schematic holds the row at tt 27 C; and the figure agrees, at one
-# point, with a second method (a DC sweep, tests/cases/wm_dc_sweep.sp).
+# ==================================================================================================
+# write_margin.test -- write margin bench, its failing cases and second method
+# ==================================================================================================
+
 source [file join [file dirname [info script]] common.tcl]
 source [file join $::root drovel lib ngspice.tcl]
 
@@ -23,15 +23,14 @@ proc agree {figure reference tol} {
     expr {abs($figure - $reference) <= $tol * abs($reference)}
 }
 
-# The schematic netlist, built by `make netlists` (up to date with design/sizing.tcl); a failing build
-# is an error, and so fails the test that needs it.
+# schematic netlist, up to date
 proc schematic {} {
     exec make -C $::root -s netlists 2>@1
     if {![file exists $::netlist]} { error "make netlists wrote no $::netlist" }
     return $::netlist
 }
 
-# The bench at a corner, once for each netlist and corner in this file.
+# bench run, once a netlist and corner
 proc wm_run {cells corner} {
     global wm_cache
     if {![info exists wm_cache($cells,$corner)]} {
@@ -40,7 +39,7 @@ proc wm_run {cells corner} {
     return $wm_cache($cells,$corner)
 }
 
-# A copy of the bench with FROM replaced by TO (each must occur), in a run folder of its own.
+# bench copy with FROM replaced by TO
 proc mutant {tag from to} {
     set f [open $::bench]
     set text [read $f]

@@ -1,4 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------------------------------------
+* bcam_cell.sym -- symbol of the 9T binary CAM cell
+* ------------------------------------------------------------------------------------------------
 }
 G {}
 K {type=subcircuit

@@ -1,19 +1,13 @@
-# drovel/lib/ngspice.tcl -- run a bench deck on a cell netlist at a corner, and read its figures.
-#
-# One run folder a run (under build/), one thread a run (num_threads=1), the kit's fixed seed.
-# The deck is built as signoff builds it: title, the kit's section for the corner, .temp, seed 1, the cell
-# netlist, the bench's body with {vdd} replaced, then .param vdd and the corner's parameters.
-# Every failure is an error, never 0 or an empty result: no ngspice, an ngspice error or a non-zero
-# exit, a measure that failed (unless listed in may_fail), no analysis run, a figure line whose
-# value is not a number, a figure that is missing or printed a wrong number of times.
-#
-#   set c [ngspice::corner tt_27]
-#   set v [ngspice::simulate bench/write_margin.sp build/netlist/bcam_cell.spice $c build/tests/wm]
-#   ngspice::least [ngspice::figure $v wm_mv 2]
+# ==================================================================================================
+# ngspice.tcl -- bench runs at a corner and their figures
+# ==================================================================================================
+# Decks are built as signoff builds them, one run folder and one thread a run. Every failure is an
+# error, never a 0 or an empty result: a missing ngspice, an error line in the log, a failed measure
+# not listed in may_fail, no analysis, a garbled figure, or a figure printed a wrong number of times.
 
 namespace eval ngspice {
     variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
-    # Lines of an ngspice log that make its results worthless.
+    # log lines that void a run
     variable error_lines {
         {^\s*((Error|ERROR|Fatal|FATAL)\M(?!\s*=)|error:)}
         {simulation\(s\) aborted}
@@ -31,12 +25,14 @@ namespace eval ngspice {
         {^\s*no such vector}
         {[Cc]an't evaluate}
     }
-    # Lines that only follow from an error named elsewhere in the log.
+    # log lines that only follow from another error
     variable follow_on {is not available|RHS .* invalid|no such vector|[Cc]an't evaluate|Undefined parameter}
     variable counter 0
 }
 
-# The kit's model library.
+# --- kit and corners ------------------------------------------------------------------------------
+
+# kit model library
 proc ngspice::kit_lib {} {
     set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set lib [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
@@ -44,8 +40,7 @@ proc ngspice::kit_lib {} {
     return $lib
 }
 
-# A corner of signoff/bcam16.limits.toml by name (tt_27, ss_m40, ...): a dict
-# {name process temp vdd params}. vdd and vret are the specification's.
+# corner dict {name process temp vdd params} from a name such as tt_27 or ss_m40
 proc ngspice::corner {name {vdd 1.8} {params {vret 0.9}}} {
     if {![regexp {^(tt|ss|ff|sf|fs)_(m?)(\d+)$} $name -> process minus t]} {
         error "ngspice: no corner named '$name' (process_temp, e.g. tt_27 or ss_m40)"
@@ -54,7 +49,9 @@ proc ngspice::corner {name {vdd 1.8} {params {vret 0.9}}} {
     return [dict create name $name process $process temp $temp vdd $vdd params $params]
 }
 
-# A fresh folder for one run: BASE/TAG.PID.N. Never reuses a folder.
+# --- run folders and decks ------------------------------------------------------------------------
+
+# fresh run folder BASE/TAG.PID.N, never reused
 proc ngspice::rundir {base tag} {
     variable counter
     file mkdir $base
@@ -68,7 +65,7 @@ proc ngspice::rundir {base tag} {
     error "ngspice: no free run folder under $base"
 }
 
-# The .spiceinit of a run folder.
+# .spiceinit of a run folder
 proc ngspice::spiceinit {dir} {
     set f [open [file join $dir .spiceinit] w]
     puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
@@ -83,8 +80,7 @@ proc ngspice::read_file {path} {
     return $text
 }
 
-# The text of a deck: the bench's body (title line and .end dropped) with the kit's models for the
-# corner, its temperature, the cell netlist file (an .include), and {vdd} set to the corner's.
+# deck text: kit section, .temp, seed, cell netlist, bench body with {vdd}, parameters
 proc ngspice::deck {bench_text cells_file corner} {
     foreach key {process temp vdd} {
         if {![dict exists $corner $key]} { error "ngspice: the corner has no $key: $corner" }
@@ -114,8 +110,9 @@ proc ngspice::deck {bench_text cells_file corner} {
     return [join $out \n]\n
 }
 
-# Run ngspice -b on DECK_TEXT in DIR (a fresh run folder). Returns the log's text; raises on any
-# failure (see the file's head). may_fail names measures that are allowed to fail.
+# --- runs -----------------------------------------------------------------------------------------
+
+# ngspice -b on DECK_TEXT in DIR; returns the log, raises on any failure
 proc ngspice::run {dir deck_text {may_fail {}} {temp ""}} {
     variable error_lines
     variable follow_on
@@ -136,7 +133,7 @@ proc ngspice::run {dir deck_text {may_fail {}} {temp ""}} {
     cd $here
     if {$had} { set ::env(SPICE_USERINIT_DIR) $old } else { unset ::env(SPICE_USERINIT_DIR) }
     set text [expr {[file exists $log] ? [read_file $log] : ""}]
-    # Every line that voids the run; the first that is not a consequence of another is named.
+    # The first line that voids the run and does not follow from another is named.
     set bad {}
     foreach line [split $text \n] {
         if {[failed_measure $line] ne ""} { continue }
@@ -161,7 +158,7 @@ proc ngspice::run {dir deck_text {may_fail {}} {temp ""}} {
     return $text
 }
 
-# The name of the measure that a log line says has failed, or "".
+# name of the measure that a log line says has failed, or ""
 proc ngspice::failed_measure {line} {
     if {[regexp -nocase {^\s*error: measure\s+(\S+)} $line -> n]
         || [regexp -nocase {^\s*\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!} $line -> n]
@@ -171,7 +168,7 @@ proc ngspice::failed_measure {line} {
     return ""
 }
 
-# The names of the measures that failed in a log.
+# names of the failed measures of a log
 proc ngspice::failed_measures {text} {
     set names {}
     foreach line [split $text \n] {
@@ -181,9 +178,11 @@ proc ngspice::failed_measures {text} {
     return $names
 }
 
-# Every "name = number" line of a log, as a dict name (lower case) -> list of numbers in order.
-# A "name = VALUE" line whose VALUE is not a plain number (7.1.2, nan, failed) is an error, but
-# for "NAME = failed" where NAME is in may_fail, which gives no value.
+# --- figures --------------------------------------------------------------------------------------
+
+# "name = number" lines as a dict: lower-case name -> numbers in order
+# A value that is not a plain number (7.1.2, nan, failed) is an error, except "NAME = failed" for a
+# NAME in may_fail, which gives no value.
 proc ngspice::values {text {may_fail {}}} {
     variable number
     set r [dict create]
@@ -199,7 +198,7 @@ proc ngspice::values {text {may_fail {}}} {
     return $r
 }
 
-# The values printed under NAME; an error when there are none, or not COUNT of them.
+# values printed under NAME, exactly COUNT of them when given
 proc ngspice::figure {values name {count ""}} {
     set name [string tolower $name]
     if {![dict exists $values $name]} { error "ngspice: no figure $name was printed" }
@@ -210,7 +209,7 @@ proc ngspice::figure {values name {count ""}} {
     return $list
 }
 
-# The least and the greatest of a list of numbers (the worst for a min row and a max row).
+# least and greatest of a list of numbers
 proc ngspice::least {list} {
     if {![llength $list]} { error "ngspice: no value to take the least of" }
     foreach x $list {
@@ -227,9 +226,9 @@ proc ngspice::greatest {list} {
     return [tcl::mathfunc::max {*}$list]
 }
 
-# Build, run and read one bench: BENCH deck file, CELLS netlist file, CORNER dict, BASE folder for
-# the run. The netlist is copied into the run folder (cells.spice) less any .end line. Returns the
-# dict of figures; the run folder is in the error message of any failure.
+# --- one bench ------------------------------------------------------------------------------------
+
+# build, run and read BENCH on the CELLS netlist at CORNER, in a run folder under BASE
 proc ngspice::simulate {bench cells corner base {may_fail {}}} {
     set bench_text [read_file $bench]
     set cells_text [read_file $cells]

@@ -1,4 +1,6 @@
-** m2 twice
+* ------------------------------------------------------------------------------------------------
+* netlist_duplicate_device.spice -- bcam_cell netlist with m2 written twice
+* ------------------------------------------------------------------------------------------------
 .subckt bcam_cell bl blb wl sl slb ml vgnd vdd vss
 *.PININFO bl:B blb:B wl:I sl:I slb:I ml:B vgnd:B vdd:B vss:B
 Xpu1 q qb vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.165 W=0.44 nf=1 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 nrd=0.6590909091

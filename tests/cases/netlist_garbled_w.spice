@@ -1,4 +1,6 @@
-** ax1 W garbled (0.8x4)
+* ------------------------------------------------------------------------------------------------
+* netlist_garbled_w.spice -- bcam_cell netlist with a garbled ax1 W (0.8x4)
+* ------------------------------------------------------------------------------------------------
 .subckt bcam_cell bl blb wl sl slb ml vgnd vdd vss
 *.PININFO bl:B blb:B wl:I sl:I slb:I ml:B vgnd:B vdd:B vss:B
 Xpu1 q qb vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.165 W=0.44 nf=1 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 nrd=0.6590909091

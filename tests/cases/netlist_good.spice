@@ -1,4 +1,6 @@
-** tests/cases: a copy of build/netlist/bcam_cell.spice made from the first sizing
+* ------------------------------------------------------------------------------------------------
+* netlist_good.spice -- xschem netlist of bcam_cell at the first sizing
+* ------------------------------------------------------------------------------------------------
 .subckt bcam_cell bl blb wl sl slb ml vgnd vdd vss
 *.PININFO bl:B blb:B wl:I sl:I slb:I ml:B vgnd:B vdd:B vss:B
 Xpu1 q qb vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.165 W=0.44 nf=1 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 nrd=0.6590909091

@@ -1,4 +1,6 @@
-** pu1 with the kit symbol default expressions for ad as pd ps nrd nrs
+* ------------------------------------------------------------------------------------------------
+* netlist_symbol_default.spice -- pu1 with the kit symbol's default junction formulas
+* ------------------------------------------------------------------------------------------------
 .subckt bcam_cell bl blb wl sl slb ml vgnd vdd vss
 *.PININFO bl:B blb:B wl:I sl:I slb:I ml:B vgnd:B vdd:B vss:B
 Xpu1 q qb vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.165 W=0.44 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'

@@ -1,7 +1,7 @@
-* tests/cases/wm_noflip.spice -- a bcam_cell that cannot be written: the gates of both access
-* devices, ax1 and ax2, are tied to vss instead of wl, so neither bitline ever reaches q or qb and
-* no bitline ramp can flip the cell. bench/write_margin.sp must print wm_mv = 0 for both writes.
-* Otherwise the sizes of design/sizing.tcl (as xschem writes them), the same ports and nets.
+* ------------------------------------------------------------------------------------------------
+* wm_noflip.spice -- bcam_cell that no bitline can write
+* ------------------------------------------------------------------------------------------------
+* The gates of ax1 and ax2 are tied to vss instead of wl; the rest is the first sizing.
 .subckt bcam_cell bl blb wl sl slb ml vgnd vdd vss
 Xpu1 q qb vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.165 W=0.44 nf=1 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 Xpu2 qb q vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.165 W=0.44 nf=1 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1

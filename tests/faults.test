@@ -1,0 +1,127 @@
+# ==================================================================================================
+# faults.test -- planted fault patches against the committed tree
+# ==================================================================================================
+# A patch that no longer applies leaves its fault item failing, and a listed miss would excuse
+# that, so every patch must apply here exactly: no offset, no fuzz.
+
+source [file join [file dirname [info script]] common.tcl]
+
+set faults [file join $::root tests faults]
+set cases  [file join $::root tests cases]
+
+# --- checks ---------------------------------------------------------------------------------------
+
+# every problem of one patch against the tree at root; {} when it applies exactly
+proc fault_problems {patch root} {
+    if {![file readable $patch]} { return [list "no patch $patch"] }
+    set f [open $patch]
+    set text [read $f]
+    close $f
+    set bad {}
+    if {![string match "Deliberate test bug*" $text]} { lappend bad "first line is not 'Deliberate test bug'" }
+    if {![regexp -line {^@@ } $text]} { lappend bad "no hunk" }
+    set rc [catch {exec patch -d $root --dry-run -p1 --batch --forward -F0 -i $patch 2>@1} out]
+    if {$rc} {
+        lappend bad "does not apply: [string trim [lindex [split $out \n] end]]"
+    } elseif {[regexp -nocase {offset|fuzz} $out]} {
+        lappend bad "applies only loosely: [string trim $out]"
+    }
+    return $bad
+}
+
+# patch with every hunk header moved down N lines, in a file of its own
+proc shifted {patch n name} {
+    set f [open $patch]
+    set text [read $f]
+    close $f
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp {^@@ -(\d+),(\d+) \+(\d+),(\d+) @@(.*)$} $line -> a b c d rest]} {
+            set line "@@ -[expr {$a + $n}],$b +[expr {$c + $n}],$d @@$rest"
+        }
+        lappend out $line
+    }
+    return [makeFile [join $out \n] $name]
+}
+
+# the tree after one patch, in a scratch copy: the sizing it gives
+proc patched_sizing {patch} {
+    set dir [file join [temporaryDirectory] patched_[file rootname [file tail $patch]]]
+    file delete -force $dir
+    file mkdir [file join $dir design]
+    file copy [file join $::root design sizing.tcl] [file join $dir design sizing.tcl]
+    exec patch -d $dir -p1 --batch --forward -F0 -i $patch
+    set sizing [load_sizing [file join $dir design sizing.tcl]]
+    file delete -force $dir
+    return $sizing
+}
+
+# sizing of ::sizing as a flat dict
+proc sizing_values {} {
+    set d {}
+    foreach dev $::sizing::devices {
+        foreach k {flavour w l nf} { dict set d ${dev}_$k [set ::sizing::${dev}_$k] }
+    }
+    return $d
+}
+
+# --- the committed patches ------------------------------------------------------------------------
+
+test faults-listed {every fault of signoff/bcam16.toml names a patch under tests/faults} -body {
+    set f [open [file join $::root signoff bcam16.toml]]
+    set toml [read $f]
+    close $f
+    set names [lmap {- p} [regexp -all -inline -line {^patch\s*=\s*"([^"]+)"} $toml] { set p }]
+    list [llength $names] [lmap p $names { file exists [file join $::root $p] }]
+} -result {2 {1 1}}
+
+test faults-apply {every patch under tests/faults applies exactly to the committed tree} -body {
+    set bad {}
+    foreach p [lsort [glob -directory $faults *.patch]] {
+        foreach why [fault_problems $p $::root] { lappend bad "[file tail $p]: $why" }
+    }
+    set bad
+} -result {}
+
+test faults-effect {each access patch changes its own nf from 2 to 1 and nothing else} -body {
+    load_sizing
+    set base [sizing_values]
+    set r {}
+    foreach dev {ax1 ax2} {
+        patched_sizing [file join $faults ${dev}_half.patch]
+        set changed {}
+        dict for {k v} [sizing_values] {
+            if {$v ne [dict get $base $k]} { lappend changed $k [dict get $base $k] $v }
+        }
+        lappend r $dev $changed
+    }
+    set r
+} -result {ax1 {ax1_nf 2 1} ax2 {ax2_nf 2 1}}
+
+# --- the check itself -----------------------------------------------------------------------------
+
+test faults-stale {a patch written against an earlier sizing is refused} -body {
+    fault_problems [file join $cases fault_stale.patch] $::root
+} -match glob -result {{does not apply: *}}
+
+test faults-offset {a patch that applies only one line away is refused} -body {
+    fault_problems [shifted [file join $faults ax1_half.patch] 1 shifted_ax1.patch] $::root
+} -match glob -result {{applies only loosely: *offset -1 lines*}}
+
+test faults-unmarked {a patch whose first line does not say it is a deliberate test bug is refused} -body {
+    set f [open [file join $faults ax2_half.patch]]
+    set text [read $f]
+    close $f
+    set path [makeFile [string range $text [string first "--- a/" $text] end] unmarked.patch]
+    fault_problems $path $::root
+} -result {{first line is not 'Deliberate test bug'}}
+
+test faults-missing {a missing patch file is refused} -body {
+    fault_problems [file join $faults no_such.patch] $::root
+} -match glob -result {{no patch *no_such.patch}}
+
+test faults-garbled {a file with no hunk is refused} -body {
+    fault_problems [makeFile "Deliberate test bug: garbled, no hunk.\nnot a diff\n" garbled.patch] $::root
+} -match glob -result {{no hunk} *}
+
+cleanupTests
