@@ -2,11 +2,11 @@
 Design review
 =============
 
-The plan of the 16x16 BCAM was reviewed before any part was built, then twice more: once for cases
-filed from the specification's side, and once before the tool's next parts were filed. Every
-finding is one row of the table below, with its failing case, its severity, the fix or the reason
-there is none, and the test or run that covers it. The studies that the second review's cases
-needed follow the table.
+The findings below come from three readings of the plan of the 16x16 BCAM: a first round before
+any part was built, cases filed from the specification's side, and a reading before the tool's
+next parts were filed. Every finding is one row of the table, with its failing case, its severity,
+the fix or the reason there is none, and the test or run that covers it. The studies that the
+second round's cases needed follow the table.
 
 1. Findings
 ===========
