@@ -14,6 +14,15 @@ proc load_sizing {{path ""}} {
     return $::sizing::devices
 }
 
+# sizing of ::sizing as a dict dev -> {flavour w l nf}
+proc sizing_dict {} {
+    set s [dict create]
+    foreach d $::sizing::devices {
+        foreach k {flavour w l nf} { dict set s $d $k [set ::sizing::${d}_$k] }
+    }
+    return $s
+}
+
 # on the 5 nm grid
 proc on_grid {x} {
     set n [expr {$x / 0.005}]

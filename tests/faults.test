@@ -44,25 +44,15 @@ proc shifted {patch n name} {
     return [makeFile [join $out \n] $name]
 }
 
-# the tree after one patch, in a scratch copy: the sizing it gives
+# sizing after one patch, applied to a scratch copy and loaded into ::sizing
 proc patched_sizing {patch} {
     set dir [file join [temporaryDirectory] patched_[file rootname [file tail $patch]]]
     file delete -force $dir
     file mkdir [file join $dir design]
     file copy [file join $::root design sizing.tcl] [file join $dir design sizing.tcl]
     exec patch -d $dir -p1 --batch --forward -F0 -i $patch
-    set sizing [load_sizing [file join $dir design sizing.tcl]]
+    load_sizing [file join $dir design sizing.tcl]
     file delete -force $dir
-    return $sizing
-}
-
-# sizing of ::sizing as a flat dict
-proc sizing_values {} {
-    set d {}
-    foreach dev $::sizing::devices {
-        foreach k {flavour w l nf} { dict set d ${dev}_$k [set ::sizing::${dev}_$k] }
-    }
-    return $d
 }
 
 # --- the committed patches ------------------------------------------------------------------------
@@ -85,13 +75,16 @@ test faults-apply {every patch under tests/faults applies exactly to the committ
 
 test faults-effect {each access patch changes its own nf from 2 to 1 and nothing else} -body {
     load_sizing
-    set base [sizing_values]
+    set base [sizing_dict]
     set r {}
     foreach dev {ax1 ax2} {
         patched_sizing [file join $faults ${dev}_half.patch]
         set changed {}
-        dict for {k v} [sizing_values] {
-            if {$v ne [dict get $base $k]} { lappend changed $k [dict get $base $k] $v }
+        dict for {d keys} [sizing_dict] {
+            dict for {k v} $keys {
+                set was [dict get $base $d $k]
+                if {$v ne $was} { lappend changed ${d}_$k $was $v }
+            }
         }
         lappend r $dev $changed
     }

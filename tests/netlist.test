@@ -73,15 +73,6 @@ proc nlcheck::devices {lines} {
     return $d
 }
 
-# sizing dict from ::sizing
-proc nlcheck::sizing {} {
-    set s [dict create]
-    foreach d $::sizing::devices {
-        foreach k {flavour w l nf} { dict set s $d $k [set ::sizing::${d}_$k] }
-    }
-    return $s
-}
-
 # expected W, L, nf and junction sizes
 proc nlcheck::expected {w l nf} {
     set W [expr {$w * $nf}]
@@ -196,7 +187,7 @@ test netlist-ports {.subckt bcam_cell has the cell's ports in their fixed order}
 
 test netlist-sizing {nine devices once each: model, nets, numeric sizes of design/sizing.tcl} -body {
     load_sizing
-    nlcheck::problems $netlist [nlcheck::sizing]
+    nlcheck::problems $netlist [sizing_dict]
 } -result {}
 
 test netlist-sym-pins {the symbol's pins are in the same order} -body {
