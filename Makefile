@@ -12,7 +12,7 @@ CELLS    := bcam_cell
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS      := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout test signoff clean
+.PHONY: all netlists layout test signoff leakage-fit clean
 all: netlists layout signoff
 
 netlists: $(NETLISTS)
@@ -43,6 +43,11 @@ build/gds/%.gds: layout/%.tcl design/sizing.tcl
 	@! grep -n "must be >=" build/log/$*.magic.log
 	@! grep -n -i "^error\|invalid command\|can't read" build/log/$*.magic.log
 	@test -s $@ && test -s build/mag/$*.mag || { tail -20 build/log/$*.magic.log; exit 1; }
+
+# --- hand equations (outside CI) -----------------------------------------------------------------
+# Sixty ngspice sweeps, about 1.5 minutes on 8 cores; the table is committed with its generator.
+leakage-fit:
+	tclsh drovel/bin/drovel fit spec/bcam16.dict drovel/lib/leakage_fit.tcl
 
 # --- tests and sign-off ---------------------------------------------------------------------------
 test:

@@ -11,6 +11,7 @@
 #   S_inv = 1.1 (pu, pd): L = 0.165 um     pu: W0pu = 0.40 -> W = 0.440 um
 #   S_acc = 1.2 (ax):     L = 0.180 um     ax: W0ax = 0.35 -> W = 0.420 um, two fingers
 #   m1, m2, m3: nfet_01v8_lvt at the minimum, W = 0.42 um, L = 0.15 um
+#   footer: nfet_01v8_lvt, 30 fingers of 2.0 um (60 um), L = 0.15 um, until the footer stage picks
 
 # --- hand calculation: cell ratio -----------------------------------------------------------------
 # Long-channel square law, vdd = 1.8 V, Vtn = 0.45 V (tt), body effect of ax ignored. Reading q = 0
@@ -83,4 +84,10 @@ namespace eval sizing {
     variable m3_nf        1
 
     variable devices      {pu1 pu2 pd1 pd2 ax1 ax2 m1 m2 m3}
+
+    # sleep footer of one column group, gate wake, from vgnd to vss
+    variable footer_flavour nfet_01v8_lvt
+    variable footer_w       2.0
+    variable footer_l       0.15
+    variable footer_nf      30
 }

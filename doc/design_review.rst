@@ -2,9 +2,9 @@
 Design review
 =============
 
-The findings below come from three readings of the plan of the 16x16 BCAM: a first round before
+The findings below come from three readings of the plan of the 16x16 BCAM (a first round before
 any part was built, cases filed from the specification's side, and a reading before the tool's
-next parts were filed. Every finding is one row of the table, with its failing case, its severity,
+next parts were filed) and from the runs that built the hand equations of leakage (R24 to R28). Every finding is one row of the table, with its failing case, its severity,
 the fix or the reason there is none, and the test or run that covers it. The studies that the
 second round's cases needed follow the table.
 
@@ -202,7 +202,47 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - medium
      - The fit covers the footer's finger widths in every bin of its range, states its error over
        sizes too, and refuses sizes outside it.
-     - Not built: ``drovel:hand_equations``.
+     - ``make leakage-fit`` fits every flavour at every fitted size (test leakage-fit-covers-dict)
+       and states the error per flavour and corner in the table's header; tests
+       leakage-outside-bins and fit-bin-edge refuse sizes outside the fitted bins. The whole-bin
+       fit's error is a listed miss, ``drovel:miss:leakage-bin-fit-error``.
+   * - R24
+     - The plan took a kit device without ad, as, pd and ps to have no junction leakage. BSIM4 gives
+       a junction of zero area a saturation current of 1e-14 A, so such a hand deck holds 10 fA a
+       junction, more than a whole cell at -40 C (0.08 fA at 0.9 V, tt_m40).
+     - medium
+     - Every hand deck writes the junction geometry by the kit symbol's rule (fit::device_line).
+     - Test leakage-junction-ngspice compares each flavour's drain junction with ngspice.
+   * - R25
+     - Below 125 C the cell's leakage at 1.8 V is the gate-induced drain leakage of the off hvt
+       pull-up (1.91 of 2.02 pA at tt_27), which equation (1) leaves out: equation (1) alone gives
+       a 1.8 V to 0.9 V ratio of 3 at tt_27 where ngspice gives 42.
+     - high
+     - The hand equations carry the kit's GIDL form, fitted to the same sweeps.
+     - Tests leakage-gidl-ngspice and leakage-ratio-tt27; ``drovel leak`` at every corner.
+   * - R26
+     - At 125 C junctions carry most of the standby leakage (71% of a cell at 0.9 V, tt_125) and
+       take current off vgnd and off the middle node of a stack (6.6 of 7.8 pA through two off
+       pull-downs at tt_125), so a subthreshold-only balance places vgnd and the middle node wrong.
+     - medium
+     - The cell, stack and column equations carry the junctions on vdd, the bitlines, qb and vgnd.
+     - Test leakage-stack (middle node within 10% of ngspice); ``drovel leak`` (vgnd at every
+       corner).
+   * - R27
+     - A fitted size on a bin edge (a 3.0 um finger) is placed by ngspice in the lower bin, against
+       the rule min <= W < max, because of rounding; a hand lookup by the rule takes the other bin.
+     - medium
+     - The fit keeps the bin that ngspice reports for every fitted size, checks the rule away from
+       edges, and refuses an unfitted size within 1 nm of an edge between two bins.
+     - Tests fit-bins-seen and fit-bin-edge.
+   * - R28
+     - The currents of an operating point's voltage sources are resolved to about 1e-16 A, so at
+       -40 C a column of 16 cells read 4 times the sum of its cells (5.2 fA against 1.3 fA at
+       tt_m40), and one cell read at random between 0.03 and 0.3 fA.
+     - medium
+     - The leakage decks sum the devices' own currents (channel, GIDL, drain junction) of the
+       pull-ups and access devices, and print the sources' currents beside them.
+     - Test leakage-device-sums (the two agree within 1% at 27 and 125 C).
 
 2. Studies
 ==========

@@ -14,20 +14,26 @@ set plain "* plain\nV1 a 0 1\nR1 a 0 1k\n.tran 1n 10n\n.meas tran ty find v(a) a
 test ngspice-corner {corner names give process and temperature; a bad name is refused} -body {
     set c [ngspice::corner ss_m40]
     list [dict get $c process] [dict get $c temp] [dict get $c vdd] [dict get $c params] \
-        [dict get [ngspice::corner fs_125] temp] [catch {ngspice::corner xx_27}] [catch {ngspice::corner tt27}]
+        [dict get [ngspice::corner fs_125] temp] [catch {ngspice::corner xx_27}] \
+        [catch {ngspice::corner tt27}]
 } -result {ss -40 1.8 {vret 0.9} 125 1 1}
 
-test ngspice-deck {the deck: kit section, .temp, seed, cells, {vdd} replaced, title and .end dropped} -body {
-    set d [ngspice::deck "* my title\nV1 a 0 {vdd}\n.tran 1n 2n\n.end\n" cells.spice [ngspice::corner ff_125]]
+test ngspice-deck {the deck: kit section, .temp, seed, cells, {vdd} replaced, title and .end\
+        dropped} -body {
+    set d [ngspice::deck "* my title\nV1 a 0 {vdd}\n.tran 1n 2n\n.end\n" cells.spice \
+               [ngspice::corner ff_125]]
     set lines [split [string trim $d] \n]
-    list [string match "*sky130.lib.spice ff" [lindex $lines 1]] [lindex $lines 2] [lindex $lines 3] [lindex $lines 4] \
-        [expr {"V1 a 0 1.8" in $lines}] [expr {"* my title" in $lines}] [expr {".param vdd=1.8" in $lines}] \
-        [expr {".param vret=0.9" in $lines}] [llength [lsearch -all $lines .end]] [lindex $lines end]
+    list [string match "*sky130.lib.spice ff" [lindex $lines 1]] \
+        [lindex $lines 2] [lindex $lines 3] [lindex $lines 4] \
+        [expr {"V1 a 0 1.8" in $lines}] [expr {"* my title" in $lines}] \
+        [expr {".param vdd=1.8" in $lines}] [expr {".param vret=0.9" in $lines}] \
+        [llength [lsearch -all $lines .end]] [lindex $lines end]
 } -result {1 {.temp 125} {.option seed=1} {.include "cells.spice"} 1 0 1 1 1 .end}
 
 test ngspice-values {every "name = number" line, in order, as a dict of lists} -body {
     ngspice::values "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nwm_mv = 7.123e+02\n\
-w1_dq_end_v         =  -1.800077e+00\nStack = 0 bytes.\nd\[0\] = 1.6\nWM_MV = 0\nNo. of Data Rows : 59"
+w1_dq_end_v         =  -1.800077e+00\nStack = 0 bytes.\nd\[0\] = 1.6\nWM_MV = 0\nNo. of\
+        Data Rows : 59"
 } -result {wm_mv {712.3 0.0} w1_dq_end_v -1.800077}
 
 test ngspice-garbled {a garbled figure line is an error} -body {
@@ -48,13 +54,16 @@ test ngspice-count {a figure printed a wrong number of times is an error} -body 
     list [ngspice::figure $v WM_MV 1] [catch {ngspice::figure $v wm_mv 2} msg] $msg
 } -result {712.3 1 {ngspice: wm_mv was printed 1 times, not 2: 712.3}}
 
-test ngspice-least-orders {least and greatest of unequal values, in both orders; empty or bad input is an error} -body {
+test ngspice-least-orders {least and greatest of unequal values, in both orders; empty or bad input\
+        is an error} -body {
     list [ngspice::least {712.3 0}] [ngspice::least {0 712.3}] [ngspice::least {-5 3 1}] \
         [ngspice::greatest {712.3 0}] [ngspice::greatest {0 712.3}] \
-        [catch {ngspice::least {}}] [catch {ngspice::least {1 7.1.2}}] [catch {ngspice::greatest {}}]
+        [catch {ngspice::least {}}] [catch {ngspice::least {1 7.1.2}}] \
+        [catch {ngspice::greatest {}}]
 } -result {0 0 -5 712.3 712.3 1 1 1}
 
-test ngspice-run {a plain deck runs in its own folder, with the .spiceinit, and gives its figure} -body {
+test ngspice-run {a plain deck runs in its own folder, with the .spiceinit, and gives its\
+        figure} -body {
     set d1 [ngspice::rundir $base plain]
     set d2 [ngspice::rundir $base plain]
     set v [ngspice::values [ngspice::run $d1 $plain {} 27]]
@@ -67,7 +76,8 @@ test ngspice-run {a plain deck runs in its own folder, with the .spiceinit, and 
 
 test ngspice-failed-measure {a failed measure is an error, unless it is in may_fail} -body {
     set deck [string map {".end" ".meas tran tx when v(a)=2\n.end"} $plain]
-    set r [list [catch {ngspice::run [ngspice::rundir $base fm] $deck} msg] [string match "*measure tx failed*" $msg]]
+    set r [list [catch {ngspice::run [ngspice::rundir $base fm] $deck} msg] \
+               [string match "*measure tx failed*" $msg]]
     set v [ngspice::values [ngspice::run [ngspice::rundir $base fm] $deck tx] tx]
     lappend r [dict keys $v]
 } -result {1 1 ty}
@@ -96,10 +106,12 @@ test ngspice-missing {no ngspice on PATH is an error} -setup {
 } -returnCodes error -match glob -result {*no ngspice on PATH*}
 
 test ngspice-missing-files {a missing bench or netlist file is an error} -body {
-    list [catch {ngspice::simulate [file join $::root bench nosuch.sp] [file join $::root tests cases wm_noflip.spice] \
+    list [catch {ngspice::simulate [file join $::root bench nosuch.sp] \
+                     [file join $::root tests cases wm_noflip.spice] \
                      [ngspice::corner tt_27] $base} m1] [string match "*can't read*" $m1] \
-        [catch {ngspice::simulate [file join $::root bench write_margin.sp] [file join $base nosuch.spice] \
-                    [ngspice::corner tt_27] $base} m2] [string match "*can't read*" $m2]
+        [catch {ngspice::simulate [file join $::root bench write_margin.sp] \
+                    [file join $base nosuch.spice] [ngspice::corner tt_27] $base} m2] \
+        [string match "*can't read*" $m2]
 } -result {1 1 1 1}
 
 cleanupTests

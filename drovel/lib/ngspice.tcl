@@ -3,7 +3,8 @@
 # ==================================================================================================
 # Decks are built as signoff builds them, one run folder and one thread a run. Every failure is an
 # error, never a 0 or an empty result: a missing ngspice, an error line in the log, a failed measure
-# not listed in may_fail, no analysis, a garbled figure, or a figure printed a wrong number of times.
+# not listed in may_fail, no analysis, a garbled figure, or a figure printed a wrong number
+# of times.
 
 namespace eval ngspice {
     variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
@@ -26,7 +27,13 @@ namespace eval ngspice {
         {[Cc]an't evaluate}
     }
     # log lines that only follow from another error
-    variable follow_on {is not available|RHS .* invalid|no such vector|[Cc]an't evaluate|Undefined parameter}
+    variable follow_on [join {
+        {is not available}
+        {RHS .* invalid}
+        {no such vector}
+        {[Cc]an't evaluate}
+        {Undefined parameter}
+    } |]
     variable counter 0
 }
 
@@ -112,18 +119,27 @@ proc ngspice::deck {bench_text cells_file corner} {
 
 # --- runs -----------------------------------------------------------------------------------------
 
-# ngspice -b on DECK_TEXT in DIR; returns the log, raises on any failure
-proc ngspice::run {dir deck_text {may_fail {}} {temp ""}} {
-    variable error_lines
-    variable follow_on
-    set exe [auto_execok ngspice]
-    if {$exe eq ""} { error "ngspice: no ngspice on PATH" }
+# deck and .spiceinit into DIR; returns the path of the deck
+proc ngspice::prepare {dir deck_text} {
     spiceinit $dir
     set deck [file join $dir deck.sp]
-    set log [file join $dir run.log]
     set f [open $deck w]
     puts -nonewline $f $deck_text
     close $f
+    return $deck
+}
+
+# ngspice on PATH
+proc ngspice::exe {} {
+    set exe [auto_execok ngspice]
+    if {$exe eq ""} { error "ngspice: no ngspice on PATH" }
+    return $exe
+}
+
+# ngspice -b on DECK_TEXT in DIR; returns the log, raises on any failure
+proc ngspice::run {dir deck_text {may_fail {}} {temp ""}} {
+    set exe [exe]
+    prepare $dir $deck_text
     set here [pwd]
     set had [info exists ::env(SPICE_USERINIT_DIR)]
     if {$had} { set old $::env(SPICE_USERINIT_DIR) }
@@ -132,6 +148,14 @@ proc ngspice::run {dir deck_text {may_fail {}} {temp ""}} {
     set rc [catch {exec {*}$exe -b deck.sp >& run.log} msg]
     cd $here
     if {$had} { set ::env(SPICE_USERINIT_DIR) $old } else { unset ::env(SPICE_USERINIT_DIR) }
+    return [judge $dir $rc $msg $may_fail $temp]
+}
+
+# log of a finished run in DIR, or an error naming the first line that voids it
+proc ngspice::judge {dir rc msg {may_fail {}} {temp ""}} {
+    variable error_lines
+    variable follow_on
+    set log [file join $dir run.log]
     set text [expr {[file exists $log] ? [read_file $log] : ""}]
     # The first line that voids the run and does not follow from another is named.
     set bad {}
@@ -144,7 +168,9 @@ proc ngspice::run {dir deck_text {may_fail {}} {temp ""}} {
     set causes [lsearch -all -inline -not -regexp $bad $follow_on]
     set why [lrange [expr {[llength $causes] ? $causes : $bad}] 0 0]
     foreach name [failed_measures $text] {
-        if {[string tolower $name] ni [string tolower $may_fail]} { lappend why "the measure $name failed" }
+        if {[string tolower $name] ni [string tolower $may_fail]} {
+            lappend why "the measure $name failed"
+        }
     }
     if {$rc && ![llength $why]} { lappend why [string trim $msg] }
     if {[llength $why]} { error "ngspice failed in $dir: [join $why {; }]; see $log" }
@@ -157,6 +183,71 @@ proc ngspice::run {dir deck_text {may_fail {}} {temp ""}} {
     }
     return $text
 }
+
+# --- parallel runs --------------------------------------------------------------------------------
+
+# JOBS, each a dict {dir deck may_fail temp}, at most WORKERS at once; returns their logs in order
+# Every job runs to its end before the first failure is raised, so no ngspice is left running.
+proc ngspice::run_all {jobs workers {progress ""}} {
+    variable pool
+    set exe [exe]
+    if {$workers < 1} { error "ngspice: $workers workers" }
+    array unset pool
+    set pool(running) 0
+    set pool(done) 0
+    set next 0
+    set total [llength $jobs]
+    while {$pool(done) < $total} {
+        while {$pool(running) < $workers && $next < $total} {
+            set job [lindex $jobs $next]
+            set dir [dict get $job dir]
+            prepare $dir [dict get $job deck]
+            set script {cd "$1" && SPICE_USERINIT_DIR="$1" exec "$2" -b deck.sp > run.log 2>&1}
+            set chan [open |[list sh -c $script sh $dir {*}$exe] r]
+            fconfigure $chan -blocking 0
+            fileevent $chan readable [list ngspice::finished $chan $next]
+            incr pool(running)
+            incr next
+        }
+        vwait ngspice::pool(done)
+        if {$progress ne ""} { {*}$progress $pool(done) $total }
+    }
+    set logs {}
+    set failures {}
+    for {set i 0} {$i < $total} {incr i} {
+        set job [lindex $jobs $i]
+        set may_fail [expr {[dict exists $job may_fail] ? [dict get $job may_fail] : {}}]
+        set temp [expr {[dict exists $job temp] ? [dict get $job temp] : ""}]
+        if {[catch {judge [dict get $job dir] {*}$pool(rc,$i) $may_fail $temp} log]} {
+            lappend failures $log
+        } else {
+            lappend logs $log
+        }
+    }
+    array unset pool
+    if {[llength $failures]} {
+        set message [lindex $failures 0]
+        if {[llength $failures] > 1} {
+            append message " (and [expr {[llength $failures] - 1}] more)"
+        }
+        error $message
+    }
+    return $logs
+}
+
+# end of one parallel run
+proc ngspice::finished {chan index} {
+    variable pool
+    read $chan
+    if {![eof $chan]} { return }
+    fconfigure $chan -blocking 1
+    set rc [catch {close $chan} msg]
+    set pool(rc,$index) [list $rc $msg]
+    incr pool(running) -1
+    incr pool(done)
+}
+
+# --- failed measures ------------------------------------------------------------------------------
 
 # name of the measure that a log line says has failed, or ""
 proc ngspice::failed_measure {line} {
@@ -232,8 +323,11 @@ proc ngspice::greatest {list} {
 proc ngspice::simulate {bench cells corner base {may_fail {}}} {
     set bench_text [read_file $bench]
     set cells_text [read_file $cells]
-    if {![regexp -nocase -line {^\s*\.subckt\s} $cells_text]} { error "ngspice: $cells holds no .subckt" }
-    set dir [rundir $base [file rootname [file tail $bench]]_[dict get $corner process]_[dict get $corner temp]]
+    if {![regexp -nocase -line {^\s*\.subckt\s} $cells_text]} {
+        error "ngspice: $cells holds no .subckt"
+    }
+    set tag [file rootname [file tail $bench]]_[dict get $corner process]_[dict get $corner temp]
+    set dir [rundir $base $tag]
     set kept {}
     foreach line [split $cells_text \n] {
         if {[string tolower [string trim $line]] ne ".end"} { lappend kept $line }
