@@ -237,8 +237,8 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - Tests fit-bins-seen and fit-bin-edge.
    * - R28
      - The currents of an operating point's voltage sources are resolved to about 1e-16 A, so at
-       -40 C a column of 16 cells read 4 times the sum of its cells (5.2 fA against 1.3 fA at
-       tt_m40), and one cell read at random between 0.03 and 0.3 fA.
+       -40 C the supply and bitline sources of a group of 16 cells read 4 times what its devices
+       conduct (5.5 fA against 1.3 fA at tt_m40, *Leakage hand equations*, appendix A).
      - medium
      - The leakage decks sum the devices' own currents (channel, GIDL, drain junction) of the
        pull-ups and access devices, and print the sources' currents beside them.

@@ -7,28 +7,28 @@
 #   I = k (W / L) 10^((Vgs - Vt) / s) (1 - exp(-Vds / vT)),   Vt = Vt0 - eta Vds + gamma Vsb
 #
 # k is the current of one square at Vgs = Vt (the constant-current threshold), so Vt0, s, eta and
-# gamma are fitted to the kit's models for each flavour, corner and model bin. Within a bin Vt0 and
-# eta vary with one finger's size, as the kit's binned parameters do:
-#   Vt0 = vt0 + vt0_l / L + vt0_w / W,   eta = eta + eta_l / L Voltages are in each
-# device's own sense (an off device has Vgs <= 0, a pfet's are measured down from its source) and
-# currents are magnitudes in A. Two terms stand apart from equation (1), each fitted to the same
-# sweeps: the reverse current of each junction, J = ja AD + jp PD at 1.8 V, and the gate-induced
-# drain leakage of the kit's pfets, I = W a x exp(-b / x) Vdb^3 / (c + Vdb^3) with x = Vdg - e.
+# gamma are fitted to the kit's models for each flavour, corner and fitted size, in two ranges of
+# drain bias. A size between the fitted ones takes its model bin's fit, whose coefficients vary as
+# a + al / L + aw / W like the kit's binned parameters. Voltages are in each device's own sense (an
+# off device has Vgs <= 0, a pfet's are measured down from its source) and currents are magnitudes
+# in A. Two terms stand apart from equation (1), each fitted to the same sweeps: the reverse
+# current of each junction, J = ja AD + jp PD at 1.8 V, and the gate-induced drain leakage of the
+# kit's pfets, I = W a x exp(-b / x) Vdb^3 / (c + Vdb^3) with x = Vdg - e.
 
 namespace eval leakage {
-    variable k        1e-7
-    variable q_over_k 11604.518
+    variable k          1e-7
+    variable q_over_k   11604.518
     # fitted table, filled by leakage_fit.tcl
-    variable fit      {}
-    variable junction {}
-    variable gidl     {}
-    variable error    {}
-    variable range    {}
+    variable fit        {}
+    variable junction   {}
+    variable gidl       {}
+    variable error      {}
+    variable bin_error  {}
     # drain bias where the low and high fits are blended, V
-    variable blend    {0.45 0.9}
+    variable blend      {0.45 0.9}
     # fitted sizes take their own parameters (0 only to measure the bins' own error)
-    variable own_sizes 1
-    variable here     [file dirname [file normalize [info script]]]
+    variable own_sizes  1
+    variable here       [file dirname [file normalize [info script]]]
 }
 
 # --- one device -----------------------------------------------------------------------------------
