@@ -184,6 +184,17 @@ proc fit::device_line {name d g s b flavour w l nf} {
     return "$line sa=0 sb=0 sd=0 mult=1 m=1"
 }
 
+# channel, drain junction and GIDL vectors of point I at every drain bias
+proc fit::vectors {flavour i} {
+    variable vds
+    set out {}
+    for {set j 0} {$j < [llength $vds]} {incr j} {
+        set m [device $flavour $i $j]
+        lappend out @$m\[id\] @$m\[ibd\] @$m\[igidl\]
+    }
+    return [join $out]
+}
+
 # deck of one flavour at one corner; POINTS are {flavour w l nf role}
 proc fit::deck {flavour points corner} {
     variable vgs
@@ -217,15 +228,8 @@ proc fit::deck {flavour points corner} {
     set b1 [expr {-$sign * [lindex $vsb end]}]
     set bstep [expr {$b1 / ([llength $vsb] - 1)}]
     lappend lines .control
-    set i 0
-    foreach pt $points {
-        set vectors {}
-        for {set j 0} {$j < [llength $vds]} {incr j} {
-            set m [device $flavour $i $j]
-            lappend vectors @$m\[id\] @$m\[ibd\] @$m\[igidl\]
-        }
-        lappend lines "save v(g) v(b) [join $vectors]"
-        incr i
+    for {set i 0} {$i < [llength $points]} {incr i} {
+        lappend lines "save v(g) v(b) [vectors $flavour $i]"
     }
     lappend lines "op"
     for {set i 0} {$i < [llength $points]} {incr i} {
@@ -233,15 +237,8 @@ proc fit::deck {flavour points corner} {
     }
     lappend lines "dc Vg $g0 $g1 $gstep Vb 0 $b1 $bstep" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=7"
-    set i 0
-    foreach pt $points {
-        set vectors {}
-        for {set j 0} {$j < [llength $vds]} {incr j} {
-            set m [device $flavour $i $j]
-            lappend vectors @$m\[id\] @$m\[ibd\] @$m\[igidl\]
-        }
-        lappend lines "wrdata sweep$i.txt v(b) [join $vectors]"
-        incr i
+    for {set i 0} {$i < [llength $points]} {incr i} {
+        lappend lines "wrdata sweep$i.txt v(b) [vectors $flavour $i]"
     }
     lappend lines .endc .end
     return [join $lines \n]\n

@@ -117,19 +117,15 @@ proc leak::device_path {sizes x device} {
 }
 
 # current drawn from vdd by cell X: the pull-ups' channels, GIDL and drain junctions
-proc leak::supply_sum {sizes x} {
-    set terms {}
-    foreach d {pu1 pu2} {
-        set m [device_path $sizes $x $d]
-        lappend terms "abs($m\[id\])" "abs($m\[igidl\])" "abs($m\[ibd\])"
-    }
-    return [join $terms " + "]
-}
+proc leak::supply_sum {sizes x} { return [device_sum $sizes $x {pu1 pu2}] }
 
 # current drawn from bl and blb by cell X: the access devices' channels, GIDL and drain junctions
-proc leak::bitline_sum {sizes x} {
+proc leak::bitline_sum {sizes x} { return [device_sum $sizes $x {ax1 ax2}] }
+
+# expression of the channel, GIDL and drain junction currents of DEVICES of cell X
+proc leak::device_sum {sizes x devices} {
     set terms {}
-    foreach d {ax1 ax2} {
+    foreach d $devices {
         set m [device_path $sizes $x $d]
         lappend terms "abs($m\[id\])" "abs($m\[igidl\])" "abs($m\[ibd\])"
     }
