@@ -366,3 +366,31 @@ proc leak::summary {result} {
     }
     return [join $lines \n]
 }
+
+# --- footer fingers -------------------------------------------------------------------------------
+
+# off current per um of every footer finger width of the dict against the cell's pull-down, by
+# hand at Vgs 0 and Vds 0.9 V, at CORNERS: one table a footer flavour
+proc leak::fingers {spec sizes {corners {tt_125 ff_125 fs_125}}} {
+    lassign [dict get $sizes pd1] fp wp lp nfp
+    set l [dict get $spec base footer l]
+    set widths [spec::grid [dict get $spec ranges footer_w]]
+    set out {}
+    foreach flavour [dict get $spec flavours footer] {
+        set head "| $flavour, L $l um | [join [lmap w $widths {format "%s um" $w}] { | }] |"
+        lappend out "" $head "|---|[string repeat ---| [llength $widths]]"
+        foreach cname $corners {
+            set c [dict get $spec corners $cname]
+            set corner [dict create name $cname process [dict get $c process] \
+                            temp [dict get $c temp]]
+            set pd [expr {[leakage::device $fp $corner $wp $lp $nfp 0 0.9 0] / ($wp * $nfp)}]
+            set row "| $cname |"
+            foreach w $widths {
+                set i [leakage::device $flavour $corner $w $l 10 0 0.9 0]
+                append row [format " %.2f |" [expr {$i / ($w * 10) / $pd}]]
+            }
+            lappend out $row
+        }
+    }
+    return [join [lrange $out 1 end] \n]
+}
