@@ -64,8 +64,33 @@ because the kit's models are binned by the width of one finger.
 The table keeps, for every model bin, the bin that ngspice reported for each fitted size (a 3.0 um
 finger is placed in the lower bin, against the rule min <= W < max, because of rounding). A fitted
 size takes its own parameters. Another size inside a fitted bin takes the bin's fit, in which every
-coefficient carries terms in 1 / L and 1 / W. A size outside every fitted bin, or one that is not
-fitted and lies within 1 nm of an edge between two bins, is refused.
+coefficient carries terms in 1 / L and 1 / W where the bin's fitted sizes differ in L or W. A size
+outside every fitted bin, or one that is not fitted and lies within 1 nm of an edge between two
+bins, is refused.
+
+The footer's fingers cannot be scaled from the cell's devices. The table gives the off current per
+um of every finger width of the dict's footer range (Vgs = 0, Vds = 0.9 V, 10 fingers) over that of
+the cell's pull-down (nfet_01v8, 1.21 um by 0.165 um) at the hot corners, by hand from the fitted
+table. It was printed by the same run as section 3 (`drovel leak`, commit 20c2109), and test
+leakage-fingers-ngspice checks the 5.0 um nfet_01v8 finger at fs_125 against ngspice (9.56 by hand,
+9.79 by ngspice).
+
+| nfet_01v8, L 0.15 um | 0.5 um | 1.0 um | 1.5 um | 2.0 um | 2.5 um | 3.0 um | 3.5 um | 4.0 um | 4.5 um | 5.0 um | 5.5 um | 6.0 um |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_125 | 1.44 | 1.83 | 2.96 | 3.69 | 4.19 | 4.56 | 5.14 | 5.50 | 5.69 | 5.75 | 3.58 | 2.27 |
+| ff_125 | 0.59 | 1.68 | 2.30 | 2.66 | 2.89 | 3.07 | 3.51 | 3.75 | 3.74 | 3.26 | 1.61 | 0.78 |
+| fs_125 | 2.00 | 2.77 | 4.63 | 5.86 | 6.71 | 7.34 | 8.37 | 9.04 | 9.41 | 9.56 | 5.67 | 3.43 |
+
+| nfet_01v8_lvt, L 0.15 um | 0.5 um | 1.0 um | 1.5 um | 2.0 um | 2.5 um | 3.0 um | 3.5 um | 4.0 um | 4.5 um | 5.0 um | 5.5 um | 6.0 um |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_125 | 13.93 | 14.25 | 22.65 | 28.02 | 31.65 | 34.23 | 28.06 | 23.96 | 21.10 | 19.00 | 23.53 | 27.99 |
+| ff_125 | 9.43 | 12.40 | 25.61 | 35.33 | 42.25 | 47.28 | 28.72 | 20.18 | 15.23 | 12.99 | 20.35 | 29.22 |
+| fs_125 | 16.05 | 16.65 | 27.27 | 34.20 | 38.98 | 42.39 | 34.26 | 28.96 | 25.28 | 22.60 | 28.39 | 34.15 |
+
+The ratio of nfet_01v8 runs from 0.59 to 9.56 and falls again above 5.0 um, where the model bin
+changes, and nfet_01v8_lvt fingers draw 9 to 47 times the pull-down's current per um, highest at
+3.0 um. A fit at the cell's sizes alone would therefore place the footer's current, and vgnd,
+wrong.
 
 The stated error is the greatest |ln(I_hand / I_ngspice)| of the channel current over every fitted
 size of the flavour and the whole bias grid. The table below gives it for each flavour and corner,
@@ -113,8 +138,8 @@ GIDL and drain junction of the pull-ups and the access devices), because the cur
 sources are resolved to about 1e-16 A only. The two agree within 1% at 27 C and 125 C (test
 leakage-device-sums).
 
-The table was printed by `drovel leak spec/bcam16.dict` at commit 5f90448 (run folders
-`build/drovel/leak/leak_CORNER.26534.N`). Currents are per cell at 1.8 V and 0.9 V with the footer
+The table was printed by `drovel leak spec/bcam16.dict` at commit 20c2109 (run folders
+`build/drovel/leak/leak_CORNER.28850.N`). Currents are per cell at 1.8 V and 0.9 V with the footer
 off, and for the whole column group with the footer on.
 
 | Corner | Cell 1.8 V, hand (pA) | ngspice (pA) | Cell 0.9 V, hand (pA) | ngspice (pA) | Ratio 1.8 / 0.9, hand | ngspice | Column group, hand (pA) | ngspice (pA) | vgnd, hand (mV) | ngspice (mV) |
@@ -151,7 +176,7 @@ ngspice.
 
 ## 4. Junction leakage and GIDL
 
-The table gives, by hand at the same commit, the part of one cell's leakage that junctions and GIDL
+The table gives, by hand in the same run, the part of one cell's leakage that junctions and GIDL
 carry, and for three footers the vgnd of the column group and the footer's drain junction against
 its channel current at that vgnd. The footers are the sizing's (nfet_01v8_lvt, 60 um) and the widest
 of the dict's range in each flavour (60 fingers of 6.0 um, 360 um).
@@ -187,10 +212,10 @@ current of 1e-14 A (test leakage-zero-area-junction).
 
 ## 5. Cost
 
-`drovel leak spec/bcam16.dict --bench` at commit 5f90448 timed 2000 hand estimates of one cell at
-tt_27 at 97 us each, and one ngspice operating point of the same cell (run
-`build/drovel/leak/bench_tt_27.26555.1`, most of it the loading of the kit's models) at 5.48 s. The
-hand estimate is 56,000 times cheaper, over the 1,000 times that the screen needs. Test
+`drovel leak spec/bcam16.dict --bench` at commit 20c2109 timed 2000 hand estimates of one cell at
+tt_27 at 89.5 us each, and one ngspice operating point of the same cell (run
+`build/drovel/leak/bench_tt_27.28871.1`, most of it the loading of the kit's models) at 4.13 s. The
+hand estimate is 46,000 times cheaper, over the 1,000 times that the screen needs. Test
 leakage-bench repeats the measurement in `make test`.
 
 ## 6. Limits
@@ -207,7 +232,7 @@ leakage-bench repeats the measurement in `make test`.
 
 The tables below were printed by the same run as section 3.
 
-Corner tt_m40 (run leak_tt_m40.26534.1).
+Corner tt_m40 (run leak_tt_m40.28850.1).
 
 | Figure | Hand | ngspice | Hand / ngspice |
 |---|---|---|---|
@@ -220,7 +245,7 @@ Corner tt_m40 (run leak_tt_m40.26534.1).
 | vgnd of the 16 cells (mV) | 0.573 | 0.714 | 0.80 |
 | 16 cells, the sources' currents in place of the device sums (pA) | | 0.00545 | |
 
-Corner tt_27 (run leak_tt_27.26534.2).
+Corner tt_27 (run leak_tt_27.28850.2).
 
 | Figure | Hand | ngspice | Hand / ngspice |
 |---|---|---|---|
@@ -233,7 +258,7 @@ Corner tt_27 (run leak_tt_27.26534.2).
 | vgnd of the 16 cells (mV) | 0.825 | 1.00 | 0.82 |
 | 16 cells, the sources' currents in place of the device sums (pA) | | 0.763 | |
 
-Corner tt_125 (run leak_tt_125.26534.3).
+Corner tt_125 (run leak_tt_125.28850.3).
 
 | Figure | Hand | ngspice | Hand / ngspice |
 |---|---|---|---|
@@ -246,7 +271,7 @@ Corner tt_125 (run leak_tt_125.26534.3).
 | vgnd of the 16 cells (mV) | 2.75 | 3.03 | 0.91 |
 | 16 cells, the sources' currents in place of the device sums (pA) | | 1.03e+03 | |
 
-Corner ss_m40 (run leak_ss_m40.26534.4).
+Corner ss_m40 (run leak_ss_m40.28850.4).
 
 | Figure | Hand | ngspice | Hand / ngspice |
 |---|---|---|---|
@@ -259,7 +284,7 @@ Corner ss_m40 (run leak_ss_m40.26534.4).
 | vgnd of the 16 cells (mV) | 1.08 | 1.26 | 0.85 |
 | 16 cells, the sources' currents in place of the device sums (pA) | | 0.00449 | |
 
-Corner ss_27 (run leak_ss_27.26534.5).
+Corner ss_27 (run leak_ss_27.28850.5).
 
 | Figure | Hand | ngspice | Hand / ngspice |
 |---|---|---|---|
@@ -272,7 +297,7 @@ Corner ss_27 (run leak_ss_27.26534.5).
 | vgnd of the 16 cells (mV) | 0.412 | 0.495 | 0.83 |
 | 16 cells, the sources' currents in place of the device sums (pA) | | 0.165 | |
 
-Corner ss_125 (run leak_ss_125.26534.6).
+Corner ss_125 (run leak_ss_125.28850.6).
 
 | Figure | Hand | ngspice | Hand / ngspice |
 |---|---|---|---|
@@ -285,7 +310,7 @@ Corner ss_125 (run leak_ss_125.26534.6).
 | vgnd of the 16 cells (mV) | 2.72 | 2.89 | 0.94 |
 | 16 cells, the sources' currents in place of the device sums (pA) | | 826 | |
 
-Corner ff_m40 (run leak_ff_m40.26534.7).
+Corner ff_m40 (run leak_ff_m40.28850.7).
 
 | Figure | Hand | ngspice | Hand / ngspice |
 |---|---|---|---|
@@ -298,7 +323,7 @@ Corner ff_m40 (run leak_ff_m40.26534.7).
 | vgnd of the 16 cells (mV) | 0.999 | 1.29 | 0.78 |
 | 16 cells, the sources' currents in place of the device sums (pA) | | 0.0150 | |
 
-Corner ff_27 (run leak_ff_27.26534.8).
+Corner ff_27 (run leak_ff_27.28850.8).
 
 | Figure | Hand | ngspice | Hand / ngspice |
 |---|---|---|---|
@@ -311,7 +336,7 @@ Corner ff_27 (run leak_ff_27.26534.8).
 | vgnd of the 16 cells (mV) | 1.53 | 1.87 | 0.82 |
 | 16 cells, the sources' currents in place of the device sums (pA) | | 4.79 | |
 
-Corner ff_125 (run leak_ff_125.26534.9).
+Corner ff_125 (run leak_ff_125.28850.9).
 
 | Figure | Hand | ngspice | Hand / ngspice |
 |---|---|---|---|
@@ -324,7 +349,7 @@ Corner ff_125 (run leak_ff_125.26534.9).
 | vgnd of the 16 cells (mV) | 4.42 | 4.87 | 0.91 |
 | 16 cells, the sources' currents in place of the device sums (pA) | | 2.2e+03 | |
 
-Corner sf_m40 (run leak_sf_m40.26534.10).
+Corner sf_m40 (run leak_sf_m40.28850.10).
 
 | Figure | Hand | ngspice | Hand / ngspice |
 |---|---|---|---|
@@ -337,7 +362,7 @@ Corner sf_m40 (run leak_sf_m40.26534.10).
 | vgnd of the 16 cells (mV) | 0.549 | 0.714 | 0.77 |
 | 16 cells, the sources' currents in place of the device sums (pA) | | 0.0113 | |
 
-Corner sf_27 (run leak_sf_27.26534.11).
+Corner sf_27 (run leak_sf_27.28850.11).
 
 | Figure | Hand | ngspice | Hand / ngspice |
 |---|---|---|---|
@@ -350,7 +375,7 @@ Corner sf_27 (run leak_sf_27.26534.11).
 | vgnd of the 16 cells (mV) | 1.05 | 1.29 | 0.81 |
 | 16 cells, the sources' currents in place of the device sums (pA) | | 3.46 | |
 
-Corner sf_125 (run leak_sf_125.26534.12).
+Corner sf_125 (run leak_sf_125.28850.12).
 
 | Figure | Hand | ngspice | Hand / ngspice |
 |---|---|---|---|
@@ -363,7 +388,7 @@ Corner sf_125 (run leak_sf_125.26534.12).
 | vgnd of the 16 cells (mV) | 2.41 | 2.78 | 0.87 |
 | 16 cells, the sources' currents in place of the device sums (pA) | | 1.49e+03 | |
 
-Corner fs_m40 (run leak_fs_m40.26534.13).
+Corner fs_m40 (run leak_fs_m40.28850.13).
 
 | Figure | Hand | ngspice | Hand / ngspice |
 |---|---|---|---|
@@ -376,7 +401,7 @@ Corner fs_m40 (run leak_fs_m40.26534.13).
 | vgnd of the 16 cells (mV) | 2.67 | 3.01 | 0.89 |
 | 16 cells, the sources' currents in place of the device sums (pA) | | 0.00502 | |
 
-Corner fs_27 (run leak_fs_27.26534.14).
+Corner fs_27 (run leak_fs_27.28850.14).
 
 | Figure | Hand | ngspice | Hand / ngspice |
 |---|---|---|---|
@@ -389,7 +414,7 @@ Corner fs_27 (run leak_fs_27.26534.14).
 | vgnd of the 16 cells (mV) | 9.10 | 9.34 | 0.97 |
 | 16 cells, the sources' currents in place of the device sums (pA) | | 1.68 | |
 
-Corner fs_125 (run leak_fs_125.26534.15).
+Corner fs_125 (run leak_fs_125.28850.15).
 
 | Figure | Hand | ngspice | Hand / ngspice |
 |---|---|---|---|
