@@ -204,7 +204,7 @@ proc leakage::stack {corner top bottom vd} {
 # figures with the sides exchanged. The channel parts are equation (1); the junction parts are the
 # reverse-biased drains at vdd (against vss) and at vgnd (against the n-well at vdd).
 proc leakage::cell {sizes corner vdd vgnd} {
-    foreach d {pu2 pd1 ax1 ax2} {
+    foreach d {pu2 pd1 pd2 ax1 ax2} {
         lassign [dict get $sizes $d] flavour($d) w($d) l($d) nf($d)
     }
     set off [expr {$vdd - $vgnd}]
@@ -233,9 +233,6 @@ proc leakage::cell {sizes corner vdd vgnd} {
     set g_bl [expr {[gidl $flavour(ax1) $corner $w(ax1) $l(ax1) $nf(ax1) $vdd $vdd]
                     + [gidl $flavour(ax2) $corner $w(ax2) $l(ax2) $nf(ax2) $vdd $vdd]}]
     # qb sits at vgnd, so pd2's drain and ax2's source junctions take part of qb's current to vss
-    foreach d {pd2} {
-        lassign [dict get $sizes $d] flavour($d) w($d) l($d) nf($d)
-    }
     lassign [drain_geometry $w(pd2) $nf(pd2)] a p
     set s_qb [junction_current $flavour(pd2) $corner $a $p]
     lassign [source_geometry $w(ax2) $nf(ax2)] a p
