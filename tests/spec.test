@@ -507,4 +507,10 @@ test spec-drift-default {a Monte Carlo row without corners in the limits is at t
     }
 } -result {0 1}
 
+test spec-corner {a corner of the dict as the runner takes it; a corner it lacks is refused} -body {
+    set c [spec::corner $good fs_m40]
+    list [dict get $c name] [dict get $c process] [dict get $c temp] [dict get $c vdd] \
+        [dict get $c params] [catch {spec::corner $good tt_85} msg] $msg
+} -result {fs_m40 fs -40 1.8 {vret 0.9} 1 {spec: corners.tt_85: no such corner}}
+
 cleanupTests

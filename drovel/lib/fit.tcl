@@ -168,10 +168,8 @@ proc fit::device {flavour i j} { return m.[instance $i $j].msky130_fd_pr__$flavo
 # the kit symbol's junction areas and perimeters of W (all fingers) and nf
 proc fit::geometry {w_total nf} {
     set wf [expr {double($w_total) / $nf}]
-    set ad [expr {int(($nf + 1) / 2) * $wf * 0.29}]
-    set as [expr {int(($nf + 2) / 2) * $wf * 0.29}]
-    set pd [expr {2 * int(($nf + 1) / 2) * ($wf + 0.29)}]
-    set ps [expr {2 * int(($nf + 2) / 2) * ($wf + 0.29)}]
+    lassign [leakage::drain_geometry $wf $nf] ad pd
+    lassign [leakage::source_geometry $wf $nf] as ps
     return [list ad $ad as $as pd $pd ps $ps \
         nrd [expr {0.29 / $w_total}] nrs [expr {0.29 / $w_total}]]
 }
@@ -537,7 +535,7 @@ proc fit::run {spec base workers out {source ""}} {
     set jobs {}
     set keys {}
     dict for {cname c} [dict get $spec corners] {
-        set corner [dict create name $cname process [dict get $c process] temp [dict get $c temp]]
+        set corner [spec::corner $spec $cname]
         foreach flavour $flavours {
             set mine [lsearch -all -inline -index 0 $points $flavour]
             set dir [ngspice::rundir $base fit_${flavour}_$cname]

@@ -180,8 +180,7 @@ proc leak::compare {spec base workers sizing_file cells {progress leak::progress
     set jobs {}
     set names {}
     dict for {cname c} [dict get $spec corners] {
-        set corner [dict create name $cname process [dict get $c process] temp [dict get $c temp] \
-                        vdd [dict get $spec vdd] params [list vret $vret]]
+        set corner [spec::corner $spec $cname]
         set dir [ngspice::rundir $base leak_$cname]
         file copy -force $cells [file join $dir cells.spice]
         set text [ngspice::deck [deck $sizes $footer $vret $n] cells.spice $corner]
@@ -269,9 +268,7 @@ proc leak::not_falling {figures} {
 proc leak::bench {spec base sizing_file cells {count 2000}} {
     lassign [sizing $sizing_file] sizes footer
     if {![file readable $cells]} { error "leak: no cell netlist $cells (make netlists)" }
-    set c [dict get $spec corners tt_27]
-    set corner [dict create name tt_27 process [dict get $c process] temp [dict get $c temp] \
-                    vdd [dict get $spec vdd] params [list vret [dict get $spec vret]]]
+    set corner [spec::corner $spec tt_27]
     set vret [dict get $spec vret]
     # the fitted table is loaded once, before the clock starts
     leakage::cell $sizes $corner $vret 0.0
@@ -317,7 +314,7 @@ proc leak::parts {spec sizes footer} {
     }
     set lines [list $head $sep]
     dict for {cname c} [dict get $spec corners] {
-        set corner [dict create name $cname process [dict get $c process] temp [dict get $c temp]]
+        set corner [spec::corner $spec $cname]
         set row "| $cname |"
         foreach v [list [dict get $spec vdd] $vret] {
             set x [leakage::cell $sizes $corner $v 0.0]
@@ -380,9 +377,7 @@ proc leak::fingers {spec sizes {corners {tt_125 ff_125 fs_125}}} {
         set head "| $flavour, L $l um | [join [lmap w $widths {format "%s um" $w}] { | }] |"
         lappend out "" $head "|---|[string repeat ---| [llength $widths]]"
         foreach cname $corners {
-            set c [dict get $spec corners $cname]
-            set corner [dict create name $cname process [dict get $c process] \
-                            temp [dict get $c temp]]
+            set corner [spec::corner $spec $cname]
             set pd [expr {[leakage::device $fp $corner $wp $lp $nfp 0 0.9 0] / ($wp * $nfp)}]
             set row "| $cname |"
             foreach w $widths {

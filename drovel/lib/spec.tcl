@@ -437,6 +437,16 @@ proc spec::check_widths {spec} {
     }
 }
 
+# --- corners --------------------------------------------------------------------------------------
+
+# corner NAME of SPEC as a dict {name process temp vdd params}, the form the runner takes
+proc spec::corner {spec name} {
+    if {![dict exists $spec corners $name]} { fail corners.$name "no such corner" }
+    set c [dict get $spec corners $name]
+    return [dict create name $name process [dict get $c process] temp [dict get $c temp] \
+                vdd [dict get $spec vdd] params [list vret [dict get $spec vret]]]
+}
+
 # --- rows -----------------------------------------------------------------------------------------
 
 # corners of ROW, with all expanded to every corner in the dict's order
