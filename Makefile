@@ -6,13 +6,14 @@ PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-SIGNOFF_JOBS ?= $(shell nproc)
+# signoff's parallel runs: the machine-wide ngspice slots free now, at least one
+SIGNOFF_JOBS ?= $(shell tclsh drovel/bin/drovel slots --jobs)
 
 CELLS    := bcam_cell
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS      := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout test signoff leakage-fit clean
+.PHONY: all netlists layout test signoff size verify leakage-fit clean
 all: netlists layout signoff
 
 netlists: $(NETLISTS)
@@ -48,6 +49,15 @@ build/gds/%.gds: layout/%.tcl design/sizing.tcl
 # Sixty ngspice sweeps, about 1.5 minutes on 8 cores; the table is committed with its generator.
 leakage-fit:
 	tclsh drovel/bin/drovel fit spec/bcam16.dict drovel/lib/leakage_fit.tcl
+
+# --- sizing (outside CI) -------------------------------------------------------------------------
+# The only writer of design/sizing.tcl, doc/characterisation.md and the fault patches; runs are
+# kept in build/drovel/record.dict, so a stopped sizing resumes. About 3 minutes on 5 slots.
+size:
+	tclsh drovel/bin/drovel size spec/bcam16.dict
+
+verify:
+	tclsh drovel/bin/drovel verify design/sizing.tcl
 
 # --- tests and sign-off ---------------------------------------------------------------------------
 test:

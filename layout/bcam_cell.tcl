@@ -55,10 +55,11 @@ namespace eval bcam_layout {
         paint $layer
     }
 
-    # Diffusion contacts stacked in y inside [y1, y2] at x [x1, x1 + CW], 60 nm from the ends.
-    proc contacts {type x1 y1 y2} {
+    # Diffusion contacts stacked in y inside [y1, y2] at x [x1, x1 + CW], at least END nm from the
+    # ends.
+    proc contacts {type x1 y1 y2 {end 60}} {
         variable CW
-        set ys [contacts_y $y1 $y2]
+        set ys [contacts_y $y1 $y2 $end]
         foreach y $ys { r $type $x1 $y [expr {$x1 + $CW}] [expr {$y + $CW}] }
         return $ys
     }
@@ -248,7 +249,10 @@ namespace eval bcam_layout {
         set qbcx [expr {$qbx + $CG}]
         set vcx [expr {$vx + ($VREG - $CW) / 2 / 5 * 5}]
         set ysq [contacts ndc $qcx $ys0 $ys1]
-        contacts ndc $vcx $ys0 $ys1
+        # The vgnd stack keeps 140 nm from the strip's ends, so that its li ends 60 nm inside the
+        # diffusion and 170 nm under the P_qb contact pad. At 60 nm, pull-downs of 1.32, 1.43 and
+        # 1.65 um brought that li within the li spacing of the pad.
+        set ysv [contacts ndc $vcx $ys0 $ys1 140]
         contacts ndc $qbcx $ys0 $ys1
 
         # --- pfet strip ---------------------------------------------------------------------------
@@ -302,7 +306,8 @@ namespace eval bcam_layout {
         set qbot [expr {[lindex $ysq 0] - 80}]
         r li $qcx $qbot [expr {$qcx + $CW}] [expr {$qtop + 80}]
         r li $qbcx $qbot [expr {$qbcx + $CW}] [expr {$qtop + 80}]
-        r li $vcx $qbot [expr {$vcx + $CW}] [expr {[lindex $ysq end] + $CW + 80}]
+        r li $vcx [expr {[lindex $ysv 0] - 80}] [expr {$vcx + $CW}] \
+            [expr {[lindex $ysv end] + $CW + 80}]
         # P_q contact (gate of pu2, pd2, m2) offset left of P_q, P_qb contact offset right of P_qb
         set pq_pc [expr {$qbcx - 170 - $CW}]
         set pqb_pc [expr {$qcx + $CW + 170}]
@@ -378,8 +383,7 @@ namespace eval bcam_layout {
         dict set m2x vgnd [expr {$vcx + 85}]
         via_up [expr {$sl_cx + 85}] [expr {$scy + 85}]
         via_up [expr {$slb_cx + 85}] [expr {$scy + 85}]
-        set vys [contacts_y $ys0 $ys1]
-        set vmid [lindex $vys [expr {[llength $vys] / 2}]]
+        set vmid [lindex $ysv [expr {[llength $ysv] / 2}]]
         via_up [expr {$vcx + 85}] [expr {$vmid + 85}]
         dict for {net xc} $m2x {
             r m2 [expr {$xc - 130}] 0 [expr {$xc + 130}] $H
@@ -419,10 +423,10 @@ namespace eval bcam_layout {
         return [list $W $H]
     }
 
-    # The y of each stacked contact that `contacts` places in [y1, y2].
-    proc contacts_y {y1 y2} {
+    # The y of each stacked contact that `contacts` places in [y1, y2], END nm from the ends.
+    proc contacts_y {y1 y2 {end 60}} {
         variable CW
-        set n [expr {max(1, ($y2 - $y1 - 120 + 170) / 340)}]
+        set n [expr {max(1, ($y2 - $y1 - 2 * $end + 170) / 340)}]
         set span [expr {$n * $CW + ($n - 1) * 170}]
         set y [expr {$y1 + (($y2 - $y1 - $span) / 2) / 5 * 5}]
         set ys {}

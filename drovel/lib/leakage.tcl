@@ -297,6 +297,23 @@ proc leakage::sink {sizes footer corner v n} {
     return [dict create channel $channel junction $j total [expr {$channel + $j}]]
 }
 
+# --- stated error ---------------------------------------------------------------------------------
+
+# greatest |ln(hand / ngspice)| of the fitted sizes over every flavour and corner of the table
+proc leakage::stated_error {} {
+    variable error
+    set worst {}
+    dict for {flavour corners} $error {
+        dict for {corner row} $corners {
+            set e [lindex $row 0]
+            if {![string is double -strict $e]} { error "leakage: error of $flavour at $corner: '$e'" }
+            if {$worst eq "" || $e > $worst} { set worst $e }
+        }
+    }
+    if {$worst eq ""} { error "leakage: the fitted table states no error (make leakage-fit)" }
+    return $worst
+}
+
 # --- fitted table ---------------------------------------------------------------------------------
 
 proc leakage::load_fit {} {

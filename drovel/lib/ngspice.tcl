@@ -6,6 +6,8 @@
 # not listed in may_fail, no analysis, a garbled figure, or a figure printed a wrong number
 # of times.
 
+source [file join [file dirname [file normalize [info script]]] slots.tcl]
+
 namespace eval ngspice {
     variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
     # log lines that void a run
@@ -186,43 +188,50 @@ proc ngspice::judge {dir rc msg {may_fail {}} {temp ""}} {
 
 # --- parallel runs --------------------------------------------------------------------------------
 
-# JOBS, each a dict {dir deck may_fail temp}, at most WORKERS at once; returns their logs in order
-# Every job runs to its end before the first failure is raised, so no ngspice is left running.
-proc ngspice::run_all {jobs workers {progress ""}} {
+# JOBS at most WORKERS at once, each holding a machine-wide slot; returns their outputs in order
+# A job is a dict {dir deck may_fail temp} for an ngspice deck, whose output is its log, or
+# {dir command env} for a command run in DIR with the variables ENV, whose output is what it
+# printed. EACH, when given, is called with the index, output and wall seconds of every job that
+# succeeds, as it ends. Every job runs to its end before the first failure is raised, so no run is left behind.
+proc ngspice::run_all {jobs workers {progress ""} {each ""}} {
     variable pool
     set exe [exe]
     if {$workers < 1} { error "ngspice: $workers workers" }
     array unset pool
     set pool(running) 0
     set pool(done) 0
+    set pool(jobs) $jobs
+    set pool(each) $each
     set next 0
+    set waits 0
     set total [llength $jobs]
     while {$pool(done) < $total} {
         while {$pool(running) < $workers && $next < $total} {
+            set slot [slots::take]
+            if {$slot eq ""} { break }
             set job [lindex $jobs $next]
-            set dir [dict get $job dir]
-            prepare $dir [dict get $job deck]
-            set script {cd "$1" && SPICE_USERINIT_DIR="$1" exec "$2" -b deck.sp > run.log 2>&1}
-            set chan [open |[list sh -c $script sh $dir {*}$exe] r]
+            set pool(slot,$next) $slot
+            set pool(start,$next) [clock milliseconds]
+            set chan [open |[start $job $exe] r]
             fconfigure $chan -blocking 0
             fileevent $chan readable [list ngspice::finished $chan $next]
             incr pool(running)
             incr next
         }
-        vwait ngspice::pool(done)
-        if {$progress ne ""} { {*}$progress $pool(done) $total }
+        if {$pool(running)} {
+            vwait ngspice::pool(done)
+            if {$progress ne ""} { {*}$progress $pool(done) $total }
+        } elseif {[incr waits] > $slots::tries} {
+            error "ngspice: no slot of [slots::folder] came free in $slots::tries tries"
+        } else {
+            after $slots::pause_ms
+        }
     }
-    set logs {}
+    set outputs {}
     set failures {}
     for {set i 0} {$i < $total} {incr i} {
-        set job [lindex $jobs $i]
-        set may_fail [expr {[dict exists $job may_fail] ? [dict get $job may_fail] : {}}]
-        set temp [expr {[dict exists $job temp] ? [dict get $job temp] : ""}]
-        if {[catch {judge [dict get $job dir] {*}$pool(rc,$i) $may_fail $temp} log]} {
-            lappend failures $log
-        } else {
-            lappend logs $log
-        }
+        lassign $pool(out,$i) code out
+        if {$code} { lappend failures $out } else { lappend outputs $out }
     }
     array unset pool
     if {[llength $failures]} {
@@ -232,17 +241,59 @@ proc ngspice::run_all {jobs workers {progress ""}} {
         }
         error $message
     }
-    return $logs
+    return $outputs
 }
 
-# end of one parallel run
+# pipeline of one job, its run folder prepared
+proc ngspice::start {job exe} {
+    set dir [dict get $job dir]
+    file mkdir $dir
+    if {[dict exists $job command]} {
+        set vars {}
+        if {[dict exists $job env]} {
+            dict for {k v} [dict get $job env] { lappend vars $k=$v }
+        }
+        set script {cd "$1" && shift && exec env "$@" > output.txt 2>&1}
+        return [list sh -c $script sh $dir {*}$vars {*}[dict get $job command]]
+    }
+    prepare $dir [dict get $job deck]
+    set script {cd "$1" && SPICE_USERINIT_DIR="$1" exec "$2" -b deck.sp > run.log 2>&1}
+    return [list sh -c $script sh $dir {*}$exe]
+}
+
+# output of a finished job, or an error naming its run folder
+proc ngspice::outcome {job rc msg} {
+    set dir [dict get $job dir]
+    if {![dict exists $job command]} {
+        set may_fail [expr {[dict exists $job may_fail] ? [dict get $job may_fail] : {}}]
+        set temp [expr {[dict exists $job temp] ? [dict get $job temp] : ""}]
+        return [judge $dir $rc $msg $may_fail $temp]
+    }
+    set out [file join $dir output.txt]
+    set text [expr {[file exists $out] ? [read_file $out] : ""}]
+    if {$rc} {
+        set last [lrange [split [string trim $text] \n] end-2 end]
+        error "the command [lindex [dict get $job command] end-2 end] failed in $dir:\
+            [join $last { / }]; see $out"
+    }
+    return $text
+}
+
+# end of one parallel run, its slot given back
 proc ngspice::finished {chan index} {
     variable pool
     read $chan
     if {![eof $chan]} { return }
     fconfigure $chan -blocking 1
     set rc [catch {close $chan} msg]
-    set pool(rc,$index) [list $rc $msg]
+    slots::give $pool(slot,$index)
+    set code [catch {outcome [lindex $pool(jobs) $index] $rc $msg} out]
+    if {!$code && $pool(each) ne ""} {
+        set seconds [expr {([clock milliseconds] - $pool(start,$index)) / 1000.0}]
+        set code [catch {{*}$pool(each) $index $out $seconds} problem]
+        if {$code} { set out $problem }
+    }
+    set pool(out,$index) [list $code $out]
     incr pool(running) -1
     incr pool(done)
 }

@@ -1,0 +1,383 @@
+# ==================================================================================================
+# record.tcl -- sizing points, the sizing file and the run record
+# ==================================================================================================
+# A point of the cell stage is {S_inv S_acc pull_up}; its devices are the dict's base sizes
+# scaled by S and snapped to the 5 nm grid. The run record holds every measured run under a digest
+# of its netlist, corner, seed and bench, so a stopped sizing resumes without repeating a run.
+
+namespace eval record {
+    variable cell_devices {pu1 pu2 pd1 pd2 ax1 ax2 m1 m2 m3}
+    variable positions    {pu1 pull_up pu2 pull_up pd1 pull_down pd2 pull_down
+                           ax1 access ax2 access m1 search m2 search m3 search}
+    # lvt pfets are legal only from this length up, um
+    variable lvt_pfet_l   0.35
+    variable min_w        0.42
+}
+
+# --- sizes of a point -----------------------------------------------------------------------------
+
+# device sizes of a point: dict device -> {flavour w l nf}; w is one finger's width
+# POINT is a dict with S_inv, S_acc and pull_up (flavour), and optionally search (flavour).
+proc record::sizes {spec point} {
+    variable positions
+    foreach key {S_inv S_acc pull_up} {
+        if {![dict exists $point $key]} { error "record: the point has no $key: $point" }
+    }
+    set search [expr {[dict exists $point search] ? [dict get $point search] : "nfet_01v8_lvt"}]
+    set base [dict get $spec base]
+    set sizes {}
+    foreach {d position} $positions {
+        set b [dict get $base $position]
+        switch -- $position {
+            pull_up   { set s [dict get $point S_inv]; set flavour [dict get $point pull_up] }
+            pull_down { set s [dict get $point S_inv]; set flavour nfet_01v8 }
+            access    { set s [dict get $point S_acc]; set flavour nfet_01v8 }
+            search    { set s 1.0; set flavour $search }
+        }
+        set w [spec::snap [expr {$s * [dict get $b w]}]]
+        set l [spec::snap [expr {$s * [dict get $b l]}]]
+        dict set sizes $d [list $flavour $w $l [dict get $b nf]]
+    }
+    check $spec $sizes
+    return $sizes
+}
+
+# refuse sizes that no layout or model takes: off the 5 nm grid, under the least width, a flavour
+# not allowed at its position, a pfet_01v8_lvt shorter than 0.35 um
+proc record::check {spec sizes} {
+    variable positions
+    variable lvt_pfet_l
+    variable min_w
+    foreach {d position} $positions {
+        if {![dict exists $sizes $d]} { error "record: no size for $d" }
+        lassign [dict get $sizes $d] flavour w l nf
+        foreach {k v} [list w $w l $l] {
+            if {![string is double -strict $v]} { error "record: $d $k '$v' is not a number" }
+            set nm [expr {$v * 1000.0}]
+            if {abs($nm - 5 * round($nm / 5)) > 1e-6} {
+                error "record: $d $k = $v um is off the 5 nm grid"
+            }
+        }
+        if {$w < $min_w - 1e-9} { error "record: $d w = $w um is under $min_w um" }
+        if {![string is integer -strict $nf] || $nf < 1} { error "record: $d nf '$nf'" }
+        if {$flavour ni [dict get $spec flavours $position]} {
+            error "record: $d is $flavour, not one of the $position flavours\
+                [dict get $spec flavours $position]"
+        }
+        if {$flavour eq "pfet_01v8_lvt" && $l < $lvt_pfet_l - 1e-9} {
+            error "record: $d is a pfet_01v8_lvt with L = $l um, under $lvt_pfet_l um"
+        }
+    }
+}
+
+# --- the sizing file ------------------------------------------------------------------------------
+
+# text of design/sizing.tcl for POINT, its SIZES and FOOTER {flavour w l nf}, under HEADER lines
+proc record::sizing_text {spec point sizes footer header} {
+    set base [dict get $spec base]
+    variable cell_devices
+    set rule "# [string repeat = 98]"
+    set out [list $rule "# sizing.tcl -- device sizes of bcam_cell and its footer" $rule]
+    foreach line $header { lappend out [string trimright "# $line"] }
+    lappend out "" "namespace eval sizing \{"
+    lappend out "    # scale factors and base widths"
+    lappend out [format "    variable %-14s %s" S_inv [dict get $point S_inv]]
+    lappend out [format "    variable %-14s %s" S_acc [dict get $point S_acc]]
+    foreach {name position} {W0pu pull_up W0pd pull_down W0ax access} {
+        lappend out [format "    variable %-14s %s" $name [dict get $base $position w]]
+    }
+    lappend out ""
+    set groups {pu1 "pull-ups" pd1 "pull-downs, sources on vgnd" ax1 "access, two equal fingers each"
+                m1 "search stack: m1 sl-g (gate qb), m2 slb-g (gate q), m3 ml-vss (gate g)"}
+    foreach d $cell_devices {
+        if {[dict exists $groups $d]} {
+            if {$d ne "pu1"} { lappend out "" }
+            lappend out "    # [dict get $groups $d]"
+        }
+        lassign [dict get $sizes $d] flavour w l nf
+        foreach k {flavour w l nf} v [list $flavour $w $l $nf] {
+            lappend out [format "    variable %-14s %s" ${d}_$k $v]
+        }
+    }
+    lappend out "" [format "    variable %-14s \{%s\}" devices $cell_devices] ""
+    lappend out "    # sleep footer of one column group, gate wake, from vgnd to vss"
+    foreach k {flavour w l nf} v $footer {
+        lappend out [format "    variable %-14s %s" footer_$k $v]
+    }
+    lappend out "\}"
+    return [join $out \n]\n
+}
+
+# --- digests --------------------------------------------------------------------------------------
+
+# sha256 of TEXT in hex
+proc record::sha {text} {
+    package require sha256
+    return [sha2::sha256 -hex [encoding convertto utf-8 $text]]
+}
+
+# text without its comment lines, so that a path or a date in a comment changes no digest
+proc record::content {text} {
+    set kept {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*[*#]} $line]} { lappend kept [string trimright $line] }
+    }
+    return [join $kept \n]
+}
+
+# digest of one run: the bench and its text, the netlist without comments, the corner and the seed
+proc record::run_digest {bench bench_text netlist_text corner seed} {
+    return [sha [join [list $bench $bench_text [content $netlist_text] $corner $seed] \n--\n]]
+}
+
+# digest of a sizing file: its lines that are not comments, so the header may hold it
+proc record::sizing_digest {path} {
+    return [string range [sha [content [ngspice::read_file $path]]] 0 11]
+}
+
+# --- the run record -------------------------------------------------------------------------------
+
+# entries of a record file, dict digest -> entry; a missing file is an empty record
+# Each line is a list {digest entry}. A last line cut short by a stop is dropped; any other line
+# that is not a pair is an error.
+proc record::load {path} {
+    set r [dict create]
+    if {![file exists $path]} { return $r }
+    set lines [split [string trimright [ngspice::read_file $path] \n] \n]
+    set n 0
+    foreach line $lines {
+        incr n
+        if {[string trim $line] eq ""} { continue }
+        if {[catch {llength $line} size] || $size != 2 || [catch {dict size [lindex $line 1]}]} {
+            if {$n == [llength $lines]} { break }
+            error "record: $path line $n is not a record entry"
+        }
+        dict set r [lindex $line 0] [lindex $line 1]
+    }
+    return $r
+}
+
+# one entry appended to a record file and flushed, so that a stop loses no finished run
+proc record::append_entry {path digest entry} {
+    file mkdir [file dirname $path]
+    set f [open $path a]
+    puts $f [list $digest $entry]
+    close $f
+}
+
+# --- the generated header -------------------------------------------------------------------------
+
+# header lines of design/sizing.tcl for the cell stage's RESULT
+proc record::header {spec dict_path source result} {
+    set point [dict get $result point]
+    lassign [sweep::footer $spec] ff fw fl fnf
+    set lines [list \
+        "Generated by `drovel size $dict_path` (make size), $source;" \
+        "not to be edited." \
+        "dict $dict_path sha256 [sha [ngspice::read_file $dict_path]]" \
+        "pick S_inv [dict get $point S_inv] S_acc [dict get $point S_acc]\
+            pull_up [dict get $point pull_up]; footer $ff, $fnf fingers of $fw um" \
+        "<dev>_w is the width of one finger and <dev>_nf the number of fingers, so the kit's W is" \
+        "<dev>_w * <dev>_nf. Every W and L is S times the dict's base size, snapped to 5 nm." \
+        "" \
+        "Figures of the pick on its xschem netlist, each at its row's worst corner, as measured" \
+        "by drovel size; drovel verify re-measures them." \
+        [format "%-7s %-13s %-7s %-10s %-4s %-4s %s" figure ROW CORNER VALUE UNIT SEED BENCH]]
+    foreach row {read_snm write_margin standby_cell} {
+        set f [dict get $result figures $row]
+        switch -- $row {
+            read_snm     { set v [format %.2f [dict get $f value]]; set unit mV
+                           set bench "bench/snm.tcl read" }
+            write_margin { set v [format %.2f [dict get $f value]]; set unit mV
+                           set bench "bench/write_margin.sp" }
+            standby_cell { set v [format %.5g [expr {[dict get $f value] * 1e12}]]; set unit pA
+                           set bench "drovel leak deck, column over the footer at vret / cells" }
+        }
+        lappend lines [format "%-7s %-13s %-7s %-10s %-4s %-4s %s" figure $row \
+            [dict get $f corner] $v $unit $sweep::seed $bench]
+    }
+    return $lines
+}
+
+# figures and dict digest of a generated sizing file: dict {dict PATH sha HEX figures {ROW {corner
+# value unit seed bench}}}; an error when the header lacks either
+proc record::figures_of {path} {
+    set text [ngspice::read_file $path]
+    if {![regexp -line {^# dict (\S+) sha256 ([0-9a-f]{64})$} $text -> dict_path sha]} {
+        error "record: $path names no dict digest (not written by drovel size?)"
+    }
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {![string match "# figure *" $line]} { continue }
+        if {![regexp {^# figure\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.+)$} $line \
+                  -> row corner value unit seed bench]} {
+            error "record: $path: garbled figure line: $line"
+        }
+        if {$row eq "ROW"} { continue }
+        if {![string is double -strict $value] || ![string is integer -strict $seed]} {
+            error "record: $path: garbled figure line: $line"
+        }
+        dict set figures $row [dict create corner $corner value $value unit $unit seed $seed \
+            bench [string trim $bench]]
+    }
+    foreach row {read_snm write_margin standby_cell} {
+        if {![dict exists $figures $row]} { error "record: $path holds no figure of $row" }
+    }
+    return [dict create dict $dict_path sha $sha figures $figures]
+}
+
+# --- fault patches --------------------------------------------------------------------------------
+
+namespace eval record {
+    # fault name -> {device fingers_after description}
+    variable faults {
+        ax1_half {ax1 1 "ax1 at half width (nf 2 -> 1, one finger instead of two), for the write\
+            margin bench to catch a weak access device."}
+        ax2_half {ax2 1 "ax2 at half width (nf 2 -> 1, one finger instead of two), for the write\
+            margin bench to catch a weak access device."}
+    }
+}
+
+# text of a fault patch of design/sizing.tcl against TEXT, the sizing file as written
+proc record::fault_patch {name text} {
+    variable faults
+    if {![dict exists $faults $name]} { error "record: no fault $name" }
+    lassign [dict get $faults $name] device nf about
+    set re "(?n)^(    variable ${device}_nf +)\\S+$"
+    if {![regsub $re $text "\\1$nf" patched]} { error "record: the sizing has no ${device}_nf" }
+    set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+        drovel_patch_[pid]]
+    file mkdir [file join $tmp a] [file join $tmp b]
+    foreach side {a b} body [list $text $patched] {
+        set f [open [file join $tmp $side sizing.tcl] w]
+        puts -nonewline $f $body
+        close $f
+    }
+    # diff exits 1 when the files differ, which is the case wanted here
+    set script {diff -u --label a/design/sizing.tcl --label b/design/sizing.tcl "$1" "$2"
+                test $? -le 1}
+    set rc [catch {exec sh -c $script sh [file join $tmp a sizing.tcl] \
+                       [file join $tmp b sizing.tcl]} diff]
+    file delete -force $tmp
+    if {$rc || ![string match "--- a/design/sizing.tcl*" $diff]} {
+        error "record: diff gave no patch for $name: $diff"
+    }
+    set head "Deliberate test bug: [string map {"  " " "} $about] signoff applies it to a copy of\
+        the project. Generated by drovel size against the sizing it wrote."
+    return "[wrap $head]\n\n[string trimright $diff \n]\n"
+}
+
+# TEXT broken into lines of at most 100 characters
+proc record::wrap {text} {
+    set lines {}
+    set line ""
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne "" && [string length "$line $word"] > 100} {
+            lappend lines $line
+            set line $word
+        } else {
+            set line [string trim "$line $word"]
+        }
+    }
+    lappend lines $line
+    return [join $lines \n]
+}
+
+# --- characterisation table -----------------------------------------------------------------------
+
+# doc/characterisation.md for the cell stage's RESULT
+proc record::characterisation {spec dict_path source result} {
+    set point [dict get $result point]
+    set sizes [dict get $result sizes]
+    set figures [dict get $result figures]
+    set pick [dict get $result pick]
+    set out {}
+    lappend out "# bcam_cell characterisation" ""
+    lappend out "Generated by `drovel size $dict_path` (make size), $source. Every figure below is\
+        measured on the xschem netlist of the cell; sign-off measures the same rows on the\
+        extracted netlist." ""
+    lappend out "## 1. Sizes" ""
+    lappend out "The cell stage picked S_inv [dict get $point S_inv], S_acc [dict get $point S_acc]\
+        and [dict get $point pull_up] pull-ups, the point of least standby leakage per cell that\
+        keeps read SNM and write margin 10% inside their limits at every corner. The devices\
+        are listed below (W is one finger's width)." ""
+    lappend out "| Device | Flavour | W (um) | L (um) | Fingers |" "|---|---|---|---|---|"
+    dict for {d s} $sizes {
+        lassign $s flavour w l nf
+        lappend out "| $d | $flavour | $w | $l | $nf |"
+    }
+    lappend out "" "## 2. Figures at each corner" ""
+    lappend out "The table gives the least of the two printed values of each bench (both lobes of\
+        the read butterfly, both writes) at every corner. Read SNM is from `bench/snm.tcl read`,\
+        write margin from `bench/write_margin.sp`." ""
+    set rs [dict get $spec rows read_snm limit]
+    set wm [dict get $spec rows write_margin limit]
+    lappend out "| Corner | Read SNM (mV), min $rs | Write margin (mV), min $wm |" "|---|---|---|"
+    foreach c [dict keys [dict get $spec corners]] {
+        set r [format %.1f [dict get $figures read_snm corners $c]]
+        set w [format %.1f [dict get $figures write_margin corners $c]]
+        lappend out "| $c | $r | $w |"
+    }
+    lappend out "" "The worst corner of each row is given below with its figure." ""
+    lappend out "| Row | Worst corner | Figure | Limit | Bench |" "|---|---|---|---|---|"
+    foreach row {read_snm write_margin} bench {{bench/snm.tcl read} bench/write_margin.sp} {
+        set f [dict get $figures $row]
+        lappend out "| $row | [dict get $f corner] | [format %.1f [dict get $f value]] mV |\
+            min [dict get $spec rows $row limit] mV | $bench |"
+    }
+    set leak [dict get $figures standby_cell]
+    lappend out "" "Standby leakage per cell at [dict get $leak corner] (a column of\
+        [dict get $spec cells_per_footer] cells over the footer at\
+        [dict get $spec vret] V, divided by the cells) is\
+        [format %.4g [expr {[dict get $leak value] * 1e12}]] pA by ngspice." ""
+
+    lappend out "## 3. The cell stage" ""
+    set worst [dict get $result worst]
+    lappend out "The benches ran at all corners on the point of least hand leakage\
+        ([lindex [dict get $result ranked] 0]), which named [dict get $worst read_snm] for read SNM and\
+        [dict get $worst write_margin] for write margin. Every point then ran at those corners.\
+        The table lists the points in order of hand standby leakage per cell." ""
+    lappend out "| Point | Hand standby (pA) | Read SNM (mV) | Write margin (mV) | Outcome |" \
+        "|---|---|---|---|---|"
+    set dropped [dict get $result dropped]
+    foreach t [dict get $result ranked] {
+        set h [format %.4g [expr {[dict get $result hand $t standby] * 1e12}]]
+        set r [set w -]
+        set key [list $t read_snm [dict get $worst read_snm]]
+        if {[dict exists $result swept $key]} {
+            set r [format %.1f [dict get $result swept $key figure]]
+        }
+        set key [list $t write_margin [dict get $worst write_margin]]
+        if {[dict exists $result swept $key]} {
+            set w [format %.1f [dict get $result swept $key figure]]
+        }
+        set outcome [expr {$t eq $pick ? "picked" :
+            ([dict exists $dropped $t] ? "dropped, [dict get $dropped $t]" : "kept")}]
+        lappend out "| $t | $h | $r | $w | $outcome |"
+    }
+    lappend out "" "The hand estimates of the least leaky points were confirmed by ngspice at\
+        [dict get $leak corner], and the candidates were taken in the measured order." ""
+    lappend out "| Point | Hand (pA) | ngspice (pA) | Hand / ngspice | Gate area (um2) |" \
+        "|---|---|---|---|---|"
+    foreach o [dict get $result order] {
+        lassign $o t measured area
+        set h [dict get $result hand $t standby]
+        lappend out [format "| %s | %.4g | %.4g | %.2f | %.3f |" $t [expr {$h * 1e12}] \
+            [expr {$measured * 1e12}] [expr {$h / $measured}] $area]
+    }
+    lappend out "" "## 4. Runs" ""
+    lappend out "The runs of each stage are given below, with the core-minutes that the record\
+        holds for them (the wall time of each run when it was made). This sizing made\
+        [dict get $result made] runs and took [dict get $result reused] from the record." ""
+    lappend out "| Stage | Runs | Made now | From the record | Core-minutes |" "|---|---|---|---|---|"
+    set tally [dict get $result tally]
+    foreach stage {corners sweep leakage confirm} {
+        set made [expr {[dict exists $tally $stage made] ? [dict get $tally $stage made] : 0}]
+        set reused [expr {[dict exists $tally $stage reused] ? [dict get $tally $stage reused] : 0}]
+        set seconds [expr {[dict exists $tally $stage seconds] ? [dict get $tally $stage seconds]
+                           : 0.0}]
+        lappend out [format "| %s | %d | %d | %d | %.1f |" $stage [expr {$made + $reused}] $made \
+            $reused [expr {$seconds / 60.0}]]
+    }
+    return [join $out \n]\n
+}

@@ -1,0 +1,75 @@
+# ==================================================================================================
+# verify.tcl -- the committed sizing's figures re-measured
+# ==================================================================================================
+# The figures in the header of design/sizing.tcl are re-measured at their corners with plain
+# ngspice runs on decks written from that sizing, and each must agree within the tolerance. The
+# dict named in the header must still have the digest written there.
+
+namespace eval verify {
+    variable tolerance 0.10
+}
+
+# whether NEW agrees with OLD within the tolerance of OLD
+proc verify::agrees {old new} {
+    variable tolerance
+    foreach v [list $old $new] {
+        if {![string is double -strict $v] || $v != $v} { error "verify: '$v' is not a number" }
+    }
+    return [expr {abs($new - $old) <= $tolerance * abs($old)}]
+}
+
+# the header of SIZING checked and its figures re-measured under BASE; returns report lines
+proc verify::run {sizing base workers} {
+    set h [record::figures_of $sizing]
+    set dict_path [dict get $h dict]
+    set root $sweep::root
+    set full [expr {[file pathtype $dict_path] eq "relative" ? [file join $root $dict_path]
+                    : $dict_path}]
+    if {![file readable $full]} { error "verify: the dict $dict_path named in $sizing is missing" }
+    set sha [record::sha [ngspice::read_file $full]]
+    if {$sha ne [dict get $h sha]} {
+        error "verify: $dict_path has digest [string range $sha 0 11], not the\
+            [string range [dict get $h sha] 0 11] that $sizing was sized from (make size)"
+    }
+    set spec [spec::read $full]
+    lassign [leak::sizing $sizing] sizes footer
+    set point [point_of $sizing]
+    file delete -force $base
+    set netlist [netlist::xschem bcam_cell $sizing $base]
+    set data [dict create point $point sizes $sizes footer $footer netlist $netlist \
+        text [ngspice::read_file $netlist]]
+    set benches {read_snm read_snm write_margin write_margin standby_cell leak}
+    set jobs {}
+    dict for {row bench} $benches {
+        set corner [dict get $h figures $row corner]
+        lappend jobs [lindex [sweep::job $spec $bench $data $corner $base] 1]
+    }
+    set outputs [ngspice::run_all $jobs $workers]
+    set lines {}
+    set bad {}
+    foreach {row bench} $benches j $jobs output $outputs {
+        set f [dict get $h figures $row]
+        set figures [sweep::figures $spec $bench $output [dict get $j dir]]
+        set new [expr {$bench eq "leak" ? [dict get $figures standby] * 1e12
+                       : [dict get $figures figure]}]
+        set old [dict get $f value]
+        set ok [agrees $old $new]
+        lappend lines [format "  %-13s %-7s %10.4g against %10.4g %s  %s" $row \
+            [dict get $f corner] $new $old [dict get $f unit] [expr {$ok ? "agrees" : "DIFFERS"}]]
+        if {!$ok} { lappend bad "$row at [dict get $f corner]: $new against $old" }
+    }
+    if {[llength $bad]} {
+        error "verify: [join $bad {; }] (more than [expr {round(100 * $verify::tolerance)}]%)\
+            \n[join $lines \n]"
+    }
+    return $lines
+}
+
+# point {S_inv S_acc pull_up} of a sizing file
+proc verify::point_of {sizing} {
+    namespace eval ::verify_sizing [list source $sizing]
+    set p [dict create S_inv $::verify_sizing::sizing::S_inv \
+        S_acc $::verify_sizing::sizing::S_acc pull_up $::verify_sizing::sizing::pu1_flavour]
+    namespace delete ::verify_sizing
+    return $p
+}
