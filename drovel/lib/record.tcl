@@ -191,7 +191,7 @@ proc record::header {spec dict_path source result} {
             write_margin { set v [format %.2f [dict get $f value]]; set unit mV
                            set bench "bench/write_margin.sp" }
             standby_cell { set v [format %.5g [expr {[dict get $f value] * 1e12}]]; set unit pA
-                           set bench "drovel leak deck, column over the footer at vret / cells" }
+                           set bench "drovel leak deck, column / cells" }
         }
         lappend lines [format "%-7s %-13s %-7s %-10s %-4s %-4s %s" figure $row \
             [dict get $f corner] $v $unit $sweep::seed $bench]
