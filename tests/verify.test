@@ -1,0 +1,66 @@
+# ==================================================================================================
+# verify.test -- drovel verify on a cleaned copy and on altered headers
+# ==================================================================================================
+
+source [file join [file dirname [info script]] common.tcl]
+
+set drovel [file join $::root drovel bin drovel]
+set copy   [file join [temporaryDirectory] verify_copy]
+
+# drovel in DIR's own tree; returns {exit_code output}
+proc verify_run {dir args} {
+    set tool [file join $dir drovel bin drovel]
+    set code [catch {exec env DROVEL_JOBS=3 [info nameofexecutable] $tool {*}$args 2>@1} out]
+    return [list $code $out]
+}
+
+# the working tree without build/, then git clean -xfd, as a fresh clone holds it
+proc clean_copy {dir} {
+    file delete -force $dir
+    file mkdir $dir
+    exec tar --exclude=./build -C $::root -cf - . | tar -C $dir -xf -
+    exec git -C $dir clean -xfdq
+    return $dir
+}
+
+# the copy's sizing with one header line changed by regsub RE -> TO, written to NAME
+proc altered {dir re to name} {
+    set f [open [file join $dir design sizing.tcl]]
+    set text [read $f]
+    close $f
+    if {![regsub -line $re $text $to text]} { error "altered: no line matches $re" }
+    set path [file join $dir design $name]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+    return $path
+}
+
+test verify-clean {drovel verify passes on a copy of the tree after git clean -xfd} -body {
+    clean_copy $copy
+    lassign [verify_run $copy verify [file join $copy design sizing.tcl]] code out
+    list $code [regexp {every figure within 10%} $out] [llength [regexp -all -inline agrees $out]] \
+        [file exists [file join $copy build drovel verify bcam_cell.spice]]
+} -result {0 1 3 1}
+
+test verify-digest {a dict whose digest differs from the header's fails before any run} -body {
+    set path [altered $copy {^(# dict \S+ sha256 )[0-9a-f]{4}} {\1ffff} sizing_digest.tcl]
+    lassign [verify_run $copy verify $path] code out
+    list $code [regexp {has digest \w+, not the ffff} $out] [regexp agrees $out]
+} -result {1 1 0}
+
+test verify-figure {a header figure 20% over the measured one fails, naming its row} -body {
+    set path [altered $copy {^(# figure  write_margin  \S+\s+)(\d+)} {\1999} sizing_figure.tcl]
+    lassign [verify_run $copy verify $path] code out
+    list $code [regexp {write_margin at \S+: [\d.]+ against 999} $out] [regexp DIFFERS $out]
+} -result {1 1 1}
+
+test verify-no-figures {a sizing whose header lacks its figures fails} -body {
+    set path [altered $copy {^# figure  read_snm .*$} {} sizing_short.tcl]
+    lassign [verify_run $copy verify $path] code out
+    list $code [regexp {holds no figure of read_snm} $out]
+} -cleanup {
+    file delete -force $copy
+} -result {1 1}
+
+cleanupTests
