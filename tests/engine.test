@@ -131,7 +131,7 @@ test engine-header-missing {a sizing without its figures or its digest is refuse
 
 test engine-header-garbled {a figure line whose value is not a number is refused} -body {
     set t [ngspice::read_file [file join $::root design sizing.tcl]]
-    regsub -line {^(# figure read_snm +\S+ +)\S+} $t {\1 2x5.1} t
+    regsub -line {^(# figure +read_snm +\S+ +)\S+} $t {\12x5.1} t
     record::figures_of [makeFile $t sizing_garbled.tcl]
 } -returnCodes error -match glob -result {*garbled figure line*}
 

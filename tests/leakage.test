@@ -225,11 +225,12 @@ test leakage-fit-covers-dict {the committed table was fitted at every size that 
 test leakage-fingers-ngspice {a footer finger's off current per um against the pull-down's, as\
         drovel leak prints it, agrees with a fresh ngspice run at fs_125} -body {
     set fs125 [dict create name fs_125 process fs temp 125]
+    lassign [dict get $sizes pd1] pd_flavour pd_w pd_l pd_nf
     set body [join [list "* footer finger and pull-down" ".option gmin=1e-21" "Vd d 0 0.9" \
         [fit::device_line XF d 0 0 0 nfet_01v8 5.0 0.15 10] \
-        [fit::device_line XP d 0 0 0 nfet_01v8 1.21 0.165 1] .control op \
+        [fit::device_line XP d 0 0 0 $pd_flavour $pd_w $pd_l $pd_nf] .control op \
         "let finger = @m.xf.msky130_fd_pr__nfet_01v8\[id\] / 50" \
-        "let pull_down = @m.xp.msky130_fd_pr__nfet_01v8\[id\] / 1.21" \
+        "let pull_down = @m.xp.msky130_fd_pr__${pd_flavour}\[id\] / [expr {$pd_w * $pd_nf}]" \
         "let ratio = finger / pull_down" "print ratio" .endc] \n]
     set v [spice fingers $body $fs125]
     # the nfet_01v8 table's fs_125 row, at 5.0 um
