@@ -6,8 +6,6 @@ PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-# signoff's parallel runs: the machine-wide ngspice slots free now, at least one
-SIGNOFF_JOBS ?= $(shell tclsh drovel/bin/drovel slots --jobs)
 
 CELLS    := bcam_cell
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -63,8 +61,9 @@ verify:
 test:
 	tclsh tests/all.tcl
 
+# signoff runs while it holds every machine-wide ngspice slot free (at least one), one run a slot
 signoff: netlists layout
-	signoff run signoff/bcam16.toml -j $(SIGNOFF_JOBS)
+	tclsh drovel/bin/drovel slots --hold signoff run signoff/bcam16.toml -j {n}
 
 clean:
 	rm -rf build

@@ -4,9 +4,10 @@ Design review
 
 The findings below come from three readings of the plan of the 16x16 BCAM (a first round before
 any part was built, cases filed from the specification's side, and a reading before the tool's
-next parts were filed) and from the runs that built the hand equations of leakage (R24 to R28). Every finding is one row of the table, with its failing case, its severity,
-the fix or the reason there is none, and the test or run that covers it. The studies that the
-second round's cases needed follow the table.
+next parts were filed), from the runs that built the hand equations of leakage (R24 to R28) and
+from the runs that built the engine's cell stage (R29 to R31). Every finding is one row of the
+table, with its failing case, its severity, the fix or the reason there is none, and the test or
+run that covers it. The studies that the second round's cases needed follow the table.
 
 1. Findings
 ===========
@@ -32,8 +33,9 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - high
      - The loop is opened by net (gate on q or its pieces, drain or source on qb), one procedure for
        both netlists, the number of devices moved checked against the schematic's.
-     - Not built: ``bench/snm.tcl`` with tests on a trimmed flat netlist and on a wrong count
-       (``drovel:snm``, ``bcam16:spec:read_snm``, ``bcam16:spec:hold_snm``).
+     - Tests snm-open-xschem, snm-open-extracted (an extracted fixture), snm-open-rc, snm-open-none
+       and snm-open-count; signoff run measures read_snm on the extracted cell through
+       ``bench/snm.tcl``. The hold case: ``bcam16:spec:hold_snm``.
    * - R2
      - A row with samples and no corners is sampled at tt_m40, the mildest corner for hold.
      - high
@@ -115,7 +117,10 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - medium
      - Exhaustive grids per stage plus a coarse joint grid as the reference; a one-row search bench;
        at most two back-steps; a resumable record; ``drovel size --count``.
-     - Not built: ``drovel:engine``.
+     - Tests engine-resume (a finished sizing makes no run, a record cut by two runs makes two)
+       and engine-fake-die, -silent, -garbled. The cell stage's 50 points took 134 runs, 14
+       core-minutes (*bcam_cell characterisation*, section 4). Footer and search stages and the
+       back-steps: ``drovel:engine``.
    * - R12
      - At 27 C the footer does nothing, so a hold Monte Carlo at tt_27 measures a plain cell, and a
        footer 10% inside the limit at fs_125 leaves its 30-sample minimum unjudged.
@@ -129,14 +134,17 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - medium
      - One machine-wide set of slot files (flock) sized by memory; signoff's -j from the free
        slots; a killed run stops Drovel.
-     - Not built: ``drovel:slots``.
+     - Tests slots-* (every slot taken leaves none free, a slot held by another process is busy,
+       the count at each limit, ``drovel slots --hold``); ``make signoff``, which ``.ci/run``
+       calls, runs signoff holding every free slot with -j set to their number.
    * - R14
      - If design/sizing.tcl depends on the dict and Drovel's sources, a fresh clone's timestamps
        start hours of sizing in CI, and an edit of Drovel re-sizes the design under sign-off.
      - medium
      - ``make size`` is phony and the only writer; netlists and layouts depend on sizing.tcl alone;
        CI checks the dict's digest in sizing.tcl's header.
-     - ``tests/make.test`` (make-no-sizing, make-prereqs). The digest check: ``drovel:verify``.
+     - ``tests/make.test`` (make-no-sizing, make-prereqs); test verify-digest; the verify stage
+       of ``.ci/run``.
    * - R15
      - Setup and hold by bisection on the whole extracted array at 15 corners is about 40
        core-hours.
@@ -173,7 +181,8 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - high
      - The pick's figures go into the generated header of design/sizing.tcl; verify fails when they
        are missing.
-     - Not built: ``drovel:verify``.
+     - Tests verify-clean (after ``git clean -xfd`` of a copy), verify-figure, verify-no-figures,
+       engine-header-missing, engine-header-garbled; the verify stage of ``.ci/run``.
    * - R20
      - After a re-size the fault patches no longer apply; the fault item fails, its listed miss
        excuses it and CI stays green.
@@ -181,21 +190,23 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - ``make size`` regenerates the patches; a test applies every patch to the committed tree.
      - ``tests/faults.test`` (every patch applies with no offset and no fuzz and changes only its
        own device; a stale, a shifted, an unmarked, a missing and a garbled patch are refused).
-       Regeneration by ``make size``: ``drovel:engine``.
+       ``make size`` writes both patches against the sizing it writes (``record::fault_patch``).
    * - R21
      - At fs_125 with a 60 um lvt footer the swept cell's own current lifts vgnd from 33 to 528 mV,
        so hold SNM reads 95 mV with vgnd floating and 330 mV with it held.
      - high
      - The floating figure is the row's; the held one is printed beside it; the second method
        also runs at fs_125 in hold.
-     - Not built: ``drovel:snm``, ``bcam16:spec:hold_snm``.
+     - Not built: the hold case of ``bench/snm.tcl`` (``bcam16:spec:hold_snm``).
    * - R22
      - Slots of 2 GB let eight extracted-array runs of about 3 GB start in 23 GB, and the 2-core
        stage budgets summed to 63 min.
      - medium
      - Slots of 3 GB until the peak is measured, set in one place; budgets of 57 min on 2 cores;
        fault builds remake only what their row needs.
-     - ``.ci/run`` prints the minutes of each stage. The slots: ``drovel:slots``.
+     - ``.ci/run`` prints the minutes of each stage. The slot size is one variable of
+       ``drovel/lib/slots.tcl``, 3 GB until the extracted array's peak is measured
+       (``drovel:slots``).
    * - R23
      - A leakage fit at the cell's sizes misplaces the footer's vgnd: off-current per um differs
        0.6x to 5.7x between the cell's and the footer's fingers at 125 C.
@@ -243,6 +254,29 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - The leakage decks sum the devices' own currents (channel, GIDL, drain junction) of the
        pull-ups and access devices, and print the sources' currents beside them.
      - Test leakage-device-sums (the two agree within 1% at 27 and 125 C).
+   * - R29
+     - The bitcell generator drew 30 of the 50 points of the cell stage's ranges with an li
+       spacing error (li.3): at pull-down widths of 1.32, 1.43 and 1.65 um the vgnd contact stack's
+       li came within 0.17 um of the qb poly contact's pad, so a pick at S_inv 1.2, 1.3 or 1.5
+       would have failed DRC.
+     - high
+     - The vgnd stack keeps 140 nm from the strip's ends; the first sizing's layout is unchanged.
+     - ``study/layout_range/run.sh``: all 50 points drawn, signoff's DRC and LVS clean at the four
+       extreme points (and, while mending, at all 50 with both search flavours); test layout-*
+       draws the extreme points in every run of ``make test``.
+   * - R30
+     - The engine appended a batch of runs to the record only when the whole batch ended, so a
+       sizing stopped in its 98-run sweep lost every finished run of it.
+     - medium
+     - Each run is appended as it ends (``ngspice::run_all`` calls back per run).
+     - Test engine-resume (two runs cut from the record are the only ones repeated).
+   * - R31
+     - Standby leakage is not monotonic in S_inv: hvt points at S_acc 1.2 read 0.044, 0.022,
+       0.035, 0.051 and 0.068 pA per cell for S_inv 1.1 to 1.5 (hand, tt_27), because the kit's
+       model bins change with L, so a pick that assumes larger S leaks less is wrong.
+     - medium
+     - The engine sweeps every point of the grid and confirms the six least leaky by ngspice.
+     - *bcam_cell characterisation*, section 3 (hand and ngspice within 0.92 to 0.98 at the six).
 
 2. Studies
 ==========

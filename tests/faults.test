@@ -117,4 +117,37 @@ test faults-garbled {a file with no hunk is refused} -body {
     fault_problems [makeFile "Deliberate test bug: garbled, no hunk.\nnot a diff\n" garbled.patch] $::root
 } -match glob -result {{no hunk} *}
 
+# --- listed misses --------------------------------------------------------------------------------
+
+# fault miss rows of a pending TEXT that name no sizing digest, or another than DIGEST
+proc stale_misses {text digest} {
+    set stale {}
+    foreach line [split $text \n] {
+        if {![regexp {^(bcam16:faults:\S+)\s+miss:} $line -> key]} { continue }
+        if {![regexp {on sizing ([0-9a-f]{12})\M} $line -> named]} {
+            lappend stale "$key names no sizing"
+        } elseif {$named ne $digest} {
+            lappend stale "$key names sizing $named, not $digest"
+        }
+    }
+    return $stale
+}
+
+test faults-miss-sizing {every fault listed as a miss names the committed sizing's digest} -body {
+    source [file join $::root drovel lib ngspice.tcl]
+    source [file join $::root drovel lib record.tcl]
+    set digest [record::sizing_digest [file join $::root design sizing.tcl]]
+    set f [open [file join $::root signoff pending]]
+    set text [read $f]
+    close $f
+    stale_misses $text $digest
+} -result {}
+
+test faults-miss-stale {a miss row of another sizing, or of none, is found} -body {
+    stale_misses "bcam16:faults:a miss: x on sizing 0123456789ab (run)\nbcam16:faults:b miss:\
+        no digest\nbcam16:faults:c miss: on sizing 5d75070e13d2\ndrovel:x miss: on sizing 0" \
+        5d75070e13d2
+} -result {{bcam16:faults:a names sizing 0123456789ab, not 5d75070e13d2}\
+    {bcam16:faults:b names no sizing}}
+
 cleanupTests

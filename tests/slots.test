@@ -228,6 +228,20 @@ test slots-no-flock {a missing flock command is an error, for take and for free}
     set ::env(PATH) $flock_path
 } -result {1 {slots: no flock command on PATH} 1 {slots: no flock command on PATH}}
 
+# --- signoff's hold ------------------------------------------------------------------------------
+
+test slots-hold {drovel slots --hold runs a command holding every free slot, {n} their number,
+        and passes its exit code on} -body {
+    set tool [file join $::root drovel bin drovel]
+    set held_one [slots::take]
+    set script {echo "n=$1"; tclsh "$2" slots --free; exit 3}
+    set code [catch {exec [info nameofexecutable] $tool slots --hold sh -c $script sh {{n}} \
+        $tool} out options]
+    give_all [list $held_one]
+    set printed [lrange [split [string trim $out] \n] 0 1]
+    list $code [lindex [dict get $options -errorcode] 2] $printed [slots::free]
+} -result [list 1 3 [list n=[expr {[slots::total] - 1}] 0] [slots::total]]
+
 # --- clean-up -------------------------------------------------------------------------------------
 foreach scratch {slots bin_none bin_nproc bin_garbled} {
     file delete -force [file join [temporaryDirectory] $scratch]
