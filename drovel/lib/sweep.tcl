@@ -114,6 +114,27 @@ proc sweep::header {corner} {
     return [join $lines \n]\n
 }
 
+# text of BENCH that a run's digest covers: the command bench's script, the deck, the leak body
+proc sweep::bench_text {spec bench data} {
+    variable root
+    switch -- $bench {
+        read_snm     { return [ngspice::read_file [file join $root bench snm.tcl]] }
+        write_margin { return [ngspice::read_file [file join $root bench write_margin.sp]] }
+        leak {
+            return [leak::deck [dict get $data sizes] [dict get $data footer] \
+                [dict get $spec vret] [dict get $spec cells_per_footer]]
+        }
+    }
+    error "sweep: no bench $bench"
+}
+
+# digest of a run of BENCH at CORNER on DATA's netlist
+proc sweep::digest {spec bench data corner_name} {
+    variable seed
+    return [record::run_digest $bench [bench_text $spec $bench $data] [dict get $data text] \
+        $corner_name $seed]
+}
+
 # a run of BENCH at CORNER on DATA's netlist: {digest job}, the job for ngspice::run_all
 proc sweep::job {spec bench data corner_name base} {
     variable root
@@ -124,8 +145,6 @@ proc sweep::job {spec bench data corner_name base} {
     switch -- $bench {
         read_snm {
             set script [file join $root bench snm.tcl]
-            set text [ngspice::read_file $script]
-            set digest [record::run_digest $bench $text [dict get $data text] $corner_name $seed]
             set dir [ngspice::rundir [file join $base runs] ${bench}_${tag}_$corner_name]
             set f [open [file join $dir header.spice] w]
             puts -nonewline $f [header $corner]
@@ -139,24 +158,20 @@ proc sweep::job {spec bench data corner_name base} {
                 command [list [info nameofexecutable] $script read $netlist]]
         }
         write_margin {
-            set text [ngspice::read_file [file join $root bench write_margin.sp]]
-            set digest [record::run_digest $bench $text [dict get $data text] $corner_name $seed]
+            set text [bench_text $spec $bench $data]
             set dir [ngspice::rundir [file join $base runs] ${bench}_${tag}_$corner_name]
             set job [dict create dir $dir deck [ngspice::deck $text $netlist $corner] \
                 temp [dict get $corner temp]]
         }
         leak {
-            set sizes [dict get $data sizes]
-            set body [leak::deck $sizes [dict get $data footer] [dict get $spec vret] \
-                [dict get $spec cells_per_footer]]
-            set digest [record::run_digest $bench $body [dict get $data text] $corner_name $seed]
+            set body [bench_text $spec $bench $data]
             set dir [ngspice::rundir [file join $base runs] ${bench}_${tag}_$corner_name]
             set job [dict create dir $dir deck [ngspice::deck $body $netlist $corner] \
                 temp [dict get $corner temp]]
         }
         default { error "sweep: no bench $bench" }
     }
-    return [list $digest $job]
+    return [list [digest $spec $bench $data $corner_name] $job]
 }
 
 # figures of one finished run: a dict of the values it reports
@@ -197,7 +212,8 @@ proc sweep::measure {stage spec prepared requests base workers} {
         }
         dict set out $request {}
         lappend state(jobs) $j
-        lappend state(pending) [list $request $digest [dict get $prepared $t point]]
+        lappend state(pending) [list $request $digest [dict get $prepared $t point] \
+            [dict get $prepared $t sizes]]
     }
     if {![llength $state(jobs)]} { return $out }
     set state(spec) $spec
@@ -213,12 +229,12 @@ proc sweep::measure {stage spec prepared requests base workers} {
 proc sweep::recorded {index output seconds} {
     variable state
     variable seed
-    lassign [lindex $state(pending) $index] request digest point
+    lassign [lindex $state(pending) $index] request digest point sizes
     lassign $request t bench corner
     set dir [dict get [lindex $state(jobs) $index] dir]
     set figures [figures $state(spec) $bench $output $dir]
     set entry [dict create kind run bench $bench corner $corner seed $seed point $point \
-        figures $figures dir $dir \
+        sizes $sizes figures $figures dir $dir \
         seconds [format %.1f $seconds]]
     record::append_entry $state(path) $digest $entry
     dict set state(record) $digest $entry
@@ -252,23 +268,85 @@ proc sweep::inside {spec row value} {
 
 # --- stages ---------------------------------------------------------------------------------------
 
-# runs and core-minutes of each stage: a list of {stage runs_text minutes_text}
-proc sweep::count {spec prepared ranked} {
+# core-seconds of one run of BENCH: the mean that the record holds, else the standing estimate
+proc sweep::run_seconds {bench} {
+    variable state
     variable seconds
+    set sum 0.0
+    set n 0
+    dict for {digest entry} $state(record) {
+        if {[dict get $entry bench] eq $bench && [dict exists $entry seconds]} {
+            set sum [expr {$sum + [dict get $entry seconds]}]
+            incr n
+        }
+    }
+    return [expr {$n ? $sum / $n : [dict get $seconds $bench]}]
+}
+
+# new runs of REQUESTS {tag bench corner}, those not in the record, and their core-minutes
+proc sweep::new_runs {spec prepared requests} {
+    variable state
+    set n 0
+    set minutes 0.0
+    foreach r [lsort -unique $requests] {
+        lassign $r t bench corner
+        if {![dict exists $state(record) [digest $spec $bench [dict get $prepared $t] $corner]]} {
+            incr n
+            set minutes [expr {$minutes + [run_seconds $bench] / 60.0}]
+        }
+    }
+    return [list $n $minutes]
+}
+
+# new runs and core-minutes of each stage: a list of {stage runs minutes}, before anything runs
+# A stage whose inputs come from runs not yet made is counted at its most.
+proc sweep::count {spec prepared kept} {
     variable benches
     variable confirm
-    set ncorners [dict size [dict get $spec corners]]
-    set npoints [llength $ranked]
-    set per [expr {[dict get $seconds read_snm] + [dict get $seconds write_margin]}]
-    set rows {}
-    lappend rows [list screen "0 (hand equations at $npoints points)" 0.0]
-    lappend rows [list corners [expr {2 * $ncorners}] [expr {$ncorners * $per / 60}]]
-    lappend rows [list sweep [expr {2 * ($npoints - 1)}] [expr {($npoints - 1) * $per / 60}]]
-    set k [expr {min($confirm, $npoints)}]
-    lappend rows [list leakage $k [expr {$k * [dict get $seconds leak] / 60}]]
-    lappend rows [list confirm "[expr {2 * $ncorners}] to [expr {2 * $ncorners * $k}]" \
-        "[format %.1f [expr {$ncorners * $per / 60}]] to\
-         [format %.1f [expr {$k * $ncorners * $per / 60}]]"]
+    variable leak_corner
+    set corners [dict keys [dict get $spec corners]]
+    set rows [list [list screen "0 (hand equations at [llength $kept] points)" 0.0]]
+    set reference [lindex $kept 0]
+    set requests {}
+    foreach bench [dict keys $benches] {
+        foreach c $corners { lappend requests [list $reference $bench $c] }
+    }
+    lassign [new_runs $spec $prepared $requests] n minutes
+    lappend rows [list corners $n $minutes]
+    set known [expr {$n == 0}]
+    set worst [dict create]
+    if {$known} {
+        foreach bench [dict keys $benches] {
+            set values [dict create]
+            foreach c $corners {
+                set d [digest $spec $bench [dict get $prepared $reference] $c]
+                dict set values $c [dict get $sweep::state(record) $d figures figure]
+            }
+            dict set worst $bench [lindex [spec::worst $spec [dict get $benches $bench row] \
+                $values] 0]
+        }
+    }
+    set requests {}
+    foreach t $kept {
+        foreach bench [dict keys $benches] {
+            set c [expr {$known ? [dict get $worst $bench] : [lindex $corners 0]}]
+            if {$known || $t ne $reference} { lappend requests [list $t $bench $c] }
+        }
+    }
+    if {$known} {
+        lassign [new_runs $spec $prepared $requests] n minutes
+    } else {
+        set n [llength $requests]
+        set minutes [expr {[llength $kept] - 1}]
+        set minutes [expr {$minutes * ([run_seconds read_snm] + [run_seconds write_margin]) / 60}]
+        set n "at most $n"
+    }
+    lappend rows [list sweep $n $minutes]
+    set k [expr {min($confirm, [llength $kept])}]
+    lappend rows [list leakage "at most $k" [expr {$k * [run_seconds leak] / 60}]]
+    set per [expr {[llength $corners] * ([run_seconds read_snm] + [run_seconds write_margin])}]
+    lappend rows [list confirm "at most [expr {2 * [llength $corners] * $k}]" \
+        [expr {$k * $per / 60}]]
     return $rows
 }
 
