@@ -1,0 +1,29 @@
+# bcam_cell at the corner crossings
+
+## 1. Runs
+
+The cell's two benches ran once on the extracted `bcam_cell` at the corner crossings that the
+ranges allow, each at a supply 10% under the nominal 1.8 V and at 1.8 V. Slow and cold is ss_m40,
+fast and hot is ff_125, and sf_125 and fs_m40 are the skewed corners at which read SNM and write
+margin are least. The runs were made by `study/crossings/run.sh` (signoff sim with
+`--at vdd=1.62,1.8`) at commit 145dcf3 with sizing 5d75070e13d2 (S_inv 1.2, S_acc 1.2, hvt
+pull-ups). They are not part of CI.
+
+## 2. Results
+
+Every crossing keeps both rows. The table gives the least printed value of each bench.
+
+| Corner | vdd (V) | Read SNM (mV), min 120 | Write margin (mV), min 300 |
+|---|---|---|---|
+| ss_m40 | 1.62 | 363.5 | 600.8 |
+| ss_m40 | 1.80 | 405.1 | 718.3 |
+| ff_125 | 1.62 | 277.3 | 698.9 |
+| ff_125 | 1.80 | 282.1 | 815.3 |
+| sf_125 | 1.62 | 252.3 | 778.0 |
+| sf_125 | 1.80 | 262.4 | 893.5 |
+| fs_m40 | 1.62 | 409.9 | 519.7 |
+| fs_m40 | 1.80 | 442.6 | 638.1 |
+
+The lowest figures are read SNM at sf_125 and 1.62 V (252.3 mV, twice the limit) and write margin
+at fs_m40 and 1.62 V (519.7 mV). The low supply takes about 120 mV of write margin at every corner
+and between 5 and 42 mV of read SNM.
