@@ -13,16 +13,21 @@ set cases    [file join $::root tests cases]
 
 # --- synthetic butterflies ------------------------------------------------------------------------
 
-# inverter pair with steps at trip points TA (qb against q) and TB (q against qb), 1 mV ramps
+# output of an inverter stepping from VDD to 0 over 1 mV above its trip point T
+proc step_out {s t vdd} {
+    if {$s < $t} { return $vdd }
+    if {$s > $t + 0.001} { return 0.0 }
+    return [expr {$vdd * ($t + 0.001 - $s) / 0.001}]
+}
+
+# inverter pair with steps at trip points TA (qb against q) and TB (q against qb)
 proc step_pair {ta tb {vdd 1.8}} {
     set a {}
     set b {}
     for {set i 0} {$i <= 1800} {incr i} {
         set s [expr {$i / 1000.0}]
-        set out [expr {$s < $ta ? $vdd : ($s > $ta + 0.001 ? 0.0 : $vdd * ($ta + 0.001 - $s) / 0.001)}]
-        lappend a $s $out
-        set out [expr {$s < $tb ? $vdd : ($s > $tb + 0.001 ? 0.0 : $vdd * ($tb + 0.001 - $s) / 0.001)}]
-        lappend b $out $s
+        lappend a $s [step_out $s $ta $vdd]
+        lappend b [step_out $s $tb $vdd] $s
     }
     return [list $a $b]
 }
@@ -96,7 +101,8 @@ test snm-smooth {a smooth butterfly agrees with a brute-force square search with
     expr {abs($side - $brute) < 0.002 ? "agree" : "$side against $brute"}
 } -result agree
 
-test snm-collapsed {a lobe that has vanished gives a negative side, the other stays positive} -body {
+test snm-collapsed {a lobe that has vanished gives a negative side, the other stays positive} \
+    -body {
     # the qb inverter never pulls qb under 1.0 V, so the q = 1 state does not exist
     set a {}
     for {set i 0} {$i <= 180} {incr i} {
@@ -160,7 +166,8 @@ test snm-open-no-cell {a netlist without the cell fails} -body {
     netlist::open_loop "* empty\n.end\n" bcam_cell q qb qg
 } -returnCodes error -match glob -result {*0 definitions of .subckt bcam_cell*}
 
-test snm-open-count {the bench refuses a netlist that opens fewer fingers than the schematic} -body {
+test snm-open-count {the bench refuses a netlist that opens fewer fingers than the schematic} \
+    -body {
     snm_bench::opened [file join $cases snm_missing_pd2.spice] \
         [file join $::root build netlist bcam_cell.spice]
 } -returnCodes error -match glob -result {*opened on 1 2 fingers*schematic's on 2 2*}

@@ -306,7 +306,9 @@ proc leakage::stated_error {} {
     dict for {flavour corners} $error {
         dict for {corner row} $corners {
             set e [lindex $row 0]
-            if {![string is double -strict $e]} { error "leakage: error of $flavour at $corner: '$e'" }
+            if {![string is double -strict $e]} {
+                error "leakage: error of $flavour at $corner: '$e'"
+            }
             if {$worst eq "" || $e > $worst} { set worst $e }
         }
     }

@@ -192,7 +192,8 @@ proc ngspice::judge {dir rc msg {may_fail {}} {temp ""}} {
 # A job is a dict {dir deck may_fail temp} for an ngspice deck, whose output is its log, or
 # {dir command env} for a command run in DIR with the variables ENV, whose output is what it
 # printed. EACH, when given, is called with the index, output and wall seconds of every job that
-# succeeds, as it ends. Every job runs to its end before the first failure is raised, so no run is left behind.
+# succeeds, as it ends. Every job runs to its end before the first failure is raised, so no run is
+# left behind.
 proc ngspice::run_all {jobs workers {progress ""} {each ""}} {
     variable pool
     set exe [exe]

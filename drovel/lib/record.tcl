@@ -87,7 +87,8 @@ proc record::sizing_text {spec point sizes footer header} {
         lappend out [format "    variable %-14s %s" $name [dict get $base $position w]]
     }
     lappend out ""
-    set groups {pu1 "pull-ups" pd1 "pull-downs, sources on vgnd" ax1 "access, two equal fingers each"
+    set groups {pu1 "pull-ups" pd1 "pull-downs, sources on vgnd"
+                ax1 "access, two equal fingers each"
                 m1 "search stack: m1 sl-g (gate qb), m2 slb-g (gate q), m3 ml-vss (gate g)"}
     foreach d $cell_devices {
         if {[dict exists $groups $d]} {
@@ -334,7 +335,8 @@ proc record::characterisation {spec dict_path source result} {
     lappend out "## 3. The cell stage" ""
     set worst [dict get $result worst]
     lappend out "The benches ran at all corners on the point of least hand leakage\
-        ([lindex [dict get $result ranked] 0]), which named [dict get $worst read_snm] for read SNM and\
+        ([lindex [dict get $result ranked] 0]), which named [dict get $worst read_snm] for read SNM\
+        and\
         [dict get $worst write_margin] for write margin. Every point then ran at those corners.\
         The table lists the points in order of hand standby leakage per cell." ""
     lappend out "| Point | Hand standby (pA) | Read SNM (mV) | Write margin (mV) | Outcome |" \
@@ -369,7 +371,8 @@ proc record::characterisation {spec dict_path source result} {
     lappend out "The runs of each stage are given below, with the core-minutes that the record\
         holds for them (the wall time of each run when it was made). This sizing made\
         [dict get $result made] runs and took [dict get $result reused] from the record." ""
-    lappend out "| Stage | Runs | Made now | From the record | Core-minutes |" "|---|---|---|---|---|"
+    lappend out "| Stage | Runs | Made now | From the record | Core-minutes |" \
+        "|---|---|---|---|---|"
     set tally [dict get $result tally]
     foreach stage {corners sweep leakage confirm} {
         set made [expr {[dict exists $tally $stage made] ? [dict get $tally $stage made] : 0}]

@@ -18,7 +18,8 @@ namespace eval snm {
 proc snm::turned {name points} {
     variable root2
     if {[llength $points] % 2 || [llength $points] < 6} {
-        error "snm: curve $name needs at least three points (x y pairs), got [llength $points] values"
+        error "snm: curve $name needs at least three points (x y pairs),\
+            got [llength $points] values"
     }
     set out {}
     foreach {x y} $points {

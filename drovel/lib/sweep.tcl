@@ -247,8 +247,10 @@ proc sweep::tally {stage how entry} {
     variable state
     set seconds [expr {[dict exists $entry seconds] ? [dict get $entry seconds] : 0.0}]
     foreach key [list $how seconds] value [list 1 $seconds] {
-        set old [expr {[dict exists $state(tally) $stage $key] ? [dict get $state(tally) $stage $key]
-                       : 0}]
+        set old 0
+        if {[dict exists $state(tally) $stage $key]} {
+            set old [dict get $state(tally) $stage $key]
+        }
         dict set state(tally) $stage $key [expr {$old + $value}]
     }
 }
@@ -434,7 +436,8 @@ proc sweep::cell_stage {spec base workers record_path {count_only 0}} {
     # hand leakage confirmed by ngspice
     variable leak_corner
     set best [lrange $survivors 0 [expr {$confirm - 1}]]
-    set leaks [measure leakage $spec $prepared [lmap t $best { list $t leak $leak_corner }] $base $workers]
+    set requests [lmap t $best { list $t leak $leak_corner }]
+    set leaks [measure leakage $spec $prepared $requests $base $workers]
     set order [lmap t $best {
         list $t [dict get $leaks [list $t leak $leak_corner] standby] \
             [gate_area [dict get $prepared $t sizes]]
