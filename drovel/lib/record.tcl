@@ -232,10 +232,10 @@ proc record::figures_of {path} {
 namespace eval record {
     # fault name -> {device fingers_after description}
     variable faults {
-        ax1_half {ax1 1 "ax1 at half width (nf 2 -> 1, one finger instead of two), for the write\
-            margin bench to catch a weak access device."}
-        ax2_half {ax2 1 "ax2 at half width (nf 2 -> 1, one finger instead of two), for the write\
-            margin bench to catch a weak access device."}
+        ax1_half {ax1 1 "ax1 at half width (nf 2 -> 1, one finger instead of two), a weak access\
+            device planted for the write margin bench."}
+        ax2_half {ax2 1 "ax2 at half width (nf 2 -> 1, one finger instead of two), a weak access\
+            device planted for the write margin bench."}
     }
 }
 
