@@ -90,6 +90,19 @@ test engine-order {less leakage first, in both orders; a tie goes to the smaller
         [lmap x [lsort -command {sweep::by_leakage 0.01} [list $c $a]] { lindex $x 0 }]
 } -result {{a b} {a b} {c a} {c a}}
 
+test engine-within {points within twice the stated error of the least are confirmed, one just
+        past is not, and too many is an error} -body {
+    set e 0.5
+    set edge [expr {exp(2 * $e)}]
+    set h [dict create a {standby 1.0} b [list standby [expr {$edge * 0.999}]] \
+        c [list standby [expr {$edge * 1.001}]]]
+    set many [dict create]
+    set names {}
+    for {set i 0} {$i < 13} {incr i} { dict set many p$i {standby 1.0}; lappend names p$i }
+    list [sweep::within $h {a b c} $e] [catch {sweep::within $many $names $e} msg] \
+        [string match "*13 points lie within*" $msg]
+} -result {{a b} 1 1}
+
 # --- record and header ----------------------------------------------------------------------------
 
 test engine-record {entries come back by digest; a last line cut short by a stop is dropped} -body {

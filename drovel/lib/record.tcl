@@ -357,7 +357,10 @@ proc record::characterisation {spec dict_path source result} {
             ([dict exists $dropped $t] ? "dropped, [dict get $dropped $t]" : "kept")}]
         lappend out "| $t | $h | $r | $w | $outcome |"
     }
-    lappend out "" "The hand estimates of the least leaky points were confirmed by ngspice at\
+    set stated [leakage::stated_error]
+    lappend out "" "The hand estimate of every point that kept the rows and lay within twice the\
+        hand equations' stated error ([format %.3f $stated] in ln, a factor of\
+        [format %.2f [expr {exp(2 * $stated)}]]) of the least was confirmed by ngspice at\
         [dict get $leak corner], and the candidates were taken in the measured order." ""
     lappend out "| Point | Hand (pA) | ngspice (pA) | Hand / ngspice | Gate area (um2) |" \
         "|---|---|---|---|---|"

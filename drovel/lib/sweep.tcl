@@ -10,8 +10,9 @@
 
 namespace eval sweep {
     variable guard    0.10
-    # points whose hand leakage is confirmed by ngspice
-    variable confirm  6
+    # Every point whose hand leakage is within twice the stated error of the least is confirmed
+    # by ngspice, so that the least measured leakage is among them; at most this many.
+    variable confirm  12
     # leakage within this fraction is a tie, decided by the smaller gate area
     variable tie      0.01
     # the footer that the cell stage works with, until the footer stage picks one: flavour, one
@@ -344,7 +345,7 @@ proc sweep::count {spec prepared kept} {
         set n "at most $n"
     }
     lappend rows [list sweep $n $minutes]
-    set k [expr {min($confirm, [llength $kept])}]
+    set k [llength [within $sweep::state(hand) $kept [leakage::stated_error]]]
     lappend rows [list leakage "at most $k" [expr {$k * [run_seconds leak] / 60}]]
     set per [expr {[llength $corners] * ([run_seconds read_snm] + [run_seconds write_margin])}]
     lappend rows [list confirm "at most [expr {2 * [llength $corners] * $k}]" \
@@ -383,6 +384,7 @@ proc sweep::cell_stage {spec base workers record_path {count_only 0}} {
         list $t [dict get $hand $t standby]
     }]]
     set ranked [lmap r $ranked { lindex $r 0 }]
+    set state(hand) $hand
     set kept {}
     foreach t $ranked {
         if {![dict exists $dropped $t]} { lappend kept $t }
@@ -435,7 +437,7 @@ proc sweep::cell_stage {spec base workers record_path {count_only 0}} {
 
     # hand leakage confirmed by ngspice
     variable leak_corner
-    set best [lrange $survivors 0 [expr {$confirm - 1}]]
+    set best [within $hand $survivors [leakage::stated_error]]
     set requests [lmap t $best { list $t leak $leak_corner }]
     set leaks [measure leakage $spec $prepared $requests $base $workers]
     set order [lmap t $best {
@@ -490,6 +492,22 @@ proc sweep::cell_stage {spec base workers record_path {count_only 0}} {
         sizes [dict get $prepared $pick sizes] figures $figures worst $worst hand $hand \
         swept $swept leaks $leaks order $order dropped $dropped ranked $ranked count $counts \
         made $state(made) reused $state(reused) tally $state(tally)]
+}
+
+# the points of RANKED (in order of hand leakage) within twice the STATED error of the first
+proc sweep::within {hand ranked stated} {
+    variable confirm
+    set least [dict get $hand [lindex $ranked 0] standby]
+    set out {}
+    foreach t $ranked {
+        if {[dict get $hand $t standby] > $least * exp(2 * $stated)} { break }
+        lappend out $t
+    }
+    if {[llength $out] > $confirm} {
+        error "sweep: [llength $out] points lie within the hand equations' error of the least\
+            leakage, more than the $confirm that the engine confirms by ngspice"
+    }
+    return $out
 }
 
 # order of {tag leakage area}: less leakage first; within the tie fraction, the smaller area
