@@ -105,18 +105,22 @@ proc ngspice::deck {bench_text cells_file corner} {
     }
     set vdd [dict get $corner vdd]
     set body [string map [list "{vdd}" $vdd] [join $body \n]]
+    lassign [header $corner] kit params
     set out [list "* drovel run at [dict get $corner process] [dict get $corner temp] C, vdd $vdd" \
-                 ".lib [kit_lib] [dict get $corner process]" \
-                 ".temp [dict get $corner temp]" \
-                 ".option seed=1" \
-                 ".include \"$cells_file\"" \
-                 $body \
-                 ".param vdd=$vdd"]
-    if {[dict exists $corner params]} {
-        dict for {k v} [dict get $corner params] { lappend out ".param $k=$v" }
-    }
-    lappend out .end
+                 {*}$kit ".include \"$cells_file\"" $body {*}$params .end]
     return [join $out \n]\n
+}
+
+# kit lines {.lib .temp .option seed} and parameter lines {.param vdd, and the corner's own} of a
+# run at CORNER
+proc ngspice::header {corner {seed 1}} {
+    set kit [list ".lib [kit_lib] [dict get $corner process]" ".temp [dict get $corner temp]" \
+                 ".option seed=$seed"]
+    set params [list ".param vdd=[dict get $corner vdd]"]
+    if {[dict exists $corner params]} {
+        dict for {k v} [dict get $corner params] { lappend params ".param $k=$v" }
+    }
+    return [list $kit $params]
 }
 
 # --- runs -----------------------------------------------------------------------------------------

@@ -93,12 +93,11 @@ proc sweep::prepare {spec points base} {
 # idle (one cell at vdd with vgnd at vss), at the leakage corner
 proc sweep::hand {spec sizes} {
     variable leak_corner
-    set corner [spec::corner $spec $leak_corner]
     set n [dict get $spec cells_per_footer]
-    set c [leakage::column $sizes [footer $spec] $corner [dict get $spec vret] $n]
-    set idle [dict get [leakage::cell $sizes $corner [dict get $spec vdd] 0.0] total]
-    return [dict create standby [expr {[dict get $c total] / $n}] idle $idle \
-        vgnd [dict get $c vgnd]]
+    set h [leak::hand $sizes [footer $spec] [spec::corner $spec $leak_corner] \
+        [dict get $spec vret] $n]
+    return [dict create standby [expr {[dict get $h column] / $n}] \
+        idle [dict get $h cell_[dict get $spec vdd]] vgnd [dict get $h vgnd]]
 }
 
 # --- runs -----------------------------------------------------------------------------------------
@@ -106,13 +105,8 @@ proc sweep::hand {spec sizes} {
 # header of a command bench's run, as signoff writes one
 proc sweep::header {corner} {
     variable seed
-    set lines [list "* [dict get $corner name]" \
-        ".lib [ngspice::kit_lib] [dict get $corner process]" \
-        ".option seed=$seed" \
-        ".temp [dict get $corner temp]" \
-        ".param vdd=[dict get $corner vdd]"]
-    dict for {k v} [dict get $corner params] { lappend lines ".param $k=$v" }
-    return [join $lines \n]\n
+    lassign [ngspice::header $corner $seed] kit params
+    return [join [list "* [dict get $corner name]" {*}$kit {*}$params] \n]\n
 }
 
 # text of BENCH that a run's digest covers: the command bench's script, the deck, the leak body
