@@ -202,6 +202,9 @@ proc ngspice::run_all {jobs workers {progress ""} {each ""}} {
     variable pool
     set exe [exe]
     if {$workers < 1} { error "ngspice: $workers workers" }
+    # The slot folder and the flock command are checked before any job starts.
+    slots::files
+    slots::command flock
     array unset pool
     set pool(running) 0
     set pool(done) 0
