@@ -59,16 +59,19 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - The bench makes both writes and prints wm_mv for each; the faults ax1_half and ax2_half
        halve one device each.
      - ``tests/write_margin.test`` (wm-schematic-tt27, wm-second-method); the faults check of
-       signoff run. Both faults still write (523.8 and 523.3 mV worst, at fs_125) and stand as
-       listed misses (``bcam16:faults:ax1_half``, ``bcam16:faults:ax2_half``); the cell is not
-       weakened for them.
+       signoff run. At the cell stage's pick both faults still write (516.3 and 515.8 mV worst, at
+       fs_125) and stand as listed misses (``bcam16:faults:ax1_half``,
+       ``bcam16:faults:ax2_half``); the cell is not weakened for them. ``study/access_width``
+       gives the reason: one finger still pulls q to about a quarter of the other inverter's trip
+       point, and no point of the ranges brings a half-access cell under 476 mV (schematic).
    * - R5
      - S = 1.15 gives L = 0.1725 um, which Magic draws 1.4% off, past LVS's 1%.
      - medium
      - Every W and L is snapped to 0.005 um before it is simulated; S and the snapped sizes are
        recorded.
      - ``tests/sizing.test`` (sizing-grid, sizing-scaling, sizing-grid-past); the layout generator
-       refuses an off-grid size; lvs of signoff run. Snapping a swept S: ``drovel:engine``.
+       refuses an off-grid size; lvs of signoff run. A swept S: tests engine-sizes, engine-off-grid
+       and engine-off-grid-l; each run of the record keeps S and the snapped sizes.
    * - R6
      - A collapsed cell gives no butterfly lobe and a write that never flips voids its measure, so
        a fault run crashes or a worst taken over the corners that printed passes.
