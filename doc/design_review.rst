@@ -42,9 +42,9 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - The locked rows name their corners: hold_snm_mc at tt_27, ff_125 and fs_125, read_snm_mc at
        tt_27.
      - The locked limits; signoff run's notes on hold_snm_mc and read_snm_mc state the same
-       corners. The samples run with the SNM bench (``bcam16:spec:hold_snm_mc``,
-       ``bcam16:spec:read_snm_mc``); the test that holds the input dict's corners equal to the
-       limits file comes with the dict (``drovel:engine``).
+       corners. read_snm_mc runs 30 samples at tt_27 on the extracted cell in signoff run (least
+       321.5 mV); hold_snm_mc comes with the hold bench (``bcam16:spec:hold_snm_mc``). Test
+       spec-drift holds the input dict's rows and corners equal to the limits file.
    * - R3
      - With 8 cells per footer the engine sizes a footer for 8 cells while the column hangs 16 on
        it, and the supply and bitline parts of the leakage cannot be told apart.
@@ -79,8 +79,9 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - SNM is signed per lobe (negative when a lobe is gone); wm_mv = 0 when the cell has not
        flipped, decided from a measure that always exists; a corner with no figure is an error.
      - ``tests/write_margin.test`` (wm-noflip on ``tests/cases/wm_noflip.spice``,
-       wm-swapped-edge); ``tests/ngspice.test`` (a missing or garbled figure is an error). Signed
-       SNM and the tenth footer: ``drovel:snm``, ``drovel:fault_footer_tenth``.
+       wm-swapped-edge); ``tests/ngspice.test`` (a missing or garbled figure is an error); tests
+       snm-collapsed (a vanished lobe reads negative), snm-unequal-a and -b. The tenth footer:
+       ``drovel:fault_footer_tenth``.
    * - R7
      - Half of a 0.42 to 0.67 um access device is under the kit's 0.42 um minimum, so the fault
        cannot be drawn or simulated and is caught by LVS or a crash, not by the write margin.
@@ -90,7 +91,8 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        "must be >=" line of Magic.
      - ``tests/sizing.test`` (sizing-minw, sizing-access-fingers); the Makefile's layout rule; in
        the fault runs of signoff run the one-finger layout matched its schematic and the bench ran
-       on it. Refusing W < 0.42 um in the input: ``drovel:engine``.
+       on it. Refusing W < 0.42 um: tests spec-width-inv, -acc and -search for the input,
+       engine-narrow for a point.
    * - R8
      - tcltest's runner returns 1 without exiting, and tests guarded by a "tool found" constraint
        skip silently, so failing tests pass CI.
