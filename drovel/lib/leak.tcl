@@ -16,7 +16,8 @@ namespace eval leak {
 
 # --- sizing ---------------------------------------------------------------------------------------
 
-# devices of design/sizing.tcl as a dict device -> {flavour w l nf}, and the footer
+# devices of design/sizing.tcl as a dict device -> {flavour w l nf}, the footer, and the point
+# {S_inv S_acc pull_up}
 proc leak::sizing {file} {
     if {![file readable $file]} { error "leak: can't read $file" }
     set code [catch {
@@ -31,8 +32,10 @@ proc leak::sizing {file} {
     }
     set footer {}
     foreach k {flavour w l nf} { lappend footer [set ::leak_sizing::sizing::footer_$k] }
+    set point [dict create S_inv $::leak_sizing::sizing::S_inv \
+        S_acc $::leak_sizing::sizing::S_acc pull_up $::leak_sizing::sizing::pu1_flavour]
     namespace delete ::leak_sizing
-    return [list $sizes $footer]
+    return [list $sizes $footer $point]
 }
 
 # --- hand estimates -------------------------------------------------------------------------------

@@ -9,9 +9,6 @@ namespace eval record {
     variable cell_devices {pu1 pu2 pd1 pd2 ax1 ax2 m1 m2 m3}
     variable positions    {pu1 pull_up pu2 pull_up pd1 pull_down pd2 pull_down
                            ax1 access ax2 access m1 search m2 search m3 search}
-    # lvt pfets are legal only from this length up, um
-    variable lvt_pfet_l   0.35
-    variable min_w        0.42
 }
 
 # --- sizes of a point -----------------------------------------------------------------------------
@@ -46,8 +43,8 @@ proc record::sizes {spec point} {
 # not allowed at its position, a pfet_01v8_lvt shorter than 0.35 um
 proc record::check {spec sizes} {
     variable positions
-    variable lvt_pfet_l
-    variable min_w
+    set lvt_pfet_l $spec::lvt_min_l
+    set min_w $spec::min_w
     foreach {d position} $positions {
         if {![dict exists $sizes $d]} { error "record: no size for $d" }
         lassign [dict get $sizes $d] flavour w l nf
@@ -107,6 +104,17 @@ proc record::sizing_text {spec point sizes footer header} {
     }
     lappend out "\}"
     return [join $out \n]\n
+}
+
+# sizing file of POINT with SIZES and FOOTER written into DIR under HEADER, and its xschem
+# netlist there; returns the netlist's path
+proc record::netlist {spec point sizes footer dir header} {
+    file mkdir $dir
+    set sizing [file join $dir sizing.tcl]
+    set f [open $sizing w]
+    puts -nonewline $f [sizing_text $spec $point $sizes $footer $header]
+    close $f
+    return [netlist::xschem bcam_cell $sizing $dir]
 }
 
 # --- digests --------------------------------------------------------------------------------------

@@ -73,14 +73,8 @@ proc sweep::prepare {spec points base} {
     foreach point $points {
         set t [tag $point]
         set sizes [record::sizes $spec $point]
-        set dir [file join $base points $t]
-        file mkdir $dir
-        set sizing [file join $dir sizing.tcl]
-        set f [open $sizing w]
-        puts -nonewline $f [record::sizing_text $spec $point $sizes [footer $spec] \
-            [list "A point of drovel size's cell stage."]]
-        close $f
-        set netlist [netlist::xschem bcam_cell $sizing $dir]
+        set netlist [record::netlist $spec $point $sizes [footer $spec] \
+            [file join $base points $t] [list "A point of drovel size's cell stage."]]
         dict set out $t [dict create point $point sizes $sizes footer [footer $spec] \
             netlist $netlist text [ngspice::read_file $netlist]]
     }

@@ -32,8 +32,7 @@ proc verify::run {sizing base workers} {
             [string range [dict get $h sha] 0 11] that $sizing was sized from (make size)"
     }
     set spec [spec::read $full]
-    lassign [leak::sizing $sizing] sizes footer
-    set point [point_of $sizing]
+    lassign [leak::sizing $sizing] sizes footer point
     file delete -force $base
     set netlist [netlist::xschem bcam_cell $sizing $base]
     set data [dict create point $point sizes $sizes footer $footer netlist $netlist \
@@ -63,13 +62,4 @@ proc verify::run {sizing base workers} {
             \n[join $lines \n]"
     }
     return $lines
-}
-
-# point {S_inv S_acc pull_up} of a sizing file
-proc verify::point_of {sizing} {
-    namespace eval ::verify_sizing [list source $sizing]
-    set p [dict create S_inv $::verify_sizing::sizing::S_inv \
-        S_acc $::verify_sizing::sizing::S_acc pull_up $::verify_sizing::sizing::pu1_flavour]
-    namespace delete ::verify_sizing
-    return $p
 }

@@ -178,28 +178,15 @@ proc point_sizes {spec point nf} {
 
 # schematic netlist of POINT with NF ax1 fingers, in a folder of its own under BASE
 proc point_netlist {spec point nf base footer} {
-    set dir [file join $base netlist [tag $point $nf]]
-    file mkdir $dir
-    set sizes [point_sizes $spec $point $nf]
     set header [list "study point [tag $point $nf] of study/access_width/run.tcl"]
-    set f [open [file join $dir sizing.tcl] w]
-    puts -nonewline $f [record::sizing_text $spec $point $sizes $footer $header]
-    close $f
-    return [netlist::xschem bcam_cell [file join $dir sizing.tcl] $dir]
+    return [record::netlist $spec $point [point_sizes $spec $point $nf] $footer \
+        [file join $base netlist [tag $point $nf]] $header]
 }
 
 # job of BENCH_TEXT on the netlist CELLS at CORNER, in a fresh run folder under BASE
 proc job {base tag cells corner bench_text} {
-    set dir [ngspice::rundir $base $tag]
-    set kept {}
-    foreach line [split [ngspice::read_file $cells] \n] {
-        if {[string tolower [string trim $line]] ne ".end"} { lappend kept $line }
-    }
-    set f [open [file join $dir cells.spice] w]
-    puts $f [join $kept \n]
-    close $f
-    return [dict create dir $dir deck [ngspice::deck $bench_text cells.spice $corner] \
-                temp [dict get $corner temp]]
+    return [dict create dir [ngspice::rundir $base $tag] \
+                deck [ngspice::deck $bench_text $cells $corner] temp [dict get $corner temp]]
 }
 
 proc progress {done total} {

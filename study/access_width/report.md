@@ -199,6 +199,6 @@ is not weakened to make the faults fail.
 ## 7. Runs
 
 This report is written by `tclsh study/access_width/run.tcl`, from 328 ngspice runs (320
-write-margin benches and 8 checks), 5 at a time with one thread each, in 4.7 minutes. Netlists are
+write-margin benches and 8 checks), 5 at a time with one thread each, in 4.8 minutes. Netlists are
 under build/study/access_width/netlist/ and run folders under build/study/access_width/runs/, one a
 run.
