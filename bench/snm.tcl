@@ -2,12 +2,6 @@
 # ==================================================================================================
 # snm.tcl -- butterfly SNM bench of bcam_cell, signed per lobe
 # ==================================================================================================
-# usage: tclsh bench/snm.tcl read SCHEMATIC [--seevinck]
-# Runs under signoff as a command bench and under drovel with the same variables: the cell netlist
-# is $SIGNOFF_NETLIST, the models and corner $SIGNOFF_HEADER, the run folder $SIGNOFF_DIR. The
-# loop is opened by net on that netlist, and the fingers moved must equal those of SCHEMATIC, the
-# xschem netlist of the same cell. Prints snm_mv for the lobe holding q = 0, then for the lobe
-# holding q = 1; with --seevinck, seevinck_mv for each lobe from the closed loop too.
 
 set bench_dir [file dirname [file normalize [info script]]]
 set lib [file join [file dirname $bench_dir] drovel lib]
@@ -157,6 +151,7 @@ proc snm_bench::flips {path} {
 }
 
 # --- main -----------------------------------------------------------------------------------------
+# drovel runs the bench with the same SIGNOFF_* variables as signoff.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv mode schematic
     set seevinck [expr {"--seevinck" in $argv}]

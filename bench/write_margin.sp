@@ -2,11 +2,8 @@
 * write_margin.sp -- bitline-ramp write trip of bcam_cell, both sides
 * ------------------------------------------------------------------------------------------------
 
-* signoff and drovel/lib/ngspice.tcl supply the models, .temp, bcam_cell and .param vdd.
-* The ramp is quasi-static: ten times slower moved the figure by at most 1 mV (schematic, 773.1 to
-* 774.1 mV at tt_27 and 680.1 to 680.4 mV at fs_m40).
-
 * --- supplies and pins ----------------------------------------------------------------------------
+* The runner (signoff or drovel/lib/ngspice.tcl) adds the models, .temp, bcam_cell and .param vdd.
 Vvdd  vdd  0 {vdd}
 Vvss  vss  0 0
 Vvgnd vgnd 0 0
@@ -16,6 +13,8 @@ Vslb  slb  0 0
 Vml   ml   0 {vdd}
 
 * --- bitline ramps: settle 200 ns, 1.8 V in 9 us, hold at 0 ---------------------------------------
+* The ramp is quasi-static: ten times slower moved the figure by at most 1 mV (schematic, 773.1 to
+* 774.1 mV at tt_27 and 680.1 to 680.4 mV at fs_m40).
 Vbl1  bl_w1  0 pwl(0 {vdd} 200n {vdd} 9.2u 0 9.4u 0)
 Vblb1 blb_w1 0 {vdd}
 Vbl2  bl_w2  0 {vdd}

@@ -1,8 +1,6 @@
 # ==================================================================================================
 # bcam_cell.tcl -- Magic generator of the 9T bitcell
 # ==================================================================================================
-# Painted geometry, sizes from design/sizing.tcl. Magic runs it in build/mag, where it saves
-# bcam_cell.mag, and it writes build/gds/bcam_cell.gds.
 
 # --- floor plan -----------------------------------------------------------------------------------
 # x right, y up; every poly line is vertical and diffusion strips run in x. Coordinates are integer
@@ -442,6 +440,7 @@ cellname rename (UNNAMED) bcam_cell
 lassign [bcam_layout::build] W H
 puts "bcam_cell: [expr {$W / 1000.0}] um x [expr {$H / 1000.0}] um"
 drc on
+# save writes bcam_cell.mag to the working folder, which the Makefile sets to build/mag.
 save bcam_cell
 file mkdir [file join $::bcam_layout::here .. build gds]
 gds write [file join $::bcam_layout::here .. build gds bcam_cell.gds]

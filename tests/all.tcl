@@ -1,10 +1,6 @@
 # ==================================================================================================
 # all.tcl -- test suite runner, each test file in its own tclsh
 # ==================================================================================================
-# A skipped test counts as failed, so a missing ngspice or xschem fails the suite. A failing test
-# listed in signoff/pending as drovel:miss:NAME runs and prints and is excused by that name only; a
-# listed miss that passes fails the suite, so that its row is removed. The last line printed is
-# "N passed, N failed".
 
 # --- suite set-up ---------------------------------------------------------------------------------
 package require tcltest 2.5
@@ -56,6 +52,7 @@ proc ::drovel_tests::tally {text} {
 
 # tcltest's runner, judged here
 # Skips and test file errors count as failures here, so tcltest's output is read back and counted.
+# A missing ngspice or xschem skips its tests, so it fails the suite.
 rename ::tcltest::runAllTests ::tcltest::DrovelOriginalRunAll
 proc ::tcltest::runAllTests {} {
     ::tcltest::configure -outfile $::drovel_tests::log
@@ -70,6 +67,7 @@ proc ::tcltest::runAllTests {} {
     set misses [::drovel_tests::misses [file join $::drovel_tests::root signoff pending]]
     set passed 0
     set failed 0
+    # A listed miss that passes fails the suite, so that its row is removed.
     foreach n [dict get $t passed] {
         if {$n in $misses} {
             puts "listed miss passed, remove its row from signoff/pending: $n"
@@ -102,6 +100,7 @@ proc ::tcltest::runAllTests {} {
         puts "tcltest reported a failure that no test line shows, counted as failed"
         incr failed
     }
+    # always the last line printed
     puts "$passed passed, $failed failed"
     return [expr {$failed > 0}]
 }

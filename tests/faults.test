@@ -1,8 +1,6 @@
 # ==================================================================================================
 # faults.test -- planted fault patches against the committed tree
 # ==================================================================================================
-# A patch that no longer applies leaves its fault item failing, and a listed miss would excuse
-# that, so every patch must apply here exactly: no offset, no fuzz.
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -12,6 +10,8 @@ set cases  [file join $::root tests cases]
 # --- checks ---------------------------------------------------------------------------------------
 
 # every problem of one patch against the tree at root; {} when it applies exactly
+# Offset and fuzz are refused: a patch that no longer applies leaves its fault item failing, and a
+# listed miss would excuse that.
 proc fault_problems {patch root} {
     if {![file readable $patch]} { return [list "no patch $patch"] }
     set f [open $patch]

@@ -1,7 +1,6 @@
 # ==================================================================================================
 # netlist.test -- xschem netlist of bcam_cell against the sizing
 # ==================================================================================================
-# The checks are procs in ::nlcheck, tried first on the small netlists tests/cases/netlist_*.spice.
 
 source [file join [file dirname [info script]] common.tcl]
 

@@ -1,11 +1,10 @@
 # ==================================================================================================
 # runner.test -- the suite fails when it should
 # ==================================================================================================
-# Each case copies the runner and the sizing suite into a scratch project, adds one test file and
-# runs it in a fresh tclsh. The added failing cases are deliberate test bugs.
 
 source [file join [file dirname [info script]] common.tcl]
 
+# {failed last_line} of the runner and the sizing suite in a scratch project, with NAME.test added
 proc scratch_suite {name extra {pending ""}} {
     set dir [file join [temporaryDirectory] runner_$name]
     file delete -force $dir

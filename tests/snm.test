@@ -1,13 +1,13 @@
 # ==================================================================================================
 # snm.test -- signed butterfly SNM, the loop opener and the read bench
 # ==================================================================================================
-# tests/fixtures/bcam_cell.extracted.spice was written by `signoff extract signoff/bcam16.toml
-# bcam_cell` from the layout of the first sizing (S_inv 1.1, S_acc 1.2, hvt pull-ups).
 
 source [file join [file dirname [info script]] common.tcl]
 foreach name {ngspice netlist snm} { source [file join $::root drovel lib $name.tcl] }
 source [file join $::root bench snm.tcl]
 
+# bcam_cell.extracted.spice was written by `signoff extract signoff/bcam16.toml bcam_cell` from
+# the layout of the first sizing (S_inv 1.1, S_acc 1.2, hvt pull-ups).
 set fixtures [file join $::root tests fixtures]
 set cases    [file join $::root tests cases]
 

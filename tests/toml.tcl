@@ -1,10 +1,6 @@
 # ==================================================================================================
 # toml.tcl -- minimal TOML reader for the sign-off limits
 # ==================================================================================================
-# Reads the subset that signoff/bcam16.limits.toml uses: top-level key = value, [[name]] arrays of
-# tables, strings, integers, floats, booleans, arrays, inline tables and comments. Any other line
-# is an error naming its line. Strings come back unquoted, arrays as lists, tables as dicts, and an
-# array of tables as a list of dicts under its name.
 
 namespace eval toml {
     variable key_re    {^([A-Za-z0-9_-]+)[ \t]*=[ \t]*(.*)$}
@@ -22,6 +18,9 @@ proc toml::read {path} {
 }
 
 # dict of TEXT; NAME is given in errors
+# Only the subset that signoff/bcam16.limits.toml uses is read: key = value lines and [[name]]
+# arrays of tables. Any other line is an error naming its line. An array of tables comes back as a
+# list of dicts under its name.
 proc toml::parse {text {name toml}} {
     variable key_re
     set doc    [dict create]

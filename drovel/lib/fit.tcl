@@ -1,10 +1,6 @@
 # ==================================================================================================
 # fit.tcl -- subthreshold parameters fitted to the kit's models
 # ==================================================================================================
-# The fit sweeps every flavour of the input dict at every corner, at the cell's sizes over the S
-# ranges and at the footer's finger widths in every model bin that the footer range crosses, and
-# fits equation (1) with its DIBL and body terms to the channel current of each model bin. The
-# table is written to drovel/lib/leakage_fit.tcl by `make leakage-fit`.
 
 namespace eval fit {
     # bias grid, in each device's own sense (off is vgs <= 0), V

@@ -1,21 +1,9 @@
 # ==================================================================================================
 # leakage.tcl -- subthreshold leakage hand equations
 # ==================================================================================================
-# Equation (1) of "Ultra Low Leakage 90nm Content Addressable Memory Design for Wireless Sensor
-# Network Applications" (section III), with a DIBL term and a body term in the threshold:
-#
-#   I = k (W / L) 10^((Vgs - Vt) / s) (1 - exp(-Vds / vT)),   Vt = Vt0 - eta Vds + gamma Vsb
-#
-# k is the current of one square at Vgs = Vt (the constant-current threshold), so Vt0, s, eta and
-# gamma are fitted to the kit's models for each flavour, corner and fitted size, in two ranges of
-# drain bias. A size between the fitted ones takes its model bin's fit, whose coefficients vary as
-# a + al / L + aw / W like the kit's binned parameters. Voltages are in each device's own sense (an
-# off device has Vgs <= 0, a pfet's are measured down from its source) and currents are magnitudes
-# in A. Two terms stand apart from equation (1), each fitted to the same sweeps: the reverse
-# current of each junction, J = ja AD + jp PD at 1.8 V, and the gate-induced drain leakage of the
-# kit's pfets, I = W a x exp(-b / x) Vdb^3 / (c + Vdb^3) with x = Vdg - e.
 
 namespace eval leakage {
+    # current of one square at Vgs = Vt (the constant-current threshold), A
     variable k          1e-7
     variable q_over_k   11604.518
     # fitted table, filled by leakage_fit.tcl
@@ -38,7 +26,12 @@ proc leakage::thermal {temp} {
     return [expr {($temp + 273.15) / $leakage::q_over_k}]
 }
 
-# channel current of equation (1) with parameters P {vt0 s eta gamma}, W and L one finger's
+# channel current with parameters P {vt0 s eta gamma}, W and L one finger's, by equation (1) of
+# "Ultra Low Leakage 90nm Content Addressable Memory Design for Wireless Sensor Network
+# Applications" (section III) with a DIBL term and a body term in the threshold:
+#   I = k (W / L) 10^((Vgs - Vt) / s) (1 - exp(-Vds / vT)),   Vt = Vt0 - eta Vds + gamma Vsb
+# Voltages are in the device's own sense (an off device has Vgs <= 0, a pfet's are measured down
+# from its source) and currents are magnitudes.
 proc leakage::equation {p temp w l nf vgs vds vsb} {
     variable k
     lassign $p vt0 s eta gamma
@@ -120,7 +113,7 @@ proc leakage::device {flavour corner w l nf vgs vds vsb} {
     return [expr {exp((1 - $t) * log($il) + $t * log($ih))}]
 }
 
-# reverse current of one junction of area AD (um2) and perimeter PD (um)
+# reverse current of one junction of area AD (um2) and perimeter PD (um), as fitted at 1.8 V
 proc leakage::junction_current {flavour corner ad pd} {
     variable junction
     if {![dict size $junction]} { load_fit }

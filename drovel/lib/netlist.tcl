@@ -1,8 +1,6 @@
 # ==================================================================================================
 # netlist.tcl -- xschem netlists of a sizing and the cell's opened loop
 # ==================================================================================================
-# xschem exits 0 even when a tcleval() fails and writes "?" in its place, so every netlist is read
-# back and refused when a value is not a number, as the Makefile does.
 
 namespace eval netlist {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -39,6 +37,8 @@ proc netlist::xschem {cell sizing_file dir} {
         error "netlist: xschem failed on $cell: $msg; see $log"
     }
     if {![file exists $out] || [file size $out] == 0} { error "netlist: xschem wrote no $out" }
+    # Refuse a value that is not a number, as the Makefile does: xschem exits 0 even when a
+    # tcleval() fails, and writes "?" in its place.
     set text [ngspice::read_file $out]
     foreach line [split $text \n] {
         if {![string match {\**} $line] && [regexp {[?'@]|tcleval} $line]} {

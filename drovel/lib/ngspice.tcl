@@ -1,10 +1,6 @@
 # ==================================================================================================
 # ngspice.tcl -- bench runs at a corner and their figures
 # ==================================================================================================
-# Decks are built as signoff builds them, one run folder and one thread a run. Every failure is an
-# error, never a 0 or an empty result: a missing ngspice, an error line in the log, a failed measure
-# not listed in may_fail, no analysis, a garbled figure, or a figure printed a wrong number
-# of times.
 
 source [file join [file dirname [file normalize [info script]]] slots.tcl]
 
@@ -59,6 +55,7 @@ proc ngspice::corner {name {vdd 1.8} {params {vret 0.9}}} {
 }
 
 # --- run folders and decks ------------------------------------------------------------------------
+# Decks are built as signoff builds them, one run folder and one thread a run.
 
 # fresh run folder BASE/TAG.PID.N, never reused
 proc ngspice::rundir {base tag} {

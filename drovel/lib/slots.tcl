@@ -1,9 +1,6 @@
 # ==================================================================================================
 # slots.tcl -- machine-wide ngspice slots, sized by memory and cores
 # ==================================================================================================
-# Every ngspice run holds one slot, a lock on one file of a folder that every session on the
-# machine shares. A lock is held by a child `flock` process for as long as its pipe is open, so a
-# slot is given back when its handle is closed or when the Tcl process that held it dies.
 
 namespace eval slots {
     # memory of one run, the peak of a 16x16 array run (about 2 GB) with margin, bytes
@@ -117,6 +114,8 @@ proc slots::files {} {
 # --- take and give --------------------------------------------------------------------------------
 
 # handle of the slot FILE, or "" when another process holds it
+# The lock is held by a child flock for as long as its pipe is open, so the slot is given back when
+# its handle is closed or when the Tcl process that holds it dies.
 # The child prints "taken" once it holds the lock and then waits on its stdin. flock exits at
 # once with busy_status when the lock is held elsewhere, which reads as end of file.
 proc slots::lock {file} {

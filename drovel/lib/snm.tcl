@@ -1,12 +1,6 @@
 # ==================================================================================================
 # snm.tcl -- signed static noise margin of a butterfly, per lobe
 # ==================================================================================================
-# Curve A is qb against q (the inverter driven by q), curve B is q against qb. In coordinates
-# turned by 45 degrees, u = (q - qb) / sqrt 2 and v = (q + qb) / sqrt 2, both curves are functions
-# of u, and the diagonal of the largest square in a lobe is the greatest difference of their v at
-# one u. The lobe holding q = 0 lies at u < 0, where A stands above B; the lobe holding q = 1 lies
-# at u > 0, where B stands above A. A lobe that has vanished leaves the other curve above, so its
-# side comes out negative.
 
 namespace eval snm {
     variable root2 [expr {sqrt(2.0)}]
@@ -15,6 +9,8 @@ namespace eval snm {
 # --- curves ---------------------------------------------------------------------------------------
 
 # points {x y ...} as a list of {u v} in increasing u; an error unless u is strictly monotonic
+# Turned by 45 degrees, u = (q - qb) / sqrt 2 and v = (q + qb) / sqrt 2, both curves are functions
+# of u, and the diagonal of a lobe's largest square is the greatest difference of their v at one u.
 proc snm::turned {name points} {
     variable root2
     if {[llength $points] % 2 || [llength $points] < 6} {
@@ -60,6 +56,8 @@ proc snm::at {curve u} {
 
 # signed side of each lobe, dict {q0 SIDE q1 SIDE} in the unit of the points
 # A: {q qb q qb ...} with qb driven from q; B: {q qb ...} with q driven from qb.
+# Lobe q0 lies at u < 0, where A stands above B, and lobe q1 at u > 0, where B stands above A. A
+# lobe that has vanished leaves the other curve above, so its side comes out negative.
 proc snm::lobes {a b} {
     variable root2
     set ca [turned A $a]

@@ -1,8 +1,6 @@
 # ==================================================================================================
 # spec.tcl -- reader and checks of Drovel's input dict
 # ==================================================================================================
-# The input is a Tcl dict whose full-line comments start with "#". Every fault raises one line
-# "spec: KEY: reason" naming the key path. The reader writes no file.
 
 namespace eval spec {
     variable number  {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}

@@ -2,10 +2,6 @@
 # ==================================================================================================
 # run.tcl -- write margin against access width and pull-up flavour
 # ==================================================================================================
-# Usage: tclsh study/access_width/run.tcl
-# Runs the write-margin bench on schematic netlists of a grid of cell points, sound (two ax1
-# fingers) and with one ax1 finger, checks the square-law hand figures against operating points at
-# tt_27, prints the tables and writes study/access_width/report.md.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 foreach name {spec ngspice record netlist} { source [file join $root drovel lib $name.tcl] }
@@ -20,6 +16,7 @@ set workers      5
 set limit_mv     300
 set S_inv_list   {1.1 1.2 1.5}
 set grid_corners {fs_125 fs_m40 ss_m40 sf_m40 tt_27}
+# ax1 fingers: sound (2) and half access (1)
 set fingers      {2 1}
 set signed_off   {S_inv 1.2 S_acc 1.2 pull_up pfet_01v8_hvt}
 

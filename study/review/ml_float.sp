@@ -2,11 +2,6 @@
 * ml_float.sp -- hold time of a floating full-match ml
 * ------------------------------------------------------------------------------------------------
 
-* As written: tt_27; run.sh writes the ff_125 and fs_125 variants. Every g is held low (search data
-* equal to the checkerboard stored), so ml floats after its precharge turns off, with no keeper.
-* Row mlw carries an estimate of its wiring (16 cells x about 4 um x about 0.15 fF/um, with a sense
-* gate); row ml0 has none. A level not reached within the 1 ms run prints -1.
-
 * --- models ---------------------------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
@@ -23,7 +18,7 @@ Vs0 s0 0 0
 * precharge pfets
 Xprew mlw mlpre_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 Xpre0 ml0 mlpre_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-* ml wiring estimate
+* ml wiring estimate of row mlw: 16 cells x about 4 um x about 0.15 fF/um, with a sense gate
 Cw mlw 0 10f
 Xw0 vdd vdd 0 s1 s0 mlw 0 vdd 0 bcam_cell
 Xw1 vdd vdd 0 s0 s1 mlw 0 vdd 0 bcam_cell
@@ -41,6 +36,7 @@ Xw12 vdd vdd 0 s1 s0 mlw 0 vdd 0 bcam_cell
 Xw13 vdd vdd 0 s0 s1 mlw 0 vdd 0 bcam_cell
 Xw14 vdd vdd 0 s1 s0 mlw 0 vdd 0 bcam_cell
 Xw15 vdd vdd 0 s0 s1 mlw 0 vdd 0 bcam_cell
+* row ml0, no wiring
 X00 vdd vdd 0 s1 s0 ml0 0 vdd 0 bcam_cell
 X01 vdd vdd 0 s0 s1 ml0 0 vdd 0 bcam_cell
 X02 vdd vdd 0 s1 s0 ml0 0 vdd 0 bcam_cell
@@ -59,6 +55,8 @@ X014 vdd vdd 0 s1 s0 ml0 0 vdd 0 bcam_cell
 X015 vdd vdd 0 s0 s1 ml0 0 vdd 0 bcam_cell
 
 * --- checkerboard ---------------------------------------------------------------------------------
+* The search data equal the data stored, so every g stays low and ml floats with no keeper once its
+* precharge turns off.
 .ic v(xw0.q)=1.8 v(xw0.qb)=0
 .ic v(xw1.q)=0 v(xw1.qb)=1.8
 .ic v(xw2.q)=1.8 v(xw2.qb)=0

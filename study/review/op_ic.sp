@@ -2,16 +2,13 @@
 * op_ic.sp -- stored data in a DC operating point: .ic, .nodeset, neither
 * ------------------------------------------------------------------------------------------------
 
-* As written: tt_27. Three equal cells at each supply, each on a source of its own: xic* with .ic
-* only, xns* with .nodeset, xno* with neither. The short transient at the end shows .ic acting at
-* t = 0.
-
 * --- models ---------------------------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .include bcam_cell.spice
 .option gmin=1e-15
 
+* Each cell is on a source of its own: xic* with .ic only, xns* with .nodeset, xno* with neither.
 * 1.8 V set
 Vic18 vic18 0 1.8
 Vns18 vns18 0 1.8
@@ -73,6 +70,7 @@ let idd_no09 = -i(vno09)
 echo "op.no09.q_v = $&q_no09"
 echo "op.no09.qb_v = $&qb_no09"
 echo "op.no09.idd_a = $&idd_no09"
+* The short transient shows .ic acting at t = 0.
 tran 1p 1n
 echo "op_ic: transient initial point (t = 0)"
 let t_q_ic18 = v(xic18.q)[0]

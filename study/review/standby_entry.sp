@@ -2,19 +2,19 @@
 * standby_entry.sp -- standby entry order on a 16-cell column
 * ------------------------------------------------------------------------------------------------
 
-* As written: fs_125, footer_lvt60, mode 0; run.sh writes the other variants. Modes (.param mode):
-*   0  order A: wake falls at 1.8 V, vgnd settles for ts, then vdd falls to 0.9 V
-*   1  order B: vdd falls to 0.9 V with wake = 1, then wake falls tg later
-*   2  settle: wake falls at 1.8 V and vdd stays there for tlong
-* Orders A and B end with the same wake-up: vdd to 1.8 V, then wake rises tg later.
-
 * --- models ---------------------------------------------------------------------------------------
+* fs_125 as written; run.sh writes the other corners, footers and modes.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice fs
 .temp 125
 .include bcam_cell.spice
 .option gmin=1e-15 method=gear abstol=1e-14 chgtol=1e-17
 
 * --- timing ---------------------------------------------------------------------------------------
+* modes (.param mode):
+*   0  order A: wake falls at 1.8 V, vgnd settles for ts, then vdd falls to 0.9 V
+*   1  order B: vdd falls to 0.9 V with wake = 1, then wake falls tg later
+*   2  settle: wake falls at 1.8 V and vdd stays there for tlong
+* Orders A and B end with the same wake-up: vdd to 1.8 V, then wake rises tg later.
 .param mode=0
 * ts = 1 ms is 3x the slowest 99 % settle of vgnd at 1.8 V in mode 2 (330 us, std5 at ff_125).
 .param tidle=1u te=10n tr=0.9u tg=0.1u ts=1m tsb=20m tlong=100m
