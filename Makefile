@@ -11,7 +11,7 @@ CELLS    := bcam_cell
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS      := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout test signoff size verify leakage-fit clean
+.PHONY: all netlists layout test signoff size verify plots leakage-fit clean
 all: netlists layout signoff
 
 netlists: $(NETLISTS)
@@ -49,13 +49,18 @@ leakage-fit:
 	tclsh drovel/bin/drovel fit spec/bcam16.dict drovel/lib/leakage_fit.tcl
 
 # --- sizing (outside CI) -------------------------------------------------------------------------
-# The only writer of design/sizing.tcl, doc/characterisation.md and the fault patches; runs are
-# kept in build/drovel/record.dict, so a stopped sizing resumes. About 3 minutes on 5 slots.
+# The only writer of design/sizing.tcl, doc/characterisation.md, the fault patches and, through
+# plots, doc/plots; runs are kept in build/drovel/record.dict, so a stopped sizing resumes.
 size:
 	tclsh drovel/bin/drovel size spec/bcam16.dict
+	$(MAKE) plots
 
 verify:
 	tclsh drovel/bin/drovel verify design/sizing.tcl
+
+# read butterfly and write trip of the sizing, drawn by ngspice into doc/plots (outside CI)
+plots:
+	tclsh drovel/bin/drovel plot design/sizing.tcl
 
 # --- tests and sign-off ---------------------------------------------------------------------------
 test:

@@ -3,7 +3,7 @@
 # ==================================================================================================
 
 source [file join [file dirname [info script]] common.tcl]
-foreach name {spec ngspice leakage leak record netlist sweep verify} {
+foreach name {spec ngspice leakage leak record netlist sweep characterise verify} {
     source [file join $::root drovel lib $name.tcl]
 }
 
@@ -197,9 +197,33 @@ test engine-resume {a finished sizing resumes with no run; a cut record repeats 
     lassign [drovel_run $run_env size $small --out $build/out --build $build] code3 out3
     set third [llength [split [string trim [ngspice::read_file $count]] \n]]
     list $code1 $code2 $code3 $first [expr {$second - $first}] [expr {$third - $second}] \
-        [regexp {5 runs made, 6 from} $out1] [regexp {0 runs made, \d+ from} $out2] \
-        [regexp {2 runs made} $out3] [file exists $build/out/design/sizing.tcl]
-} -result {0 0 0 5 0 2 1 1 1 1}
+        [regexp {6 runs made, 0 taken from the record} $out1] \
+        [regexp {0 runs made, 6 taken from the record} $out2] \
+        [regexp {2 runs made, 4 taken from the record} $out3] \
+        [file exists $build/out/design/sizing.tcl] \
+        [regexp -line {^size: corners: 4 of 4 runs done$} $out1] \
+        [regexp -line {^size: characterise: 1 runs to make, 1 from the record} $out1]
+} -result {0 0 0 6 0 2 1 1 1 1 1 1}
+
+test engine-count {--count labels measured and estimated core-minutes and ends with the total and
+        the wall minutes; stages past the first unknown run are bounded} -body {
+    set build [file join $::root build tests engine_resume]
+    lassign [drovel_run {DROVEL_JOBS=3} size $small --count --build $build] code full
+    set empty [file join $::root build tests engine_count_empty]
+    file delete -force $empty
+    lassign [drovel_run {DROVEL_JOBS=3} size $small --count --build $empty] code2 none
+    list $code $code2 \
+        [regexp -line {^  stage +runs +in the record \(measured\) +new \(estimated\)$} $full] \
+        [regexp -line {^  total +6 +6 \([\d.]+ core-minutes\) +0 \(0\.0 core-minutes\)$} $full] \
+        [regexp {at most} $full] \
+        [regexp -line {^  the new runs take about 0\.0 wall minutes, \d+ at once} $full] \
+        [regexp -line {^  corners +4 +0 \(0\.0 core-minutes\) +4 \([\d.]+ core-minutes\)$} $none] \
+        [regexp -line {^  sweep +at most 0 } $none] \
+        [regexp -line {^  the new runs take at most [\d.]+ wall minutes} $none] \
+        [file exists [file join $empty record.dict]]
+} -cleanup {
+    file delete -force $empty
+} -result {0 0 1 1 0 1 1 1 1 0}
 
 test engine-verify-fresh {drovel verify passes on the sizing that drovel size just wrote} -body {
     set build [file join $::root build tests engine_resume]
@@ -208,5 +232,54 @@ test engine-verify-fresh {drovel verify passes on the sizing that drovel size ju
 } -cleanup {
     file delete -force $build
 } -result {0 1}
+
+# --- a point whose worst corner is not the reference's ---------------------------------------------
+
+# The fake ngspice gives write margins by point and temperature and runs the real ngspice for the
+# other benches: the reference point fails at its worst corner (fs_m40); si1.3 passes there but
+# not at fs_125, its own worst; si1.1 passes at every corner.
+test engine-worst-elsewhere {a point that passes at the reference corners and fails at its own
+        worst corner is dropped by the confirmation, and the document labels both figures} -body {
+    set build [file join $::root build tests engine_worst]
+    file delete -force $build
+    lassign [drovel_run [list FAKE_NGSPICE=table FAKE_TABLE=[file join $cases size_worst.table] \
+        REAL_NGSPICE=[auto_execok ngspice] DROVEL_JOBS=4 \
+        PATH=[file join $cases fake_ngspice]:$::env(PATH)] \
+        size [file join $cases size_worst.dict] --out $build/out --build $build] code out
+    set doc [ngspice::read_file [file join $build out doc characterisation.md]]
+    list $code [regexp {picked si1.1_sa1.2_pfet_01v8_hvt} $out] \
+        [regexp {\| Write margin at fs_m40 \(mV\) \|} $doc] \
+        [regexp -line {^\| si1.2_sa1.2_pfet_01v8_hvt \| \S+ \| \S+ \| 200.0 \| dropped, sweep:\
+            write_margin 200.0 at fs_m40} $doc] \
+        [regexp -line {^\| si1.3_sa1.2_pfet_01v8_hvt \| \S+ \| \S+ \| 600.0 \| dropped, confirm:\
+            write_margin 310.0 at fs_125 not 10% inside \|$} $doc] \
+        [regexp -line {^\| si1.3_sa1.2_pfet_01v8_hvt \|.* \| 310.0 at fs_125 \|$} $doc] \
+        [regexp -line {^\| si1.1_sa1.2_pfet_01v8_hvt \|.* \| 600.0 at fs_m40 \|$} $doc]
+} -cleanup {
+    file delete -force $build
+} -result {0 1 1 1 1 1 1}
+
+# --- messages -------------------------------------------------------------------------------------
+
+test engine-unknown-option {an unknown option of size or verify is named, and nothing runs} -body {
+    set build [file join $::root build tests engine_option]
+    file delete -force $build
+    lassign [drovel_run {} size $small --cuont --build $build] c1 o1
+    lassign [drovel_run {} verify [file join $::root design sizing.tcl] --fast] c2 o2
+    list $c1 [regexp -line {^drovel: size: unknown option --cuont$} $o1] $c2 \
+        [regexp -line {^drovel: verify: unknown option --fast$} $o2] [file exists $build]
+} -result {1 1 1 1 0}
+
+test engine-verify-missing {verify of a missing sizing file names the file} -body {
+    lassign [drovel_run {} verify [file join $::root design missing.tcl]] code out
+    list $code [regexp -line {^drovel: verify: no sizing file \S+/design/missing.tcl$} $out]
+} -result {1 1}
+
+test engine-hot-corners {the characterisation's hot corners are those of the highest temperature,
+        in the dict's order, with the temperatures in either order} -body {
+    set a [dict create corners {tt_27 {temp 27} fs_125 {temp 125} ff_125 {temp 125}}]
+    set b [dict create corners {ff_125 {temp 125} tt_27 {temp 27} fs_125 {temp 125}}]
+    list [characterise::hot $a] [characterise::hot $b]
+} -result {{fs_125 ff_125} {ff_125 fs_125}}
 
 cleanupTests

@@ -1,12 +1,6 @@
 # ==================================================================================================
 # sweep.tcl -- the cell stage's sweep and pick
 # ==================================================================================================
-# Every point of the dict's S_inv, S_acc and pull-up ranges is netlisted by xschem and screened by
-# the hand equations. The benches then run at all corners on the point of least hand leakage, which
-# names each row's worst corner; every point runs at those corners; the hand leakage of the best
-# points is confirmed by ngspice; and the least leaky point that keeps every row 10% inside its
-# limit at all corners is picked. Each run is kept in the record under its digest and never
-# repeated.
 
 namespace eval sweep {
     variable guard    0.10
@@ -27,6 +21,7 @@ namespace eval sweep {
         read_snm     {row read_snm     figure snm_mv count 2}
         write_margin {row write_margin figure wm_mv  count 2}
     }
+    variable stages   {corners sweep leakage confirm characterise}
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable state
 }
@@ -164,13 +159,15 @@ proc sweep::job {spec bench data corner_name base} {
 }
 
 # figures of one finished run: a dict of the values it reports
+# A leak run keeps every figure of the deck, for the characterisation, beside the standby and idle
+# current of one cell that the pick uses.
 proc sweep::figures {spec bench output dir} {
     variable benches
     if {$bench eq "leak"} {
         set n [dict get $spec cells_per_footer]
         set m [leak::measured [ngspice::values $output] [dict get $spec vret] $n $dir]
-        return [dict create standby [expr {[dict get $m column] / $n}] \
-            idle [dict get $m cell_[dict get $spec vdd]] vgnd [dict get $m vgnd]]
+        return [dict merge $m [dict create standby [expr {[dict get $m column] / $n}] \
+            idle [dict get $m cell_[dict get $spec vdd]]]]
     }
     set b [dict get $benches $bench]
     if {[catch {ngspice::figure [ngspice::values $output] [dict get $b figure] \
@@ -180,38 +177,80 @@ proc sweep::figures {spec bench output dir} {
     return [dict create values $list figure [ngspice::least $list]]
 }
 
+# whether the record holds a usable run under DIGEST; a leak run recorded before the deck's
+# every figure was kept is made again
+proc sweep::in_record {bench digest} {
+    variable state
+    if {![dict exists $state(record) $digest]} { return 0 }
+    return [expr {$bench ne "leak"
+                  || [dict exists $state(record) $digest figures column_source]}]
+}
+
 # figures of every request {tag bench corner}, from the record or from new runs; dict request ->
-# figures. Each new run is appended to the record as soon as it ends.
+# figures. Each new run is appended to the record as soon as it ends. When only counting, no run
+# is made, and a stage that needs a run not in the record ends with the error code SWEEP UNKNOWN.
 proc sweep::measure {stage spec prepared requests base workers} {
     variable state
     set state(stage) $stage
     set out [dict create]
     set state(jobs) {}
     set state(pending) {}
+    set unknown 0
     foreach request $requests {
         if {[dict exists $out $request]} { continue }
         lassign $request t bench corner
-        lassign [job $spec $bench [dict get $prepared $t] $corner $base] digest j
-        if {[dict exists $state(record) $digest]} {
-            dict set out $request [dict get $state(record) $digest figures]
-            tally $stage reused [dict get $state(record) $digest]
-            incr state(reused)
-            file delete -force [dict get $j dir]
+        set data [dict get $prepared $t]
+        set digest [digest $spec $bench $data $corner]
+        tally $stage asked 1
+        if {[dict exists $state(seen) $digest]} {
+            tally $stage repeated 1
+            if {[in_record $bench $digest]} {
+                dict set out $request [dict get $state(record) $digest figures]
+            } else {
+                set unknown 1
+            }
+            continue
+        }
+        dict set state(seen) $digest $stage
+        if {[in_record $bench $digest]} {
+            set entry [dict get $state(record) $digest]
+            dict set out $request [dict get $entry figures]
+            tally $stage reused 1
+            tally $stage measured [expr {[dict exists $entry seconds] ? [dict get $entry seconds]
+                                         : 0.0}]
+            continue
+        }
+        tally $stage new 1
+        tally $stage estimated [run_seconds $bench]
+        if {$state(count_only)} {
+            set unknown 1
             continue
         }
         dict set out $request {}
-        lappend state(jobs) $j
-        lappend state(pending) [list $request $digest [dict get $prepared $t point] \
-            [dict get $prepared $t sizes]]
+        lappend state(jobs) [lindex [job $spec $bench $data $corner $base] 1]
+        lappend state(pending) [list $request $digest [dict get $data point] [dict get $data sizes]]
     }
+    if {$state(count_only)} {
+        if {$unknown} {
+            return -code error -errorcode {SWEEP UNKNOWN} "sweep: $stage needs runs not made yet"
+        }
+        return $out
+    }
+    set reused [expr {[dict size $out] - [llength $state(jobs)]}]
+    puts stderr "size: $stage: [llength $state(jobs)] runs to make,\
+        $reused from the record or this sizing, $workers at once"
     if {![llength $state(jobs)]} { return $out }
     set state(spec) $spec
-    ngspice::run_all $state(jobs) $workers "" sweep::recorded
+    ngspice::run_all $state(jobs) $workers [list sweep::progress $stage] sweep::recorded
     foreach p $state(pending) {
         lassign $p request digest
         dict set out $request [dict get $state(record) $digest figures]
     }
     return $out
+}
+
+proc sweep::progress {stage done total} {
+    puts stderr "size: $stage: $done of $total runs done"
 }
 
 # one finished run's figures into the record
@@ -227,37 +266,23 @@ proc sweep::recorded {index output seconds} {
         seconds [format %.1f $seconds]]
     record::append_entry $state(path) $digest $entry
     dict set state(record) $digest $entry
-    tally $state(stage) made $entry
-    incr state(made)
+    tally $state(stage) made $seconds
 }
 
-# one run of STAGE counted, made now or taken from the record, with its recorded seconds
-proc sweep::tally {stage how entry} {
+# VALUE added to KEY of STAGE's tally: asked, repeated (asked before in this sizing), reused (from
+# the record), new, made (seconds of the runs made), measured (recorded seconds of the reused
+# runs), estimated (seconds of the new runs by the mean of the record)
+proc sweep::tally {stage key value} {
     variable state
-    set seconds [expr {[dict exists $entry seconds] ? [dict get $entry seconds] : 0.0}]
-    foreach key [list $how seconds] value [list 1 $seconds] {
-        set old 0
-        if {[dict exists $state(tally) $stage $key]} {
-            set old [dict get $state(tally) $stage $key]
-        }
-        dict set state(tally) $stage $key [expr {$old + $value}]
-    }
+    set old 0
+    if {[dict exists $state(tally) $stage $key]} { set old [dict get $state(tally) $stage $key] }
+    dict set state(tally) $stage $key [expr {$old + $value}]
 }
 
-# --- rows -----------------------------------------------------------------------------------------
-
-# whether VALUE keeps ROW's limit with the guard band (min rows 10% over, max rows 10% under)
-proc sweep::inside {spec row value} {
-    variable guard
-    set limit [dict get $spec rows $row limit]
-    switch -- [dict get $spec rows $row sense] {
-        min { return [expr {$value >= $limit + $guard * abs($limit)}] }
-        max { return [expr {$value <= $limit - $guard * abs($limit)}] }
-    }
-    error "sweep: row $row has no limit"
+# KEY of STAGE's tally, 0 when never counted
+proc sweep::tallied {tally stage key} {
+    return [expr {[dict exists $tally $stage $key] ? [dict get $tally $stage $key] : 0}]
 }
-
-# --- stages ---------------------------------------------------------------------------------------
 
 # core-seconds of one run of BENCH: the mean that the record holds, else the standing estimate
 proc sweep::run_seconds {bench} {
@@ -274,85 +299,74 @@ proc sweep::run_seconds {bench} {
     return [expr {$n ? $sum / $n : [dict get $seconds $bench]}]
 }
 
-# new runs of REQUESTS {tag bench corner}, those not in the record, and their core-minutes
-proc sweep::new_runs {spec prepared requests} {
-    variable state
-    set n 0
-    set minutes 0.0
-    foreach r [lsort -unique $requests] {
-        lassign $r t bench corner
-        if {![dict exists $state(record) [digest $spec $bench [dict get $prepared $t] $corner]]} {
-            incr n
-            set minutes [expr {$minutes + [run_seconds $bench] / 60.0}]
-        }
+# --- rows -----------------------------------------------------------------------------------------
+
+# whether VALUE keeps ROW's limit with the guard band (min rows 10% over, max rows 10% under)
+proc sweep::inside {spec row value} {
+    variable guard
+    set limit [dict get $spec rows $row limit]
+    switch -- [dict get $spec rows $row sense] {
+        min { return [expr {$value >= $limit + $guard * abs($limit)}] }
+        max { return [expr {$value <= $limit - $guard * abs($limit)}] }
     }
-    return [list $n $minutes]
+    error "sweep: row $row has no limit"
 }
 
-# new runs and core-minutes of each stage: a list of {stage runs minutes}, before anything runs
-# A stage whose inputs come from runs not yet made is counted at its most.
-proc sweep::count {spec prepared kept} {
+# --- count ----------------------------------------------------------------------------------------
+
+# runs and core-minutes of each stage, before anything runs: a list of dicts {stage runs bound
+# reused measured new estimated}. Stages up to the first that needs a run not in the record are
+# counted exactly from the record; the later ones are bounded by the grid.
+proc sweep::count_rows {spec kept reached} {
+    variable stages
     variable benches
+    set tally $sweep::state(tally)
+    set corners [llength [dict keys [dict get $spec corners]]]
+    set per_point [expr {[run_seconds read_snm] + [run_seconds write_margin]}]
+    # Points are confirmed relative to the least leaky survivor of the sweep, not known yet, so
+    # the bound is the engine's own limit.
     variable confirm
-    variable leak_corner
-    set corners [dict keys [dict get $spec corners]]
-    set rows [list [list screen "0 (hand equations at [llength $kept] points)" 0.0]]
-    set reference [lindex $kept 0]
-    set requests {}
-    foreach bench [dict keys $benches] {
-        foreach c $corners { lappend requests [list $reference $bench $c] }
-    }
-    lassign [new_runs $spec $prepared $requests] n minutes
-    lappend rows [list corners $n $minutes]
-    set known [expr {$n == 0}]
-    set worst [dict create]
-    if {$known} {
-        foreach bench [dict keys $benches] {
-            set values [dict create]
-            foreach c $corners {
-                set d [digest $spec $bench [dict get $prepared $reference] $c]
-                dict set values $c [dict get $sweep::state(record) $d figures figure]
-            }
-            dict set worst $bench [lindex [spec::worst $spec [dict get $benches $bench row] \
-                $values] 0]
+    set k [expr {min($confirm, [llength $kept])}]
+    set bounds [dict create \
+        sweep        [list [expr {[dict size $benches] * ([llength $kept] - 1)}] \
+                         [expr {([llength $kept] - 1) * $per_point}]] \
+        leakage      [list $k [expr {$k * [run_seconds leak]}]] \
+        confirm      [list [expr {[dict size $benches] * $corners * $k}] \
+                         [expr {$k * $corners * $per_point}]] \
+        characterise [list [expr {$corners - 1}] [expr {($corners - 1) * [run_seconds leak]}]]]
+    set rows {}
+    set past 0
+    foreach stage $stages {
+        if {!$past} {
+            set asked [tallied $tally $stage asked]
+            set repeated [tallied $tally $stage repeated]
+            set new [tallied $tally $stage new]
+            lappend rows [dict create stage $stage runs [expr {$asked - $repeated}] bound "" \
+                reused [tallied $tally $stage reused] \
+                measured [expr {[tallied $tally $stage measured] / 60.0}] new $new \
+                estimated [expr {[tallied $tally $stage estimated] / 60.0}]]
+        } else {
+            lassign [dict get $bounds $stage] n seconds
+            lappend rows [dict create stage $stage runs $n bound "at most" reused 0 \
+                measured 0.0 new $n estimated [expr {$seconds / 60.0}]]
         }
+        if {$stage eq $reached} { set past 1 }
     }
-    set requests {}
-    foreach t $kept {
-        foreach bench [dict keys $benches] {
-            set c [expr {$known ? [dict get $worst $bench] : [lindex $corners 0]}]
-            if {$known || $t ne $reference} { lappend requests [list $t $bench $c] }
-        }
-    }
-    if {$known} {
-        lassign [new_runs $spec $prepared $requests] n minutes
-    } else {
-        set n [llength $requests]
-        set minutes [expr {[llength $kept] - 1}]
-        set minutes [expr {$minutes * ([run_seconds read_snm] + [run_seconds write_margin]) / 60}]
-        set n "at most $n"
-    }
-    lappend rows [list sweep $n $minutes]
-    set k [llength [within $sweep::state(hand) $kept [leakage::stated_error]]]
-    lappend rows [list leakage "at most $k" [expr {$k * [run_seconds leak] / 60}]]
-    set per [expr {[llength $corners] * ([run_seconds read_snm] + [run_seconds write_margin])}]
-    lappend rows [list confirm "at most [expr {2 * [llength $corners] * $k}]" \
-        [expr {$k * $per / 60}]]
     return $rows
 }
 
-# the cell stage; returns a dict of the pick, its figures and every stage's table
+# --- the cell stage -------------------------------------------------------------------------------
+
+# the cell stage; returns a dict of the pick, its figures and every stage's table. With COUNT_ONLY
+# no run is made, and the dict holds the count of each stage instead.
 proc sweep::cell_stage {spec base workers record_path {count_only 0}} {
     variable state
-    variable confirm
-    variable benches
-    variable tie
+    variable stages
     set state(path) $record_path
     set state(record) [record::load $record_path]
-    set state(made) 0
-    set state(reused) 0
     set state(tally) [dict create]
-    set corners [dict keys [dict get $spec corners]]
+    set state(seen) [dict create]
+    set state(count_only) $count_only
 
     # screen
     set points [points $spec]
@@ -377,9 +391,37 @@ proc sweep::cell_stage {spec base workers record_path {count_only 0}} {
     foreach t $ranked {
         if {![dict exists $dropped $t]} { lappend kept $t }
     }
-    set counts [count $spec $prepared $kept]
-    if {$count_only} { return [dict create count $counts] }
     if {![llength $kept]} { error "sweep: the screen dropped every point" }
+    if {!$count_only} {
+        puts stderr "size: screen: [llength $ranked] points by hand, [llength $kept] kept"
+    }
+
+    set reached [lindex $stages end]
+    if {[catch {
+        select $spec $prepared $kept $hand $dropped $ranked $base $workers
+    } result options]} {
+        if {$count_only && [dict get $options -errorcode] eq {SWEEP UNKNOWN}} {
+            set reached $state(stage)
+        } else {
+            return -options $options $result
+        }
+    }
+    if {$count_only} {
+        return [dict create count [count_rows $spec $kept $reached] points [llength $ranked] \
+            kept [llength $kept]]
+    }
+    dict set result tally $state(tally)
+    return $result
+}
+
+# the stages after the screen: worst corners at the reference point, the sweep at those corners,
+# leakage confirmed by ngspice, every corner in the order of measured leakage, and the pick's
+# leakage at every corner
+proc sweep::select {spec prepared kept hand dropped ranked base workers} {
+    variable benches
+    variable tie
+    variable leak_corner
+    set corners [dict keys [dict get $spec corners]]
 
     # worst corners at the point of least hand leakage
     set reference [lindex $kept 0]
@@ -396,7 +438,7 @@ proc sweep::cell_stage {spec base workers record_path {count_only 0}} {
         dict set worst $bench [lindex [spec::worst $spec $row $values] 0]
     }
 
-    # every point at the worst corners
+    # every point at the reference's worst corners
     set requests {}
     foreach t $kept {
         foreach bench [dict keys $benches] {
@@ -424,7 +466,6 @@ proc sweep::cell_stage {spec base workers record_path {count_only 0}} {
         corners [dict values $worst]" }
 
     # hand leakage confirmed by ngspice
-    variable leak_corner
     set best [within $hand $survivors [leakage::stated_error]]
     set requests [lmap t $best { list $t leak $leak_corner }]
     set leaks [measure leakage $spec $prepared $requests $base $workers]
@@ -445,10 +486,9 @@ proc sweep::cell_stage {spec base workers record_path {count_only 0}} {
 
     # every corner, in the order of measured leakage
     set pick {}
-    set tried {}
+    set confirmed [dict create]
     foreach candidate $order {
         set t [lindex $candidate 0]
-        lappend tried $t
         set requests {}
         foreach bench [dict keys $benches] {
             foreach c $corners { lappend requests [list $t $bench $c] }
@@ -465,6 +505,7 @@ proc sweep::cell_stage {spec base workers record_path {count_only 0}} {
                 corners $values]
             if {![inside $spec $row $wv]} { lappend why "$row [format %.1f $wv] at $wc" }
         }
+        dict set confirmed $t $figures
         if {[llength $why]} {
             dict set dropped $t "confirm: [join $why {, }] not 10% inside"
             continue
@@ -472,14 +513,31 @@ proc sweep::cell_stage {spec base workers record_path {count_only 0}} {
         set pick $t
         break
     }
-    if {$pick eq ""} { error "sweep: none of the points $tried keeps every row at every corner" }
+    if {$pick eq ""} {
+        error "sweep: none of the points [dict keys $confirmed] keeps every row at every corner"
+    }
     set leak [dict get $leaks [list $pick leak $leak_corner]]
     dict set figures standby_cell [dict create corner $leak_corner value [dict get $leak standby] \
         bench leak]
-    return [dict create pick $pick point [dict get $prepared $pick point] \
-        sizes [dict get $prepared $pick sizes] figures $figures worst $worst hand $hand \
-        swept $swept leaks $leaks order $order dropped $dropped ranked $ranked count $counts \
-        made $state(made) reused $state(reused) tally $state(tally)]
+
+    # the pick's leakage at every corner, by hand and by ngspice
+    set data [dict get $prepared $pick]
+    set requests [lmap c $corners { list $pick leak $c }]
+    set runs [measure characterise $spec $prepared $requests $base $workers]
+    set leakage [dict create]
+    foreach c $corners {
+        set m [dict get $runs [list $pick leak $c]]
+        set h [leak::hand [dict get $data sizes] [dict get $data footer] [spec::corner $spec $c] \
+            [dict get $spec vret] [dict get $spec cells_per_footer]]
+        set digest [digest $spec leak $data $c]
+        dict set leakage $c [dict create hand $h ngspice $m \
+            dir [dict get $sweep::state(record) $digest dir]]
+    }
+
+    return [dict create pick $pick point [dict get $data point] sizes [dict get $data sizes] \
+        footer [dict get $data footer] figures $figures worst $worst reference [lindex $kept 0] \
+        hand $hand swept $swept leaks $leaks order $order confirmed $confirmed \
+        dropped $dropped ranked $ranked leakage $leakage]
 }
 
 # the points of RANKED (in order of hand leakage) within twice the STATED error of the first
@@ -516,8 +574,9 @@ proc sweep::write_outputs {spec dict_file source result out build} {
     set header [record::header $spec $dict_file $source $result]
     set sizing [record::sizing_text $spec [dict get $result point] [dict get $result sizes] \
         [footer $spec] $header]
-    set files [dict create design/sizing.tcl $sizing \
-        doc/characterisation.md [record::characterisation $spec $dict_file $source $result]]
+    set digest [record::text_digest $sizing]
+    set files [dict create design/sizing.tcl $sizing doc/characterisation.md \
+        [characterise::document $spec $dict_file $source $result $digest]]
     foreach name [dict keys $record::faults] {
         dict set files tests/faults/$name.patch [record::fault_patch $name $sizing]
     }

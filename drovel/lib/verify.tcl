@@ -1,9 +1,6 @@
 # ==================================================================================================
 # verify.tcl -- the committed sizing's figures re-measured
 # ==================================================================================================
-# The figures in the header of design/sizing.tcl are re-measured at their corners with plain
-# ngspice runs on decks written from that sizing, and each must agree within the tolerance. The
-# dict named in the header must still have the digest written there.
 
 namespace eval verify {
     variable tolerance 0.10
