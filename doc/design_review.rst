@@ -4,10 +4,11 @@ Design review
 
 The findings below come from three readings of the plan of the 16x16 BCAM (a first round before
 any part was built, cases filed from the specification's side, and a reading before the tool's
-next parts were filed), from the runs that built the hand equations of leakage (R24 to R28) and
-from the runs that built the engine's cell stage (R29 to R31). Every finding is one row of the
-table, with its failing case, its severity, the fix or the reason there is none, and the test or
-run that covers it. The studies that the second round's cases needed follow the table.
+next parts were filed), from the runs that built the hand equations of leakage (R24 to R28),
+from the runs that built the engine's cell stage (R29 to R31) and from a reading of the cell
+stage's documents and tool as a new user meets them, with its random fault draw (R34 to R37).
+Every finding is one row of the table, with its failing case, its severity, the fix or the reason
+there is none, and the test or run that covers it. The studies that the second round's cases needed follow the table.
 
 1. Findings
 ===========
@@ -123,8 +124,9 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - Exhaustive grids per stage plus a coarse joint grid as the reference; a one-row search bench;
        at most two back-steps; a resumable record; ``drovel size --count``.
      - Tests engine-resume (a finished sizing makes no run, a record cut by two runs makes two)
-       and engine-fake-die, -silent, -garbled. The cell stage's 50 points took 134 runs, 14
-       core-minutes (*bcam_cell characterisation*, section 4). Footer and search stages and the
+       and engine-fake-die, -silent, -garbled; test engine-count (``drovel size --count`` before
+       any run). The runs and core-minutes of the cell stage are given once, by the sizing that
+       wrote them, in *bcam_cell characterisation*, section 5. Footer and search stages and the
        back-steps: ``drovel:engine``.
    * - R12
      - At 27 C the footer does nothing, so a hold Monte Carlo at tt_27 measures a plain cell, and a
@@ -280,8 +282,66 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        0.035, 0.051 and 0.068 pA per cell for S_inv 1.1 to 1.5 (hand, tt_27), because the kit's
        model bins change with L, so a pick that assumes larger S leaks less is wrong.
      - medium
-     - The engine sweeps every point of the grid and confirms the six least leaky by ngspice.
-     - *bcam_cell characterisation*, section 3 (hand and ngspice within 0.92 to 0.98 at the six).
+     - The engine sweeps every point of the grid and confirms by ngspice every point within twice
+       the hand equations' stated error of the least.
+     - *bcam_cell characterisation*, section 4 (hand against ngspice at every confirmed point).
+
+   * - R32
+     - With mlpre_b high and the clamp off in idle, ml floats (0.81 V at tt_27 on one row) and the
+       sense inverter draws 7.5 uA, so the standby ratio passes any block, even one with the clamp
+       left off in standby.
+     - high
+     - ml is held at a rail whenever no search runs (mlpre_b low in idle); the leakage deck fails
+       when an ml or sense input stands more than 10% of vdd from a rail.
+     - Not built: the leakage deck with its floating-ml case (``bcam16:spec:standby_leakage``)
+       and ``ml_sense`` (``drovel:ml_sense``).
+   * - R33
+     - A DC sweep of the floating hold butterfly fell at 8 to 49 of 451 points onto a solution with
+       every other cell at q = qb and vgnd near 0.5 V.
+     - high
+     - The floating response comes from a quasi-static transient from the standby operating point,
+       and the run fails when any other cell's abs(q - qb) is below 90% of vdd - vgnd; both
+       readings are printed and the least is judged.
+     - Not built: the hold case of ``bench/snm.tcl`` with a case of one collapsed neighbour
+       (``bcam16:spec:hold_snm``).
+   * - R34
+     - Documents quoted figures of an earlier sizing as those of the committed one: *Leakage hand
+       equations* gave 0.0481 pA a cell at 0.9 V and a 1.8 V to 0.9 V ratio of 42.0 (first
+       sizing), where the committed sizing gives 0.0241 pA and 69.2; run counts of the sizing
+       disagreed between the review table, the characterisation and ``--count``.
+     - medium
+     - The committed sizing's figures are written in one place by ``make size`` (*bcam_cell
+       characterisation*, sections 3 and 5, and its two plots); any other document names the
+       sizing digest beside a figure that it quotes.
+     - Tests docs-committed-sizing, docs-name-sizing, docs-stale-case and docs-missing.
+   * - R35
+     - The sweep table gave each point's figures at the reference point's worst corners as if they
+       were its worst. At all 15 corners fs_125 was worse than fs_m40 for write margin at 18 of the
+       50 points, by up to 18 mV. The pick was safe, because candidates run at every corner.
+     - low
+     - The columns name the reference corners; each candidate that ran at every corner is listed
+       with its worst figure and corner.
+     - Test engine-worst-elsewhere (a point that passes at the reference corners and fails at its
+       own worst corner is dropped, and both figures are labelled).
+   * - R36
+     - A random draw of 8 mutants of ``design/sizing.tcl`` (the footer left out) left three
+       survivors: m3 at twice its length, m3 at twice its width and pu2 as pfet_01v8 beside an
+       hvt pu1. No bench runs the search stack, and the mixed-flavour cell keeps both cell rows
+       after extraction (write margin 609.6 mV at fs_125, read SNM 262.3 mV at sf_125).
+     - medium
+     - None in the cell, which is not changed to catch them; each stays open until the bench named
+       for it decides it.
+     - ``signoff run`` on a patched copy of each width and flavour mutant; ``drovel:draw_m3_long``,
+       ``drovel:draw_m3_wide``, ``drovel:draw_pu2_flavour``.
+   * - R37
+     - The leakage deck's operating point did not hold the data of the mixed-flavour cell of R36:
+       with .nodeset, the single cell at 1.8 V settled at q 0.82 V and qb 0.80 V at fs_m40 and
+       fs_125. The deck refused the run, as it must, but the array's leakage deck sets data the
+       same way and an extracted cell is not exactly symmetric either.
+     - medium
+     - None yet: the hold check stays, and the standby leakage deck of the array is built to hold
+       every cell's data at every corner it runs, checked by the same 90% swing rule.
+     - ``drovel leak`` on the pu2 mutant (outside CI); ``bcam16:spec:standby_leakage``.
 
 2. Studies
 ==========

@@ -21,15 +21,18 @@ The other targets build parts of the same flow.
 | `make netlists` | xschem writes `build/netlist/*.spice`, sizes from `design/sizing.tcl` |
 | `make layout` | Magic writes `build/mag/*.mag` and `build/gds/*.gds`, drawn from `design/sizing.tcl` |
 | `bash .ci/run` | CI: install, netlists, layouts, tests, `drovel verify` and sign-off, then the minutes of each stage and the open items |
-| `make size` | `drovel size spec/bcam16.dict`: sweeps and picks the cell's sizes and writes `design/sizing.tcl`, `doc/characterisation.md` and the fault patches (outside CI, about 3 minutes on 5 slots; a stopped sizing resumes from `build/drovel/record.dict`) |
-| `tclsh drovel/bin/drovel size spec/bcam16.dict --count` | the runs and core-minutes of each stage, without running |
+| `make size` | `drovel size spec/bcam16.dict`, then `make plots`: sweeps and picks the cell's sizes and writes `design/sizing.tcl`, `doc/characterisation.md`, the fault patches and the plots (outside CI; a stopped sizing resumes from `build/drovel/record.dict`, and each stage prints its runs done on stderr) |
+| `tclsh drovel/bin/drovel size spec/bcam16.dict --count` | the runs of each stage before any run: those in the record with their measured core-minutes, the new ones with their estimated core-minutes, the total and the wall minutes at the slots free now |
+| `make plots` | `drovel plot design/sizing.tcl`: ngspice draws the read butterfly and the write trip of the sizing at their worst corners into `doc/plots/` (outside CI) |
 | `make verify` | `drovel verify design/sizing.tcl`: re-measures the figures in the sizing's header at their corners and checks the dict's digest |
 | `tclsh drovel/bin/drovel leak spec/bcam16.dict` | standby leakage by hand and by ngspice at every corner, after `make netlists` |
 | `tclsh drovel/bin/drovel leak spec/bcam16.dict --bench` | cost of one hand estimate against one ngspice operating point |
-| `make leakage-fit` | refits the hand equations to the kit's models (outside CI, about 1.5 minutes on 8 cores) |
+| `make leakage-fit` | `drovel fit spec/bcam16.dict drovel/lib/leakage_fit.tcl`: refits the hand equations to the kit's models, every flavour at every corner over the cell's S ranges and the footer's finger widths (outside CI, about 1.5 minutes on 8 cores) |
 | `study/review/run.sh all` | reruns the simulations of the design review studies under `build/study/` |
 | `study/layout_range/run.sh` | draws the bitcell at every point of the cell stage's ranges and runs signoff's DRC and LVS at the extreme points |
-| `tclsh study/access_width/run.tcl` | write margin against the access width and the pull-up flavour |
+| `tclsh study/access_width/run.tcl` | write margin against the access width and the pull-up flavour: the write-margin bench on a grid of points with two ax1 fingers and with one, the square-law hand figures checked against operating points at tt_27, and `study/access_width/report.md` |
+| `study/crossings/run.sh` | `signoff sim` of the extracted cell's benches at ss_m40, ff_125, sf_125 and fs_m40, each at vdd 1.62 and 1.8 V (outside CI) |
+| `study/review/run.sh op_ic\|op_ic_nohsa\|ml_float\|settle\|standby_entry\|sweep\|check_tmax\|all` | one study of the design review, or all; the decks hold tt_27 (`ml_float.sp`, `op_ic.sp`) and fs_125 with the 60 um lvt footer in mode 0 (`standby_entry.sp`) as written, and the runner writes the other variants |
 
 Drovel's runs take one thread each. Every ngspice run holds one of the machine-wide slots of
 `drovel/lib/slots.tcl` (min(cores, (memory - 4 GB) / 3 GB), flock on `/var/tmp/drovel-slots` or
@@ -44,19 +47,46 @@ starts a sizing.
 `signoff`, the machine's sign-off command, is a tool the project needs. `signoff run
 signoff/bcam16.toml` judges DRC, LVS, extraction and every row of the specification on the
 extracted netlists, and writes its table to `build/signoff/bcam16/spec/table.md`. Only a run whose
-last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands
-on `signoff/pending`, the list of open items.
+last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` (exit code 0) means that some items
+failed and every one of them stands on `signoff/pending`, the list of open items. The block is then
+not signed off, and no release is cut while the list holds a row.
+
+A row of `signoff/pending` is a key and a reason. Keys of the form `bcam16:CHECK:ITEM` name what
+signoff judges (for example `bcam16:spec:hold_snm`), and signoff prints the reason beside the item
+when it fails. Keys `drovel:PART` name the project's own parts, and `drovel:miss:TEST` excuses one
+failing test case by its name. The reason says `not built` for a part or row not built yet, `part`
+for one built in part, `miss` for a case that fails with its best figure and the sizing it was
+measured on, and `tool:` where signoff itself can't serve the design. A row under which nothing
+fails any more must be removed.
 
 The specification is `signoff/bcam16.limits.toml`, a locked copy that the project never edits.
 
-## 3. Tools
+## 3. Tests
+
+`make test` runs every `tests/*.test` file in its own tclsh and prints "N passed, N failed" last. A
+skipped test counts as failed, so a missing ngspice or xschem fails the suite. A failing test whose
+name stands on `signoff/pending` as `drovel:miss:NAME` still runs, and the summary prints it as a
+"listed miss (excused by name)" without counting it as failed; today that is one case,
+`leakage-bin-fit-error`. A listed miss that passes fails the suite, so that its row is removed.
+
+## 4. Benches
+
+The benches run under signoff on the extracted netlists and under Drovel on xschem netlists, with
+the same files.
+
+| Bench | Run | Prints |
+|---|---|---|
+| `bench/write_margin.sp` | a plain deck: signoff or `drovel/lib/ngspice.tcl` adds the models, `.temp`, `bcam_cell` and `.param vdd` | `wm_mv` twice (the write through bl, then through blb), 0 for a cell that does not flip |
+| `bench/snm.tcl` | `tclsh bench/snm.tcl read SCHEMATIC [--seevinck]`, with `$SIGNOFF_NETLIST` (the cell netlist), `$SIGNOFF_HEADER` (models and corner), `$SIGNOFF_DIR` (run folder) and `$SIGNOFF_VDD`; the loop is opened by net, and the fingers moved must equal those of SCHEMATIC, the xschem netlist of the same cell | `snm_mv` for the lobe holding q = 0, then for q = 1; with `--seevinck`, `seevinck_mv` for each lobe from the closed loop |
+
+## 5. Tools
 
 The project needs ngspice 45, xschem, Magic, netgen, KLayout, tclsh 8.6 with tcltest and tcllib
 (sha256), util-linux flock, GNU patch,
 the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`) and `signoff`. xschem with an empty HOME
 needs `$HOME/.xschem`, which the Makefile makes.
 
-## 4. State of the block
+## 6. State of the block
 
 The block is built part by part. Every part that is not built yet has a row on `signoff/pending`.
 
@@ -66,23 +96,24 @@ The block is built part by part. Every part that is not built yet has a row on `
 | `sleep_footer`, `bcam_column`, `ml_sense`, `write_driver`, `sl_driver`, `bcam16x16` | not drawn yet |
 | Drovel's input dict and its reader | built (`spec/bcam16.dict`, `drovel/lib/spec.tcl`) |
 | Drovel's hand equations of leakage | built and fitted (`drovel/lib/leakage.tcl`, `doc/leakage.md`) |
-| Drovel's engine | the cell stage (`drovel size`), the record, `--count` and `drovel verify` are built; the footer and search stages are not |
+| Drovel's engine | the cell stage (`drovel size`), the record, `--count`, `drovel verify` and `drovel plot` are built; the footer and search stages are not |
 | Drovel's trends and views | not built yet |
 
-## 5. Files
+## 7. Files
 
 | Path | Contents |
 |---|---|
 | `design/sizing.tcl` | generated by `make size`: flavour, finger width, length and fingers of every device and of the footer, the dict's digest and the pick's figures |
 | `spec/bcam16.dict` | Drovel's input: the specification's rows and corners, supplies, cells per footer, search ranges and flavours |
 | `xschem/` | schematics and symbols, kit symbols, sizes through `tcleval()` |
-| `layout/` | Magic generators (painted geometry) |
+| `layout/` | Magic generators (painted geometry); `make layout` runs each in `build/mag` with sizes from `design/sizing.tcl` |
 | `bench/` | benches that signoff and Drovel run: `write_margin.sp` (plain deck) and `snm.tcl` (command bench, the loop opened by net) |
-| `drovel/` | the tool: `bin/drovel`, and in `lib/` the dict reader, the ngspice runner and its slots, the hand equations with their fitted table (`leakage_fit.tcl`, generated by `make leakage-fit`), the leakage comparison, the netlister and loop opener, the SNM of a butterfly, the sweep and pick, the record and the verify stage |
+| `drovel/` | the tool: `bin/drovel`, and in `lib/` the dict reader, the ngspice runner and its slots, the hand equations with their fitted table (`leakage_fit.tcl`, generated by `make leakage-fit`), the leakage comparison, the netlister and loop opener, the SNM of a butterfly, the sweep and pick, the record, the characterisation document, the plots and the verify stage |
 | `signoff/` | `bcam16.toml` (cells, benches, faults), the locked limits, `pending` |
 | `tests/` | `all.tcl` and `*.test`; `cases/` holds the project's own inputs, `fixtures/` files from elsewhere (an extracted bitcell), `faults/` the planted bugs (generated by `make size`) |
 | `study/review/` | the simulations of the design review studies and their runner |
-| `study/layout_range/`, `study/access_width/` | the bitcell drawn over the search ranges, and write margin against the access width, each with its runner and report |
-| `doc/characterisation.md` | generated by `make size`: the cell's figures at every corner, the cell stage's sweep and its runs |
+| `study/layout_range/`, `study/access_width/`, `study/crossings/` | the bitcell drawn over the search ranges, write margin against the access width, and the cell's benches at the corner crossings, each with its runner and report |
+| `doc/characterisation.md` | generated by `make size`: the one place for the figures of the committed sizing (the cell's figures at every corner, its leakage by hand and by ngspice, the cell stage's sweep and its runs), each with the run that made it |
+| `doc/plots/` | generated by `make plots`: the read butterfly and the write trip of the committed sizing, drawn by ngspice |
 | `doc/design_review.rst` | every design review finding, its severity, its fix and what covers it |
-| `doc/leakage.md` | the hand equations of leakage, their fit and its error, and the comparison with ngspice |
+| `doc/leakage.md` | the hand equations of leakage, their fit and its error, and how they are compared with ngspice |

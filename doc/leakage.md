@@ -51,9 +51,9 @@ footer's drain and the pull-downs' sources).
 
 `make leakage-fit` (`drovel fit spec/bcam16.dict`) runs 60 DC sweeps, one for each of the four
 flavours of the dict at each of the 15 corners, with signoff's start-up lines (`set ngbehavior=hsa`,
-`set ng_nomodcheck`, `set num_threads=1`) and gmin 1e-21. The hsa mode is the reference because it
-changes the leakage of one cell at 0.9 V and tt_27 from 0.83 pA to 0.053 pA (*Drovel: architecture*,
-section 6). Each sweep holds every fitted size of its flavour at 14 drain biases (1 mV to 1.8 V),
+`set ng_nomodcheck`, `set num_threads=1`) and gmin 1e-21. The hsa mode is the reference because the
+same operating point of one cell with data held gives a different leakage without it (*Design
+review*, section 2.3). Each sweep holds every fitted size of its flavour at 14 drain biases (1 mV to 1.8 V),
 sweeps Vgs from -0.3 V to 0 and Vsb from 0 to 0.3 V, and records the channel current, the drain
 junction current and the GIDL of each device. The fitted sizes are the cell's at every S of the
 dict's ranges (pull-ups and pull-downs over S_inv, access devices over S_acc, the search stack at
@@ -68,29 +68,11 @@ coefficient carries terms in 1 / L and 1 / W where the bin's fitted sizes differ
 outside every fitted bin, or one that is not fitted and lies within 1 nm of an edge between two
 bins, is refused.
 
-The footer's fingers cannot be scaled from the cell's devices. The table gives the off current per
-um of every finger width of the dict's footer range (Vgs = 0, Vds = 0.9 V, 10 fingers) over that of
-the cell's pull-down (nfet_01v8, 1.21 um by 0.165 um) at the hot corners, by hand from the fitted
-table. It was printed by the same run as section 3 (`drovel leak`, commit 20c2109), and test
-leakage-fingers-ngspice checks the 5.0 um nfet_01v8 finger at fs_125 against ngspice (9.56 by hand,
-9.79 by ngspice).
-
-| nfet_01v8, L 0.15 um | 0.5 um | 1.0 um | 1.5 um | 2.0 um | 2.5 um | 3.0 um | 3.5 um | 4.0 um | 4.5 um | 5.0 um | 5.5 um | 6.0 um |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_125 | 1.44 | 1.83 | 2.96 | 3.69 | 4.19 | 4.56 | 5.14 | 5.50 | 5.69 | 5.75 | 3.58 | 2.27 |
-| ff_125 | 0.59 | 1.68 | 2.30 | 2.66 | 2.89 | 3.07 | 3.51 | 3.75 | 3.74 | 3.26 | 1.61 | 0.78 |
-| fs_125 | 2.00 | 2.77 | 4.63 | 5.86 | 6.71 | 7.34 | 8.37 | 9.04 | 9.41 | 9.56 | 5.67 | 3.43 |
-
-| nfet_01v8_lvt, L 0.15 um | 0.5 um | 1.0 um | 1.5 um | 2.0 um | 2.5 um | 3.0 um | 3.5 um | 4.0 um | 4.5 um | 5.0 um | 5.5 um | 6.0 um |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_125 | 13.93 | 14.25 | 22.65 | 28.02 | 31.65 | 34.23 | 28.06 | 23.96 | 21.10 | 19.00 | 23.53 | 27.99 |
-| ff_125 | 9.43 | 12.40 | 25.61 | 35.33 | 42.25 | 47.28 | 28.72 | 20.18 | 15.23 | 12.99 | 20.35 | 29.22 |
-| fs_125 | 16.05 | 16.65 | 27.27 | 34.20 | 38.98 | 42.39 | 34.26 | 28.96 | 25.28 | 22.60 | 28.39 | 34.15 |
-
-The ratio of nfet_01v8 runs from 0.59 to 9.56 and falls again above 5.0 um, where the model bin
-changes, and nfet_01v8_lvt fingers draw 9 to 47 times the pull-down's current per um, highest at
-3.0 um. A fit at the cell's sizes alone would therefore place the footer's current, and vgnd,
-wrong.
+The footer's fingers cannot be scaled from the cell's devices. Their off current per um against
+that of the cell's pull-down changes by several times across the footer range, and not
+monotonically, because the model bin changes with the finger width (the table at the committed
+sizing is in *bcam_cell characterisation*, section 3). A fit at the cell's sizes alone would
+therefore place the footer's current, and vgnd, wrong.
 
 The stated error is the greatest |ln(I_hand / I_ngspice)| of the channel current over every fitted
 size of the flavour and the whole bias grid. The table below gives it for each flavour and corner,
@@ -127,302 +109,52 @@ on the dict's grids, which are all fitted. The drain junctions are fitted within
 
 ## 3. Hand against ngspice
 
-The comparison runs one deck a corner on the xschem netlist of `bcam_cell` at the committed sizing
-(hvt pull-ups 0.44/0.165, pull-downs 1.21/0.165, access 2 x 0.42/0.18, lvt search stack 0.42/0.15)
-and the footer of `design/sizing.tcl` (nfet_01v8_lvt, 30 fingers of 2.0 um). Each deck holds one
-cell at each of 1.8, 1.5, 1.2 and 0.9 V with vgnd at vss, and a column group of the dict's 16 cells
-per footer at 0.9 V holding a checkerboard over the footer with its gate low. Stored data is set
-with .nodeset, and a deck is refused unless every cell holds its sign with at least 90% of the swing
-between its vdd and its vgnd. The ngspice figures are sums of the devices' own currents (channel,
-GIDL and drain junction of the pull-ups and the access devices), because the currents of the voltage
-sources are resolved to about 1e-16 A only. The two agree within 1% at 27 C and 125 C (test
-leakage-device-sums).
+The comparison runs one deck a corner on the xschem netlist of `bcam_cell` and the footer of
+`design/sizing.tcl`. Each deck holds one cell at each of 1.8, 1.5, 1.2 and 0.9 V with vgnd at vss,
+and a column group of the dict's cells per footer at 0.9 V holding a checkerboard over the footer
+with its gate low. Stored data is set with .nodeset, and a deck is refused unless every cell holds
+its sign with at least 90% of the swing between its vdd and its vgnd. The ngspice figures are sums
+of the devices' own currents (channel, GIDL and drain junction of the pull-ups and the access
+devices), because the currents of the voltage sources are resolved to about 1e-16 A only. The two
+agree within 1% at 27 C and 125 C (test leakage-device-sums).
 
-The table was printed by `drovel leak spec/bcam16.dict` at commit 20c2109 (run folders
-`build/drovel/leak/leak_CORNER.28850.N`). Currents are per cell at 1.8 V and 0.9 V with the footer
-off, and for the whole column group with the footer on.
-
-| Corner | Cell 1.8 V, hand (pA) | ngspice (pA) | Cell 0.9 V, hand (pA) | ngspice (pA) | Ratio 1.8 / 0.9, hand | ngspice | Column group, hand (pA) | ngspice (pA) | vgnd, hand (mV) | ngspice (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_m40 | 1.91 | 1.91 | 7.66e-05 | 8.09e-05 | 2.5e+04 | 2.37e+04 | 0.00121 | 0.00129 | 0.573 | 0.714 |
-| tt_27 | 2.05 | 2.02 | 0.0449 | 0.0481 | 45.6 | 42.0 | 0.713 | 0.762 | 0.825 | 1.00 |
-| tt_125 | 81.0 | 82.3 | 57.1 | 65.0 | 1.42 | 1.27 | 909 | 1.03e+03 | 2.75 | 3.03 |
-| ss_m40 | 2.16 | 2.16 | 3.27e-05 | 3.34e-05 | 6.59e+04 | 6.45e+04 | 0.000511 | 0.000512 | 1.08 | 1.26 |
-| ss_27 | 2.18 | 2.18 | 0.00922 | 0.0103 | 236 | 212 | 0.147 | 0.164 | 0.412 | 0.495 |
-| ss_125 | 51.0 | 57.2 | 44.2 | 51.7 | 1.15 | 1.11 | 707 | 826 | 2.72 | 2.89 |
-| ff_m40 | 1.63 | 1.63 | 0.000649 | 0.000695 | 2.51e+03 | 2.34e+03 | 0.0103 | 0.0110 | 0.999 | 1.29 |
-| ff_27 | 2.56 | 2.35 | 0.289 | 0.305 | 8.88 | 7.69 | 4.56 | 4.79 | 1.53 | 1.87 |
-| ff_125 | 248 | 224 | 132 | 140 | 1.88 | 1.60 | 2.08e+03 | 2.2e+03 | 4.42 | 4.87 |
-| sf_m40 | 1.91 | 1.91 | 0.000421 | 0.000451 | 4.55e+03 | 4.25e+03 | 0.00669 | 0.00714 | 0.549 | 0.714 |
-| sf_27 | 2.54 | 2.40 | 0.206 | 0.220 | 12.3 | 11.0 | 3.26 | 3.46 | 1.05 | 1.29 |
-| sf_125 | 151 | 140 | 84.8 | 94.2 | 1.79 | 1.49 | 1.34e+03 | 1.49e+03 | 2.41 | 2.78 |
-| fs_m40 | 1.91 | 1.91 | 6.04e-05 | 6.05e-05 | 3.17e+04 | 3.16e+04 | 0.000937 | 0.000914 | 2.67 | 3.01 |
-| fs_27 | 2.12 | 2.10 | 0.109 | 0.106 | 19.4 | 19.7 | 1.72 | 1.68 | 9.10 | 9.34 |
-| fs_125 | 215 | 205 | 147 | 148 | 1.47 | 1.38 | 2.3e+03 | 2.33e+03 | 41.6 | 34.4 |
-
-The hand figures of one cell are within 0.85 to 1.11 of ngspice at every corner and supply, the
-column group within 0.86 to 1.03, and vgnd within 0.77 to 1.21 (appendix A). Leakage falls at every
-step of vdd from 1.8 V to 1.5, 1.2 and 0.9 V at every corner by both methods (test
-leakage-falls-with-vdd). At tt_27 it falls 45.6 times from 1.8 V to 0.9 V by hand and 42.0 times by
-ngspice, most of it the GIDL of the off pull-up. With the footer on, the column group at 0.9 V draws
-0.762 pA against 16 x 2.02 = 32.3 pA for 16 cells at 1.8 V with the footer off, a ratio of 0.024 at
-tt_27, so supply scaling alone holds the standby-leakage row (max 0.25) by a wide margin. The
-array's own figure is measured by signoff on `bcam16x16`, which is not built yet.
+`make size` runs the deck at every corner on the sizing that it picks and writes the comparison,
+the parts that junctions and GIDL carry and the footer fingers' table into *bcam_cell
+characterisation*, section 3, the one place that holds the figures of the committed sizing.
+`drovel leak spec/bcam16.dict` prints the same tables for whatever `design/sizing.tcl` holds.
 
 vgnd is the least accurate figure, because near vT the footer's current moves only as 1 - exp(-vgnd
-/ vT), so a small error in the balance moves vgnd far. At fs_125, the corner that sets the footer,
-the column group's current agrees within 2% while vgnd reads 41.6 mV by hand against 34.4 mV by
-ngspice.
+/ vT), so a small error in the balance moves vgnd far while the column group's current still
+agrees closely.
 
 ## 4. Junction leakage and GIDL
 
-The table gives, by hand in the same run, the part of one cell's leakage that junctions and GIDL
-carry, and for three footers the vgnd of the column group and the footer's drain junction against
-its channel current at that vgnd. The footers are the sizing's (nfet_01v8_lvt, 60 um) and the widest
-of the dict's range in each flavour (60 fingers of 6.0 um, 360 um).
+Below 125 C the GIDL of the off hvt pull-up carries most of a cell's leakage at 1.8 V, and at -40 C,
+where the channels are three decades weaker, it still carries much of it at 0.9 V. Junction leakage
+shows at the hot corners, in the cell and in the footer's drain, where it is comparable with the
+footer's channel current for a wide nfet_01v8 footer. The shares of both at every corner, by hand,
+are given for the committed sizing in *bcam_cell characterisation*, section 3.
 
-| Corner | Junctions, cell at 1.8 V | GIDL, cell at 1.8 V | Junctions, cell at 0.9 V | GIDL, cell at 0.9 V | nfet_01v8_lvt 60 um: vgnd (mV), junction / channel | nfet_01v8 360 um: vgnd (mV), junction / channel | nfet_01v8_lvt 360 um: vgnd (mV), junction / channel |
-|---|---|---|---|---|---|---|---|
-| tt_m40 | 0.0% | 100.0% | 0.1% | 33.7% | 0.57, 0.00 | 3.78, 0.00 | 0.05, 0.00 |
-| tt_27 | 0.2% | 93.5% | 7.9% | 0.1% | 0.83, 0.00 | 3.18, 0.02 | 0.09, 0.00 |
-| tt_125 | 50.3% | 2.4% | 71.3% | 0.0% | 2.75, 0.06 | 3.69, 0.66 | 0.48, 0.04 |
-| ss_m40 | 0.0% | 100.0% | 0.3% | 88.9% | 1.08, 0.00 | 1.79, 0.00 | 0.10, 0.00 |
-| ss_27 | 0.2% | 99.1% | 38.5% | 0.3% | 0.41, 0.00 | 0.49, 0.02 | 0.05, 0.00 |
-| ss_125 | 79.9% | 4.2% | 92.1% | 0.0% | 2.72, 0.15 | 1.78, 0.69 | 0.50, 0.10 |
-| ff_m40 | 0.0% | 99.8% | 0.0% | 3.4% | 1.00, 0.00 | 35.45, 0.00 | 0.07, 0.00 |
-| ff_27 | 0.1% | 63.5% | 1.2% | 0.0% | 1.53, 0.00 | 26.69, 0.02 | 0.17, 0.00 |
-| ff_125 | 16.4% | 0.7% | 30.8% | 0.0% | 4.42, 0.02 | 18.47, 0.76 | 0.78, 0.02 |
-| sf_m40 | 0.0% | 99.9% | 0.0% | 6.1% | 0.55, 0.00 | 5.56, 0.00 | 0.04, 0.00 |
-| sf_27 | 0.1% | 75.4% | 1.7% | 0.0% | 1.05, 0.00 | 5.54, 0.01 | 0.12, 0.00 |
-| sf_125 | 26.9% | 1.3% | 48.0% | 0.0% | 2.41, 0.02 | 4.84, 0.29 | 0.39, 0.02 |
-| fs_m40 | 0.0% | 100.0% | 0.2% | 42.7% | 2.67, 0.00 | 12.58, 0.00 | 0.21, 0.00 |
-| fs_27 | 0.2% | 90.4% | 3.3% | 0.0% | 9.10, 0.00 | 34.05, 0.06 | 0.93, 0.00 |
-| fs_125 | 18.9% | 0.9% | 27.8% | 0.0% | 41.64, 0.14 | 34.66, 1.37 | 5.83, 0.12 |
-
-GIDL of the off hvt pull-up is most of the cell's leakage at 1.8 V below 125 C (93.5% at tt_27). At
-0.9 V it falls to 0.1% at tt_27, but at -40 C, where the channels are three decades weaker, it is
-still up to 89% (ss_m40). Junction leakage shows at the hot corners. At 125 C it is 16% to 80% of a
-cell at 1.8 V and 28% to 92% at 0.9 V, and the footer's drain junction is 0.29 to 1.37 times the
-footer's channel current for a 360 um nfet_01v8 footer, against 0.02 to 0.15 for the 60 um lvt
-footer. At tt_125 the junctions on the middle node of two off pull-downs in series take, by hand,
-6.6 pA of the 7.8 pA that the top device conducts. ngspice gives 8.4 pA through the top device with
-the middle node at 12.0 mV, against 13.0 mV by hand (test leakage-stack). A deck that omits the
+Junctions also take current off the middle node of a stack. For two off nfet_01v8 devices of 1.21
+um by 0.165 um in series at tt_125 and 0.9 V, the junctions on the middle node take, by hand, 6.6
+pA of the 7.8 pA that the top device conducts. ngspice gives 8.4 pA through the top device with the
+middle node at 12.0 mV, against 13.0 mV by hand (test leakage-stack). A deck that omits the
 junction geometry does not omit the junctions: BSIM4 gives a junction of zero area a saturation
 current of 1e-14 A (test leakage-zero-area-junction).
 
 ## 5. Cost
 
-`drovel leak spec/bcam16.dict --bench` at commit 20c2109 timed 2000 hand estimates of one cell at
-tt_27 at 89.5 us each, and one ngspice operating point of the same cell (run
-`build/drovel/leak/bench_tt_27.28871.1`, most of it the loading of the kit's models) at 4.13 s. The
-hand estimate is 46,000 times cheaper, over the 1,000 times that the screen needs. Test
-leakage-bench repeats the measurement in `make test`.
+`drovel leak spec/bcam16.dict --bench` at commit e54dac8, on sizing 5d75070e13d2, timed 2000 hand
+estimates of one cell at tt_27 at 44.1 us each, and one ngspice operating point of the same cell
+(run `build/drovel/leak/bench_tt_27.18167.1`, most of it the loading of the kit's models) at 3.29
+s. The hand estimate is about 75,000 times cheaper, over the 1,000 times that the screen needs. Both
+times depend on the load of the machine. Test leakage-bench repeats the measurement in `make test`.
 
 ## 6. Limits
 
 - The bias grid ends at Vgs = -0.3 V and Vsb = 0.3 V, so figures for vgnd above 0.3 V, where a cell
   is close to losing its data, are extrapolated.
 - The bin fits stand for sizes between the fitted ones with up to 1.43 of error (section 2).
-- At -40 C every current of a cell is under 0.001 pA at 0.9 V. The device sums resolve it, but vgnd
-  of the column group read the same 0.714 mV at tt_m40 and sf_m40 in ngspice, which suggests that
-  its node balance is at ngspice's resolution there.
+- At -40 C every current of a cell is under 0.001 pA at 0.9 V. The device sums resolve it, but the
+  node balance that sets vgnd of the column group is close to ngspice's resolution there.
 - The cell is taken as symmetric. A layout with unequal sides needs both stored values.
-
-## Appendix A. Each corner
-
-The tables below were printed by the same run as section 3.
-
-Corner tt_m40 (run leak_tt_m40.28850.1).
-
-| Figure | Hand | ngspice | Hand / ngspice |
-|---|---|---|---|
-| One cell, 1.8 V, footer off (pA) | 1.91 | 1.91 | 1.00 |
-| One cell, 1.5 V, footer off (pA) | 0.186 | 0.186 | 1.00 |
-| One cell, 1.2 V, footer off (pA) | 0.00642 | 0.00642 | 1.00 |
-| One cell, 0.9 V, footer off (pA) | 7.66e-05 | 8.09e-05 | 0.95 |
-| Ratio, 1.8 V over 0.9 V | 2.5e+04 | 2.37e+04 | 1.06 |
-| 16 cells over the footer, 0.9 V, footer on (pA) | 0.00121 | 0.00129 | 0.94 |
-| vgnd of the 16 cells (mV) | 0.573 | 0.714 | 0.80 |
-| 16 cells, the sources' currents in place of the device sums (pA) | | 0.00545 | |
-
-Corner tt_27 (run leak_tt_27.28850.2).
-
-| Figure | Hand | ngspice | Hand / ngspice |
-|---|---|---|---|
-| One cell, 1.8 V, footer off (pA) | 2.05 | 2.02 | 1.01 |
-| One cell, 1.5 V, footer off (pA) | 0.278 | 0.269 | 1.03 |
-| One cell, 1.2 V, footer off (pA) | 0.0704 | 0.0706 | 1.00 |
-| One cell, 0.9 V, footer off (pA) | 0.0449 | 0.0481 | 0.93 |
-| Ratio, 1.8 V over 0.9 V | 45.6 | 42.0 | 1.09 |
-| 16 cells over the footer, 0.9 V, footer on (pA) | 0.713 | 0.762 | 0.94 |
-| vgnd of the 16 cells (mV) | 0.825 | 1.00 | 0.82 |
-| 16 cells, the sources' currents in place of the device sums (pA) | | 0.763 | |
-
-Corner tt_125 (run leak_tt_125.28850.3).
-
-| Figure | Hand | ngspice | Hand / ngspice |
-|---|---|---|---|
-| One cell, 1.8 V, footer off (pA) | 81.0 | 82.3 | 0.98 |
-| One cell, 1.5 V, footer off (pA) | 69.7 | 74.9 | 0.93 |
-| One cell, 1.2 V, footer off (pA) | 62.4 | 69.6 | 0.90 |
-| One cell, 0.9 V, footer off (pA) | 57.1 | 65.0 | 0.88 |
-| Ratio, 1.8 V over 0.9 V | 1.42 | 1.27 | 1.12 |
-| 16 cells over the footer, 0.9 V, footer on (pA) | 909 | 1.03e+03 | 0.88 |
-| vgnd of the 16 cells (mV) | 2.75 | 3.03 | 0.91 |
-| 16 cells, the sources' currents in place of the device sums (pA) | | 1.03e+03 | |
-
-Corner ss_m40 (run leak_ss_m40.28850.4).
-
-| Figure | Hand | ngspice | Hand / ngspice |
-|---|---|---|---|
-| One cell, 1.8 V, footer off (pA) | 2.16 | 2.16 | 1.00 |
-| One cell, 1.5 V, footer off (pA) | 0.209 | 0.209 | 1.00 |
-| One cell, 1.2 V, footer off (pA) | 0.00716 | 0.00716 | 1.00 |
-| One cell, 0.9 V, footer off (pA) | 3.27e-05 | 3.34e-05 | 0.98 |
-| Ratio, 1.8 V over 0.9 V | 6.59e+04 | 6.45e+04 | 1.02 |
-| 16 cells over the footer, 0.9 V, footer on (pA) | 0.000511 | 0.000512 | 1.00 |
-| vgnd of the 16 cells (mV) | 1.08 | 1.26 | 0.85 |
-| 16 cells, the sources' currents in place of the device sums (pA) | | 0.00449 | |
-
-Corner ss_27 (run leak_ss_27.28850.5).
-
-| Figure | Hand | ngspice | Hand / ngspice |
-|---|---|---|---|
-| One cell, 1.8 V, footer off (pA) | 2.18 | 2.18 | 1.00 |
-| One cell, 1.5 V, footer off (pA) | 0.225 | 0.224 | 1.00 |
-| One cell, 1.2 V, footer off (pA) | 0.0188 | 0.0195 | 0.96 |
-| One cell, 0.9 V, footer off (pA) | 0.00922 | 0.0103 | 0.90 |
-| Ratio, 1.8 V over 0.9 V | 236 | 212 | 1.12 |
-| 16 cells over the footer, 0.9 V, footer on (pA) | 0.147 | 0.164 | 0.90 |
-| vgnd of the 16 cells (mV) | 0.412 | 0.495 | 0.83 |
-| 16 cells, the sources' currents in place of the device sums (pA) | | 0.165 | |
-
-Corner ss_125 (run leak_ss_125.28850.6).
-
-| Figure | Hand | ngspice | Hand / ngspice |
-|---|---|---|---|
-| One cell, 1.8 V, footer off (pA) | 51.0 | 57.2 | 0.89 |
-| One cell, 1.5 V, footer off (pA) | 47.1 | 54.0 | 0.87 |
-| One cell, 1.2 V, footer off (pA) | 45.4 | 52.7 | 0.86 |
-| One cell, 0.9 V, footer off (pA) | 44.2 | 51.7 | 0.85 |
-| Ratio, 1.8 V over 0.9 V | 1.15 | 1.11 | 1.04 |
-| 16 cells over the footer, 0.9 V, footer on (pA) | 707 | 826 | 0.86 |
-| vgnd of the 16 cells (mV) | 2.72 | 2.89 | 0.94 |
-| 16 cells, the sources' currents in place of the device sums (pA) | | 826 | |
-
-Corner ff_m40 (run leak_ff_m40.28850.7).
-
-| Figure | Hand | ngspice | Hand / ngspice |
-|---|---|---|---|
-| One cell, 1.8 V, footer off (pA) | 1.63 | 1.63 | 1.00 |
-| One cell, 1.5 V, footer off (pA) | 0.160 | 0.159 | 1.00 |
-| One cell, 1.2 V, footer off (pA) | 0.00641 | 0.00638 | 1.00 |
-| One cell, 0.9 V, footer off (pA) | 0.000649 | 0.000695 | 0.93 |
-| Ratio, 1.8 V over 0.9 V | 2.51e+03 | 2.34e+03 | 1.07 |
-| 16 cells over the footer, 0.9 V, footer on (pA) | 0.0103 | 0.0110 | 0.94 |
-| vgnd of the 16 cells (mV) | 0.999 | 1.29 | 0.78 |
-| 16 cells, the sources' currents in place of the device sums (pA) | | 0.0150 | |
-
-Corner ff_27 (run leak_ff_27.28850.8).
-
-| Figure | Hand | ngspice | Hand / ngspice |
-|---|---|---|---|
-| One cell, 1.8 V, footer off (pA) | 2.56 | 2.35 | 1.09 |
-| One cell, 1.5 V, footer off (pA) | 0.788 | 0.715 | 1.10 |
-| One cell, 1.2 V, footer off (pA) | 0.431 | 0.426 | 1.01 |
-| One cell, 0.9 V, footer off (pA) | 0.289 | 0.305 | 0.95 |
-| Ratio, 1.8 V over 0.9 V | 8.88 | 7.69 | 1.15 |
-| 16 cells over the footer, 0.9 V, footer on (pA) | 4.56 | 4.79 | 0.95 |
-| vgnd of the 16 cells (mV) | 1.53 | 1.87 | 0.82 |
-| 16 cells, the sources' currents in place of the device sums (pA) | | 4.79 | |
-
-Corner ff_125 (run leak_ff_125.28850.9).
-
-| Figure | Hand | ngspice | Hand / ngspice |
-|---|---|---|---|
-| One cell, 1.8 V, footer off (pA) | 248 | 224 | 1.11 |
-| One cell, 1.5 V, footer off (pA) | 197 | 192 | 1.03 |
-| One cell, 1.2 V, footer off (pA) | 160 | 164 | 0.97 |
-| One cell, 0.9 V, footer off (pA) | 132 | 140 | 0.94 |
-| Ratio, 1.8 V over 0.9 V | 1.88 | 1.60 | 1.17 |
-| 16 cells over the footer, 0.9 V, footer on (pA) | 2.08e+03 | 2.2e+03 | 0.95 |
-| vgnd of the 16 cells (mV) | 4.42 | 4.87 | 0.91 |
-| 16 cells, the sources' currents in place of the device sums (pA) | | 2.2e+03 | |
-
-Corner sf_m40 (run leak_sf_m40.28850.10).
-
-| Figure | Hand | ngspice | Hand / ngspice |
-|---|---|---|---|
-| One cell, 1.8 V, footer off (pA) | 1.91 | 1.91 | 1.00 |
-| One cell, 1.5 V, footer off (pA) | 0.187 | 0.186 | 1.00 |
-| One cell, 1.2 V, footer off (pA) | 0.00696 | 0.00695 | 1.00 |
-| One cell, 0.9 V, footer off (pA) | 0.000421 | 0.000451 | 0.93 |
-| Ratio, 1.8 V over 0.9 V | 4.55e+03 | 4.25e+03 | 1.07 |
-| 16 cells over the footer, 0.9 V, footer on (pA) | 0.00669 | 0.00714 | 0.94 |
-| vgnd of the 16 cells (mV) | 0.549 | 0.714 | 0.77 |
-| 16 cells, the sources' currents in place of the device sums (pA) | | 0.0113 | |
-
-Corner sf_27 (run leak_sf_27.28850.11).
-
-| Figure | Hand | ngspice | Hand / ngspice |
-|---|---|---|---|
-| One cell, 1.8 V, footer off (pA) | 2.54 | 2.40 | 1.06 |
-| One cell, 1.5 V, footer off (pA) | 0.617 | 0.572 | 1.08 |
-| One cell, 1.2 V, footer off (pA) | 0.304 | 0.303 | 1.00 |
-| One cell, 0.9 V, footer off (pA) | 0.206 | 0.220 | 0.94 |
-| Ratio, 1.8 V over 0.9 V | 12.3 | 11.0 | 1.12 |
-| 16 cells over the footer, 0.9 V, footer on (pA) | 3.26 | 3.46 | 0.94 |
-| vgnd of the 16 cells (mV) | 1.05 | 1.29 | 0.81 |
-| 16 cells, the sources' currents in place of the device sums (pA) | | 3.46 | |
-
-Corner sf_125 (run leak_sf_125.28850.12).
-
-| Figure | Hand | ngspice | Hand / ngspice |
-|---|---|---|---|
-| One cell, 1.8 V, footer off (pA) | 151 | 140 | 1.08 |
-| One cell, 1.5 V, footer off (pA) | 121 | 122 | 0.99 |
-| One cell, 1.2 V, footer off (pA) | 100 | 107 | 0.93 |
-| One cell, 0.9 V, footer off (pA) | 84.8 | 94.2 | 0.90 |
-| Ratio, 1.8 V over 0.9 V | 1.79 | 1.49 | 1.20 |
-| 16 cells over the footer, 0.9 V, footer on (pA) | 1.34e+03 | 1.49e+03 | 0.90 |
-| vgnd of the 16 cells (mV) | 2.41 | 2.78 | 0.87 |
-| 16 cells, the sources' currents in place of the device sums (pA) | | 1.49e+03 | |
-
-Corner fs_m40 (run leak_fs_m40.28850.13).
-
-| Figure | Hand | ngspice | Hand / ngspice |
-|---|---|---|---|
-| One cell, 1.8 V, footer off (pA) | 1.91 | 1.91 | 1.00 |
-| One cell, 1.5 V, footer off (pA) | 0.186 | 0.186 | 1.00 |
-| One cell, 1.2 V, footer off (pA) | 0.00638 | 0.00638 | 1.00 |
-| One cell, 0.9 V, footer off (pA) | 6.04e-05 | 6.05e-05 | 1.00 |
-| Ratio, 1.8 V over 0.9 V | 3.17e+04 | 3.16e+04 | 1.00 |
-| 16 cells over the footer, 0.9 V, footer on (pA) | 0.000937 | 0.000914 | 1.03 |
-| vgnd of the 16 cells (mV) | 2.67 | 3.01 | 0.89 |
-| 16 cells, the sources' currents in place of the device sums (pA) | | 0.00502 | |
-
-Corner fs_27 (run leak_fs_27.28850.14).
-
-| Figure | Hand | ngspice | Hand / ngspice |
-|---|---|---|---|
-| One cell, 1.8 V, footer off (pA) | 2.12 | 2.10 | 1.01 |
-| One cell, 1.5 V, footer off (pA) | 0.350 | 0.340 | 1.03 |
-| One cell, 1.2 V, footer off (pA) | 0.140 | 0.135 | 1.03 |
-| One cell, 0.9 V, footer off (pA) | 0.109 | 0.106 | 1.02 |
-| Ratio, 1.8 V over 0.9 V | 19.4 | 19.7 | 0.99 |
-| 16 cells over the footer, 0.9 V, footer on (pA) | 1.72 | 1.68 | 1.03 |
-| vgnd of the 16 cells (mV) | 9.10 | 9.34 | 0.97 |
-| 16 cells, the sources' currents in place of the device sums (pA) | | 1.68 | |
-
-Corner fs_125 (run leak_fs_125.28850.15).
-
-| Figure | Hand | ngspice | Hand / ngspice |
-|---|---|---|---|
-| One cell, 1.8 V, footer off (pA) | 215 | 205 | 1.05 |
-| One cell, 1.5 V, footer off (pA) | 187 | 183 | 1.02 |
-| One cell, 1.2 V, footer off (pA) | 165 | 165 | 1.00 |
-| One cell, 0.9 V, footer off (pA) | 147 | 148 | 0.99 |
-| Ratio, 1.8 V over 0.9 V | 1.47 | 1.38 | 1.06 |
-| 16 cells over the footer, 0.9 V, footer on (pA) | 2.3e+03 | 2.33e+03 | 0.99 |
-| vgnd of the 16 cells (mV) | 41.6 | 34.4 | 1.21 |
-| 16 cells, the sources' currents in place of the device sums (pA) | | 2.33e+03 | |
