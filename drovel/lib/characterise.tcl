@@ -91,9 +91,10 @@ proc characterise::leakage {spec result} {
     set sizes [dict get $result sizes]
     set footer [dict get $result footer]
     set out [list "" "## 3. Standby leakage" ""]
-    lappend out "The leakage deck of Drovel (one cell at each of 1.8, 1.5, 1.2 and 0.9 V with the\
-        footer off, and a column group of $n cells at $vret V holding a checkerboard over the\
-        footer with its gate low) ran at every corner on the pick, beside the hand equations\
+    set supplies [join [lrange $leak::supplies 0 end-1] ", "]
+    lappend out "The leakage deck of Drovel (one cell at each of $supplies and\
+        [lindex $leak::supplies end] V with the footer off, and a column group of $n cells at\
+        $vret V holding a checkerboard over the footer with its gate low) ran at every corner on the pick, beside the hand equations\
         of *Leakage hand equations*. Currents are per cell with the footer off, and for the\
         whole column group with the footer on. The run of each corner is named in the last\
         column (under `build/drovel/size/runs/`)." ""
