@@ -1,15 +1,11 @@
 # ==================================================================================================
 # leak.tcl -- standby leakage by hand and by ngspice
 # ==================================================================================================
-# Every deck sets stored data with .nodeset on every q and qb and is judged only when every cell
-# holds its sign with at least 90% of the swing between its vdd and its vgnd. gmin is far under the
-# least current measured, so that the figures at -40 C are the devices' and not gmin's.
-# A cell's supply and bitline currents are summed from its devices' own currents (channel, GIDL and
-# drain junction of the pull-ups and of the access devices on the bitlines). The currents of the
-# deck's voltage sources are resolved to about 1e-16 A only, under a cell's current at -40 C.
 
 namespace eval leak {
     variable supplies {1.8 1.5 1.2 0.9}
+    # far under the least current measured, so that the figures at -40 C are the devices' and not
+    # gmin's
     variable gmin     1e-21
     variable swing    0.9
 }
@@ -120,6 +116,8 @@ proc leak::device_path {sizes x device} {
 }
 
 # current drawn from vdd by cell X: the pull-ups' channels, GIDL and drain junctions
+# The devices' own currents are summed because the deck's voltage sources are resolved to about
+# 1e-16 A only, under a cell's current at -40 C.
 proc leak::supply_sum {sizes x} { return [device_sum $sizes $x {pu1 pu2}] }
 
 # current drawn from bl and blb by cell X: the access devices' channels, GIDL and drain junctions
@@ -139,6 +137,8 @@ proc leak::device_sum {sizes x devices} {
 proc leak::tag {v} { return [string map {. {}} [format %.1f $v]] }
 
 # ngspice figures of one run's values: the same keys as leak::hand, after the hold check
+# A run counts only when every cell holds its sign with at least the swing fraction of its vdd less
+# its vgnd, because .nodeset can leave a cell at q = qb.
 proc leak::measured {values vret n dir} {
     variable supplies
     variable swing
