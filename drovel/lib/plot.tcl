@@ -138,11 +138,7 @@ proc plot::run {sizing out base workers} {
     if {![file isfile $sizing]} { error "plot: no sizing file $sizing" }
     set header [record::figures_of $sizing]
     set digest [record::sizing_digest $sizing]
-    set dict_path [dict get $header dict]
-    if {[file pathtype $dict_path] eq "relative"} {
-        set dict_path [file join $sweep::root $dict_path]
-    }
-    set spec [spec::read $dict_path]
+    set spec [spec::read [record::dict_path $header]]
     file delete -force $base
     set netlist [netlist::xschem $cell $sizing $base]
 

@@ -237,6 +237,14 @@ proc record::figures_of {path} {
     return [dict create dict $dict_path sha $sha figures $figures]
 }
 
+# path of the dict that the header of a generated sizing file names, from the project's root when
+# it is relative
+proc record::dict_path {figures} {
+    set path [dict get $figures dict]
+    if {[file pathtype $path] ne "relative"} { return $path }
+    return [file join $sweep::root $path]
+}
+
 # --- fault patches --------------------------------------------------------------------------------
 
 namespace eval record {

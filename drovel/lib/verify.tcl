@@ -19,9 +19,7 @@ proc verify::agrees {old new} {
 proc verify::run {sizing base workers} {
     set h [record::figures_of $sizing]
     set dict_path [dict get $h dict]
-    set root $sweep::root
-    set full [expr {[file pathtype $dict_path] eq "relative" ? [file join $root $dict_path]
-                    : $dict_path}]
+    set full [record::dict_path $h]
     if {![file readable $full]} { error "verify: the dict $dict_path named in $sizing is missing" }
     set sha [record::sha [ngspice::read_file $full]]
     if {$sha ne [dict get $h sha]} {
