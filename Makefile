@@ -7,11 +7,11 @@ PDK      ?= sky130A
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS    := bcam_cell
+CELLS    := bcam_cell sleep_footer bcam_column
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS      := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout test signoff size verify plots leakage-fit clean
+.PHONY: all netlists layout test trends signoff size verify plots leakage-fit clean
 all: netlists layout signoff
 
 netlists: $(NETLISTS)
@@ -20,16 +20,36 @@ layout: $(GDS)
 # --- netlists (xschem) ----------------------------------------------------------------------------
 # xschem exits 0 even when a tcleval() fails and writes "?" in its place, so every value of the
 # netlist is checked for a number here; a netlist that fails is deleted.
-build/netlist/%.spice: xschem/%.sch xschem/%.sym design/sizing.tcl
+XSCHEM_TCL := set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem; \
+  source $(CURDIR)/design/sizing.tcl
+
+define netlist_recipe
 	@mkdir -p build/netlist build/log $(HOME)/.xschem
 	@rm -f $@
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory; set top_is_subckt 1; source $(CURDIR)/design/sizing.tcl' \
-	  -o $(CURDIR)/build/netlist -N $*.spice $(CURDIR)/xschem/$*.sch > build/log/$*.xschem.log 2>&1
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)' \
+	  -o $(CURDIR)/build/netlist -N $*.spice $(CURDIR)/$< > build/log/$*.xschem.log 2>&1
 	@test -s $@ || { cat build/log/$*.xschem.log; echo "xschem wrote no $@"; exit 1; }
 	@if grep -n "^[^*].*[?'@]\|tcleval" $@; then rm -f $@; \
 	  echo "$@: a value is not a number (tcleval failed: sizing.tcl not sourced?)"; exit 1; fi
 	@grep -q "^\.subckt $* " $@ || { rm -f $@; echo "$@: no .subckt $* (top_is_subckt?)"; exit 1; }
+endef
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym design/sizing.tcl
+	$(netlist_recipe)
+
+build/netlist/%.spice: build/xschem/%.sch xschem/%.sym design/sizing.tcl
+	$(netlist_recipe)
+
+# The column's schematic is written per footer group. The committed sizing predates the footer
+# stage and names no cells per footer, so the dict's value is given here; test make-cells-per-footer
+# holds the two equal.
+CELLS_PER_FOOTER := 16
+
+build/xschem/bcam_column.sch: xschem/bcam_column.tcl design/sizing.tcl
+	@mkdir -p build/xschem
+	tclsh xschem/bcam_column.tcl design/sizing.tcl $@ $(CELLS_PER_FOOTER)
+
+build/netlist/bcam_column.spice: xschem/bcam_cell.sch xschem/sleep_footer.sch
 
 # --- layouts (Magic) ------------------------------------------------------------------------------
 # Magic's generators raise a parameter below the kit's minimum silently, only saying "must be >="
@@ -42,6 +62,11 @@ build/gds/%.gds: layout/%.tcl design/sizing.tcl
 	@! grep -n "must be >=" build/log/$*.magic.log
 	@! grep -n -i "^error\|invalid command\|can't read" build/log/$*.magic.log
 	@test -s $@ && test -s build/mag/$*.mag || { tail -20 build/log/$*.magic.log; exit 1; }
+
+# The footer takes its width and vgnd track from build/mag/bcam_cell.mag, and the column loads
+# both cells' .mag files as its subcells.
+build/gds/sleep_footer.gds: build/gds/bcam_cell.gds
+build/gds/bcam_column.gds: build/gds/bcam_cell.gds build/gds/sleep_footer.gds
 
 # --- hand equations (outside CI) -----------------------------------------------------------------
 # Sixty ngspice sweeps, about 1.5 minutes on 8 cores; the table is committed with its generator.
@@ -65,6 +90,10 @@ plots:
 # --- tests and sign-off ---------------------------------------------------------------------------
 test:
 	tclsh tests/all.tcl
+
+# footer trends at tt_125 and fs_125, about 3 minutes on 4 workers (outside CI)
+trends:
+	tclsh drovel/lib/trends.tcl full
 
 # signoff runs while it holds every machine-wide ngspice slot free (at least one), one run a slot
 signoff: netlists layout

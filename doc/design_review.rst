@@ -6,7 +6,8 @@ The findings below come from three readings of the plan of the 16x16 BCAM (a fir
 any part was built, cases filed from the specification's side, and a reading before the tool's
 next parts were filed), from the runs that built the hand equations of leakage (R24 to R28),
 from the runs that built the engine's cell stage (R29 to R31) and from a reading of the cell
-stage's documents and tool as a new user meets them, with its random fault draw (R34 to R37).
+stage's documents and tool as a new user meets them, with its random fault draw (R34 to R37),
+and from the runs that built the sleep footer, the column and the hold bench (R38 to R44).
 Every finding is one row of the table, with its failing case, its severity, the fix or the reason
 there is none, and the test or run that covers it. The studies that the second round's cases needed follow the table.
 
@@ -52,7 +53,10 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - high
      - The column is generated with 16/N footers for N dividing 16; a column leakage deck puts bl
        and blb on sources of their own.
-     - Not built: ``drovel:bcam_column``, ``drovel:leakage_split``.
+     - ``xschem/bcam_column.tcl`` writes the column's schematic with 16/N footers (``make
+       netlists``; ``netlist::column`` for other N); the column leakage bench (``column``) prints
+       the supply, bitline and ml parts, and test column-sum-tt27 holds their sum to the total
+       within 1%. The column layout is drawn for N = 16 only (``drovel:column_groups``).
    * - R4
      - Only the write through bl was measured, and the fault halved both access devices; ax2 at
        half width alone barely moves that write.
@@ -108,7 +112,10 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - high
      - The footer trends run at tt_125 and fs_125, sweep nf across the collapse and require each
        step to exceed a stated resolution.
-     - Not built: ``make trends`` with the vgnd-tied test bug (``drovel:trends``).
+     - ``make trends`` (``drovel/lib/trends.tcl``) and its short form in tests/trends.test, with
+       the checker's cases (equal, reversed and just-under-resolution steps) and trends-vgnd-tied
+       (the patch ``tests/faults/vgnd_tied.patch`` makes all three trends fail). The trend in
+       cells per footer fails on the floating reading (R43).
    * - R10
      - Stretch rows without corners, array decks that simulate writes and faults that rerun the
        whole table took CI to about 70 min on 2 cores.
@@ -165,7 +172,8 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        16 bits.
      - high
      - Standby entry is vdd to vret with wake = 1, then wake = 0.
-     - Study 2.1. The standby-cycle transient on the column: ``drovel:standby_entry``.
+     - Study 2.1. The standby-cycle transient on the column with the chosen footer, row
+       standby_cycle (max 0 bits lost at ff_125 and fs_125) in signoff run; R42.
    * - R17
      - ml floats during a search with no keeper, and the window had no length, so a long se reads
        a full match as a miss.
@@ -204,7 +212,9 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - high
      - The floating figure is the row's; the held one is printed beside it; the second method
        also runs at fs_125 in hold.
-     - Not built: the hold case of ``bench/snm.tcl`` (``bcam16:spec:hold_snm``).
+     - The hold case of ``bench/snm.tcl`` prints both readings; the least is judged (R33). Tests
+       hold-seevinck-held (the held reading against Seevinck's closed loop at fs_125, within 10%)
+       and hold-seevinck-floating (a listed miss, ``drovel:miss:hold-seevinck-floating``).
    * - R22
      - Slots of 2 GB let eight extracted-array runs of about 3 GB start in 23 GB, and the 2-core
        stage budgets summed to 63 min.
@@ -299,11 +309,13 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - A DC sweep of the floating hold butterfly fell at 8 to 49 of 451 points onto a solution with
        every other cell at q = qb and vgnd near 0.5 V.
      - high
-     - The floating response comes from a quasi-static transient from the standby operating point,
-       and the run fails when any other cell's abs(q - qb) is below 90% of vdd - vgnd; both
-       readings are printed and the least is judged.
-     - Not built: the hold case of ``bench/snm.tcl`` with a case of one collapsed neighbour
-       (``bcam16:spec:hold_snm``).
+     - The floating response comes from a quasi-static transient from the standby operating point
+       (the held one from a DC sweep, where vgnd0 cannot move), and the run fails when any other
+       cell's abs(q - qb) is below 90% of vdd - vgnd0 at any point; both readings are printed and
+       the least is judged.
+     - Tests hold-check-clean, hold-check-collapsed (one neighbour at q = qb), hold-check-under
+       and hold-check-over (89.5% and 90.5% of the swing), hold-check-flipped, hold-check-until,
+       hold-check-garbled; signoff run (hold_snm and hold_snm_mc on the extracted column).
    * - R34
      - Documents quoted figures of an earlier sizing as those of the committed one: *Leakage hand
        equations* gave 0.0481 pA a cell at 0.9 V and a 1.8 V to 0.9 V ratio of 42.0 (first
@@ -343,6 +355,75 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        every cell's data at every corner it runs, checked by the same 90% swing rule.
      - ``drovel leak`` on the pu2 mutant (outside CI); ``bcam16:spec:standby_leakage``.
 
+   * - R38
+     - The quasi-static transient itself jumped: with steps of 1 to 22 us, the solver crossed the
+       swept cell's trip in one step and landed on a solution with another cell flipped (5 of 30
+       Monte Carlo samples at fs_125 and 2 of 30 at ff_125 on the schematic column); a 20 ns
+       step limit on one such sample showed no flip, so the loss was numerical, not the circuit's.
+     - high
+     - The ramp has a breakpoint at each of its 450 steps, the time step is held to a tenth of a
+       step, and the integration is first-order gear (backward Euler); second-order gear still
+       flipped 4 other samples at ff_125 in a 60 ns step.
+     - The Monte Carlo of hold_snm_mc at ff_125, fs_125 and tt_27 (``signoff sim ... hold_snm
+       --schematic``, every sample judged); signoff run on the extracted column.
+   * - R39
+     - The floating reading depends on the ramp's length below 125 C, where vgnd0 settles in ms to
+       s: 1 ms against 10 ms moved it by up to 48 mV (fs_27 246 and 198 mV), and ramps of 1 s and
+       longer fell into the jumps of R38. At 125 C, where the footer sets vgnd0, 10 ms against 1 s
+       moved it by under 2 mV (fs_125 184.8 and 185.3 mV).
+     - medium
+     - The floating reading is defined as the response to a 10 ms ramp; the held reading is a DC
+       sweep and static at every corner, and the row judges the least of both. At 27 C and below
+       the held reading is the lower one except at fs_27 and sf_m40, where both stay above 190 mV.
+     - The ramp runs of this finding, made with ``bench/snm.tcl`` outside CI; signoff run prints
+       both readings of hold_snm at every corner.
+   * - R40
+     - The bitcell carries vdd on one horizontal rail a cell, shared by mirrored pairs, so a column
+       of 16 had eight vdd nets and failed LVS.
+     - high
+     - The column generator draws m2 straps down both edges, vdd at the left and vss at the right,
+       joined to every rail through via1.
+     - signoff run (LVS of bcam_column); test column-layout cases in ``tests/column_layout.test``.
+   * - R41
+     - The placeholder footer (nfet_01v8_lvt, 30 fingers of 2 um) leaked about as much as the 16
+       cells, so the footer in use saved about 1% of the column's standby current at every corner
+       (vgnd0 0.5 mV at tt_27, 17 mV at fs_125).
+     - medium
+     - The footer stage of ``drovel size`` is to pick the least standby current at tt_125 that
+       keeps hold SNM 10% inside its limit at every corner and in the Monte Carlo; written, not
+       merged (R44). At tt_125 the footers walked differed by under 1% in standby current.
+     - Column leakage bench (``column``, footer on and off); the footer stage's table.
+   * - R42
+     - The second review's wake-first entry loss (6 to 7 of 16 bits with 15 to 20 um nfet_01v8
+       footers at fs_125) did not reproduce on the committed cell: wake-first entry lost no bit at
+       ff_125 and fs_125 with approximate footer patches.
+     - low
+     - None: the entry order of the plan stays, and the standby cycle row (max 0 bits lost, ff_125
+       and fs_125) checks the column with the chosen footer in that order.
+     - signoff run (row standby_cycle); tests in ``tests/column_benches.test``.
+   * - R43
+     - The plan's invariant that hold SNM falls as cells per footer rise is false for the floating
+       reading, which the row judges: with one nfet_01v8 footer of 10 fingers of 0.5 um a group,
+       4, 8 and 16 cells read 48.85, 61.19 and 78.49 mV at fs_125. Each other cell on vgnd0 sinks
+       more of the swept cell's current as vgnd0 rises, so a small group lets it lift vgnd0 further.
+     - high
+     - None in the design, which keeps 16 cells a footer; the trend stays a listed miss, and a
+       group of 4 with this footer would fail hold_snm. The footer stage sizes the footer at the
+       dict's cells per footer, which covers the case.
+     - Test trends-short-snm-per (``drovel:miss:trends-short-snm-per``); ``make trends``.
+   * - R44
+     - The hold bench's held reading (a DC sweep with vgnd0 held at its standby value) put a
+       neighbour at exactly the metastable point at -40 C for every narrow footer that the
+       footer stage confirmed (nfet_01v8_lvt 5 to 10 um at ss_m40 and fs_m40, vgnd0 settled at
+       166 to 169 mV; nfet_01v8 15 to 25 um at tt_m40, ss_m40 and fs_m40), while a 60 um lvt
+       footer read 317 and 337 mV there. A swing of 0.000 under a held vgnd0 looks like the
+       solver's metastable solution, not the circuit's.
+     - high
+     - None yet: the footer stage is not merged (branch footer-stage) and the 60 um lvt
+       placeholder footer stays; the held reading needs the same treatment as the floating one,
+       or an operating point that starts from the floating run's first point.
+     - The footer stage's ``make size`` on branch footer-stage (runs under
+       ``build/drovel/size/runs/``); ``drovel:engine``, ``drovel:fault_footer_tenth``.
 2. Studies
 ==========
 

@@ -197,6 +197,151 @@ test snm-seevinck {the read bench's butterfly and Seevinck's closed loop agree w
     file delete -force $dir
 } -result {}
 
+# --- the hold case: the opened column -------------------------------------------------------------
+
+# bcam_column.extracted.spice was written by `signoff extract signoff/bcam16.toml bcam_column` from
+# the first column layout (60 um nfet_01v8_lvt footer).
+set column_schematic [file join $::root build netlist bcam_column.spice]
+set column_extracted [file join $fixtures bcam_column.extracted.spice]
+
+proc column_schematic {} {
+    exec make -C $::root -s netlists 2>@1
+    return $::column_schematic
+}
+
+test hold-open-schematic {the xschem column opens on xr0's four fingers, with the hold ports} -body {
+    lassign [snm_bench::open_column [ngspice::read_file [column_schematic]]] text kind n
+    list $kind $n [lrange [snm_bench::ports $text bcam_column] end-4 end] \
+        [regexp -line {^xr0 .* bcam_cell_open$} $text]
+} -result {cells {2 2} {s_q s_qb s_qg s_qbg vgnd0} 1}
+
+test hold-open-extracted {the flat column opens on the same fingers, and xr0's nets are renamed} \
+    -body {
+    lassign [snm_bench::open_column [ngspice::read_file $column_extracted]] text kind n
+    list $kind $n [lrange [snm_bench::ports $text bcam_column] end-4 end] \
+        [regexp {\mxr0_qb?\M} $text]
+} -result {flat {2 2} {s_q s_qb s_qg s_qbg vgnd0} 0}
+
+test hold-open-count {a column that opens fewer fingers than the schematic is refused} -setup {
+    set dir [file join [temporaryDirectory] hold_count]
+    file mkdir $dir
+    set out {}
+    set dropped 0
+    foreach line [split [ngspice::read_file $column_extracted] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {!$dropped && [lindex $w 2] eq "xr0_qb" && "xr0_q" in [list [lindex $w 1] [lindex $w 3]]} {
+            set dropped 1
+            continue
+        }
+        lappend out $line
+    }
+    set f [open [file join $dir short.spice] w]
+    puts $f [join $out \n]
+    close $f
+} -body {
+    snm_bench::hold_opened [file join $dir short.spice] [column_schematic]
+} -cleanup {
+    file delete -force $dir
+} -returnCodes error -match glob -result {*opened on 2 1 fingers*schematic's on 2 2*}
+
+test hold-neighbours {every cell but the swept one is checked, in row order} -body {
+    snm_bench::neighbours [column_schematic]
+} -result {xr1 xr2 xr3 xr4 xr5 xr6 xr7 xr8 xr9 xr10 xr11 xr12 xr13 xr14 xr15}
+
+test hold-deck-case {the hold deck refuses a reading it does not know} -body {
+    snm_bench::hold_deck h cells {bl vdd} {xr1} 0.9 0.01 seevink
+} -returnCodes error -result {hold deck case 'seevink'}
+
+# --- the hold case: the other cells checked at every point ----------------------------------------
+
+proc hold_check {name {until ""}} {
+    snm_bench::hold_columns [file join $::cases $name] {xr1 xr2} 0.9 $until
+    return ok
+}
+
+test hold-check-clean {a run in which every other cell holds its data passes} -body {
+    hold_check hold_clean.txt
+} -result ok
+
+test hold-check-collapsed {one neighbour at q = qb fails the run, naming the cell} -body {
+    hold_check hold_collapsed.txt
+} -returnCodes error -match glob -result {*cell xr2 lost its data (*0.000 of its swing at t = 2.0*}
+
+test hold-check-under {a neighbour at 89.5% of vdd - vgnd0 fails} -body {
+    hold_check hold_swing_under.txt
+} -returnCodes error -match glob -result {*cell xr1 lost its data (0.895 *}
+
+test hold-check-over {a neighbour at 90.5% of vdd - vgnd0 passes} -body {
+    hold_check hold_swing_over.txt
+} -result ok
+
+test hold-check-flipped {a neighbour flipped at full swing fails} -body {
+    hold_check hold_flipped.txt
+} -returnCodes error -match glob -result {*cell xr2 lost its data (-1.000 *}
+
+test hold-check-until {points after the end of a closed-loop run are not judged} -body {
+    hold_check hold_collapsed.txt 1.5e-3
+} -result ok
+
+test hold-check-garbled {a run file without a neighbour's column fails} -body {
+    snm_bench::hold_columns [file join $::cases hold_clean.txt] {xr1 xr2 xr3} 0.9
+} -returnCodes error -match glob -result {*not a scale and*}
+
+test hold-unique-rising {points that turn back in x - y are dropped, a rising curve} -body {
+    snm_bench::unique {0 0.9  0.1 0.9  0.2 0.5  0.3 0.1  0.35 0.3  0.5 0.12}
+} -result {0 0.9 0.1 0.9 0.2 0.5 0.3 0.1 0.5 0.12}
+
+test hold-unique-falling {the same, a curve falling in x - y} -body {
+    snm_bench::unique {0.9 0  0.9 0.1  0.5 0.2  0.1 0.3  0.3 0.35  0.12 0.5}
+} -result {0.9 0 0.9 0.1 0.5 0.2 0.1 0.3 0.12 0.5}
+
+# --- the hold case against the second method at fs_125 --------------------------------------------
+
+# One schematic run at fs_125 with both methods, shared by the two tests below.
+proc hold_fs125 {} {
+    global hold_fs125_values
+    if {[info exists hold_fs125_values]} { return $hold_fs125_values }
+    set dir [file join [temporaryDirectory] hold_fs125]
+    file delete -force $dir
+    file mkdir $dir
+    set f [open [file join $dir header.spice] w]
+    puts $f "* fs_125\n.lib [ngspice::kit_lib] fs\n.option seed=1\n.temp 125\n.param vdd=1.8"
+    puts $f ".param vret=0.9"
+    close $f
+    set nl [column_schematic]
+    set out [exec env SIGNOFF_DIR=$dir SIGNOFF_VRET=0.9 SIGNOFF_HEADER=$dir/header.spice \
+        SIGNOFF_NETLIST=$nl [info nameofexecutable] [file join $::root bench snm.tcl] hold $nl \
+        --seevinck]
+    file delete -force $dir
+    set hold_fs125_values [ngspice::values $out]
+    return $hold_fs125_values
+}
+
+# Seevinck's closed loop against the butterfly of the same reading, each lobe, within 10%
+proc hold_methods {butterfly seevinck} {
+    set values [hold_fs125]
+    set bad {}
+    foreach s [ngspice::figure $values $butterfly 2] v [ngspice::figure $values $seevinck 2] {
+        if {$s < 60 || abs($v - $s) > 0.1 * $s} { lappend bad "$s against $v" }
+    }
+    return $bad
+}
+
+test hold-seevinck-held {with vgnd0 held, the butterfly and Seevinck's closed loop agree} -body {
+    hold_methods held_mv seevinck_held_mv
+} -result {}
+
+test hold-seevinck-floating {with vgnd0 floating, the butterfly and the closed loop agree} -body {
+    hold_methods floating_mv seevinck_floating_mv
+} -result {}
+
+test hold-figures {the bench prints four snm_mv, the least being a reading's lobe} -body {
+    set values [hold_fs125]
+    set all [ngspice::figure $values snm_mv 4]
+    set lobes [concat [ngspice::figure $values floating_mv 2] [ngspice::figure $values held_mv 2]]
+    expr {[lsort -real $all] eq [lsort -real $lobes]}
+} -result 1
+
 test snm-bench-unset {the bench stops when a signoff variable is not set} -body {
     exec env -u SIGNOFF_HEADER SIGNOFF_DIR=[temporaryDirectory] SIGNOFF_VDD=1.8 SIGNOFF_NETLIST=x \
         [info nameofexecutable] [file join $::root bench snm.tcl] read x.spice

@@ -16,12 +16,13 @@ proc netlist::xschemrc {} {
     return $rc
 }
 
-# netlist of CELL's schematic with the sizes of SIZING_FILE, written to DIR/CELL.spice
-proc netlist::xschem {cell sizing_file dir} {
+# netlist of CELL's schematic with the sizes of SIZING_FILE, written to DIR/CELL.spice; SCH is
+# the schematic when it is not xschem/CELL.sch
+proc netlist::xschem {cell sizing_file dir {sch ""}} {
     variable root
     set exe [auto_execok xschem]
     if {$exe eq ""} { error "netlist: no xschem on PATH" }
-    set sch [file join $root xschem $cell.sch]
+    if {$sch eq ""} { set sch [file join $root xschem $cell.sch] }
     if {![file readable $sch]} { error "netlist: no schematic $sch" }
     set sizing_file [file normalize $sizing_file]
     if {![file readable $sizing_file]} { error "netlist: can't read $sizing_file" }
@@ -30,7 +31,8 @@ proc netlist::xschem {cell sizing_file dir} {
     if {[info exists ::env(HOME)]} { file mkdir [file join $::env(HOME) .xschem] }
     set out [file join $dir $cell.spice]
     file delete $out
-    set tcl "set undo_type memory; set top_is_subckt 1; source $sizing_file"
+    set tcl "set undo_type memory; set top_is_subckt 1;\
+        append XSCHEM_LIBRARY_PATH :[file join $root xschem]; source $sizing_file"
     set log [file join $dir $cell.xschem.log]
     if {[catch {exec {*}$exe -n -s -q -x --rcfile [xschemrc] --tcl $tcl -o $dir -N $cell.spice \
                     $sch > $log 2>@1} msg]} {
@@ -47,6 +49,20 @@ proc netlist::xschem {cell sizing_file dir} {
     }
     if {![regexp -line "^\\.subckt $cell " $text]} { error "netlist: $out has no .subckt $cell" }
     return $out
+}
+
+# netlist of bcam_column with the sizes of SIZING_FILE and PER cells a footer (default: the
+# sizing's cells_per_footer), its schematic generated into DIR; returns DIR/bcam_column.spice
+proc netlist::column {sizing_file dir {per ""}} {
+    variable root
+    file mkdir $dir
+    set sch [file join [file normalize $dir] bcam_column.sch]
+    set args [list [file join $root xschem bcam_column.tcl] [file normalize $sizing_file] $sch]
+    if {$per ne ""} { lappend args $per }
+    if {[catch {exec [info nameofexecutable] {*}$args 2>@1} msg]} {
+        error "netlist: the column schematic: $msg"
+    }
+    return [xschem bcam_column $sizing_file $dir $sch]
 }
 
 # --- opening the loop -----------------------------------------------------------------------------
