@@ -120,6 +120,12 @@ proc ngspice::header {corner {seed 1}} {
     return [list $kit $params]
 }
 
+# text of $SIGNOFF_HEADER for a command bench's run at CORNER, as signoff writes one
+proc ngspice::header_text {corner {seed 1}} {
+    lassign [header $corner $seed] kit params
+    return [join [list "* [dict get $corner name]" {*}$kit {*}$params] \n]\n
+}
+
 # --- runs -----------------------------------------------------------------------------------------
 
 # deck and .spiceinit into DIR; returns the path of the deck

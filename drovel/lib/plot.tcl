@@ -59,7 +59,7 @@ proc plot::read_butterfly_job {netlist corner title intopts base} {
     set dir [ngspice::rundir $base read_butterfly_[dict get $corner name]]
     set header [file join $dir header.spice]
     set f [open $header w]
-    puts -nonewline $f [sweep::header $corner]
+    puts -nonewline $f [ngspice::header_text $corner $sweep::seed]
     close $f
     set f [open [file join $dir cells_open.spice] w]
     puts $f [snm_bench::opened $netlist $netlist]

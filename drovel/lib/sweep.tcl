@@ -91,13 +91,6 @@ proc sweep::hand {spec sizes} {
 
 # --- runs -----------------------------------------------------------------------------------------
 
-# header of a command bench's run, as signoff writes one
-proc sweep::header {corner} {
-    variable seed
-    lassign [ngspice::header $corner $seed] kit params
-    return [join [list "* [dict get $corner name]" {*}$kit {*}$params] \n]\n
-}
-
 # text of BENCH that a run's digest covers: the command bench's script, the deck, the leak body
 proc sweep::bench_text {spec bench data} {
     variable root
@@ -131,7 +124,7 @@ proc sweep::job {spec bench data corner_name base} {
             set script [file join $root bench snm.tcl]
             set dir [ngspice::rundir [file join $base runs] ${bench}_${tag}_$corner_name]
             set f [open [file join $dir header.spice] w]
-            puts -nonewline $f [header $corner]
+            puts -nonewline $f [ngspice::header_text $corner $seed]
             close $f
             set env [dict create SIGNOFF_DIR $dir SIGNOFF_NETLIST $netlist \
                 SIGNOFF_HEADER [file join $dir header.spice] SIGNOFF_VDD [dict get $corner vdd] \

@@ -105,19 +105,13 @@ proc trends::cells {netlist} {
 
 # --- jobs -----------------------------------------------------------------------------------------
 
-# header of a command bench's run at CORNER
-proc trends::header {corner} {
-    variable seed
-    lassign [ngspice::header $corner $seed] kit params
-    return [join [list "* [dict get $corner name]" {*}$kit {*}$params] \n]\n
-}
-
 # job of the hold SNM bench on NETLIST at CORNER, in a run folder under BASE
 proc trends::hold_job {base netlist corner} {
     variable root
+    variable seed
     set dir [ngspice::rundir [file join $base runs] hold_[dict get $corner name]]
     set f [open [file join $dir header.spice] w]
-    puts -nonewline $f [header $corner]
+    puts -nonewline $f [ngspice::header_text $corner $seed]
     close $f
     set env [dict create SIGNOFF_DIR $dir SIGNOFF_NETLIST $netlist \
         SIGNOFF_HEADER [file join $dir header.spice] SIGNOFF_VRET [dict get $corner params vret]]
