@@ -57,7 +57,8 @@ build/netlist/bcam_column.spice: xschem/bcam_cell.sch xschem/sleep_footer.sch
 build/gds/%.gds: layout/%.tcl design/sizing.tcl
 	@mkdir -p build/gds build/mag build/log
 	@rm -f $@ build/mag/$*.mag
-	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
+	cd build/mag && CELLS_PER_FOOTER=$(CELLS_PER_FOOTER) \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
 	  < /dev/null > $(CURDIR)/build/log/$*.magic.log 2>&1
 	@! grep -n "must be >=" build/log/$*.magic.log
 	@! grep -n -i "^error\|invalid command\|can't read" build/log/$*.magic.log
