@@ -133,7 +133,7 @@ test engine-digest {the digest follows netlist, corner and seed, and no comment 
 test engine-header {the committed sizing names its dict's digest and every figure} -body {
     set h [record::figures_of [file join $::root design sizing.tcl]]
     list [dict get $h dict] [lsort [dict keys [dict get $h figures]]]
-} -result {spec/bcam16.dict {read_snm standby_cell write_margin}}
+} -result {spec/bcam16.dict {hold_snm hold_snm_mc read_snm standby_cell write_margin}}
 
 test engine-header-missing {a sizing without its figures or its digest is refused} -body {
     set t [ngspice::read_file [file join $::root design sizing.tcl]]
@@ -184,9 +184,9 @@ test engine-resume {a finished sizing resumes with no run; a cut record repeats 
     set count [file join $build calls.txt]
     set run_env [list DROVEL_JOBS=4 NGSPICE_COUNT=$count REAL_NGSPICE=[auto_execok ngspice] \
         PATH=[file join $cases count_ngspice]:$::env(PATH)]
-    lassign [drovel_run $run_env size $small --out $build/out --build $build] code1 out1
+    lassign [drovel_run $run_env size $small --cell-only --out $build/out --build $build] code1 out1
     set first [llength [split [string trim [ngspice::read_file $count]] \n]]
-    lassign [drovel_run $run_env size $small --out $build/out --build $build] code2 out2
+    lassign [drovel_run $run_env size $small --cell-only --out $build/out --build $build] code2 out2
     set second [llength [split [string trim [ngspice::read_file $count]] \n]]
     # two runs lost from the record, as by a stop
     set record [file join $build record.dict]
@@ -194,7 +194,7 @@ test engine-resume {a finished sizing resumes with no run; a cut record repeats 
     set f [open $record w]
     puts $f [join [lrange $lines 0 end-2] \n]
     close $f
-    lassign [drovel_run $run_env size $small --out $build/out --build $build] code3 out3
+    lassign [drovel_run $run_env size $small --cell-only --out $build/out --build $build] code3 out3
     set third [llength [split [string trim [ngspice::read_file $count]] \n]]
     list $code1 $code2 $code3 $first [expr {$second - $first}] [expr {$third - $second}] \
         [regexp {6 runs made, 0 taken from the record} $out1] \
@@ -208,10 +208,10 @@ test engine-resume {a finished sizing resumes with no run; a cut record repeats 
 test engine-count {--count labels measured and estimated core-minutes and ends with the total and
         the wall minutes; stages past the first unknown run are bounded} -body {
     set build [file join $::root build tests engine_resume]
-    lassign [drovel_run {DROVEL_JOBS=3} size $small --count --build $build] code full
+    lassign [drovel_run {DROVEL_JOBS=3} size $small --count --cell-only --build $build] code full
     set empty [file join $::root build tests engine_count_empty]
     file delete -force $empty
-    lassign [drovel_run {DROVEL_JOBS=3} size $small --count --build $empty] code2 none
+    lassign [drovel_run {DROVEL_JOBS=3} size $small --count --cell-only --build $empty] code2 none
     list $code $code2 \
         [regexp -line {^  stage +runs +in the record \(measured\) +new \(estimated\)$} $full] \
         [regexp -line {^  total +6 +6 \([\d.]+ core-minutes\) +0 \(0\.0 core-minutes\)$} $full] \
@@ -245,7 +245,8 @@ test engine-worst-elsewhere {a point that passes at the reference corners and fa
     lassign [drovel_run [list FAKE_NGSPICE=table FAKE_TABLE=[file join $cases size_worst.table] \
         REAL_NGSPICE=[auto_execok ngspice] DROVEL_JOBS=4 \
         PATH=[file join $cases fake_ngspice]:$::env(PATH)] \
-        size [file join $cases size_worst.dict] --out $build/out --build $build] code out
+        size [file join $cases size_worst.dict] --cell-only --out $build/out --build $build] \
+        code out
     set doc [ngspice::read_file [file join $build out doc characterisation.md]]
     list $code [regexp {picked si1.1_sa1.2_pfet_01v8_hvt} $out] \
         [regexp {\| Write margin at fs_m40 \(mV\) \|} $doc] \

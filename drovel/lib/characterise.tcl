@@ -1,5 +1,5 @@
 # ==================================================================================================
-# characterise.tcl -- doc/characterisation.md of the cell stage's pick
+# characterise.tcl -- doc/characterisation.md of drovel size's pick
 # ==================================================================================================
 
 namespace eval characterise {
@@ -11,7 +11,7 @@ namespace eval characterise {
 
 # --- document -------------------------------------------------------------------------------------
 
-# text of doc/characterisation.md for the cell stage's RESULT, whose sizing file has DIGEST
+# text of doc/characterisation.md for drovel size's RESULT, whose sizing file has DIGEST
 proc characterise::document {spec dict_path source result digest} {
     set out {}
     lappend out "# bcam_cell characterisation" ""
@@ -22,6 +22,7 @@ proc characterise::document {spec dict_path source result digest} {
     lappend out {*}[corners $spec $result]
     lappend out {*}[leakage $spec $result]
     lappend out {*}[stage $spec $result]
+    lappend out {*}[footer $spec $result]
     lappend out {*}[runs $result]
     return [join $out \n]\n
 }
@@ -41,8 +42,16 @@ proc characterise::sizes {spec result} {
         lappend out "| $d | $flavour | $w | $l | $nf |"
     }
     lassign [dict get $result footer] ff wf lf nff
-    lappend out "" "The footer stage is not built yet, so every figure below is taken with the\
-        footer that the cell stage works with ($ff, $nff fingers of $wf um by $lf um)."
+    if {[dict get $result footer_stage] eq ""} {
+        lappend out "" "The footer stage did not run (drovel size --cell-only), so every figure\
+            below is taken with the footer that the cell stage works with ($ff, $nff fingers of\
+            $wf um by $lf um)."
+    } else {
+        lappend out "" "The footer stage picked $ff with $nff fingers of $wf um by $lf um for\
+            each group of [dict get $spec cells_per_footer] cells (section 5). The cell stage's\
+            figures (sections 2 and 4) are taken on bcam_cell alone, where the footer plays no\
+            part, and the standby leakage (section 3) with the picked footer."
+    }
     return $out
 }
 
@@ -94,10 +103,10 @@ proc characterise::leakage {spec result} {
     set supplies [join [lrange $leak::supplies 0 end-1] ", "]
     lappend out "The leakage deck of Drovel (one cell at each of $supplies and\
         [lindex $leak::supplies end] V with the footer off, and a column group of $n cells at\
-        $vret V holding a checkerboard over the footer with its gate low) ran at every corner on the pick, beside the hand equations\
-        of *Leakage hand equations*. Currents are per cell with the footer off, and for the\
-        whole column group with the footer on. The run of each corner is named in the last\
-        column (under `build/drovel/size/runs/`)." ""
+        $vret V holding a checkerboard over the footer with its gate low) ran at every corner\
+        on the pick, beside the hand equations of *Leakage hand equations*. Currents are per\
+        cell with the footer off, and for the whole column group with the footer on. The run of\
+        each corner is named in the last column (under `build/drovel/size/runs/`)." ""
     set table [split [leak::summary $leakage] \n]
     lappend out "[lindex $table 0] Run |" "[lindex $table 1]---|"
     foreach line [lrange $table 2 end] c [dict keys $leakage] {
@@ -232,13 +241,160 @@ proc characterise::stage {spec result} {
     return $out
 }
 
-# --- 5. runs --------------------------------------------------------------------------------------
+# --- 5. the footer stage --------------------------------------------------------------------------
+
+proc characterise::footer {spec result} {
+    set stage [dict get $result footer_stage]
+    if {$stage eq ""} { return {} }
+    set hot [dict get $stage corners]
+    set lc [dict get $stage leak_corner]
+    set hand [dict get $stage hand]
+    set n [dict get $spec cells_per_footer]
+    set limit [dict get $spec rows hold_snm limit]
+    set guard [expr {$limit * (1 + $sweep::guard)}]
+    set stated [leakage::stated_error]
+    set columns [lmap t [dict get $stage ranked] { dict get $hand $t column }]
+    set lo [tcl::mathfunc::min {*}$columns]
+    set hi [tcl::mathfunc::max {*}$columns]
+    set out [list "" "## 5. The footer stage" ""]
+    lappend out "The footer stage kept the cell above and chose the footer of each group of $n\
+        cells among the [llength $columns] footers of the dict's grids (flavour, finger width and\
+        fingers, L [dict get $spec base footer l] um). Its objective is the least standby current\
+        of the column group at $lc with the footer in use, and it must keep hold SNM at least\
+        [format %g $guard] mV (the limit of $limit mV with the 10% guard band) at every corner\
+        and at every Monte Carlo sample of hold_snm_mc. Hold SNM is from `bench/snm.tcl hold` on\
+        the column netlist, the least of the floating and held readings." ""
+    set vgnd [tcl::mathfunc::max {*}[lmap t [dict get $stage ranked] { dict get $hand $t vgnd }]]
+    set span "By hand the candidates span [leak::number [expr {$lo * 1e12}]] to\
+        [leak::number [expr {$hi * 1e12}]] pA."
+    if {$hi / $lo < exp($stated)} {
+        set span "By hand the candidates span [leak::number [expr {$lo * 1e12}]] to\
+            [leak::number [expr {$hi * 1e12}]] pA, far inside the hand equations' stated error\
+            (a factor of [format %.2f [expr {exp($stated)}]]), because vgnd stays within\
+            [leak::number [expr {$vgnd * 1e3}]] mV of vss at $lc with every candidate, so the\
+            column's current hardly depends on the footer there."
+    }
+    lappend out "The candidates were ranked by the hand standby current of the column group at\
+        $lc. $span The walk took them from the least in batches of\
+        $sweep::footer_batch, at most $sweep::footer_walk candidates, and\
+        [dict get $stage stop]. Each candidate ran at [join $hot {, }] and at its corner of\
+        highest hand vgnd when that is another (a narrow standard-Vt footer lets vgnd float\
+        highest at a cold fs corner, where cells can lose their data), and those that kept hold\
+        SNM there ran the leakage deck at $lc. The table lists the walked candidates in\
+        order of hand current, and the runs are under `build/drovel/size/runs/`." ""
+    lappend out "| Footer | Gate area (um2) | Hand (pA) | ngspice (pA) |\
+        [join [lmap c $hot { format "Hold SNM at %s (mV)" $c }] { | }] |\
+        Hold SNM at the corner of highest hand vgnd (mV) | Outcome | Runs |" \
+        "|---|---|---|---|[string repeat ---| [llength $hot]]---|---|---|"
+    set pick [dict get $stage pick]
+    set dropped [dict get $stage dropped]
+    foreach t [dict get $stage walked] {
+        set d [dict get $stage prepared $t]
+        set row [format "| %s | %.3f | %.4g |" $t [sweep::footer_area [dict get $d footer]] \
+            [expr {[dict get $hand $t column] * 1e12}]]
+        set runs {}
+        if {[dict exists $stage leaks $t]} {
+            append row [format " %.4g |" [expr {[dict get $stage leaks $t column] * 1e12}]]
+            lappend runs [file tail [sweep::run_dir $spec leak $d $lc]]
+        } else {
+            append row " - |"
+        }
+        foreach c $hot {
+            set f [dict get $stage holds $t $c]
+            append row " [value $f] |"
+            lappend runs [file tail [sweep::run_dir $spec hold_snm $d $c]]
+        }
+        set c [dict get $stage extra $t]
+        if {$c eq ""} {
+            append row " - |"
+        } else {
+            append row " [value [dict get $stage holds $t $c]] at $c |"
+            lappend runs [file tail [sweep::run_dir $spec hold_snm $d $c]]
+        }
+        set outcome [expr {$t eq $pick ? "picked" : ([dict exists $dropped $t]
+            ? "dropped, [dict get $dropped $t]" : "passed, not confirmed")}]
+        append row " $outcome | [join $runs {, }] |"
+        lappend out $row
+    }
+
+    # confirmation
+    lappend out "" "The candidates that kept hold SNM at the hot corners were ordered by the\
+        measured current, currents within [expr {round(100 * $sweep::tie)}]% of each other by the\
+        smaller gate area, and those within the stated error of the least were confirmed in\
+        that order, at most $sweep::footer_confirm: hold SNM at every corner, then\
+        [dict get $spec rows hold_snm_mc samples] Monte Carlo samples (seeds 1 to\
+        [dict get $spec rows hold_snm_mc samples], the kit's `_mm` sections) at each of\
+        [join [spec::row_corners $spec hold_snm_mc] {, }], the corner of least nominal figure\
+        first. The first that passed was picked. The table gives the least figure of each\
+        confirmed candidate." ""
+    lappend out "| Footer | ngspice (pA) | Gate area (um2) | Hold SNM, worst corner (mV) |\
+        Monte Carlo, least sample (mV) | Outcome |" "|---|---|---|---|---|---|"
+    dict for {t c} [dict get $stage confirmed] {
+        set pairs {}
+        dict for {corner f} [dict get $c corners] { lappend pairs $corner $f }
+        lassign [sweep::hold_least $pairs] wc wf
+        set mc "not run"
+        if {[dict exists $c mc]} {
+            set pairs {}
+            dict for {corner seeds} [dict get $c mc] {
+                dict for {s f} $seeds { lappend pairs "$corner seed $s" $f }
+            }
+            lassign [sweep::hold_least $pairs] mw mf
+            set mc "[value $mf] at $mw"
+        }
+        set outcome [expr {$t eq $pick ? "picked" : "dropped, [dict get $dropped $t]"}]
+        lappend out [format "| %s | %.4g | %.3f | %s at %s | %s | %s |" $t \
+            [expr {[dict get $stage leaks $t column] * 1e12}] \
+            [sweep::footer_area [dict get $stage prepared $t footer]] [value $wf] $wc $mc $outcome]
+    }
+
+    # the pick at every corner
+    set d [dict get $stage data]
+    lassign [dict get $stage footer] ff fw fl fnf
+    lappend out "" "The pick, $ff with $fnf fingers of $fw um by $fl um, gives the hold SNM below\
+        at every corner: the row's figure (the least of the four lobes), the least lobe of the\
+        floating reading and of the reading with vgnd held at its settled value, and that\
+        settled vgnd." ""
+    lappend out "| Corner | Hold SNM (mV), min $limit | Floating (mV) | Held (mV) | vgnd (mV) |\
+        Run |" "|---|---|---|---|---|---|"
+    dict for {c f} [dict get $stage confirmed $pick corners] {
+        lappend out [format "| %s | %.1f | %.1f | %.1f | %.1f | %s |" $c [dict get $f figure] \
+            [dict get $f floating] [dict get $f held] [dict get $f vgnd_mv] \
+            [file tail [sweep::run_dir $spec hold_snm $d $c]]]
+    }
+    lappend out "" "The least Monte Carlo sample at each corner of hold_snm_mc is given below, with\
+        the seed and the run that gave it." ""
+    lappend out "| Corner | Samples | Least (mV), min $limit | Seed | Mean (mV) | Run |" \
+        "|---|---|---|---|---|---|"
+    dict for {c seeds} [dict get $stage confirmed $pick mc] {
+        set pairs {}
+        set sum 0.0
+        dict for {s f} $seeds {
+            lappend pairs $s $f
+            set sum [expr {$sum + [dict get $f figure]}]
+        }
+        lassign [sweep::hold_least $pairs] s f
+        lappend out [format "| %s | %d | %.1f | %s | %.1f | %s |" $c [dict size $seeds] \
+            [dict get $f figure] $s [expr {$sum / [dict size $seeds]}] \
+            [file tail [sweep::run_dir $spec hold_snm_mc $d $c $s]]]
+    }
+    return $out
+}
+
+# a hold figure in mV, or the loss of data
+proc characterise::value {figures} {
+    if {[dict exists $figures lost]} { return "lost data" }
+    return [format %.1f [dict get $figures figure]]
+}
+
+# --- 6. runs --------------------------------------------------------------------------------------
 
 proc characterise::runs {result} {
     set tally [dict get $result tally]
-    set out [list "" "## 5. Runs" ""]
+    set out [list "" "## 6. Runs" ""]
     lappend out "The runs of each stage are given below. A run asked for again by a later stage\
-        (the reference point's runs, the pick's leakage at $sweep::leak_corner) is counted once,\
+        (the reference point's runs, the pick's leakage at $sweep::leak_corner and at\
+        $sweep::footer_leak, the footer candidates' hold SNM at the hot corners) is counted once,\
         in the first stage that asked for it. The core-minutes are the wall times of the runs\
         as the record holds them, one thread a run. Runs taken from the record were made by an\
         earlier sizing of the same netlists." ""

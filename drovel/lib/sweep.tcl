@@ -1,5 +1,5 @@
 # ==================================================================================================
-# sweep.tcl -- the cell stage's sweep and pick
+# sweep.tcl -- sweep and pick of the cell and footer stages
 # ==================================================================================================
 
 namespace eval sweep {
@@ -15,13 +15,20 @@ namespace eval sweep {
     variable seed     1
     variable leak_corner tt_27
     # core-seconds of one run, for --count until the record holds measured ones
-    variable seconds  {read_snm 9.0 write_margin 7.0 leak 12.0}
+    variable seconds  {read_snm 9.0 write_margin 7.0 leak 12.0 hold_snm 18.0 hold_snm_mc 18.0}
     # bench name -> row, figure printed, values printed a run
     variable benches  {
         read_snm     {row read_snm     figure snm_mv count 2}
         write_margin {row write_margin figure wm_mv  count 2}
     }
-    variable stages   {corners sweep leakage confirm characterise}
+    variable stages   {corners sweep leakage confirm footer characterise}
+    # footer stage: the hot corners where the footer acts, the corner of its standby current,
+    # candidates walked at most and a batch of the walk, candidates confirmed at most
+    variable footer_corners {tt_125 ff_125 fs_125}
+    variable footer_leak    tt_125
+    variable footer_walk    24
+    variable footer_batch   4
+    variable footer_confirm 6
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable state
 }
@@ -95,7 +102,9 @@ proc sweep::hand {spec sizes} {
 proc sweep::bench_text {spec bench data} {
     variable root
     switch -- $bench {
-        read_snm     { return [ngspice::read_file [file join $root bench snm.tcl]] }
+        read_snm - hold_snm - hold_snm_mc {
+            return [ngspice::read_file [file join $root bench snm.tcl]]
+        }
         write_margin { return [ngspice::read_file [file join $root bench write_margin.sp]] }
         leak {
             return [leak::deck [dict get $data sizes] [dict get $data footer] \
@@ -105,21 +114,54 @@ proc sweep::bench_text {spec bench data} {
     error "sweep: no bench $bench"
 }
 
-# digest of a run of BENCH at CORNER on DATA's netlist
-proc sweep::digest {spec bench data corner_name} {
+# digest of a run of BENCH at CORNER on DATA's netlist: the column's for a hold run, else the cell's
+proc sweep::digest {spec bench data corner_name {run_seed ""}} {
     variable seed
-    return [record::run_digest $bench [bench_text $spec $bench $data] [dict get $data text] \
-        $corner_name $seed]
+    if {$run_seed eq ""} { set run_seed $seed }
+    set text [dict get $data [expr {$bench in {hold_snm hold_snm_mc} ? "column_text" : "text"}]]
+    return [record::run_digest $bench [bench_text $spec $bench $data] $text $corner_name $run_seed]
+}
+
+# name of DATA in run folders: the footer candidate's, else the cell point's
+proc sweep::data_name {data} {
+    if {[dict exists $data name]} { return [dict get $data name] }
+    return [tag [dict get $data point]]
 }
 
 # a run of BENCH at CORNER on DATA's netlist: {digest job}, the job for ngspice::run_all
-proc sweep::job {spec bench data corner_name base} {
+proc sweep::job {spec bench data corner_name base {run_seed ""}} {
     variable root
     variable seed
+    if {$run_seed eq ""} { set run_seed $seed }
     set corner [spec::corner $spec $corner_name]
     set netlist [dict get $data netlist]
-    set tag [tag [dict get $data point]]
+    set tag [data_name $data]
     switch -- $bench {
+        hold_snm - hold_snm_mc {
+            set script [file join $root bench snm.tcl]
+            set column [dict get $data column]
+            set name ${bench}_${tag}_$corner_name
+            set mc_seed ""
+            if {$bench eq "hold_snm_mc"} {
+                dict set corner process [dict get $corner process]_mm
+                append name _s$run_seed
+                set mc_seed $run_seed
+            }
+            set dir [ngspice::rundir [file join $base runs] $name]
+            set f [open [file join $dir header.spice] w]
+            puts -nonewline $f [ngspice::header_text $corner $run_seed]
+            close $f
+            set env [dict create SIGNOFF_DIR $dir SIGNOFF_NETLIST $column \
+                SIGNOFF_HEADER [file join $dir header.spice] SIGNOFF_VDD [dict get $corner vdd] \
+                SIGNOFF_CORNER $corner_name SIGNOFF_PROCESS [dict get $corner process] \
+                SIGNOFF_TEMP [dict get $corner temp] SIGNOFF_SEED $mc_seed \
+                SIGNOFF_VRET [dict get $corner params vret]]
+            # The bench exits 1 when another cell of the column loses its data, a failing point
+            # rather than a broken run, so its exit status is printed and judged by the figures.
+            set wrapper {"$@"; echo "hold_exit = $?"}
+            set job [dict create dir $dir env $env command [list sh -c $wrapper sh \
+                [info nameofexecutable] $script hold $column]]
+        }
         read_snm {
             set script [file join $root bench snm.tcl]
             set dir [ngspice::rundir [file join $base runs] ${bench}_${tag}_$corner_name]
@@ -148,7 +190,7 @@ proc sweep::job {spec bench data corner_name base} {
         }
         default { error "sweep: no bench $bench" }
     }
-    return [list [digest $spec $bench $data $corner_name] $job]
+    return [list [digest $spec $bench $data $corner_name $run_seed] $job]
 }
 
 # figures of one finished run: a dict of the values it reports
@@ -162,12 +204,39 @@ proc sweep::figures {spec bench output dir} {
         return [dict merge $m [dict create standby [expr {[dict get $m column] / $n}] \
             idle [dict get $m cell_[dict get $spec vdd]]]]
     }
+    if {$bench in {hold_snm hold_snm_mc}} { return [hold_figures $output $dir] }
     set b [dict get $benches $bench]
     if {[catch {ngspice::figure [ngspice::values $output] [dict get $b figure] \
                     [dict get $b count]} list]} {
         error "sweep: $bench in $dir: $list"
     }
     return [dict create values $list figure [ngspice::least $list]]
+}
+
+# figures of one hold run: the least of its four snm_mv (the row's figure), the least floating and
+# held lobes and the settled vgnd, or {lost WHY} when another cell of the column lost its data
+proc sweep::hold_figures {output dir} {
+    if {![regexp -line {^hold_exit = (\d+)$} $output -> code]} {
+        error "sweep: the hold run in $dir printed no exit status; see [file join $dir output.txt]"
+    }
+    if {$code != 0} {
+        if {[regexp -line {^snm bench: (.*lost its data.*)$} $output -> why]} {
+            return [dict create lost $why]
+        }
+        set last [lindex [split [string trim $output] \n] end-1]
+        error "sweep: the hold bench failed in $dir: $last; see [file join $dir output.txt]"
+    }
+    if {[catch {
+        set values [ngspice::values $output]
+        set snm [ngspice::figure $values snm_mv 4]
+        set floating [ngspice::figure $values floating_mv 2]
+        set held [ngspice::figure $values held_mv 2]
+        set vgnd [ngspice::figure $values vgnd_mv 1]
+    } msg]} {
+        error "sweep: hold_snm in $dir: $msg"
+    }
+    return [dict create values $snm figure [ngspice::least $snm] \
+        floating [ngspice::least $floating] held [ngspice::least $held] vgnd_mv $vgnd]
 }
 
 # whether the record holds a usable run under DIGEST; a leak run recorded before the deck's
@@ -191,9 +260,9 @@ proc sweep::measure {stage spec prepared requests base workers} {
     set unknown 0
     foreach request $requests {
         if {[dict exists $out $request]} { continue }
-        lassign $request t bench corner
+        lassign $request t bench corner run_seed
         set data [dict get $prepared $t]
-        set digest [digest $spec $bench $data $corner]
+        set digest [digest $spec $bench $data $corner $run_seed]
         tally $stage asked 1
         if {[dict exists $state(seen) $digest]} {
             tally $stage repeated 1
@@ -220,8 +289,9 @@ proc sweep::measure {stage spec prepared requests base workers} {
             continue
         }
         dict set out $request {}
-        lappend state(jobs) [lindex [job $spec $bench $data $corner $base] 1]
-        lappend state(pending) [list $request $digest [dict get $data point] [dict get $data sizes]]
+        lappend state(jobs) [lindex [job $spec $bench $data $corner $base $run_seed] 1]
+        lappend state(pending) [list $request $digest [dict get $data point] \
+            [dict get $data sizes] [dict get $data footer]]
     }
     if {$state(count_only)} {
         if {$unknown} {
@@ -250,12 +320,13 @@ proc sweep::progress {stage done total} {
 proc sweep::recorded {index output seconds} {
     variable state
     variable seed
-    lassign [lindex $state(pending) $index] request digest point sizes
-    lassign $request t bench corner
+    lassign [lindex $state(pending) $index] request digest point sizes footer
+    lassign $request t bench corner run_seed
+    if {$run_seed eq ""} { set run_seed $seed }
     set dir [dict get [lindex $state(jobs) $index] dir]
     set figures [figures $state(spec) $bench $output $dir]
-    set entry [dict create kind run bench $bench corner $corner seed $seed point $point \
-        sizes $sizes figures $figures dir $dir \
+    set entry [dict create kind run bench $bench corner $corner seed $run_seed point $point \
+        sizes $sizes footer $footer figures $figures dir $dir \
         seconds [format %.1f $seconds]]
     record::append_entry $state(path) $digest $entry
     dict set state(record) $digest $entry
@@ -310,9 +381,12 @@ proc sweep::inside {spec row value} {
 # runs and core-minutes of each stage, before anything runs: a list of dicts {stage runs bound
 # reused measured new estimated}. Stages up to the first that needs a run not in the record are
 # counted exactly from the record; the later ones are bounded by the grid.
-proc sweep::count_rows {spec kept reached} {
+proc sweep::count_rows {spec kept reached {cell_only 0}} {
     variable stages
     variable benches
+    variable footer_corners
+    variable footer_walk
+    variable footer_confirm
     set tally $sweep::state(tally)
     set corners [llength [dict keys [dict get $spec corners]]]
     set per_point [expr {[run_seconds read_snm] + [run_seconds write_margin]}]
@@ -327,6 +401,19 @@ proc sweep::count_rows {spec kept reached} {
         confirm      [list [expr {[dict size $benches] * $corners * $k}] \
                          [expr {$k * $corners * $per_point}]] \
         characterise [list [expr {$corners - 1}] [expr {($corners - 1) * [run_seconds leak]}]]]
+    # The footer stage walks at most footer_walk candidates (hold at the hot corners and at one
+    # more, and one leakage run each) and confirms at most footer_confirm (every other corner
+    # and every sample).
+    set hot [llength $footer_corners]
+    set samples [dict get $spec rows hold_snm_mc samples]
+    set mc [expr {[llength [spec::row_corners $spec hold_snm_mc]] * $samples}]
+    set walk [expr {$footer_walk * ($hot + 2)}]
+    set confirm_runs [expr {$footer_confirm * ($corners - $hot + $mc)}]
+    dict set bounds footer [list [expr {$walk + $confirm_runs}] \
+        [expr {$footer_walk * (($hot + 1) * [run_seconds hold_snm] + [run_seconds leak])
+               + $footer_confirm * (($corners - $hot) * [run_seconds hold_snm]
+                                    + $mc * [run_seconds hold_snm_mc])}]]
+    if {$cell_only} { dict set bounds footer {0 0.0} }
     set rows {}
     set past 0
     foreach stage $stages {
@@ -350,9 +437,10 @@ proc sweep::count_rows {spec kept reached} {
 
 # --- the cell stage -------------------------------------------------------------------------------
 
-# the cell stage; returns a dict of the pick, its figures and every stage's table. With COUNT_ONLY
-# no run is made, and the dict holds the count of each stage instead.
-proc sweep::cell_stage {spec base workers record_path {count_only 0}} {
+# the cell stage, the footer stage (not with CELL_ONLY, which keeps the cell stage's footer) and the
+# pick's leakage at every corner; returns a dict of the pick, its figures and every stage's table.
+# With COUNT_ONLY no run is made, and the dict holds the count of each stage instead.
+proc sweep::cell_stage {spec base workers record_path {count_only 0} {cell_only 0}} {
     variable state
     variable stages
     set state(path) $record_path
@@ -391,7 +479,18 @@ proc sweep::cell_stage {spec base workers record_path {count_only 0}} {
 
     set reached [lindex $stages end]
     if {[catch {
-        select $spec $prepared $kept $hand $dropped $ranked $base $workers
+        set result [select $spec $prepared $kept $hand $dropped $ranked $base $workers]
+        set data [dict get $result data]
+        if {$cell_only} {
+            dict set result footer_stage {}
+        } else {
+            set chosen [footer_stage $spec $result $base $workers]
+            dict set result footer_stage $chosen
+            dict set result figures hold_snm [dict get $chosen figures hold_snm]
+            dict set result figures hold_snm_mc [dict get $chosen figures hold_snm_mc]
+            set data [dict get $chosen data]
+        }
+        characterise_stage $spec $result $data $base $workers
     } result options]} {
         if {$count_only && [dict get $options -errorcode] eq {SWEEP UNKNOWN}} {
             set reached $state(stage)
@@ -400,7 +499,8 @@ proc sweep::cell_stage {spec base workers record_path {count_only 0}} {
         }
     }
     if {$count_only} {
-        return [dict create count [count_rows $spec $kept $reached] points [llength $ranked] \
+        return [dict create count [count_rows $spec $kept $reached $cell_only] \
+            points [llength $ranked] \
             kept [llength $kept]]
     }
     dict set result tally $state(tally)
@@ -509,28 +609,36 @@ proc sweep::select {spec prepared kept hand dropped ranked base workers} {
     if {$pick eq ""} {
         error "sweep: none of the points [dict keys $confirmed] keeps every row at every corner"
     }
-    set leak [dict get $leaks [list $pick leak $leak_corner]]
-    dict set figures standby_cell [dict create corner $leak_corner value [dict get $leak standby] \
-        bench leak]
-
-    # the pick's leakage at every corner, by hand and by ngspice
     set data [dict get $prepared $pick]
-    set requests [lmap c $corners { list $pick leak $c }]
+    return [dict create pick $pick point [dict get $data point] sizes [dict get $data sizes] \
+        footer [dict get $data footer] figures $figures worst $worst reference [lindex $kept 0] \
+        hand $hand swept $swept leaks $leaks order $order confirmed $confirmed \
+        dropped $dropped ranked $ranked data $data]
+}
+
+# the pick's leakage at every corner, by hand and by ngspice, with the footer of DATA; adds the
+# standby_cell figure at the leakage corner and the table of every corner to RESULT
+proc sweep::characterise_stage {spec result data base workers} {
+    variable leak_corner
+    set corners [dict keys [dict get $spec corners]]
+    set prepared [dict create pick $data]
+    set requests [lmap c $corners { list pick leak $c }]
     set runs [measure characterise $spec $prepared $requests $base $workers]
     set leakage [dict create]
     foreach c $corners {
-        set m [dict get $runs [list $pick leak $c]]
+        set m [dict get $runs [list pick leak $c]]
         set h [leak::hand [dict get $data sizes] [dict get $data footer] [spec::corner $spec $c] \
             [dict get $spec vret] [dict get $spec cells_per_footer]]
         set digest [digest $spec leak $data $c]
         dict set leakage $c [dict create hand $h ngspice $m \
             dir [dict get $sweep::state(record) $digest dir]]
     }
-
-    return [dict create pick $pick point [dict get $data point] sizes [dict get $data sizes] \
-        footer [dict get $data footer] figures $figures worst $worst reference [lindex $kept 0] \
-        hand $hand swept $swept leaks $leaks order $order confirmed $confirmed \
-        dropped $dropped ranked $ranked leakage $leakage]
+    dict set result figures standby_cell [dict create corner $leak_corner \
+        value [dict get $runs [list pick leak $leak_corner] standby] bench leak \
+        dir [dict get $leakage $leak_corner dir]]
+    dict set result leakage $leakage
+    dict set result footer [dict get $data footer]
+    return $result
 }
 
 # the points of RANKED (in order of hand leakage) within twice the STATED error of the first
@@ -559,6 +667,338 @@ proc sweep::by_leakage {tie a b} {
     return [expr {$la < $lb ? -1 : 1}]
 }
 
+# --- the footer stage -----------------------------------------------------------------------------
+
+# footers of the dict's grids as {flavour w l nf}, in the dict's order: flavour, then w, then nf
+proc sweep::footers {spec} {
+    set l [dict get $spec base footer l]
+    set out {}
+    foreach flavour [dict get $spec flavours footer] {
+        foreach w [spec::grid [dict get $spec ranges footer_w]] {
+            foreach nf [spec::grid [dict get $spec ranges footer_nf]] {
+                lappend out [list $flavour $w $l $nf]
+            }
+        }
+    }
+    return $out
+}
+
+proc sweep::footer_tag {footer} {
+    lassign $footer flavour w l nf
+    return "${flavour}_w${w}_nf$nf"
+}
+
+# gate area of a footer, um2
+proc sweep::footer_area {footer} {
+    lassign $footer flavour w l nf
+    return [expr {$w * $nf * $l}]
+}
+
+# sizing file and column netlist of the cell pick DATA with FOOTER under BASE; the data of a run
+proc sweep::footer_data {spec data footer base} {
+    set t [footer_tag $footer]
+    set dir [file join $base footers $t]
+    file mkdir $dir
+    set sizing [file join $dir sizing.tcl]
+    set f [open $sizing w]
+    puts -nonewline $f [record::sizing_text $spec [dict get $data point] [dict get $data sizes] \
+        $footer [list "A footer candidate of drovel size's footer stage."]]
+    close $f
+    set column [netlist::column $sizing $dir]
+    return [dict merge $data [dict create name $t footer $footer column $column \
+        column_text [ngspice::read_file $column]]]
+}
+
+# run folder of a recorded run, or "" when the record holds none
+proc sweep::run_dir {spec bench data corner {run_seed ""}} {
+    variable state
+    set digest [digest $spec $bench $data $corner $run_seed]
+    if {![dict exists $state(record) $digest dir]} { return "" }
+    return [dict get $state(record) $digest dir]
+}
+
+# whether hold FIGURES keep the hold row 10% inside its limit; a lost run never does
+proc sweep::hold_passes {spec figures} {
+    if {[dict exists $figures lost]} { return 0 }
+    return [inside $spec hold_snm [dict get $figures figure]]
+}
+
+# text of one hold outcome: the figure in mV, or the lost cell
+proc sweep::hold_text {figures} {
+    if {[dict exists $figures lost]} { return "lost data ([dict get $figures lost])" }
+    return [format "%.1f mV" [dict get $figures figure]]
+}
+
+# the least of the hold figures in PAIRS {key figures ...}: a lost run is less than any figure,
+# and ties keep the first
+proc sweep::hold_least {pairs} {
+    set best {}
+    foreach {key figures} $pairs {
+        if {$best eq ""} { set best [list $key $figures]; continue }
+        set old [lindex $best 1]
+        if {[dict exists $old lost]} { continue }
+        if {[dict exists $figures lost]
+            || [dict get $figures figure] < [dict get $old figure]} {
+            set best [list $key $figures]
+        }
+    }
+    return $best
+}
+
+# corner of SPEC where the hand vgnd of a column over FOOTER is highest, the first of equals
+proc sweep::vgnd_corner {spec sizes footer} {
+    set best {}
+    foreach c [dict keys [dict get $spec corners]] {
+        set v [dict get [leak::hand $sizes $footer [spec::corner $spec $c] [dict get $spec vret] \
+            [dict get $spec cells_per_footer]] vgnd]
+        if {$best eq "" || $v > [lindex $best 1]} { set best [list $c $v] }
+    }
+    return [lindex $best 0]
+}
+
+# the footer stage on the cell stage's RESULT; returns a dict of the footer pick, its figures and
+# the stage's tables
+# Candidates are ranked by the hand standby current of the column at the footer's leakage corner
+# and walked from the least in batches: hold SNM at the hot corners and at the candidate's corner
+# of highest hand vgnd, then the leakage run of those that pass. A narrow standard-Vt footer lets
+# vgnd float highest at fs_27 (695 mV for 10 fingers of 0.5 um), where cells lose their data, so
+# the hot corners alone do not find it. Those within the stated error of the least measured
+# current are confirmed in the order of measured current (every corner, then the Monte Carlo), and
+# the first that passes is picked. MEASURE is the command that makes or finds the runs, called as
+# sweep::measure is.
+proc sweep::footer_stage {spec result base workers {measure sweep::measure}} {
+    variable footer_corners
+    variable footer_leak
+    variable footer_walk
+    variable footer_batch
+    variable footer_confirm
+    variable tie
+    set corners [dict keys [dict get $spec corners]]
+    foreach c [list {*}$footer_corners $footer_leak] {
+        if {$c ni $corners} {
+            error "sweep: the footer stage needs corner $c, which the dict lacks"
+        }
+    }
+    set mc_corners [spec::row_corners $spec hold_snm_mc]
+    set samples [dict get $spec rows hold_snm_mc samples]
+    set stated [leakage::stated_error]
+    set data [dict get $result data]
+    set n [dict get $spec cells_per_footer]
+    set leak_at [spec::corner $spec $footer_leak]
+
+    # hand ranking
+    set hand [dict create]
+    set footer_of [dict create]
+    foreach footer [footers $spec] {
+        set t [footer_tag $footer]
+        dict set footer_of $t $footer
+        dict set hand $t [leak::hand [dict get $data sizes] $footer $leak_at \
+            [dict get $spec vret] $n]
+    }
+    set ranked [lsort -real -index 1 [lmap t [dict keys $hand] {
+        list $t [dict get $hand $t column]
+    }]]
+    set ranked [lmap r $ranked { lindex $r 0 }]
+
+    # walk from the least hand current
+    set prepared [dict create]
+    set walked {}
+    set passing {}
+    set holds [dict create]
+    set leaks [dict create]
+    set dropped [dict create]
+    set extra [dict create]
+    set ceiling ""
+    set stop "it reached that bound"
+    set i 0
+    while {[llength $walked] < $footer_walk} {
+        set batch {}
+        while {[llength $batch] < $footer_batch && [llength $walked] + [llength $batch]
+               < $footer_walk && $i < [llength $ranked]} {
+            set t [lindex $ranked $i]
+            if {$ceiling ne "" && [dict get $hand $t column] > $ceiling} { break }
+            lappend batch $t
+            incr i
+        }
+        if {![llength $batch]} {
+            set stop [expr {$i >= [llength $ranked] ? "it took every candidate"
+                : "it stopped where the next hand current lay beyond twice the stated error of\
+                   the least measured"}]
+            break
+        }
+        foreach t $batch {
+            dict set prepared $t [footer_data $spec $data [dict get $footer_of $t] $base]
+        }
+        set requests {}
+        foreach t $batch {
+            set c [vgnd_corner $spec [dict get $data sizes] [dict get $footer_of $t]]
+            dict set extra $t [expr {$c in $footer_corners ? "" : $c}]
+            foreach c [list {*}$footer_corners {*}[dict get $extra $t]] {
+                lappend requests [list $t hold_snm $c]
+            }
+        }
+        set m [{*}$measure footer $spec $prepared $requests $base $workers]
+        set good {}
+        foreach t $batch {
+            lappend walked $t
+            set why {}
+            foreach c [list {*}$footer_corners {*}[dict get $extra $t]] {
+                set f [dict get $m [list $t hold_snm $c]]
+                dict set holds $t $c $f
+                if {![hold_passes $spec $f]} { lappend why "hold_snm [hold_text $f] at $c" }
+            }
+            if {[llength $why]} {
+                dict set dropped $t "walk: [join $why {, }] not 10% inside"
+            } else {
+                lappend good $t
+            }
+        }
+        if {![llength $good]} { continue }
+        set requests [lmap t $good { list $t leak $footer_leak }]
+        set m [{*}$measure footer $spec $prepared $requests $base $workers]
+        foreach t $good {
+            dict set leaks $t [dict get $m [list $t leak $footer_leak]]
+            lappend passing $t
+        }
+        set least [tcl::mathfunc::min {*}[lmap t $passing { dict get $leaks $t column }]]
+        set ceiling [expr {$least * exp(2 * $stated)}]
+    }
+    if {![llength $passing]} {
+        set pairs {}
+        foreach t $walked {
+            lappend pairs $t [lindex [hold_least [dict get $holds $t]] 1]
+        }
+        set best {}
+        foreach {t f} $pairs {
+            if {[dict exists $f lost]} { continue }
+            if {$best eq "" || [dict get $f figure] > [dict get [lindex $best 1] figure]} {
+                set best [list $t $f]
+            }
+        }
+        set what [expr {$best eq "" ? "every one lost data"
+            : "the best, [lindex $best 0], kept [hold_text [lindex $best 1]]"}]
+        error "sweep: none of the [llength $walked] footers walked keeps hold SNM 10% inside at\
+            [join $footer_corners {, }] and its corner of highest hand vgnd; $what"
+    }
+
+    # the measured order, and the hand figures confirmed
+    set order [lmap t $passing {
+        list $t [dict get $leaks $t column] [footer_area [dict get $footer_of $t]]
+    }]
+    set order [lsort -command [list sweep::by_leakage $tie] $order]
+    set least [tcl::mathfunc::min {*}[lmap o $order { lindex $o 1 }]]
+    set kept {}
+    foreach o $order {
+        lassign $o t measured
+        set h [dict get $hand $t column]
+        if {abs(log($h / $measured)) > $stated} {
+            error "sweep: the hand standby current of the column with footer $t,\
+                [format %.4g $h] A, is not confirmed by ngspice's [format %.4g $measured] A\
+                within the stated error [format %.3f $stated]"
+        }
+        if {$measured <= $least * exp($stated)} {
+            lappend kept $t
+        } else {
+            dict set dropped $t "order: [format %.4g [expr {$measured * 1e12}]] pA is beyond the\
+                stated error of the least"
+        }
+    }
+
+    # every corner, then the Monte Carlo, in the measured order
+    set pick {}
+    set confirmed [dict create]
+    foreach t [lrange $kept 0 [expr {$footer_confirm - 1}]] {
+        set requests [lmap c $corners { list $t hold_snm $c }]
+        set m [{*}$measure footer $spec $prepared $requests $base $workers]
+        set values [dict create]
+        foreach c $corners { dict set values $c [dict get $m [list $t hold_snm $c]] }
+        dict set confirmed $t corners $values
+        set why {}
+        foreach c $corners {
+            set f [dict get $values $c]
+            if {![hold_passes $spec $f]} { lappend why "hold_snm [hold_text $f] at $c" }
+        }
+        if {[llength $why]} {
+            dict set dropped $t "confirm: [join $why {, }] not 10% inside"
+            continue
+        }
+        # the Monte Carlo corners, least nominal figure first, each stopping the candidate
+        set mc_order [lsort -real -index 1 [lmap c $mc_corners {
+            list $c [dict get $values $c figure]
+        }]]
+        foreach pair $mc_order {
+            set c [lindex $pair 0]
+            set requests {}
+            for {set s 1} {$s <= $samples} {incr s} { lappend requests [list $t hold_snm_mc $c $s] }
+            set m [{*}$measure footer $spec $prepared $requests $base $workers]
+            for {set s 1} {$s <= $samples} {incr s} {
+                dict set confirmed $t mc $c $s [dict get $m [list $t hold_snm_mc $c $s]]
+            }
+            set pairs {}
+            dict for {s f} [dict get $confirmed $t mc $c] { lappend pairs $s $f }
+            lassign [hold_least $pairs] s f
+            if {![hold_passes $spec $f]} {
+                lappend why "hold_snm_mc [hold_text $f] at $c seed $s"
+                break
+            }
+        }
+        if {[llength $why]} {
+            dict set dropped $t "confirm: [join $why {, }] not 10% inside"
+            continue
+        }
+        set pick $t
+        break
+    }
+    if {$pick eq ""} {
+        set best {}
+        dict for {t c} $confirmed {
+            set all {}
+            dict for {corner f} [dict get $c corners] { lappend all $corner $f }
+            if {[dict exists $c mc]} {
+                dict for {corner seeds} [dict get $c mc] {
+                    dict for {s f} $seeds { lappend all "$corner seed $s" $f }
+                }
+            }
+            lassign [hold_least $all] where f
+            if {$best eq "" || (![dict exists $f lost] && ([dict exists [lindex $best 2] lost]
+                || [dict get $f figure] > [dict get [lindex $best 2] figure]))} {
+                set best [list $t $where $f]
+            }
+        }
+        lassign $best t where f
+        set what [expr {[dict exists $f lost]
+            ? "every one lost data, the first, $t, at $where ([dict get $f lost])"
+            : "the best, $t, kept [hold_text $f] at $where"}]
+        error "sweep: none of the footers confirmed ([join [dict keys $confirmed] {, }]) keeps\
+            hold SNM 10% inside at every corner and sample; $what"
+    }
+
+    # figures of the pick
+    set values [dict get $confirmed $pick corners]
+    set worst [dict create]
+    dict for {c f} $values { dict set worst $c [dict get $f figure] }
+    lassign [spec::worst $spec hold_snm $worst] wc wv
+    set wd [dict get $prepared $pick]
+    set figures [dict create hold_snm [dict create corner $wc value $wv bench hold_snm \
+        dir [run_dir $spec hold_snm $wd $wc]]]
+    set least {}
+    dict for {c seeds} [dict get $confirmed $pick mc] {
+        dict for {s f} $seeds {
+            if {$least eq "" || [dict get $f figure] < [lindex $least 2]} {
+                set least [list $c $s [dict get $f figure]]
+            }
+        }
+    }
+    lassign $least mc_corner mc_seed mc_value
+    dict set figures hold_snm_mc [dict create corner $mc_corner value $mc_value seed $mc_seed \
+        bench hold_snm_mc \
+        dir [run_dir $spec hold_snm_mc $wd $mc_corner $mc_seed]]
+    return [dict create pick $pick footer [dict get $footer_of $pick] data $wd figures $figures \
+        hand $hand ranked $ranked walked $walked holds $holds leaks $leaks order $order \
+        kept $kept confirmed $confirmed dropped $dropped stop $stop corners $footer_corners \
+        extra $extra leak_corner $footer_leak prepared $prepared]
+}
+
 # --- outputs --------------------------------------------------------------------------------------
 
 # design/sizing.tcl, doc/characterisation.md and the fault patches under OUT, written to a
@@ -566,7 +1006,7 @@ proc sweep::by_leakage {tie a b} {
 proc sweep::write_outputs {spec dict_file source result out build} {
     set header [record::header $spec $dict_file $source $result]
     set sizing [record::sizing_text $spec [dict get $result point] [dict get $result sizes] \
-        [footer $spec] $header]
+        [dict get $result footer] $header]
     set digest [record::text_digest $sizing]
     set files [dict create design/sizing.tcl $sizing doc/characterisation.md \
         [characterise::document $spec $dict_file $source $result $digest]]

@@ -33,6 +33,14 @@ proc verify::run {sizing base workers} {
     set data [dict create point $point sizes $sizes footer $footer netlist $netlist \
         text [ngspice::read_file $netlist]]
     set benches {read_snm read_snm write_margin write_margin standby_cell leak}
+    # hold SNM at its worst corner on the column; the Monte Carlo row is not re-measured
+    if {[dict exists $h figures hold_snm]} {
+        set column [netlist::column $sizing [file join $base column]]
+        dict set data name verify
+        dict set data column $column
+        dict set data column_text [ngspice::read_file $column]
+        dict set benches hold_snm hold_snm
+    }
     set jobs {}
     dict for {row bench} $benches {
         set corner [dict get $h figures $row corner]
@@ -44,6 +52,10 @@ proc verify::run {sizing base workers} {
     foreach {row bench} $benches j $jobs output $outputs {
         set f [dict get $h figures $row]
         set figures [sweep::figures $spec $bench $output [dict get $j dir]]
+        if {[dict exists $figures lost]} {
+            lappend bad "$row at [dict get $f corner]: [dict get $figures lost]"
+            continue
+        }
         set new [expr {$bench eq "leak" ? [dict get $figures standby] * 1e12
                        : [dict get $figures figure]}]
         set old [dict get $f value]
@@ -51,6 +63,10 @@ proc verify::run {sizing base workers} {
         lappend lines [format "  %-13s %-7s %10.4g against %10.4g %s  %s" $row \
             [dict get $f corner] $new $old [dict get $f unit] [expr {$ok ? "agrees" : "DIFFERS"}]]
         if {!$ok} { lappend bad "$row at [dict get $f corner]: $new against $old" }
+    }
+    if {[dict exists $h figures hold_snm_mc]} {
+        lappend lines [format "  %-13s %-7s not re-measured (the Monte Carlo is drovel size's)" \
+            hold_snm_mc [dict get $h figures hold_snm_mc corner]]
     }
     if {[llength $bad]} {
         error "verify: [join $bad {; }] (more than [expr {round(100 * $verify::tolerance)}]%)\
