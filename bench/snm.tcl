@@ -325,15 +325,7 @@ proc snm_bench::hold_deck {header kind ports neighbours vret ramp case} {
     foreach {name ka kb sa sb kh} $runs {
         lappend deck "alter Vka dc = $ka" "alter Vkb dc = $kb" "alter Vsa dc = $sa" \
             "alter Vsb dc = $sb" "alter Vkh dc = $kh"
-        # With vgnd0 held no other cell can leave its data, so a DC sweep is safe and exact.
-        if {$kh && $case eq "butterfly"} {
-            lappend deck "dc Vsw 0 $vret [expr {$vret / 450.0}]"
-        } elseif {$kh} {
-            lappend deck "dc Vvn 0 [expr {$vret / 2.0}] [expr {$vret / 900.0}]"
-        } else {
-            lappend deck "tran $step $ramp 0 [expr {$step / 10.0}]"
-        }
-        lappend deck "wrdata $name.txt $probe"
+        lappend deck "tran $step $ramp 0 [expr {$step / 10.0}]" "wrdata $name.txt $probe"
         # The held readings hold vgnd0 where the first floating ramp started, the standby
         # operating point with every cell holding its data.
         if {$first} {
