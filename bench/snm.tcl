@@ -246,11 +246,11 @@ proc snm_bench::stored {name} {
 
 # pwl points of a ramp from 0 to V over T with a corner at each step
 # Each corner is a breakpoint, after which ngspice restarts from a short time step, and the step
-# is held to a tenth of a corner's spacing. With a plain ramp and steps of up to a whole spacing
-# (22 us), steps of 1 to 4 us jumped across the trip and landed on a solution with other cells
-# flipped (5 of 30 Monte Carlo samples at fs_125, 2 of 30 at ff_125). With the tenth, second-order
-# gear integration still flipped 4 other samples at ff_125 in a 60 ns step; first order (backward
-# Euler) flipped none of them.
+# is held to a thirtieth of a corner's spacing. With a plain ramp and steps of up to a whole
+# spacing (22 us), steps of 1 to 4 us jumped across the trip and landed on a solution with other
+# cells flipped (5 of 30 Monte Carlo samples at fs_125, 2 of 30 at ff_125). With a tenth,
+# second-order gear integration still flipped 4 other samples at ff_125 in a 60 ns step, first
+# order (backward Euler) one of them; a thirtieth with first order flipped none.
 proc snm_bench::corners {t v} {
     variable hold_points
     set out {}
@@ -325,7 +325,7 @@ proc snm_bench::hold_deck {header kind ports neighbours vret ramp case} {
     foreach {name ka kb sa sb kh} $runs {
         lappend deck "alter Vka dc = $ka" "alter Vkb dc = $kb" "alter Vsa dc = $sa" \
             "alter Vsb dc = $sb" "alter Vkh dc = $kh"
-        lappend deck "tran $step $ramp 0 [expr {$step / 10.0}]" "wrdata $name.txt $probe"
+        lappend deck "tran $step $ramp 0 [expr {$step / 30.0}]" "wrdata $name.txt $probe"
         # The held readings hold vgnd0 where the first floating ramp started, the standby
         # operating point with every cell holding its data.
         if {$first} {
