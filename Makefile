@@ -40,14 +40,10 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym design/sizing.tcl
 build/netlist/%.spice: build/xschem/%.sch xschem/%.sym design/sizing.tcl
 	$(netlist_recipe)
 
-# The column's schematic is written per footer group. The committed sizing predates the footer
-# stage and names no cells per footer, so the dict's value is given here; test make-cells-per-footer
-# holds the two equal.
-CELLS_PER_FOOTER := 16
-
+# The column's schematic is written per footer group, from the sizing's cells per footer.
 build/xschem/bcam_column.sch: xschem/bcam_column.tcl design/sizing.tcl
 	@mkdir -p build/xschem
-	tclsh xschem/bcam_column.tcl design/sizing.tcl $@ $(CELLS_PER_FOOTER)
+	tclsh xschem/bcam_column.tcl design/sizing.tcl $@
 
 build/netlist/bcam_column.spice: xschem/bcam_cell.sch xschem/sleep_footer.sch
 
@@ -57,8 +53,7 @@ build/netlist/bcam_column.spice: xschem/bcam_cell.sch xschem/sleep_footer.sch
 build/gds/%.gds: layout/%.tcl design/sizing.tcl
 	@mkdir -p build/gds build/mag build/log
 	@rm -f $@ build/mag/$*.mag
-	cd build/mag && CELLS_PER_FOOTER=$(CELLS_PER_FOOTER) \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
+	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
 	  < /dev/null > $(CURDIR)/build/log/$*.magic.log 2>&1
 	@! grep -n "must be >=" build/log/$*.magic.log
 	@! grep -n -i "^error\|invalid command\|can't read" build/log/$*.magic.log

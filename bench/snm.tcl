@@ -97,10 +97,10 @@ namespace eval snm_bench {
     variable column  bcam_column
     variable swept   xr0
     variable hold_ports {s_q s_qb s_qg s_qbg vgnd0}
-    # Each floating ramp lasts 10 ms in 450 steps. At 125 C, where the footer sets vgnd0, a ramp of
-    # 0.1 to 1 s moved the floating figure by under 2 mV; ramps of 1 s and more jumped across the
-    # trip in one step and left other cells flipped at 27 C. Below 125 C vgnd0 settles in ms to s,
-    # so there the floating reading is the response to a 10 ms disturbance.
+    # Each ramp lasts 10 ms in 450 steps. At 125 C, where the footer sets vgnd0, a floating ramp of
+    # 0.1 to 1 s moved the figure by under 2 mV. Below 125 C vgnd0 settles in ms to s, so there the
+    # floating reading is the response to a 10 ms disturbance, and at -40 C the cell's own nodes
+    # lag too (held reading 289.7 mV against 275.2 mV from a DC sweep at sf_m40).
     variable hold_ramp   10e-3
     variable hold_points 450
 }

@@ -309,10 +309,9 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - A DC sweep of the floating hold butterfly fell at 8 to 49 of 451 points onto a solution with
        every other cell at q = qb and vgnd near 0.5 V.
      - high
-     - The floating response comes from a quasi-static transient from the standby operating point
-       (the held one from a DC sweep, where vgnd0 cannot move), and the run fails when any other
-       cell's abs(q - qb) is below 90% of vdd - vgnd0 at any point; both readings are printed and
-       the least is judged.
+     - The floating and the held responses come from a quasi-static transient from the standby
+       operating point, and the run fails when any other cell's abs(q - qb) is below 90% of
+       vdd - vgnd0 at any point; both readings are printed and the least is judged.
      - Tests hold-check-clean, hold-check-collapsed (one neighbour at q = qb), hold-check-under
        and hold-check-over (89.5% and 90.5% of the swing), hold-check-flipped, hold-check-until,
        hold-check-garbled; signoff run (hold_snm and hold_snm_mc on the extracted column).
@@ -361,9 +360,10 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        Monte Carlo samples at fs_125 and 2 of 30 at ff_125 on the schematic column); a 20 ns
        step limit on one such sample showed no flip, so the loss was numerical, not the circuit's.
      - high
-     - The ramp has a breakpoint at each of its 450 steps, the time step is held to a tenth of a
-       step, and the integration is first-order gear (backward Euler); second-order gear still
-       flipped 4 other samples at ff_125 in a 60 ns step.
+     - The ramp has a breakpoint at each of its 450 steps, the time step is held to a thirtieth
+       of a step, and the integration is first-order gear (backward Euler). With a tenth,
+       second-order gear still flipped 4 other samples at ff_125 in a 60 ns step, and first order
+       one of them, which a thirtieth did not flip.
      - The Monte Carlo of hold_snm_mc at ff_125, fs_125 and tt_27 (``signoff sim ... hold_snm
        --schematic``, every sample judged); signoff run on the extracted column.
    * - R39
@@ -372,9 +372,10 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        longer fell into the jumps of R38. At 125 C, where the footer sets vgnd0, 10 ms against 1 s
        moved it by under 2 mV (fs_125 184.8 and 185.3 mV).
      - medium
-     - The floating reading is defined as the response to a 10 ms ramp; the held reading is a DC
-       sweep and static at every corner, and the row judges the least of both. At 27 C and below
-       the held reading is the lower one except at fs_27 and sf_m40, where both stay above 190 mV.
+     - The floating reading is defined as the response to a 10 ms ramp, and so is the held one
+       (R44). At -40 C the held ramp reads above the static DC butterfly (sf_m40 289.7 against
+       275.2 mV, 60 um lvt footer), while the floating one stays within 1% of it (277.4 mV), and
+       the row judges the least of both.
      - The ramp runs of this finding, made with ``bench/snm.tcl`` outside CI; signoff run prints
        both readings of hold_snm at every corner.
    * - R40
@@ -412,18 +413,16 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        dict's cells per footer, which covers the case.
      - Test trends-short-snm-per (``drovel:miss:trends-short-snm-per``); ``make trends``.
    * - R44
-     - The hold bench's held reading (a DC sweep with vgnd0 held at its standby value) put a
-       neighbour at exactly the metastable point at -40 C for every narrow footer that the
-       footer stage confirmed (nfet_01v8_lvt 5 to 10 um at ss_m40 and fs_m40, vgnd0 settled at
-       166 to 169 mV; nfet_01v8 15 to 25 um at tt_m40, ss_m40 and fs_m40), while a 60 um lvt
-       footer read 317 and 337 mV there. A swing of 0.000 under a held vgnd0 looks like the
-       solver's metastable solution, not the circuit's.
+     - The hold bench's held reading, at first a DC sweep with vgnd0 held at its standby value, put
+       a neighbour at exactly the metastable point at -40 C for every narrow footer that the
+       footer stage confirmed (nfet_01v8_lvt 5 to 10 um at ss_m40 and fs_m40, vgnd0 166 to 169 mV;
+       nfet_01v8 15 to 25 um at tt_m40, ss_m40 and fs_m40), with the swept cell far from its trip
+       (at sw 0.376 V, with 2 mV and 0.5 mV steps alike), so the footer stage found no footer.
      - high
-     - None yet: the footer stage is not merged (branch footer-stage) and the 60 um lvt
-       placeholder footer stays; the held reading needs the same treatment as the floating one,
-       or an operating point that starts from the floating run's first point.
-     - The footer stage's ``make size`` on branch footer-stage (runs under
-       ``build/drovel/size/runs/``); ``drovel:engine``, ``drovel:fault_footer_tenth``.
+     - The held reading runs as the same quasi-static transient as the floating one; the
+       footer lvt 0.5 um x 10 at ss_m40 then held every cell (held 303.6 mV, floating 292.2 mV).
+     - The footer stage's ``make size`` (its runs under ``build/drovel/size/runs/``); signoff run
+       on the extracted column.
 2. Studies
 ==========
 

@@ -67,15 +67,8 @@ namespace eval column_layout {
 
         # --- groups -------------------------------------------------------------------------------
         # The bitcell's vgnd track runs over its whole height, so abutted cells share one vgnd
-        # and the column holds exactly one footer group. A sizing written before the footer
-        # stage names no cells per footer; the Makefile then gives the dict's value.
-        if {[info exists ::sizing::cells_per_footer]} {
-            set per $::sizing::cells_per_footer
-        } elseif {[info exists ::env(CELLS_PER_FOOTER)]} {
-            set per $::env(CELLS_PER_FOOTER)
-        } else {
-            error "bcam_column layout: neither the sizing nor CELLS_PER_FOOTER gives cells per footer"
-        }
+        # and the column holds exactly one footer group.
+        set per $::sizing::cells_per_footer
         if {$per != $cells} {
             error "bcam_column layout: cells_per_footer $per not drawn (the abutted vgnd tracks\
                 make one group of $cells)"

@@ -27,9 +27,6 @@ proc spit {path text} {
 }
 
 # the committed sizing with the values of CHANGES (name value ...) in place of its own
-# The committed sizing names no cells per footer, so the column is drawn as the Makefile draws it.
-set ::env(CELLS_PER_FOOTER) 16
-
 proc sizing_with {changes} {
     set text [slurp [file join $::root design sizing.tcl]]
     foreach {name value} $changes {
@@ -269,8 +266,7 @@ test column-labels {every port and vgnd0 is labelled on metal in the column} -bo
 } -result [lrepeat 40 1]
 
 test column-groups {a column of more than one footer group is refused, by its value} -body {
-    set text "[slurp [file join $::root design sizing.tcl]]\nset ::sizing::cells_per_footer 8\n"
-    set dir [draw groups bcam_column $text \
+    set dir [draw groups bcam_column [sizing_with {cells_per_footer 8}] \
         [list $cell_mag $footer_mag]]
     list [regexp {bcam_column layout: cells_per_footer 8 not drawn} \
             [slurp [file join $dir magic.log]]] \

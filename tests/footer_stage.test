@@ -171,6 +171,25 @@ test footer-confirm-mc {one Monte Carlo sample just past the limit drops the can
         [dict get $r2 figures hold_snm_mc seed] [dict get $r2 figures hold_snm_mc value]
 } -result {1 1 tt_27 9 80.0}
 
+test footer-confirm-hard {a sample that sank one candidate runs first for the next, which it drops
+        at one Monte Carlo run; the one after passes it and runs the whole Monte Carlo} \
+        -setup reset -body {
+    lassign $order a b c
+    dict set leak_table $a [lowest $a]
+    dict set leak_table $b [expr {1.02 * [lowest $a]}]
+    dict set leak_table $c [expr {1.04 * [lowest $a]}]
+    dict set mc_table [list $a fs_125 15] 40.0
+    dict set mc_table [list $b fs_125 15] 50.0
+    set r [run_stage]
+    set mc {}
+    foreach t [list $b $c] {
+        lappend mc [llength [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $calls $t] \
+            hold_snm_mc]]
+    }
+    list [dict get $r pick] [string match "confirm: hold_snm_mc 50.0 mV at fs_125 seed 15 *" \
+        [dict get $r dropped $b]] $mc
+} -result [list [lindex $order 2] 1 {1 91}]
+
 test footer-worst {the pick's hold_snm figure is its least corner, with the values in either
         order} -setup reset -body {
     set a [lindex $order 0]
@@ -190,11 +209,15 @@ test footer-none {a stage in which no candidate keeps hold stops with an error n
     dict set hold_table [list [lindex $order 5] fs_125] 60.0
     run_stage
 } -returnCodes error -match glob \
-    -result "*none of the 24 footers walked keeps hold SNM*the best,\
+    -result "*none of the 72 footers walked keeps hold SNM*the best,\
         [lindex $order 5], kept 60.0 mV"
 
 test footer-none-confirmed {a stage whose confirmed candidates all fail stops with an error naming
-        the best figure and its corner, with the figures in either order} -setup reset -body {
+        the best figure and its corner, with the figures in either order} -setup {
+    reset
+    set sweep::footer_walk 24
+    set sweep::footer_batch 4
+} -body {
     foreach t [lrange $order 0 23] { dict set hold_table [list $t ss_m40] 64.0 }
     dict set hold_table [list nfet_01v8_lvt_w1.0_nf10 ss_m40] 65.0
     catch {run_stage} one
@@ -204,15 +227,25 @@ test footer-none-confirmed {a stage whose confirmed candidates all fail stops wi
     list [string match "*none of the footers confirmed*the best, nfet_01v8_lvt_w1.0_nf10, kept\
         65.0 mV at ss_m40" $one] [string match "*the best, nfet_01v8_w0.5_nf20, kept 65.0 mV at\
         ss_m40" $two]
+} -cleanup {
+    set sweep::footer_walk 72
+    set sweep::footer_batch 6
 } -result {1 1}
 
 test footer-bound {the walk stops at its bound, in batches, never past it; the pick's 15 corners
-        follow} -setup reset -body {
+        follow} -setup {
+    reset
+    set sweep::footer_walk 24
+    set sweep::footer_batch 4
+} -body {
     set r [run_stage]
     set extra [llength [lsearch -all -inline -not -exact [dict values [dict get $r extra]] ""]]
     list [llength [dict get $r walked]] [dict get $r stop] \
         [expr {[llength [lsearch -all -inline -index 1 $calls hold_snm]] - $extra}] \
         [expr {[dict get $r walked] eq [lrange $order 0 23]}]
+} -cleanup {
+    set sweep::footer_walk 72
+    set sweep::footer_batch 6
 } -result {24 {it reached that bound} 87 1}
 
 test footer-vgnd-corner {the walk runs each candidate also at its corner of highest hand vgnd, and
@@ -278,7 +311,7 @@ test footer-fault {footer_tenth takes footer_nf to a tenth; a count of fingers t
 
 # --- count ----------------------------------------------------------------------------------------
 
-test footer-count {--count bounds the footer stage: 24 candidates walked at five runs each and 6
+test footer-count {--count bounds the footer stage: 72 candidates walked at five runs each and 144
         confirmed at 12 corners and 90 samples each; --cell-only runs none} -body {
     set empty [file join $::root build tests footer_count_empty]
     file delete -force $empty
@@ -287,7 +320,7 @@ test footer-count {--count bounds the footer stage: 24 candidates walked at five
         --build $empty 2>@1} full]
     set code2 [catch {exec env DROVEL_JOBS=3 [info nameofexecutable] $drovel size $d --count \
         --cell-only --build $empty 2>@1} cell]
-    set bounded {^  footer +at most 732 +0 \(0\.0 core-minutes\) +at most 732 }
+    set bounded {^  footer +at most 15048 +0 \(0\.0 core-minutes\) +at most 15048 }
     list $code $code2 [regexp -line $bounded $full] [regexp -line {^  footer +at most 0 } $cell] \
         [file exists [file join $empty record.dict]]
 } -cleanup {

@@ -24,14 +24,11 @@ test make-prereqs {the netlist and the layout depend on their source and design/
     lsort -stride 2 $deps
 } -result [list build/gds/bcam_cell.gds {design/sizing.tcl layout/bcam_cell.tcl} build/netlist/bcam_cell.spice {design/sizing.tcl xschem/bcam_cell.sch xschem/bcam_cell.sym}]
 
-test make-cells-per-footer {the column's cells per footer in the Makefile equal the dict's} -body {
-    set text [exec make -p -n -C $::root build/xschem/bcam_column.sch 2>@1]
-    if {![regexp -line {^CELLS_PER_FOOTER := (\S+)$} $text -> made]} {
-        error "the Makefile sets no CELLS_PER_FOOTER"
-    }
+test make-cells-per-footer {the column's cells per footer in the sizing equal the dict's} -body {
     source [file join $::root drovel lib spec.tcl]
     set spec [spec::read [file join $::root spec bcam16.dict]]
-    expr {$made == [dict get $spec cells_per_footer]}
+    load_sizing
+    expr {$::sizing::cells_per_footer == [dict get $spec cells_per_footer]}
 } -result 1
 
 cleanupTests

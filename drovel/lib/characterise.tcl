@@ -325,14 +325,18 @@ proc characterise::footer {spec result} {
         [dict get $spec rows hold_snm_mc samples] Monte Carlo samples (seeds 1 to\
         [dict get $spec rows hold_snm_mc samples], the kit's `_mm` sections) at each of\
         [join [spec::row_corners $spec hold_snm_mc] {, }], the corner of least nominal figure\
-        first. The first that passed was picked. The table gives the least figure of each\
-        confirmed candidate." ""
+        first, each after the samples that had dropped an earlier candidate. The first that\
+        passed was picked. The table gives the least figure of each confirmed candidate." ""
     lappend out "| Footer | ngspice (pA) | Gate area (um2) | Hold SNM, worst corner (mV) |\
         Monte Carlo, least sample (mV) | Outcome |" "|---|---|---|---|---|---|"
     dict for {t c} [dict get $stage confirmed] {
-        set pairs {}
-        dict for {corner f} [dict get $c corners] { lappend pairs $corner $f }
-        lassign [sweep::hold_least $pairs] wc wf
+        set worst "not run"
+        if {[dict exists $c corners]} {
+            set pairs {}
+            dict for {corner f} [dict get $c corners] { lappend pairs $corner $f }
+            lassign [sweep::hold_least $pairs] wc wf
+            set worst "[value $wf] at $wc"
+        }
         set mc "not run"
         if {[dict exists $c mc]} {
             set pairs {}
@@ -343,9 +347,9 @@ proc characterise::footer {spec result} {
             set mc "[value $mf] at $mw"
         }
         set outcome [expr {$t eq $pick ? "picked" : "dropped, [dict get $dropped $t]"}]
-        lappend out [format "| %s | %.4g | %.3f | %s at %s | %s | %s |" $t \
+        lappend out [format "| %s | %.4g | %.3f | %s | %s | %s |" $t \
             [expr {[dict get $stage leaks $t column] * 1e12}] \
-            [sweep::footer_area [dict get $stage prepared $t footer]] [value $wf] $wc $mc $outcome]
+            [sweep::footer_area [dict get $stage prepared $t footer]] $worst $mc $outcome]
     }
 
     # the pick at every corner

@@ -26,9 +26,9 @@ namespace eval sweep {
     # candidates walked at most and a batch of the walk, candidates confirmed at most
     variable footer_corners {tt_125 ff_125 fs_125}
     variable footer_leak    tt_125
-    variable footer_walk    24
-    variable footer_batch   4
-    variable footer_confirm 6
+    variable footer_walk    72
+    variable footer_batch   6
+    variable footer_confirm 144
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable state
 }
@@ -907,7 +907,26 @@ proc sweep::footer_stage {spec result base workers {measure sweep::measure}} {
     # every corner, then the Monte Carlo, in the measured order
     set pick {}
     set confirmed [dict create]
+    set hard {}
     foreach t [lrange $kept 0 [expr {$footer_confirm - 1}]] {
+        # The samples that sank an earlier candidate run first, so a footer that fails where
+        # the last one failed costs one run a sample rather than its corners and Monte Carlo.
+        set why {}
+        set requests [lmap h $hard { list $t hold_snm_mc {*}$h }]
+        if {[llength $requests]} {
+            set m [{*}$measure footer $spec $prepared $requests $base $workers]
+            foreach h $hard {
+                set f [dict get $m [list $t hold_snm_mc {*}$h]]
+                dict set confirmed $t mc [lindex $h 0] [lindex $h 1] $f
+                if {![hold_passes $spec $f]} {
+                    lappend why "hold_snm_mc [hold_text $f] at [lindex $h 0] seed [lindex $h 1]"
+                }
+            }
+        }
+        if {[llength $why]} {
+            dict set dropped $t "confirm: [join $why {, }] not 10% inside"
+            continue
+        }
         set requests [lmap c $corners { list $t hold_snm $c }]
         set m [{*}$measure footer $spec $prepared $requests $base $workers]
         set values [dict create]
@@ -939,6 +958,7 @@ proc sweep::footer_stage {spec result base workers {measure sweep::measure}} {
             lassign [hold_least $pairs] s f
             if {![hold_passes $spec $f]} {
                 lappend why "hold_snm_mc [hold_text $f] at $c seed $s"
+                if {[list $c $s] ni $hard} { lappend hard [list $c $s] }
                 break
             }
         }
@@ -953,7 +973,9 @@ proc sweep::footer_stage {spec result base workers {measure sweep::measure}} {
         set best {}
         dict for {t c} $confirmed {
             set all {}
-            dict for {corner f} [dict get $c corners] { lappend all $corner $f }
+            if {[dict exists $c corners]} {
+                dict for {corner f} [dict get $c corners] { lappend all $corner $f }
+            }
             if {[dict exists $c mc]} {
                 dict for {corner seeds} [dict get $c mc] {
                     dict for {s f} $seeds { lappend all "$corner seed $s" $f }

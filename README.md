@@ -21,8 +21,9 @@ The other targets build parts of the same flow.
 | `make netlists` | xschem writes `build/netlist/*.spice`, sizes from `design/sizing.tcl` |
 | `make layout` | Magic writes `build/mag/*.mag` and `build/gds/*.gds`, drawn from `design/sizing.tcl`: the bitcell, then the sleep footer (as wide as the bitcell, rows of fingers), then the 16-cell column (footer xf0 at the foot, cells xr0 to xr15, odd rows mirrored) |
 | `bash .ci/run` | CI: install, netlists, layouts, tests, `drovel verify` and sign-off, then the minutes of each stage and the open items |
-| `make size` | `drovel size spec/bcam16.dict`, then `make plots`: sweeps and picks the cell's sizes and writes `design/sizing.tcl`, `doc/characterisation.md`, the fault patches and the plots (outside CI; a stopped sizing resumes from `build/drovel/record.dict`, and each stage prints its runs done on stderr) |
+| `make size` | `drovel size spec/bcam16.dict`, then `make plots`: sweeps and picks the cell's sizes, then the footer, and writes `design/sizing.tcl`, `doc/characterisation.md`, the fault patches and the plots (outside CI; a stopped sizing resumes from `build/drovel/record.dict`, and each stage prints its runs done on stderr) |
 | `tclsh drovel/bin/drovel size spec/bcam16.dict --count` | the runs of each stage before any run: those in the record with their measured core-minutes, the new ones with their estimated core-minutes, the total and the wall minutes at the slots free now |
+| `tclsh drovel/bin/drovel size DICT --cell-only` | the cell stage alone, keeping the cell stage's footer (the engine tests' small dicts) |
 | `make plots` | `drovel plot design/sizing.tcl`: ngspice draws the read butterfly and the write trip of the sizing at their worst corners into `doc/plots/` (outside CI) |
 | `make trends` | `tclsh drovel/lib/trends.tcl full`: hold SNM against the footer's fingers and against cells per footer, and leakage per cell against cells per footer, at tt_125 and fs_125, each step checked against a stated resolution (about 3 minutes on 4 workers, outside CI; `make test` runs the short form at fs_125) |
 | `make verify` | `drovel verify design/sizing.tcl`: re-measures the figures in the sizing's header at their corners and checks the dict's digest |
@@ -79,7 +80,7 @@ the same files.
 |---|---|---|
 | `bench/write_margin.sp` | a plain deck: signoff or `drovel/lib/ngspice.tcl` adds the models, `.temp`, `bcam_cell` and `.param vdd` | `wm_mv` twice (the write through bl, then through blb), 0 for a cell that does not flip |
 | `bench/snm.tcl` | `tclsh bench/snm.tcl read SCHEMATIC [--seevinck]`, with `$SIGNOFF_NETLIST` (the cell netlist), `$SIGNOFF_HEADER` (models and corner), `$SIGNOFF_DIR` (run folder) and `$SIGNOFF_VDD`; the loop is opened by net, and the fingers moved must equal those of SCHEMATIC, the xschem netlist of the same cell | `snm_mv` for the lobe holding q = 0, then for q = 1; with `--seevinck`, `seevinck_mv` for each lobe from the closed loop |
-| `bench/snm.tcl` (hold) | `tclsh bench/snm.tcl hold SCHEMATIC [--seevinck]` on a `bcam_column` netlist, with `$SIGNOFF_VRET` in place of `$SIGNOFF_VDD`; cell xr0's loop is opened, the other 15 hold a checkerboard, wake is low; the floating reading is a 10 ms quasi-static ramp, the held one a DC sweep with vgnd0 at its standby value, and a run in which any other cell keeps less than 90% of vdd - vgnd0 fails | `snm_mv` four times (floating q = 0 and q = 1, then held), `floating_mv` and `held_mv` twice each, `vgnd_mv`; with `--seevinck`, `seevinck_floating_mv` and `seevinck_held_mv` twice each |
+| `bench/snm.tcl` (hold) | `tclsh bench/snm.tcl hold SCHEMATIC [--seevinck]` on a `bcam_column` netlist, with `$SIGNOFF_VRET` in place of `$SIGNOFF_VDD`; cell xr0's loop is opened, the other 15 hold a checkerboard, wake is low; each reading is a 10 ms quasi-static ramp, floating and with vgnd0 held at its standby value, and a run in which any other cell keeps less than 90% of vdd - vgnd0 fails | `snm_mv` four times (floating q = 0 and q = 1, then held), `floating_mv` and `held_mv` twice each, `vgnd_mv`; with `--seevinck`, `seevinck_floating_mv` and `seevinck_held_mv` twice each |
 | `bench/column_leakage.sp` | a plain deck on `bcam_column`: three copies at one operating point each (footer in use at vret, footer conducting at vret, idle at 1.8 V), data by `.nodeset` on every q and qb | `supply_na`, `bitline_na`, `ml_na` and `total_na` for each point in that order, then `vgnd_mv`; a cell that keeps less than 90% of its swing voids the run |
 | `bench/standby_cycle.sp` | a plain deck on `bcam_column`: idle, entry (vdd to vret, then wake low), 80 us of standby, wake-up (vdd to 1.8 V, then wake high) | `lost_bits` (sign changed or under 90% of vdd at the end), `vgnd_standby_mv` |
 
@@ -101,7 +102,7 @@ The block is built part by part. Every part that is not built yet has a row on `
 | `ml_sense`, `write_driver`, `sl_driver`, `bcam16x16` | not drawn yet |
 | Drovel's input dict and its reader | built (`spec/bcam16.dict`, `drovel/lib/spec.tcl`) |
 | Drovel's hand equations of leakage | built and fitted (`drovel/lib/leakage.tcl`, `doc/leakage.md`) |
-| Drovel's engine | the cell stage (`drovel size`), the record, `--count`, `drovel verify` and `drovel plot` are built; the footer stage is written on branch `footer-stage` and not merged, and the search stage is not built |
+| Drovel's engine | the cell and footer stages (`drovel size`), the record, `--count`, `drovel verify` and `drovel plot` are built; the search stage is not |
 | Drovel's trends | built (`make trends`); the trend in cells per footer fails on the floating reading and is a listed miss |
 | Drovel's views | not built yet |
 

@@ -144,7 +144,8 @@ current of 1e-14 A (test leakage-zero-area-junction).
 
 ## 5. Cost
 
-`drovel leak spec/bcam16.dict --bench` at commit e54dac8, on sizing 5d75070e13d2, timed 2000 hand
+`drovel leak spec/bcam16.dict --bench` at commit e54dac8, on the cell of sizing 4d078eab7da8 (its bcam_cell devices are those of that
+commit), timed 2000 hand
 estimates of one cell at tt_27 at 44.1 us each, and one ngspice operating point of the same cell
 (run `build/drovel/leak/bench_tt_27.18167.1`, most of it the loading of the kit's models) at 3.29
 s. The hand estimate is about 75,000 times cheaper, over the 1,000 times that the screen needs. Both
