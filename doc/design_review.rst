@@ -140,8 +140,9 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        footer 10% inside the limit at fs_125 leaves its 30-sample minimum unjudged.
      - high
      - hold_snm_mc runs at tt_27, ff_125 and fs_125, and the footer stage samples the same corners.
-     - The locked limits. The bench and the tenth-footer fault on hold_snm_mc:
-       ``bcam16:spec:hold_snm_mc``, ``drovel:fault_footer_tenth``.
+     - The locked limits; the footer stage confirms its pick with 30 samples at each of the three
+       corners (*bcam_cell characterisation*, section 5: least 66.8 mV at fs_125, seed 15, on the
+       schematic); signoff run (hold_snm_mc on the extracted column) and its fault footer_tenth.
    * - R13
      - Drovel's workers and signoff's -j together start about 14 array runs of 2 GB in 23 GB; the
        OOM killer ends one and a good point is recorded as dropped.
@@ -390,10 +391,12 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        cells, so the footer in use saved about 1% of the column's standby current at every corner
        (vgnd0 0.5 mV at tt_27, 17 mV at fs_125).
      - medium
-     - The footer stage of ``drovel size`` is to pick the least standby current at tt_125 that
-       keeps hold SNM 10% inside its limit at every corner and in the Monte Carlo; written, not
-       merged (R44). At tt_125 the footers walked differed by under 1% in standby current.
-     - Column leakage bench (``column``, footer on and off); the footer stage's table.
+     - The footer stage of ``drovel size`` picks the least standby current at tt_125 that keeps
+       hold SNM 10% inside its limit at every corner and in the Monte Carlo. The footers walked
+       differed by under 1.3% in standby current at tt_125, so ties fell to the smaller gate
+       area; the pick is nfet_01v8_lvt, 30 fingers of 0.5 um.
+     - Column leakage bench (``column``, footer on and off); *bcam_cell characterisation*,
+       section 5.
    * - R42
      - The second review's wake-first entry loss (6 to 7 of 16 bits with 15 to 20 um nfet_01v8
        footers at fs_125) did not reproduce on the committed cell: wake-first entry lost no bit at

@@ -41,7 +41,7 @@ test verify-clean {drovel verify passes on a copy of the tree after git clean -x
     lassign [verify_run $copy verify [file join $copy design sizing.tcl]] code out
     list $code [regexp {every figure within 10%} $out] [llength [regexp -all -inline agrees $out]] \
         [file exists [file join $copy build drovel verify bcam_cell.spice]]
-} -result {0 1 3 1}
+} -result {0 1 4 1}
 
 test verify-digest {a dict whose digest differs from the header's fails before any run} -body {
     set path [altered $copy {^(# dict \S+ sha256 )[0-9a-f]{4}} {\1ffff} sizing_digest.tcl]

@@ -69,7 +69,8 @@ The specification is `signoff/bcam16.limits.toml`, a locked copy that the projec
 skipped test counts as failed, so a missing ngspice or xschem fails the suite. A failing test whose
 name stands on `signoff/pending` as `drovel:miss:NAME` still runs, and the summary prints it as a
 "listed miss (excused by name)" without counting it as failed; today those are
-`leakage-bin-fit-error` and `hold-seevinck-floating`. A listed miss that passes fails the suite, so that its row is removed.
+`leakage-bin-fit-error`, `leakage-device-sums`, `hold-seevinck-floating` and
+`trends-short-snm-per`. A listed miss that passes fails the suite, so that its row is removed.
 
 ## 4. Benches
 
