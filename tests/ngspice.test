@@ -23,12 +23,34 @@ test ngspice-deck {the deck: kit section, .temp, seed, cells, {vdd} replaced, ti
     set d [ngspice::deck "* my title\nV1 a 0 {vdd}\n.tran 1n 2n\n.end\n" cells.spice \
                [ngspice::corner ff_125]]
     set lines [split [string trim $d] \n]
-    list [string match "*sky130.lib.spice ff" [lindex $lines 1]] \
-        [lindex $lines 2] [lindex $lines 3] [lindex $lines 4] \
+    set n [llength [ngspice::kit_section ff]]
+    list [expr {[lrange $lines 1 $n] eq [ngspice::kit_section ff]}] \
+        [lindex $lines $n+1] [lindex $lines $n+2] [lindex $lines $n+3] \
         [expr {"V1 a 0 1.8" in $lines}] [expr {"* my title" in $lines}] \
         [expr {".param vdd=1.8" in $lines}] [expr {".param vret=0.9" in $lines}] \
         [llength [lsearch -all $lines .end]] [lindex $lines end]
 } -result {1 {.temp 125} {.option seed=1} {.include "cells.spice"} 1 0 1 1 1 .end}
+
+test ngspice-section {a section of the kit's library: its cards with whole paths, the mismatch\
+        switch of the _mm section} -body {
+    set cards [ngspice::kit_section fs_mm]
+    set folder [file dirname [ngspice::kit_lib]]
+    list [expr {".include [file join $folder continuous parameters_fet_fs.spice]" in $cards}] \
+        [expr {".param MC_MM_SWITCH=1" in $cards}] [llength [lsearch -all $cards .lib*]] \
+        [expr {".param MC_MM_SWITCH=0" in [ngspice::kit_section fs]}]
+} -result {1 1 0 1}
+
+test ngspice-section-nested {a section that calls another is written out, quotes taken off} -body {
+    ngspice::kit_section outer [file join $::root tests cases kit_sections.lib.spice]
+} -result [list {.param a=1} ".include [file join $::root tests cases models_x.spice]" {.param b=2}]
+
+test ngspice-section-missing {a section the library lacks is an error} -body {
+    ngspice::kit_section nokit [file join $::root tests cases kit_sections.lib.spice]
+} -returnCodes error -match glob -result {ngspice: no section 'nokit' in *kit_sections.lib.spice}
+
+test ngspice-section-unended {a section without .endl is an error} -body {
+    ngspice::kit_section open [file join $::root tests cases kit_sections.lib.spice]
+} -returnCodes error -match glob -result {ngspice: section 'open' of *kit_sections.lib.spice has no .endl}
 
 test ngspice-values {every "name = number" line, in order, as a dict of lists} -body {
     ngspice::values "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nwm_mv = 7.123e+02\n\

@@ -198,7 +198,7 @@ proc fit::deck {flavour points corner} {
     set p [string match pfet* $flavour]
     set sign [expr {$p ? -1 : 1}]
     set lines [list "* fit of $flavour at [dict get $corner name]" \
-        ".lib [ngspice::kit_lib] [dict get $corner process]" \
+        {*}[ngspice::kit_section [dict get $corner process]] \
         ".temp [dict get $corner temp]" \
         ".option gmin=$gmin" \
         "Vg g 0 0" "Vb b 0 0"]

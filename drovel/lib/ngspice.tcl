@@ -108,10 +108,47 @@ proc ngspice::deck {bench_text cells_file corner} {
     return [join $out \n]\n
 }
 
-# kit lines {.lib .temp .option seed} and parameter lines {.param vdd, and the corner's own} of a
-# run at CORNER
+# cards of section NAME of the kit's model library, with whole paths and the sections it calls
+# written out
+# ngspice loads a section through .lib about ten times slower than the same section's cards
+# included directly (13.7 s against 1.6 s for the extracted column at fs_125), so the section is
+# written out, as signoff writes its header.
+proc ngspice::kit_section {name {lib ""}} {
+    variable sections
+    if {$lib eq ""} { set lib [kit_lib] }
+    if {[info exists sections($lib,$name)]} { return $sections($lib,$name) }
+    set folder [file dirname $lib]
+    set out {}
+    set inside 0
+    set found 0
+    foreach line [split [read_file $lib] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set key [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$key eq ".lib" && [llength $words] == 2 && [lindex $words 1] eq $name} {
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        if {$key eq ".endl"} { break }
+        set path [string trim [lindex $words 1] {"'}]
+        switch -- $key {
+            .lib     { lappend out {*}[kit_section [lindex $words 2] [file join $folder $path]] }
+            .include { lappend out ".include [file join $folder $path]" }
+            default  { if {[string match .* $key]} { lappend out [string trim $line] } }
+        }
+    }
+    if {!$found} { error "ngspice: no section '$name' in $lib" }
+    if {!$inside || $key ne ".endl"} { error "ngspice: section '$name' of $lib has no .endl" }
+    set sections($lib,$name) $out
+    return $out
+}
+
+# kit lines {section cards, .temp, .option seed} and parameter lines {.param vdd, and the
+# corner's own} of a run at CORNER
 proc ngspice::header {corner {seed 1}} {
-    set kit [list ".lib [kit_lib] [dict get $corner process]" ".temp [dict get $corner temp]" \
+    set kit [list {*}[kit_section [dict get $corner process]] ".temp [dict get $corner temp]" \
                  ".option seed=$seed"]
     set params [list ".param vdd=[dict get $corner vdd]"]
     if {[dict exists $corner params]} {
