@@ -244,13 +244,46 @@ proc snm_bench::stored {name} {
 
 # --- hold case: deck -------------------------------------------------------------------------------
 
-# pwl points of a ramp from 0 to V over T with a corner at each step
-# Each corner is a breakpoint, after which ngspice restarts from a short time step, and the step
-# is held to a thirtieth of a corner's spacing. With a plain ramp and steps of up to a whole
-# spacing (22 us), steps of 1 to 4 us jumped across the trip and landed on a solution with other
-# cells flipped (5 of 30 Monte Carlo samples at fs_125, 2 of 30 at ff_125). With a tenth,
-# second-order gear integration still flipped 4 other samples at ff_125 in a 60 ns step, first
-# order (backward Euler) one of them; a thirtieth with first order flipped none.
+# Each reading is a 10 ms ramp run in passes. A coarse pass finds the time at which the swept cell
+# trips, and a fine pass runs the ramp again with pwl corners packed about that trip: ngspice
+# restarts from a short time step after every corner, so the fine pass steps at most a twelfth of
+# a ramp step there and one ramp step elsewhere. Large steps across the trip land on solutions with
+# other cells flipped (extracted column at fs_125: 11 of 30 Monte Carlo samples with steps of up to
+# four ramp steps, 1 of 30 with one). A reading whose fine trip falls outside its window runs
+# again about that trip, and one that loses a neighbour runs again with backward Euler, at most
+# twice; what still misses its window takes the reference pass, which holds the step to a
+# thirtieth of a ramp step along the whole ramp with backward Euler.
+namespace eval snm_bench {
+    # time step limit of the coarse pass and of the fine pass outside the window, ramp steps
+    variable coarse_steps  4
+    variable fine_steps    1
+    # half-width of the window about the coarse trip, ramp steps, and pwl corners a ramp step in it
+    variable window_steps  5
+    variable window_corners 12
+    # ramp steps on each side of the fine trip that must lie inside the window
+    variable check_steps   2
+    # Integration order of the coarse and fine passes. Below 27 C the swept cell's output lags the
+    # ramp, and backward Euler at one ramp step read a floating lobe 1.9 mV over the reference (tt_27,
+    # sample 20) and 1.2 mV under it (ss_m40). Second order lost a neighbour's data at the trip
+    # where the reference did not (3 of 30 samples at ff_125), which the backward Euler pass
+    # settles.
+    variable order         2
+    # fine passes of a reading at most, before the reference pass
+    variable passes        3
+}
+
+# readings of a case, each {name ka kb sa sb kh}
+proc snm_bench::readings {case} {
+    switch -- $case {
+        butterfly { return {{float_a 1 0 0 0 0} {float_b 0 1 0 0 0} {held_a 1 0 0 0 1}
+                            {held_b 0 1 0 0 1}} }
+        s0        { return {{float_s0 0 0 1 -1 0} {held_s0 0 0 1 -1 1}} }
+        s1        { return {{float_s1 0 0 -1 1 0} {held_s1 0 0 -1 1 1}} }
+        default   { error "hold deck case '$case'" }
+    }
+}
+
+# pwl points of a ramp from 0 to V over T with a corner at each of the ramp's steps
 proc snm_bench::corners {t v} {
     variable hold_points
     set out {}
@@ -261,13 +294,54 @@ proc snm_bench::corners {t v} {
     return [join $out]
 }
 
+# pwl points of a ramp from 0 to V over T with corners every SPACING from LO to HI
+proc snm_bench::window_corners {t v lo hi spacing} {
+    set out [list 0 0]
+    set n [expr {int(ceil(($hi - $lo) / $spacing - 1e-9))}]
+    for {set i 0} {$i <= $n} {incr i} {
+        set x [expr {min($hi, $lo + $i * $spacing)}]
+        if {$x <= 0 || $x >= $t} { continue }
+        lappend out [format %.9g $x] [format %.9g [expr {$v * $x / $t}]]
+    }
+    lappend out [format %.9g $t] [format %.9g $v]
+    return [join $out]
+}
+
+# {sw vn tmax} of a reading in PASS: reference, coarse, or fine or euler (the fine ramps with
+# backward Euler) with the reading's WINDOW {lo hi}, s
+proc snm_bench::plan {pass ramp vret window} {
+    variable hold_points
+    variable coarse_steps
+    variable fine_steps
+    variable window_corners
+    set step [expr {double($ramp) / $hold_points}]
+    set half [expr {$vret / 2.0}]
+    switch -- $pass {
+        reference { return [list [corners $ramp $vret] [corners $ramp $half] [expr {$step / 30.0}]] }
+        coarse    { return [list "0 0 $ramp $vret" "0 0 $ramp $half" [expr {$step * $coarse_steps}]] }
+        fine - euler {
+            lassign $window lo hi
+            set spacing [expr {$step / $window_corners}]
+            return [list [window_corners $ramp $vret $lo $hi $spacing] \
+                [window_corners $ramp $half $lo $hi $spacing] [expr {$step * $fine_steps}]]
+        }
+        default { error "hold deck pass '$pass'" }
+    }
+}
+
 # Hold deck of the opened column at VRET, footer off (wake = 0). One column serves both readings,
 # so a Monte Carlo sample keeps its mismatch: the gate nets are behavioural sources selected by ka
 # (s_qg = sw) and kb (s_qbg = sw), otherwise closed on q and qb plus the noise source vn times sa
 # and sb; kh holds vgnd0 at vs through 1 mS, and kh = 0 leaves it floating. CASE is butterfly (the
 # four ramps of sw) or s0 and s1 (Seevinck's closed loop losing q = 0 or q = 1 as vn ramps up).
-proc snm_bench::hold_deck {header kind ports neighbours vret ramp case} {
+# PASS sets the ramps; WINDOWS gives the fine pass's window of each reading by name; NAMES limits
+# the readings run; VS, when given, is the held vgnd0.
+proc snm_bench::hold_deck {header kind ports neighbours vret ramp case {pass reference}
+        {windows {}} {names {}} {vs ""}} {
     variable column
+    variable hold_points
+    variable order
+    set readings [readings $case]
     set conn {}
     foreach p $ports {
         if {[regexp {^wl\[} $p]} { lappend conn wl } elseif {[regexp {^ml\[} $p]} {
@@ -283,18 +357,14 @@ proc snm_bench::hold_deck {header kind ports neighbours vret ramp case} {
         lappend probes "v($q)" "v($qb)"
     }
     switch -- $case {
-        butterfly { set runs {float_a 1 0 0 0 0  float_b 0 1 0 0 0  held_a 1 0 0 0 1
-                              held_b  0 1 0 0 1} }
-        s0        { set runs {float_s0 0 0 1 -1 0  held_s0 0 0 1 -1 1}
-                    lappend nodes "v(s_q)=0 v(s_qb)=$vret" }
-        s1        { set runs {float_s1 0 0 -1 1 0  held_s1 0 0 -1 1 1}
-                    lappend nodes "v(s_q)=$vret v(s_qb)=0" }
-        default   { error "hold deck case '$case'" }
+        s0 { lappend nodes "v(s_q)=0 v(s_qb)=$vret" }
+        s1 { lappend nodes "v(s_q)=$vret v(s_qb)=0" }
     }
+    lassign [plan $pass $ramp $vret [lindex [dict values $windows] 0]] sw0 vn0
     set deck [list "* hold SNM of $column, one cell's loop opened" \
         ".include \"$header\"" \
         ".include \"column_open.spice\"" \
-        ".option gmin=1e-15 reltol=1e-4 method=gear maxord=1" \
+        ".option gmin=1e-15 reltol=1e-4 method=gear maxord=[expr {$pass in {coarse fine} ? $order : 1}]" \
         "Vvdd  vdd  0 $vret" \
         "Vvss  vss  0 0" \
         "Vwake wake 0 0" \
@@ -304,8 +374,8 @@ proc snm_bench::hold_deck {header kind ports neighbours vret ramp case} {
         "Vslb  slb  0 0" \
         "Vwl   wl   0 0" \
         "Vml   ml   0 0" \
-        "Vsw   sw   0 pwl([corners $ramp $vret])" \
-        "Vvn   vn   0 pwl([corners $ramp [expr {$vret / 2.0}]])" \
+        "Vsw   sw   0 pwl($sw0)" \
+        "Vvn   vn   0 pwl($vn0)" \
         "Vka   ka   0 1" \
         "Vkb   kb   0 0" \
         "Vsa   sa   0 0" \
@@ -317,15 +387,25 @@ proc snm_bench::hold_deck {header kind ports neighbours vret ramp case} {
         "Bh    vgnd0 0 I = v(kh)*1m*(v(vgnd0) - v(vs))" \
         "xc [join $conn] $column" \
         ".nodeset [join $nodes]"]
-    variable hold_points
     set step [expr {double($ramp) / $hold_points}]
     set probe "v(sw) v(vn) v(s_q) v(s_qb) v(vgnd0) [join $probes]"
     lappend deck ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=10"
-    set first 1
-    foreach {name ka kb sa sb kh} $runs {
+    if {$vs ne ""} {
+        lappend deck "let vgnd_settled = $vs" "print vgnd_settled" "alter Vvs dc = vgnd_settled"
+    }
+    set first [expr {$vs eq ""}]
+    foreach reading $readings {
+        lassign $reading name ka kb sa sb kh
+        if {[llength $names] && $name ni $names} { continue }
+        set window [expr {[dict exists $windows $name] ? [dict get $windows $name] : {}}]
+        if {$pass in {fine euler} && $window eq ""} { error "hold deck: no window for $name" }
+        lassign [plan $pass $ramp $vret $window] sw vn tmax
         lappend deck "alter Vka dc = $ka" "alter Vkb dc = $kb" "alter Vsa dc = $sa" \
             "alter Vsb dc = $sb" "alter Vkh dc = $kh"
-        lappend deck "tran $step $ramp 0 [expr {$step / 30.0}]" "wrdata $name.txt $probe"
+        if {$pass in {fine euler}} {
+            lappend deck "alter @Vsw\[pwl\] = \[ $sw \]" "alter @Vvn\[pwl\] = \[ $vn \]"
+        }
+        lappend deck "tran $step $ramp 0 $tmax" "wrdata $name.txt $probe"
         # The held readings hold vgnd0 where the first floating ramp started, the standby
         # operating point with every cell holding its data.
         if {$first} {
@@ -401,13 +481,19 @@ proc snm_bench::flips {path} {
 
 # --- hold case: results ---------------------------------------------------------------------------
 
+# columns of a hold run's wrdata file after its scale: sw, vn, the swept pair, vgnd0 and every
+# neighbour's q and qb
+proc snm_bench::hold_want {neighbours} {
+    set want [list sw vn s_q s_qb vgnd0]
+    foreach n $neighbours { lappend want ${n}_q ${n}_qb }
+    return $want
+}
+
 # columns of a hold run's wrdata file, after a check of every neighbour at every point: each must
 # hold its stored sign with |q - qb| of at least 90% of vdd - vgnd0
 # up to time UNTIL
 proc snm_bench::hold_columns {path neighbours vret {until ""}} {
-    set want [list sw vn s_q s_qb vgnd0]
-    foreach n $neighbours { lappend want ${n}_q ${n}_qb }
-    set c [columns $path $want]
+    set c [columns $path [hold_want $neighbours]]
     set worst {}
     foreach n $neighbours {
         set sense [expr {[stored $n] ? 1 : -1}]
@@ -459,9 +545,7 @@ proc snm_bench::unique {points} {
 # noise source at which a closed-loop hold file loses state 0 (q low) or 1, V
 # The neighbours are judged up to the flip: the flip's own current surge lifts vgnd0 at once.
 proc snm_bench::hold_flip {path neighbours vret state} {
-    set want [list sw vn s_q s_qb vgnd0]
-    foreach n $neighbours { lappend want ${n}_q ${n}_qb }
-    set c [columns $path $want]
+    set c [columns $path [hold_want $neighbours]]
     set sense [expr {$state ? 1 : -1}]
     set last {}
     foreach t [dict get $c scale] vn [dict get $c vn] q [dict get $c s_q] qb [dict get $c s_qb] {
@@ -474,6 +558,186 @@ proc snm_bench::hold_flip {path neighbours vret state} {
         set last [list $t $vn $d]
     }
     error "[file tail $path]: the loop never lost state $state, or held none at the first point"
+}
+
+# --- hold case: the trip and its window ----------------------------------------------------------
+
+# index of the first point of columns C at which the swept pair's s_qb - s_q has left the sign of
+# the first point, or -1 when it never does
+proc snm_bench::trip_index {c} {
+    set first {}
+    set i 0
+    foreach q [dict get $c s_q] qb [dict get $c s_qb] {
+        set d [expr {$qb - $q}]
+        if {$first eq ""} {
+            if {$d == 0} { return -1 }
+            set first $d
+        } elseif {$first * $d <= 0} {
+            return $i
+        }
+        incr i
+    }
+    return -1
+}
+
+# time at which the swept pair crosses in columns C, between the points about the trip, s
+proc snm_bench::trip_time {c i} {
+    set t0 [lindex [dict get $c scale] $i-1]
+    set t1 [lindex [dict get $c scale] $i]
+    set d0 [expr {[lindex [dict get $c s_qb] $i-1] - [lindex [dict get $c s_q] $i-1]}]
+    set d1 [expr {[lindex [dict get $c s_qb] $i] - [lindex [dict get $c s_q] $i]}]
+    return [expr {$t0 + ($t1 - $t0) * $d0 / ($d0 - $d1)}]
+}
+
+# time of the first point of columns C at which a neighbour holds less than 90% of vdd - vgnd0,
+# or "" when none does
+proc snm_bench::first_loss {c neighbours vret} {
+    set first ""
+    foreach n $neighbours {
+        set sense [expr {[stored $n] ? 1 : -1}]
+        foreach t [dict get $c scale] q [dict get $c ${n}_q] qb [dict get $c ${n}_qb] \
+                g [dict get $c vgnd0] {
+            if {$first ne "" && $t >= $first} { break }
+            set swing [expr {$vret - $g}]
+            if {$swing <= 0 || $sense * ($q - $qb) < 0.9 * $swing} {
+                set first $t
+                break
+            }
+        }
+    }
+    return $first
+}
+
+# window {lo hi} about the trip of a run's columns C, s, or "" when the swept pair never crosses
+# A run with coarse steps can land on a solution with other cells flipped at the trip, after which
+# the swept pair crosses late, so the window is placed about the first neighbour lost when that
+# comes before the crossing.
+proc snm_bench::hold_window {c neighbours vret ramp} {
+    variable hold_points
+    variable window_steps
+    set i [trip_index $c]
+    if {$i < 1} { return "" }
+    set t [trip_time $c $i]
+    set lost [first_loss $c $neighbours $vret]
+    if {$lost ne "" && $lost < $t} { set t $lost }
+    set half [expr {$window_steps * double($ramp) / $hold_points}]
+    return [list [expr {max(0.0, $t - $half)}] [expr {min(double($ramp), $t + $half)}]]
+}
+
+# an error unless the fine run in columns C met its trip inside its window: every time step within
+# check_steps ramp steps of the swept pair's crossing, and of the first neighbour lost if any, no
+# longer than the window's corner spacing
+proc snm_bench::fine_check {name c neighbours vret ramp} {
+    variable hold_points
+    variable check_steps
+    variable window_corners
+    set step [expr {double($ramp) / $hold_points}]
+    set spacing [expr {$step / $window_corners}]
+    set i [trip_index $c]
+    if {$i < 1} { error "$name: the swept pair never crossed" }
+    set events [list "the trip" [trip_time $c $i]]
+    set lost [first_loss $c $neighbours $vret]
+    if {$lost ne ""} { lappend events "the first neighbour lost" $lost }
+    foreach {event at} $events {
+        set lo [expr {$at - $check_steps * $step}]
+        set hi [expr {$at + $check_steps * $step}]
+        set last {}
+        foreach t [dict get $c scale] {
+            if {$last ne "" && $t > $lo && $last < $hi && $t - $last > 1.001 * $spacing} {
+                error "$name: a time step of [format %.3g [expr {$t - $last}]] s at\
+                    t = [format %.6g $last] s, within $check_steps ramp steps of $event at\
+                    [format %.6g $at] s, is longer than the window's corner spacing\
+                    [format %.3g $spacing] s"
+            }
+            set last $t
+        }
+    }
+}
+
+# Readings of CASE run in DIR, which holds column_open.spice; returns the held vgnd0, V.
+# The coarse pass runs in DIR/coarse and the first fine pass in DIR. After each fine pass a reading
+# whose trip or first lost neighbour fails fine_check runs again with its window about them, and a
+# reading that lost a neighbour inside its window runs again with backward Euler, each in
+# DIR/passN (DIR/passN_euler), at most `passes` fine passes in all. A reading whose swept pair never
+# crossed, or that still fails fine_check, runs in the reference pass in DIR/reference. The file of
+# a later pass replaces the reading's file in DIR. With REFERENCE every reading takes the reference
+# pass in DIR.
+proc snm_bench::hold_run {dir header kind ports neighbours vret case reference} {
+    variable hold_ramp
+    variable passes
+    set run [list $header $kind $ports $neighbours $vret $hold_ramp $case]
+    if {$reference} { return [settled [ngspice::run $dir [hold_deck {*}$run reference]]] }
+    set vs [settled [ngspice::run [pass_dir $dir coarse] [hold_deck {*}$run coarse]]]
+
+    # readings by the fine pass they take next: name -> {pass window}
+    set todo [dict create]
+    set missed {}
+    foreach name [lmap r [readings $case] { lindex $r 0 }] {
+        set c [columns [file join $dir coarse $name.txt] [hold_want $neighbours]]
+        set window [hold_window $c $neighbours $vret $hold_ramp]
+        if {$window eq ""} { lappend missed $name } else { dict set todo $name [list fine $window] }
+    }
+
+    for {set n 1} {$n <= $passes && [dict size $todo]} {incr n} {
+        set next [dict create]
+        foreach pass {fine euler} {
+            set windows [dict create]
+            dict for {name plan} $todo {
+                if {[lindex $plan 0] eq $pass} { dict set windows $name [lindex $plan 1] }
+            }
+            if {![dict size $windows]} { continue }
+            set folder [expr {$n == 1 ? $dir : [pass_dir $dir pass$n[expr {
+                $pass eq "euler" ? "_euler" : ""}]]}]
+            ngspice::run $folder [hold_deck {*}$run $pass $windows [dict keys $windows] $vs]
+            dict for {name window} $windows {
+                set path [file join $folder $name.txt]
+                set c [columns $path [hold_want $neighbours]]
+                if {[catch {fine_check $name $c $neighbours $vret $hold_ramp} why]} {
+                    puts stderr "snm bench: pass $n: $why"
+                    set window [hold_window $c $neighbours $vret $hold_ramp]
+                    if {$window eq ""} { lappend missed $name } else {
+                        dict set next $name [list $pass $window]
+                    }
+                    continue
+                }
+                if {$pass eq "fine" && [first_loss $c $neighbours $vret] ne ""} {
+                    puts stderr "snm bench: pass $n: $name lost a neighbour's data, so it runs\
+                        again with backward Euler"
+                    dict set next $name [list euler $window]
+                    continue
+                }
+                if {$folder ne $dir} { file copy -force $path [file join $dir $name.txt] }
+            }
+        }
+        set todo $next
+    }
+    lappend missed {*}[dict keys $todo]
+
+    if {[llength $missed]} {
+        puts stderr "snm bench: the reference pass runs [join $missed {, }]"
+        set folder [pass_dir $dir reference]
+        ngspice::run $folder [hold_deck {*}$run reference {} $missed $vs]
+        foreach name $missed {
+            file copy -force [file join $folder $name.txt] [file join $dir $name.txt]
+        }
+    }
+    return $vs
+}
+
+# folder DIR/PASS holding a copy of DIR's opened column
+proc snm_bench::pass_dir {dir pass} {
+    set folder [file join $dir $pass]
+    file mkdir $folder
+    file copy -force [file join $dir column_open.spice] $folder
+    return $folder
+}
+
+# vgnd_settled of a hold run's log, V
+proc snm_bench::settled {log} {
+    if {![regexp -line {^vgnd_settled\s*=\s*(\S+)} $log -> vs] || ![string is double -strict $vs]} {
+        error "the run printed no vgnd_settled"
+    }
+    return $vs
 }
 
 # --- main -----------------------------------------------------------------------------------------
@@ -494,17 +758,15 @@ proc snm_bench::read_main {dir vdd netlist header schematic seevinck} {
     return $out
 }
 
-proc snm_bench::hold_main {dir vret netlist header schematic seevinck} {
+proc snm_bench::hold_main {dir vret netlist header schematic seevinck {reference 0}} {
     variable column
-    variable hold_ramp
     lassign [hold_opened $netlist $schematic] text kind
     set f [open [file join $dir column_open.spice] w]
     puts $f $text
     close $f
     set neighbours [neighbours $schematic]
     set ports [ports $text $column]
-    set log [ngspice::run $dir [hold_deck $header $kind $ports $neighbours $vret $hold_ramp \
-        butterfly]]
+    set vs [hold_run $dir $header $kind $ports $neighbours $vret butterfly $reference]
     set lobes {}
     foreach reading {float held} {
         dict set lobes $reading [hold_lobes [file join $dir ${reading}_a.txt] \
@@ -517,9 +779,6 @@ proc snm_bench::hold_main {dir vret netlist header schematic seevinck} {
     foreach reading {float held} name {floating_mv held_mv} {
         foreach lobe {q0 q1} { lappend out $name [dict get $lobes $reading $lobe] }
     }
-    if {![regexp -line {^vgnd_settled\s*=\s*(\S+)} $log -> vs]} {
-        error "the run printed no vgnd_settled"
-    }
     lappend out vgnd_mv $vs
     if {$seevinck} {
         # one run a stored state, each in a folder of its own under the bench's
@@ -527,8 +786,7 @@ proc snm_bench::hold_main {dir vret netlist header schematic seevinck} {
             set sub [file join $dir s$state]
             file mkdir $sub
             file copy -force [file join $dir column_open.spice] $sub
-            ngspice::run $sub [hold_deck $header $kind $ports $neighbours $vret $hold_ramp \
-                s$state]
+            hold_run $sub $header $kind $ports $neighbours $vret s$state $reference
         }
         foreach reading {float held} name {seevinck_floating_mv seevinck_held_mv} {
             foreach state {0 1} {
@@ -544,8 +802,11 @@ proc snm_bench::hold_main {dir vret netlist header schematic seevinck} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv mode schematic
     set seevinck [expr {"--seevinck" in $argv}]
-    if {$mode ni {read hold} || $schematic eq "" || [llength $argv] > 2 + $seevinck} {
-        snm_bench::fail "usage: tclsh bench/snm.tcl read|hold SCHEMATIC \[--seevinck\]"
+    set reference [expr {"--reference" in $argv}]
+    if {$mode ni {read hold} || $schematic eq "" || [string match -* $schematic]
+            || [llength $argv] > 2 + $seevinck + $reference || ($reference && $mode ne "hold")} {
+        snm_bench::fail "usage: tclsh bench/snm.tcl read|hold SCHEMATIC \[--seevinck\]\
+            \[--reference (hold)\]"
     }
     set dir [snm_bench::env SIGNOFF_DIR]
     set netlist [snm_bench::env SIGNOFF_NETLIST]
@@ -554,8 +815,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {![string is double -strict $supply] || $supply <= 0} {
         snm_bench::fail "supply '$supply' (SIGNOFF_VDD or SIGNOFF_VRET)"
     }
+    set options [list $seevinck]
+    if {$mode eq "hold"} { lappend options $reference }
     if {[catch {
-        snm_bench::${mode}_main $dir $supply $netlist $header $schematic $seevinck
+        snm_bench::${mode}_main $dir $supply $netlist $header $schematic {*}$options
     } figures]} {
         snm_bench::fail $figures
     }

@@ -179,8 +179,7 @@ test snm-seevinck {the read bench's butterfly and Seevinck's closed loop agree w
     file delete -force $dir
     file mkdir $dir
     set f [open [file join $dir header.spice] w]
-    puts $f "* tt_27\n.lib [ngspice::kit_lib] tt\n.option seed=1\n.temp 27\n.param vdd=1.8"
-    puts $f ".param vret=0.9"
+    puts -nonewline $f [ngspice::header_text [ngspice::corner tt_27]]
     close $f
 } -body {
     set nl [file join $::root build netlist bcam_cell.spice]
@@ -295,6 +294,138 @@ test hold-unique-falling {the same, a curve falling in x - y} -body {
     snm_bench::unique {0.9 0  0.9 0.1  0.5 0.2  0.1 0.3  0.3 0.35  0.12 0.5}
 } -result {0.9 0 0.9 0.1 0.5 0.2 0.1 0.3 0.12 0.5}
 
+# --- the hold case: the trip and its window -------------------------------------------------------
+
+# columns of a synthetic 10 ms hold run at TIMES: the swept pair crosses at 5 ms (s_q rising over
+# the whole ramp), xr1 (q = 1) and xr2 (q = 0) hold their data, each until its time in LOSSES
+proc synthetic_run {times {losses {}}} {
+    set c [dict create]
+    foreach t $times {
+        set q [expr {0.9 * $t / 0.01}]
+        foreach name {scale sw vn s_q s_qb vgnd0} v [list $t $q 0.0 $q [expr {0.9 - $q}] 0.0] {
+            dict lappend c $name $v
+        }
+        foreach n {xr1 xr2} one {1 0} {
+            if {[dict exists $losses $n] && $t >= [dict get $losses $n] - 1e-12} {
+                set one [expr {!$one}]
+            }
+            dict lappend c ${n}_q [expr {$one ? 0.9 : 0.0}]
+            dict lappend c ${n}_qb [expr {$one ? 0.0 : 0.9}]
+        }
+    }
+    return $c
+}
+
+# times from 0 to 10 ms in steps of STEP, with steps of FINE between LO and HI
+proc run_times {step {fine ""} {lo 0} {hi 0}} {
+    set out {}
+    set t 0.0
+    while {$t < 0.01 - 1e-12} {
+        lappend out $t
+        set dt [expr {$fine ne "" && $t >= $lo - 1e-12 && $t < $hi - 1e-12 ? $fine : $step}]
+        set t [expr {min(0.01, $t + $dt)}]
+    }
+    lappend out 0.01
+    return $out
+}
+
+set ramp_step [expr {0.01 / 450}]
+set corner_spacing [expr {$ramp_step / 12}]
+
+test hold-trip-time {the swept pair's crossing is found between two points, by interpolation} \
+        -body {
+    set c [synthetic_run [run_times 3e-4]]
+    format %.9f [snm_bench::trip_time $c [snm_bench::trip_index $c]]
+} -result 0.005000000
+
+test hold-trip-none {a run whose swept pair never crosses has no trip and no window} -body {
+    set c [synthetic_run [run_times 3e-4]]
+    dict set c s_qb [lmap q [dict get $c s_q] { expr {$q + 0.1} }]
+    list [snm_bench::trip_index $c] [snm_bench::hold_window $c {xr1 xr2} 0.9 0.01]
+} -result {-1 {}}
+
+test hold-first-loss-orders {the earlier of two lost neighbours, in both orders} -body {
+    set times [run_times 1e-4]
+    set out {}
+    foreach losses {{xr1 3e-3 xr2 4e-3} {xr1 4e-3 xr2 3e-3}} {
+        lappend out [format %.6f [snm_bench::first_loss [synthetic_run $times $losses] {xr1 xr2} \
+            0.9]]
+    }
+    lappend out [snm_bench::first_loss [synthetic_run $times] {xr1 xr2} 0.9]
+} -result {0.003000 0.003000 {}}
+
+test hold-window-trip {the window lies five ramp steps about the crossing} -body {
+    lassign [snm_bench::hold_window [synthetic_run [run_times 1e-4]] {xr1 xr2} 0.9 0.01] lo hi
+    list [format %.4f [expr {(0.005 - $lo) / $ramp_step}]] \
+        [format %.4f [expr {($hi - 0.005) / $ramp_step}]]
+} -result {5.0000 5.0000}
+
+test hold-window-loss {a neighbour lost before the crossing places the window about the loss} \
+        -body {
+    lassign [snm_bench::hold_window [synthetic_run [run_times 1e-4] {xr2 3e-3}] {xr1 xr2} 0.9 \
+        0.01] lo hi
+    format %.6f [expr {($lo + $hi) / 2}]
+} -result 0.003000
+
+test hold-window-corners {pwl corners every spacing inside the window, the ramp's ends kept} -body {
+    snm_bench::window_corners 0.01 0.9 0.004 0.005 0.00025
+} -result {0 0 0.004 0.36 0.00425 0.3825 0.0045 0.405 0.00475 0.4275 0.005 0.45 0.01 0.9}
+
+test hold-fine-clean {fine steps within two ramp steps of the trip pass} -body {
+    set times [run_times $ramp_step [expr {$corner_spacing / 2}] 0.0049 0.0051]
+    snm_bench::fine_check float_a [synthetic_run $times] {xr1 xr2} 0.9 0.01
+} -result {}
+
+test hold-fine-large-step {one ramp step across the trip fails} -body {
+    set times [run_times $ramp_step]
+    snm_bench::fine_check float_a [synthetic_run $times] {xr1 xr2} 0.9 0.01
+} -returnCodes error -match glob \
+    -result {float_a: a time step of 2.22e-05 s at t = * within 2 ramp steps of the trip at 0.005 s*}
+
+test hold-fine-just-past {a step of 1.01 corner spacings near the trip fails, 0.99 passes} -body {
+    set out {}
+    foreach k {1.01 0.99} {
+        set times [run_times $ramp_step [expr {$k * $corner_spacing}] 0.0049 0.0051]
+        lappend out [catch {snm_bench::fine_check float_a [synthetic_run $times] {xr1 xr2} 0.9 \
+            0.01}]
+    }
+    set out
+} -result {1 0}
+
+test hold-fine-far-step {a large step three ramp steps from the trip passes} -body {
+    set times [run_times [expr {$corner_spacing / 2}]]
+    set far [expr {0.005 - 3 * $ramp_step}]
+    set times [lmap t $times { if {$t > $far - $ramp_step && $t < $far} continue; set t }]
+    snm_bench::fine_check float_a [synthetic_run $times] {xr1 xr2} 0.9 0.01
+} -result {}
+
+test hold-fine-loss-step {a neighbour lost in a large step, away from the trip, fails} -body {
+    set times [run_times $ramp_step [expr {$corner_spacing / 2}] 0.0049 0.0051]
+    snm_bench::fine_check float_a [synthetic_run $times {xr1 2e-3}] {xr1 xr2} 0.9 0.01
+} -returnCodes error -match glob -result {*within 2 ramp steps of the first neighbour lost at 0.002*}
+
+test hold-deck-passes {the coarse and fine passes take second order, the euler pass the fine\
+        ramps with backward Euler, the reference pass backward Euler, a thirtieth of a step and no\
+        alter} -body {
+    set windows {float_a {0.004 0.005} float_b {0.004 0.005} held_a {0.003 0.004}
+        held_b {0.003 0.004}}
+    set out {}
+    foreach pass {coarse fine euler reference} {
+        set d [snm_bench::hold_deck h flat {bl vdd} {xr1} 0.9 0.01 butterfly $pass $windows]
+        lappend out [regexp -line {maxord=(\d)} $d -> m] $m \
+            [llength [regexp -all -inline {alter @Vsw\[pwl\]} $d]] \
+            [lindex [regexp -line -inline {^tran .*} $d] 0]
+    }
+    set out
+} -result [list 1 2 0 "tran 2.2222222222222223e-5 0.01 0 8.888888888888889e-5" \
+    1 2 4 "tran 2.2222222222222223e-5 0.01 0 2.2222222222222223e-5" \
+    1 1 4 "tran 2.2222222222222223e-5 0.01 0 2.2222222222222223e-5" \
+    1 1 0 "tran 2.2222222222222223e-5 0.01 0 7.407407407407407e-7"]
+
+test hold-deck-no-window {the fine pass refuses a reading without a window} -body {
+    snm_bench::hold_deck h flat {bl vdd} {xr1} 0.9 0.01 butterfly fine {float_a {0.004 0.005}}
+} -returnCodes error -result {hold deck: no window for float_b}
+
 # --- the hold case against the second method at fs_125 --------------------------------------------
 
 # One schematic run at fs_125 with both methods, shared by the two tests below.
@@ -305,8 +436,7 @@ proc hold_fs125 {} {
     file delete -force $dir
     file mkdir $dir
     set f [open [file join $dir header.spice] w]
-    puts $f "* fs_125\n.lib [ngspice::kit_lib] fs\n.option seed=1\n.temp 125\n.param vdd=1.8"
-    puts $f ".param vret=0.9"
+    puts -nonewline $f [ngspice::header_text [ngspice::corner fs_125]]
     close $f
     set nl [column_schematic]
     set out [exec env SIGNOFF_DIR=$dir SIGNOFF_VRET=0.9 SIGNOFF_HEADER=$dir/header.spice \

@@ -24,6 +24,7 @@ proc characterise::document {spec dict_path source result digest} {
     lappend out {*}[stage $spec $result]
     lappend out {*}[footer $spec $result]
     lappend out {*}[split_section $spec $result]
+    lappend out {*}[reference_section $result]
     lappend out {*}[runs $result]
     return [join $out \n]\n
 }
@@ -445,11 +446,53 @@ proc characterise::split_section {spec result} {
     return $out
 }
 
-# --- 7. runs --------------------------------------------------------------------------------------
+# --- 7. the hold bench against its reference -----------------------------------------------------
+
+# largest difference of the hold bench's printed lobes from its reference pass, mV, in the rows
+# of RESULT's hold_reference
+proc characterise::reference_spread {against} {
+    set most 0.0
+    foreach row $against {
+        lassign $row - - new - old
+        foreach a $new b $old { set most [expr {max($most, abs($a - $b))}] }
+    }
+    return $most
+}
+
+proc characterise::reference_section {result} {
+    if {![dict exists $result hold_reference] || ![llength [dict get $result hold_reference]]} {
+        return {}
+    }
+    set against [dict get $result hold_reference]
+    set out [list "" "## 7. The hold bench against its reference" ""]
+    lappend out "`bench/snm.tcl hold` runs each 10 ms ramp in passes: a coarse pass finds the\
+        trip, and a fine pass packs its time steps into a window about the trip, with\
+        second-order integration. Its reference pass (`--reference`) holds every step\
+        to a thirtieth of a ramp step along the whole ramp with backward Euler. Both ran on the\
+        pick's column at every corner and at the least Monte Carlo sample of each corner of\
+        hold_snm_mc. The table gives the four printed lobes of each (floating q = 0 and q = 1,\
+        then held), in mV, and the largest difference." ""
+    lappend out "| Corner | Seed | Bench: floating | Bench: held | Reference: floating |\
+        Reference: held | Largest difference (mV) | Runs |" "|---|---|---|---|---|---|---|---|"
+    foreach row $against {
+        lassign $row c s new new_dir old old_dir
+        set most 0.0
+        foreach a $new b $old { set most [expr {max($most, abs($a - $b))}] }
+        lappend out [format "| %s | %s | %.2f, %.2f | %.2f, %.2f | %.2f, %.2f | %.2f, %.2f |\
+            %.2f | %s, %s |" $c [expr {$s eq "" ? "-" : $s}] {*}[lrange $new 0 1] \
+            {*}[lrange $new 2 3] {*}[lrange $old 0 1] {*}[lrange $old 2 3] $most \
+            [file tail $new_dir] [file tail $old_dir]]
+    }
+    lappend out "" [format "The bench's lobes lie within %.2f mV of the reference's." \
+        [reference_spread $against]]
+    return $out
+}
+
+# --- 8. runs --------------------------------------------------------------------------------------
 
 proc characterise::runs {result} {
     set tally [dict get $result tally]
-    set out [list "" "## 7. Runs" ""]
+    set out [list "" "## 8. Runs" ""]
     lappend out "The runs of each stage are given below. A run asked for again by a later stage\
         (the reference point's runs, the pick's leakage at $sweep::leak_corner and at\
         $sweep::footer_leak, the footer candidates' hold SNM at the hot corners) is counted once,\

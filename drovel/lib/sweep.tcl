@@ -16,7 +16,9 @@ namespace eval sweep {
     variable leak_corner tt_27
     # core-seconds of one run, for --count until the record holds measured ones
     variable seconds  {read_snm 9.0 write_margin 7.0 leak 12.0 hold_snm 18.0 hold_snm_mc 18.0
-                       column_leak 20.0}
+                       column_leak 20.0 hold_snm_reference 60.0 hold_snm_mc_reference 60.0}
+    # the hold benches, on the column: the rows' own and the reference pass of each
+    variable hold_benches {hold_snm hold_snm_mc hold_snm_reference hold_snm_mc_reference}
     # bench name -> row, figure printed, values printed a run
     variable benches  {
         read_snm     {row read_snm     figure snm_mv count 2}
@@ -103,7 +105,7 @@ proc sweep::hand {spec sizes} {
 proc sweep::bench_text {spec bench data} {
     variable root
     switch -- $bench {
-        read_snm - hold_snm - hold_snm_mc {
+        read_snm - hold_snm - hold_snm_mc - hold_snm_reference - hold_snm_mc_reference {
             return [ngspice::read_file [file join $root bench snm.tcl]]
         }
         write_margin { return [ngspice::read_file [file join $root bench write_margin.sp]] }
@@ -120,8 +122,9 @@ proc sweep::bench_text {spec bench data} {
 # run, else the cell's
 proc sweep::digest {spec bench data corner_name {run_seed ""}} {
     variable seed
+    variable hold_benches
     if {$run_seed eq ""} { set run_seed $seed }
-    set column [expr {$bench in {hold_snm hold_snm_mc column_leak}}]
+    set column [expr {$bench in [list {*}$hold_benches column_leak]}]
     set text [dict get $data [expr {$column ? "column_text" : "text"}]]
     return [record::run_digest $bench [bench_text $spec $bench $data] $text $corner_name $run_seed]
 }
@@ -141,12 +144,13 @@ proc sweep::job {spec bench data corner_name base {run_seed ""}} {
     set netlist [dict get $data netlist]
     set tag [data_name $data]
     switch -- $bench {
-        hold_snm - hold_snm_mc {
+        hold_snm - hold_snm_mc - hold_snm_reference - hold_snm_mc_reference {
             set script [file join $root bench snm.tcl]
             set column [dict get $data column]
             set name ${bench}_${tag}_$corner_name
             set mc_seed ""
-            if {$bench eq "hold_snm_mc"} {
+            set options [expr {[string match *_reference $bench] ? "--reference" : ""}]
+            if {$bench in {hold_snm_mc hold_snm_mc_reference}} {
                 dict set corner process [dict get $corner process]_mm
                 append name _s$run_seed
                 set mc_seed $run_seed
@@ -164,7 +168,7 @@ proc sweep::job {spec bench data corner_name base {run_seed ""}} {
             # rather than a broken run, so its exit status is printed and judged by the figures.
             set wrapper {"$@"; echo "hold_exit = $?"}
             set job [dict create dir $dir env $env command [list sh -c $wrapper sh \
-                [info nameofexecutable] $script hold $column]]
+                [info nameofexecutable] $script hold $column {*}$options]]
         }
         read_snm {
             set script [file join $root bench snm.tcl]
@@ -214,7 +218,8 @@ proc sweep::figures {spec bench output dir} {
         return [dict merge $m [dict create standby [expr {[dict get $m column] / $n}] \
             idle [dict get $m cell_[dict get $spec vdd]]]]
     }
-    if {$bench in {hold_snm hold_snm_mc}} { return [hold_figures $output $dir] }
+    variable hold_benches
+    if {$bench in $hold_benches} { return [hold_figures $output $dir] }
     if {$bench eq "column_leak"} { return [column_figures $output $dir] }
     set b [dict get $benches $bench]
     if {[catch {ngspice::figure [ngspice::values $output] [dict get $b figure] \
@@ -422,15 +427,20 @@ proc sweep::count_rows {spec kept reached {cell_only 0}} {
     # the bound is the engine's own limit.
     variable confirm
     set k [expr {min($confirm, [llength $kept])}]
+    # the reference pass of the hold bench: every corner and one sample of each Monte Carlo corner
+    set mc_corners [llength [spec::row_corners $spec hold_snm_mc]]
+    set checked [expr {$corners + $mc_corners}]
     set bounds [dict create \
         sweep        [list [expr {[dict size $benches] * ([llength $kept] - 1)}] \
                          [expr {([llength $kept] - 1) * $per_point}]] \
         leakage      [list $k [expr {$k * [run_seconds leak]}]] \
         confirm      [list [expr {[dict size $benches] * $corners * $k}] \
                          [expr {$k * $corners * $per_point}]] \
-        characterise [list [expr {$corners - 1 + ($cell_only ? 0 : $corners)}] \
+        characterise [list [expr {$corners - 1 + ($cell_only ? 0 : $corners + $checked)}] \
             [expr {($corners - 1) * [run_seconds leak]
-                   + ($cell_only ? 0 : $corners * [run_seconds column_leak])}]]]
+                   + ($cell_only ? 0 : $corners * ([run_seconds column_leak]
+                                                   + [run_seconds hold_snm_reference])
+                                       + $mc_corners * [run_seconds hold_snm_mc_reference])}]]]
     # The footer stage walks at most footer_walk candidates (hold at the hot corners and at one
     # more, and one leakage run each) and confirms at most footer_confirm (every other corner
     # and every sample).
@@ -657,6 +667,24 @@ proc sweep::characterise_stage {spec result data base workers} {
     # The column's leakage split runs when the footer stage has made the pick's column.
     set split [dict exists $data column]
     if {$split} { lappend requests {*}[lmap c $corners { list pick column_leak $c }] }
+    # The hold bench runs beside its reference pass at every corner and at the least sample of
+    # each Monte Carlo corner, where the footer stage ran.
+    set checked {}
+    if {$split && [dict size [dict get $result footer_stage]]} {
+        set chosen [dict get $result footer_stage]
+        foreach c $corners { lappend checked [list $c ""] }
+        dict for {c seeds} [dict get $chosen confirmed [dict get $chosen pick] mc] {
+            set pairs {}
+            dict for {s f} $seeds { lappend pairs $s $f }
+            lappend checked [list $c [lindex [hold_least $pairs] 0]]
+        }
+        foreach point $checked {
+            lassign $point c s
+            set mc [expr {$s eq "" ? "" : "_mc"}]
+            lappend requests [list pick hold_snm$mc $c {*}$s] \
+                [list pick hold_snm${mc}_reference $c {*}$s]
+        }
+    }
     set runs [measure characterise $spec $prepared $requests $base $workers]
     set leakage [dict create]
     foreach c $corners {
@@ -679,6 +707,23 @@ proc sweep::characterise_stage {spec result data base workers} {
         }
     }
     dict set result column_leak $columns
+    set against {}
+    foreach point $checked {
+        lassign $point c s
+        set mc [expr {$s eq "" ? "" : "_mc"}]
+        set pair {}
+        foreach bench [list hold_snm$mc hold_snm${mc}_reference] {
+            set f [dict get $runs [list pick $bench $c {*}$s]]
+            if {[dict exists $f lost]} {
+                error "sweep: $bench at $c [expr {$s eq "" ? "" : "seed $s "}]lost data on the\
+                    pick's column: [dict get $f lost]"
+            }
+            lappend pair [dict get $f values] \
+                [dict get $sweep::state(record) [digest $spec $bench $data $c $s] dir]
+        }
+        lappend against [list $c $s {*}$pair]
+    }
+    dict set result hold_reference $against
     dict set result footer [dict get $data footer]
     return $result
 }
