@@ -164,7 +164,7 @@ foreach {mode says} {
         -body {
         set build [file join $::root build tests engine_$mode]
         file delete -force $build
-        lassign [drovel_run [list FAKE_NGSPICE=$mode DROVEL_JOBS=2 \
+        lassign [drovel_run [list FAKE_NGSPICE=$mode \
             PATH=[file join $cases fake_ngspice]:$::env(PATH)] size $small --out $build/out \
             --build $build] code out
         list $code [string match $says $out] [file exists $build/out/design/sizing.tcl] \
@@ -182,7 +182,7 @@ test engine-resume {a finished sizing resumes with no run; a cut record repeats 
     file delete -force $build
     file mkdir $build
     set count [file join $build calls.txt]
-    set run_env [list DROVEL_JOBS=4 NGSPICE_COUNT=$count REAL_NGSPICE=[auto_execok ngspice] \
+    set run_env [list NGSPICE_COUNT=$count REAL_NGSPICE=[auto_execok ngspice] \
         PATH=[file join $cases count_ngspice]:$::env(PATH)]
     lassign [drovel_run $run_env size $small --cell-only --out $build/out --build $build] code1 out1
     set first [llength [split [string trim [ngspice::read_file $count]] \n]]
@@ -208,10 +208,10 @@ test engine-resume {a finished sizing resumes with no run; a cut record repeats 
 test engine-count {--count labels measured and estimated core-minutes and ends with the total and
         the wall minutes; stages past the first unknown run are bounded} -body {
     set build [file join $::root build tests engine_resume]
-    lassign [drovel_run {DROVEL_JOBS=3} size $small --count --cell-only --build $build] code full
+    lassign [drovel_run {} size $small --count --cell-only --build $build] code full
     set empty [file join $::root build tests engine_count_empty]
     file delete -force $empty
-    lassign [drovel_run {DROVEL_JOBS=3} size $small --count --cell-only --build $empty] code2 none
+    lassign [drovel_run {} size $small --count --cell-only --build $empty] code2 none
     list $code $code2 \
         [regexp -line {^  stage +runs +in the record \(measured\) +new \(estimated\)$} $full] \
         [regexp -line {^  total +6 +6 \([\d.]+ core-minutes\) +0 \(0\.0 core-minutes\)$} $full] \
@@ -227,7 +227,7 @@ test engine-count {--count labels measured and estimated core-minutes and ends w
 
 test engine-verify-fresh {drovel verify passes on the sizing that drovel size just wrote} -body {
     set build [file join $::root build tests engine_resume]
-    lassign [drovel_run {DROVEL_JOBS=3} verify $build/out/design/sizing.tcl --build $build] code out
+    lassign [drovel_run {} verify $build/out/design/sizing.tcl --build $build] code out
     list $code [regexp {every figure within 10%} $out]
 } -cleanup {
     file delete -force $build
@@ -243,7 +243,7 @@ test engine-worst-elsewhere {a point that passes at the reference corners and fa
     set build [file join $::root build tests engine_worst]
     file delete -force $build
     lassign [drovel_run [list FAKE_NGSPICE=table FAKE_TABLE=[file join $cases size_worst.table] \
-        REAL_NGSPICE=[auto_execok ngspice] DROVEL_JOBS=4 \
+        REAL_NGSPICE=[auto_execok ngspice] \
         PATH=[file join $cases fake_ngspice]:$::env(PATH)] \
         size [file join $cases size_worst.dict] --cell-only --out $build/out --build $build] \
         code out

@@ -341,9 +341,9 @@ test footer-count {--count bounds the footer stage: 72 candidates walked at five
     set empty [file join $::root build tests footer_count_empty]
     file delete -force $empty
     set d [file join $::root spec bcam16.dict]
-    set code [catch {exec env DROVEL_JOBS=3 [info nameofexecutable] $drovel size $d --count \
+    set code [catch {exec [info nameofexecutable] $drovel size $d --count \
         --build $empty 2>@1} full]
-    set code2 [catch {exec env DROVEL_JOBS=3 [info nameofexecutable] $drovel size $d --count \
+    set code2 [catch {exec [info nameofexecutable] $drovel size $d --count \
         --cell-only --build $empty 2>@1} cell]
     set bounded {^  footer +at most 15048 +0 \(0\.0 core-minutes\) +at most 15048 }
     list $code $code2 [regexp -line $bounded $full] [regexp -line {^  footer +at most 0 } $cell] \
@@ -351,22 +351,6 @@ test footer-count {--count bounds the footer stage: 72 candidates walked at five
 } -cleanup {
     file delete -force $empty
 } -result {0 0 1 1 0}
-
-# --- verify ---------------------------------------------------------------------------------------
-
-test footer-verify {drovel verify re-measures hold_snm of the committed sizing at its worst corner,
-        and leaves the Monte Carlo} -body {
-    set build [file join $::root build tests footer_verify]
-    file delete -force $build
-    set code [catch {exec env DROVEL_JOBS=4 [info nameofexecutable] $drovel verify \
-        [file join $::root design sizing.tcl] --build $build 2>@1} out]
-    set corner [dict get [record::figures_of [file join $::root design sizing.tcl]] figures \
-        hold_snm corner]
-    list $code [regexp -line "^  hold_snm +$corner +\\S+ against +\\S+ mV  agrees$" $out] \
-        [regexp -line {^  hold_snm_mc +\S+ +not re-measured} $out]
-} -cleanup {
-    file delete -force $build
-} -result {0 1 1}
 
 rename sweep::footer_data {}
 rename real_footer_data sweep::footer_data

@@ -237,12 +237,18 @@ set case_sizing {
 proc case {name} { file join $::cases netlist_$name.spice }
 
 # --- the built netlist ----------------------------------------------------------------------------
+# The build runs in a copy of the sources, because other test files read build/netlist at the
+# same time.
 test netlist-build {make -B netlists, with an empty HOME, writes the netlist} -body {
-    set home [file join $::root build tests home_netlist]
-    file delete -force $home
+    set copy [file join [temporaryDirectory] netlist_build]
+    set home [file join $copy home]
+    file delete -force $copy
     file mkdir $home
-    exec env HOME=$home make -B -C $::root netlists 2>@1
-    file size $netlist
+    foreach part {Makefile xschem design} { file copy [file join $::root $part] $copy }
+    exec env HOME=$home make -B -C $copy netlists 2>@1
+    file size [file join $copy build netlist bcam_cell.spice]
+} -cleanup {
+    file delete -force $copy
 } -match regexp -result {^[1-9][0-9]*$}
 
 test netlist-ports {.subckt bcam_cell has the cell's ports in their fixed order} -body {

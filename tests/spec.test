@@ -389,10 +389,14 @@ test spec-row-figure {a figure is bench.figure} -body {
 
 # --- nothing written ------------------------------------------------------------------------------
 
-test spec-writes-nothing {a failing read and a good read leave tmp and build as they were} -body {
+# The places Drovel writes are watched, not the whole of build/, where other test files write at
+# the same time.
+test spec-writes-nothing {a failing read and a good read leave tmp and Drovel's outputs as they\
+        were} -body {
     set d $good
     set bad [makeFile [dict set d ranges footer_w min 0.416] spec_late_fault.dict]
-    set dirs [list [temporaryDirectory] [file join $::root build]]
+    set dirs [list [temporaryDirectory] [file join $::root build drovel] \
+        [file join $::root design] [file join $::root doc] [file join $::root tests faults]]
     set before [lmap d $dirs { files $d }]
     set rc [catch {spec::read $bad}]
     spec::read $committed

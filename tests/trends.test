@@ -64,6 +64,15 @@ test trends-workers {more workers than the most allowed are refused before any r
     trends::run short [temporaryDirectory] 5
 } -returnCodes error -result {trends: '5' workers, not 1 to 4}
 
+test trends-jobs {a DROVEL_JOBS that is not a count of workers is refused before any run} -setup {
+    set jobs_saved [expr {[info exists ::env(DROVEL_JOBS)] ? $::env(DROVEL_JOBS) : ""}]
+    set ::env(DROVEL_JOBS) x
+} -body {
+    trends::run short [temporaryDirectory]
+} -cleanup {
+    if {$jobs_saved eq ""} { unset ::env(DROVEL_JOBS) } else { set ::env(DROVEL_JOBS) $jobs_saved }
+} -returnCodes error -result {trends: 'x' workers, not 1 to 4}
+
 # --- short and narrow forms on the committed cell -------------------------------------------------
 
 # result of FORM, run once for the tests below

@@ -3,6 +3,7 @@
 # ==================================================================================================
 
 source [file join [file dirname [info script]] common.tcl]
+foreach name {ngspice record} { source [file join $::root drovel lib $name.tcl] }
 
 set drovel [file join $::root drovel bin drovel]
 set copy   [file join [temporaryDirectory] verify_copy]
@@ -10,7 +11,7 @@ set copy   [file join [temporaryDirectory] verify_copy]
 # drovel in DIR's own tree; returns {exit_code output}
 proc verify_run {dir args} {
     set tool [file join $dir drovel bin drovel]
-    set code [catch {exec env DROVEL_JOBS=3 [info nameofexecutable] $tool {*}$args 2>@1} out]
+    set code [catch {exec [info nameofexecutable] $tool {*}$args 2>@1} out]
     return [list $code $out]
 }
 
@@ -36,12 +37,17 @@ proc altered {dir re to name} {
     return $path
 }
 
-test verify-clean {drovel verify passes on a copy of the tree after git clean -xfd} -body {
+test verify-clean {drovel verify passes on a copy of the tree after git clean -xfd, with hold_snm
+        re-measured at its worst corner and the Monte Carlo left} -body {
     clean_copy $copy
     lassign [verify_run $copy verify [file join $copy design sizing.tcl]] code out
+    set corner [dict get [record::figures_of [file join $copy design sizing.tcl]] figures \
+        hold_snm corner]
     list $code [regexp {every figure within 10%} $out] [llength [regexp -all -inline agrees $out]] \
-        [file exists [file join $copy build drovel verify bcam_cell.spice]]
-} -result {0 1 4 1}
+        [file exists [file join $copy build drovel verify bcam_cell.spice]] \
+        [regexp -line "^  hold_snm +$corner +\\S+ against +\\S+ mV  agrees$" $out] \
+        [regexp -line {^  hold_snm_mc +\S+ +not re-measured} $out]
+} -result {0 1 4 1 1 1}
 
 test verify-digest {a dict whose digest differs from the header's fails before any run} -body {
     set path [altered $copy {^(# dict \S+ sha256 )[0-9a-f]{4}} {\1ffff} sizing_digest.tcl]

@@ -8,6 +8,9 @@ namespace eval leak {
     # gmin's
     variable gmin     1e-21
     variable swing    0.9
+    # hand figures by their inputs, filled by leak::hand
+    variable kept
+    array set kept {}
 }
 
 # --- sizing ---------------------------------------------------------------------------------------
@@ -38,8 +41,13 @@ proc leak::sizing {file} {
 
 # hand figures at CORNER: cell totals at each supply with the footer off, and the column of N cells
 # with the footer in use at VRET
+# A result is kept by its inputs and the fit it came from, because the footer stage, and each
+# replay of it by --count, asks for the same candidates' estimates again (4 ms a column).
 proc leak::hand {sizes footer corner vret n} {
     variable supplies
+    variable kept
+    set key [list $sizes $footer $corner $vret $n $leakage::own_sizes $leakage::loads]
+    if {[info exists kept($key)]} { return $kept($key) }
     set r {}
     foreach v $supplies {
         dict set r cell_$v [dict get [leakage::cell $sizes $corner $v 0.0] total]
@@ -47,6 +55,7 @@ proc leak::hand {sizes footer corner vret n} {
     set c [leakage::column $sizes $footer $corner $vret $n]
     dict set r column [dict get $c total]
     dict set r vgnd [dict get $c vgnd]
+    set kept($key) $r
     return $r
 }
 

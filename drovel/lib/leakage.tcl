@@ -16,6 +16,8 @@ namespace eval leakage {
     variable blend      {0.45 0.9}
     # fitted sizes take their own parameters (0 only to measure the bins' own error)
     variable own_sizes  1
+    # fitted tables loaded so far
+    variable loads      0
     variable here       [file dirname [file normalize [info script]]]
 }
 
@@ -316,4 +318,5 @@ proc leakage::load_fit {} {
     set file [file join $here leakage_fit.tcl]
     if {![file readable $file]} { error "leakage: no fitted table $file (make leakage-fit)" }
     uplevel #0 [list source $file]
+    incr leakage::loads
 }

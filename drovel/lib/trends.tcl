@@ -165,6 +165,10 @@ proc trends::run {form base {workers ""}} {
         error "trends: no form '$form' (one of [join [dict keys $forms] {, }])"
     }
     set plan [dict get $forms $form]
+    if {$workers eq "" && [info exists ::env(DROVEL_JOBS)] && $::env(DROVEL_JOBS) ne ""} {
+        set workers [expr {[string is integer -strict $::env(DROVEL_JOBS)]
+            ? min($::env(DROVEL_JOBS), $most_workers) : $::env(DROVEL_JOBS)}]
+    }
     if {$workers eq ""} { set workers [dict get $plan workers] }
     if {![string is integer -strict $workers] || $workers < 1 || $workers > $most_workers} {
         error "trends: '$workers' workers, not 1 to $most_workers"
