@@ -3,9 +3,16 @@
 # ==================================================================================================
 
 namespace eval slots {
-    # memory of one run, the peak of a 16x16 array run (about 2 GB) with margin, bytes
-    # Set it from the measured peaks of an extracted-array run and of a Monte Carlo run.
-    variable slot_bytes    [expr {3 * 1024 ** 3}]
+    # memory of one run by the cell it simulates, its measured peak with margin, bytes
+    # Peaks on the extracted cells: write margin and read SNM 38 MB, hold SNM 170 MB (the reference
+    # pass 446 MB). The array's stays at the schematic array's 2 GB with margin until an extracted
+    # array run is measured.
+    variable slot_bytes    [dict create \
+        cell   [expr {512 * 1024 ** 2}] \
+        column [expr {1024 ** 3}] \
+        array  [expr {3 * 1024 ** 3}]]
+    # kind of the runs that Drovel and signoff make today, the largest of them
+    variable kind          column
     # memory kept for the system and the sessions' own processes, bytes
     variable reserve_bytes [expr {4 * 1024 ** 3}]
     variable machine_dir   /var/tmp/drovel-slots
@@ -33,17 +40,22 @@ proc slots::command {name} {
 
 # --- count ----------------------------------------------------------------------------------------
 
-# slots for CORES and MEMORY bytes: min(cores, floor((memory - reserve) / slot)), at least 1
-proc slots::count {cores memory} {
+# slots for CORES and MEMORY bytes and runs of KIND: min(cores, floor((memory - reserve) /
+# slot)), at least 1
+proc slots::count {cores memory {kind ""}} {
     variable slot_bytes
     variable reserve_bytes
+    if {$kind eq ""} { set kind $slots::kind }
+    if {![dict exists $slot_bytes $kind]} {
+        error "slots: no kind of run '$kind' (one of [join [dict keys $slot_bytes] {, }])"
+    }
     if {![string is entier -strict $cores] || $cores < 1} {
         error "slots: '$cores' is not a count of cores"
     }
     if {![string is entier -strict $memory] || $memory < 1} {
         error "slots: '$memory' is not a memory size in bytes"
     }
-    set by_memory [expr {($memory - $reserve_bytes) / $slot_bytes}]
+    set by_memory [expr {($memory - $reserve_bytes) / [dict get $slot_bytes $kind]}]
     return [expr {max(1, min($cores, $by_memory))}]
 }
 

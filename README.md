@@ -37,9 +37,12 @@ The other targets build parts of the same flow.
 | `study/review/run.sh op_ic\|op_ic_nohsa\|ml_float\|settle\|standby_entry\|sweep\|check_tmax\|footer_form\|all` | one study of the design review, or all; the decks hold tt_27 (`ml_float.sp`, `op_ic.sp`) and fs_125 with the 60 um lvt footer in mode 0 (`standby_entry.sp`) and fs_125 (`footer_form.sp`) as written, and the runner writes the other variants |
 
 Drovel's runs take one thread each. Every ngspice run holds one of the machine-wide slots of
-`drovel/lib/slots.tcl` (min(cores, (memory - 4 GB) / 3 GB), flock on `/var/tmp/drovel-slots` or
-`$DROVEL_SLOTS`), and `DROVEL_JOBS` bounds the runs of one Drovel command further. `make signoff`
-runs signoff holding every free slot, with `-j` set to their number.
+`drovel/lib/slots.tcl` (flock on `/var/tmp/drovel-slots` or `$DROVEL_SLOTS`), and `DROVEL_JOBS`
+bounds the runs of one Drovel command further. There are min(cores, (memory - 4 GB) / slot)
+slots, where the slot is the memory of one run of the largest cell simulated: 0.5 GB for the
+bitcell, 1 GB for the column, the size of every run today, and 3 GB for the array until an
+extracted array run is measured. `make signoff` runs signoff holding every free slot, with `-j` set
+to their number.
 
 Netlists and layouts depend on `design/sizing.tcl` alone, so no edit of Drovel's sources or its input
 starts a sizing.
@@ -65,8 +68,22 @@ The specification is `signoff/bcam16.limits.toml`, a locked copy that the projec
 
 ## 3. Tests
 
-`make test` runs every `tests/*.test` file in its own tclsh and prints "N passed, N failed" last. A
-skipped test counts as failed, so a missing ngspice or xschem fails the suite. A failing test whose
+`make test` runs every `tests/*.test` file in its own tclsh, several files at once, and prints
+"N passed, N failed" last. At most `DROVEL_JOBS` files run at once (by default the slots free at
+the start), and each running file holds one machine-wide slot. Each file gets `DROVEL_JOBS=1` and
+a slot folder of its own under `build/tests/files/`, so the ngspice runs of a test never wait on
+the machine-wide slots. tcltest's `-file` and `-notfile` select files (for example
+`tclsh tests/all.tcl -file snm.test`), and a pattern that selects no file fails.
+
+As each file ends, its output is printed as one block, then one line with its counts, wall minutes
+and CPU minutes (for example
+`snm.test: 14 pass, 0 fail, 1 listed miss; 0.42 min wall, 0.40 min CPU`). The CPU time is the user
+and system time of the file's tclsh and of the ngspice runs it waited for. A file that exits early,
+is killed, writes to stderr or prints no tcltest summary counts as one more failure.
+`build/tests/files.tsv` holds a header line and one tab-separated line per file: its name, passed,
+failed and listed-miss counts, wall seconds and CPU seconds.
+
+A skipped test counts as failed, so a missing ngspice or xschem fails the suite. A failing test whose
 name stands on `signoff/pending` as `drovel:miss:NAME` still runs, and the summary prints it as a
 "listed miss (excused by name)" without counting it as failed; today those are
 `leakage-bin-fit-error`, `leakage-device-sums`, `hold-seevinck-floating`,
@@ -81,7 +98,7 @@ the same files.
 |---|---|---|
 | `bench/write_margin.sp` | a plain deck: signoff or `drovel/lib/ngspice.tcl` adds the models, `.temp`, `bcam_cell` and `.param vdd` | `wm_mv` twice (the write through bl, then through blb), 0 for a cell that does not flip |
 | `bench/snm.tcl` | `tclsh bench/snm.tcl read SCHEMATIC [--seevinck]`, with `$SIGNOFF_NETLIST` (the cell netlist), `$SIGNOFF_HEADER` (models and corner), `$SIGNOFF_DIR` (run folder) and `$SIGNOFF_VDD`; the loop is opened by net, and the fingers moved must equal those of SCHEMATIC, the xschem netlist of the same cell | `snm_mv` for the lobe holding q = 0, then for q = 1; with `--seevinck`, `seevinck_mv` for each lobe from the closed loop |
-| `bench/snm.tcl` (hold) | `tclsh bench/snm.tcl hold SCHEMATIC [--seevinck]` on a `bcam_column` netlist, with `$SIGNOFF_VRET` in place of `$SIGNOFF_VDD`; cell xr0's loop is opened, the other 15 hold a checkerboard, wake is low; each reading is a 10 ms quasi-static ramp, floating and with vgnd0 held at its standby value, and a run in which any other cell keeps less than 90% of vdd - vgnd0 fails | `snm_mv` four times (floating q = 0 and q = 1, then held), `floating_mv` and `held_mv` twice each, `vgnd_mv`; with `--seevinck`, `seevinck_floating_mv` and `seevinck_held_mv` twice each |
+| `bench/snm.tcl` (hold) | `tclsh bench/snm.tcl hold SCHEMATIC [--seevinck] [--reference]` on a `bcam_column` netlist, with `$SIGNOFF_VRET` in place of `$SIGNOFF_VDD`; cell xr0's loop is opened, the other 15 hold a checkerboard, wake is low; each reading is a 10 ms quasi-static ramp, floating and with vgnd0 held at its standby value, and a run in which any other cell keeps less than 90% of vdd - vgnd0 fails. Each ramp runs in passes: a coarse pass (`coarse/`) finds the trip, and a fine pass packs its time steps about it, again in `passN/` when the trip falls outside its window or a neighbour is lost; `--reference` runs every ramp at a thirtieth of a ramp step instead, about ten times the CPU time | `snm_mv` four times (floating q = 0 and q = 1, then held), `floating_mv` and `held_mv` twice each, `vgnd_mv`; with `--seevinck`, `seevinck_floating_mv` and `seevinck_held_mv` twice each |
 | `bench/column_leakage.sp` | a plain deck on `bcam_column`: three copies at one operating point each (footer in use at vret, footer conducting at vret, idle at 1.8 V), data by `.nodeset` on every q and qb | `supply_na`, `bitline_na`, `ml_na` and `total_na` for each point in that order, then `vgnd_mv`; a cell that keeps less than 90% of its swing voids the run |
 | `bench/standby_cycle.sp` | a plain deck on `bcam_column`: idle, entry (vdd to vret, then wake low), 80 us of standby, wake-up (vdd to 1.8 V, then wake high) | `lost_bits` (sign changed or under 90% of vdd at the end), `vgnd_standby_mv` |
 
