@@ -808,9 +808,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         snm_bench::fail "usage: tclsh bench/snm.tcl read|hold SCHEMATIC \[--seevinck\]\
             \[--reference (hold)\]"
     }
-    set dir [snm_bench::env SIGNOFF_DIR]
-    set netlist [snm_bench::env SIGNOFF_NETLIST]
-    set header [snm_bench::env SIGNOFF_HEADER]
+    set dir [file normalize [snm_bench::env SIGNOFF_DIR]]
+    set netlist [file normalize [snm_bench::env SIGNOFF_NETLIST]]
+    set header [file normalize [snm_bench::env SIGNOFF_HEADER]]
     set supply [snm_bench::env [expr {$mode eq "read" ? "SIGNOFF_VDD" : "SIGNOFF_VRET"}]]
     if {![string is double -strict $supply] || $supply <= 0} {
         snm_bench::fail "supply '$supply' (SIGNOFF_VDD or SIGNOFF_VRET)"

@@ -7,8 +7,9 @@ any part was built, cases filed from the specification's side, and a reading bef
 next parts were filed), from the runs that built the hand equations of leakage (R24 to R28),
 from the runs that built the engine's cell stage (R29 to R31) and from a reading of the cell
 stage's documents and tool as a new user meets them, with its random fault draw (R34 to R37),
-and from the runs that built the sleep footer, the column and the hold bench (R38 to R47).
-Every finding is one row of the table, with its failing case, its severity, the fix or the reason
+from the runs that built the sleep footer, the column and the hold bench (R38 to R47), from a
+reading after the column (R48 to R52), and from the runs that brought CI back within its budget
+(R53 to R56). Every finding is one row of the table, with its failing case, its severity, the fix or the reason
 there is none, and the test or run that covers it. The studies that the second round's cases needed follow the table.
 
 1. Findings
@@ -364,7 +365,8 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - The ramp has a breakpoint at each of its 450 steps, the time step is held to a thirtieth
        of a step, and the integration is first-order gear (backward Euler). With a tenth,
        second-order gear still flipped 4 other samples at ff_125 in a 60 ns step, and first order
-       one of them, which a thirtieth did not flip.
+       one of them, which a thirtieth did not flip. Since R48 that step holds only about the
+       trip, and the bench's reference pass keeps it along the whole ramp.
      - The Monte Carlo of hold_snm_mc at ff_125, fs_125 and tt_27 (``signoff sim ... hold_snm
        --schematic``, every sample judged); signoff run on the extracted column.
    * - R39
@@ -475,6 +477,110 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        is the next release's LECTOR study (``lector:study``).
      - ``make size`` (section 6 of the characterisation, the column leakage deck at every
        corner) and test docs-split-second (the split against the leakage deck's column group).
+   * - R48
+     - The hold bench held its time step to a thirtieth of a ramp step along the whole of each of
+       its four 10 ms ramps, 59,408 points a run: 89.7 s of CPU on the extracted column at fs_125
+       (446 MB), 47 to 49 s on the schematic, with the kit's models loading in 1 to 2 s of it. CI
+       ran it about 131 times, about 107 CPU minutes against the 26 of its budget.
+     - medium
+     - Each ramp runs in passes. A coarse pass (second order, steps of four ramp steps, 495 points
+       for the four ramps) finds the trip, and a fine pass runs the ramp again with pwl corners
+       every twelfth of a ramp step within five ramp steps of it (ngspice restarts from a short
+       step at each corner) and steps of one ramp step elsewhere, second order, about 3,900
+       points. A reading whose steps within two ramp steps of its trip, or of its first lost
+       neighbour, exceed the corner spacing runs again about them; one that loses a neighbour
+       runs again with backward Euler; after three fine passes the reference pass (the old ramp)
+       runs it. Every check of the neighbours stays on every point of the final files. Tried
+       first, on the extracted column at fs_125 unless named: one plain pass with a step of one
+       ramp step (1,832 points, 3.8 s of simulation) read the floating lobe 1.1 mV high, and lost
+       a neighbour 24 us before the trip at seed 23; with four ramp steps 11 of 30 samples at
+       fs_125 and 6 of 30 at ff_125 lost one. Two backward Euler passes, coarse at four steps and
+       the window eight steps wide, read within 0.01 mV (6,461 points), but on the schematic the
+       coarse pass collapsed the column at the trip, crossed 1 ms late, and the window missed,
+       so the window now goes about the first lost neighbour and a missed window runs again. With
+       backward Euler at two ramp steps outside the window ss_m40 read 317.92 against
+       320.20 mV, at one step 319.04 (and tt_27 seed 20 read 1.92 mV high), at half a step
+       319.61: the swept cell's output lags the ramp below 27 C, and backward Euler lags by half a
+       step. Second order at two ramp steps lost a neighbour inside the window at ff_125 seeds 6,
+       18 and 22, where the reference keeps all, and read tt_27 seed 20 1.05 mV high; at one ramp
+       step it read within 0.13 mV there. trtol from 0.5 to 2 moved no figure.
+     - The bench against its reference at every corner on the schematic and at the least Monte
+       Carlo sample of each corner of hold_snm_mc (*bcam_cell characterisation*, section 7);
+       ``signoff sim`` of hold_snm on the extracted column at every corner and of 30 samples at
+       tt_27, ff_125 and fs_125 against the same runs of the reference bench: every lobe within
+       0.67 mV, the least samples 89.51 (fs_125), 250.90 (ff_125) and 246.50 mV (tt_27) against
+       89.57, 250.88 and 246.50; tests hold-fine-large-step, hold-fine-just-past,
+       hold-fine-loss-step, hold-window-loss and hold-deck-passes; the CPU table of ``.ci/run``.
+   * - R49
+     - The drivers' off pull-ups push standby_leakage over 0.25: at tt_27 an off pfet_01v8
+       0.42/0.15 leaks 14.51 pA at 1.8 V and 5.34 pA at 0.9 V, and 16 ml precharge pfets with 32
+       sl and slb pull-ups of that kind read (92.8 + 171) / (523 + 464) = 0.267 before the write
+       driver.
+     - high
+     - A periphery standby budget of at most the 256 cells' own current (about 6 pA at tt_27);
+       every device off in standby with vret across it pfet_01v8_hvt, 0.35 um long or stacked, by
+       a hand calculation confirmed on the schematic array.
+     - Not built: ``drovel:ml_sense``, ``drovel:sl_driver``, ``bcam16:spec:standby_leakage``.
+   * - R50
+     - The standby input levels were not stated and decide the row: the ml precharge pfet leaks
+       5.34 pA into the clamped ml with mlpre_b at vret and 0.147 pA with it at 1.8 V (0.267 or
+       0.183 for the same block), and s = 1 in standby adds an off pfet (0.286).
+     - high
+     - Every input at 0 V or at the block's own supply, vret in standby, s and d at 0; the leakage
+       deck prints each input's level in both operating points, and a case with mlpre_b at 1.8 V
+       in standby must read differently.
+     - Not built: ``bcam16:spec:standby_leakage``.
+   * - R51
+     - ``leakage::device`` refuses the periphery's sizes (pfet_01v8 0.42/0.15, 0.84/0.15, 2.0/0.15
+       and 0.42/0.35, pfet_01v8_hvt 0.42/0.15: outside the fitted bins), so the hand calculation of
+       the ratio with the periphery can't run.
+     - medium
+     - ``make leakage-fit`` covers the periphery's candidate sizes and flavours before they are
+       chosen, and the stated error is restated.
+     - Not built: ``drovel:ml_sense``, ``drovel:sl_driver``.
+   * - R52
+     - ml floats in every write and read: with mlpre_b high, wake high and se low neither the
+       precharge nor the clamp holds ml, so a long read at ff_125 lets it sag and the sense
+       inverter draws crossbar current.
+     - high
+     - mlpre_b is low in write and read (se low keeps g low, so nothing fights the precharge).
+     - Not built: ``bcam16:spec:pattern`` (the pattern deck checks ml at a rail outside searches).
+   * - R53
+     - Drovel's decks loaded the kit's models through ``.lib`` of the combined library, which took
+       13.7 s for the extracted column at fs_125 and 14.4 s with a Monte Carlo section, against
+       1.6 and 2.1 s for the same section's cards included directly, as signoff's header does. A
+       hold run on the new bench spent more time loading than simulating.
+     - medium
+     - ``ngspice::kit_section`` writes out the section's cards with whole paths, the sections it
+       calls included; Drovel's headers and the fit's decks use it. The hold bench's reference
+       read the same 132.46 mV at fs_125 on the schematic as before.
+     - Tests ngspice-deck, ngspice-section, ngspice-section-nested, ngspice-section-missing and
+       ngspice-section-unended.
+   * - R54
+     - signoff writes a run's start file (``command.log.cmd``, ``run.log.cmd``) before it waits for
+       a free core, so a run's span from that file counts its wait as CPU time.
+     - low
+     - The CPU table takes a run's start from its log's creation, which signoff opens once the run
+       has its core, where the file system keeps creation times, and from the start file
+       elsewhere.
+     - Tests costs-interval and costs-wait.
+   * - R55
+     - The footer stage's tests spent 2.1 CPU minutes in hand estimates: each of their 13 stage
+       runs asked for 2,300 column estimates of 4 ms, the same for each run.
+     - low
+     - ``leak::hand`` keeps each result by its inputs and the fit it came from; the file took
+       0.38 CPU minutes.
+     - ``footer_stage.test`` (its line of ``make test``).
+   * - R56
+     - Two test files could not run beside the others: netlist-build ran ``make -B netlists`` on
+       the tree that other files read, and spec-writes-nothing failed on any file that another
+       test wrote under ``build/``.
+     - low
+     - netlist-build runs in a copy of the sources, and spec-writes-nothing watches the places
+       Drovel writes (its build folder, ``design/``, ``doc/`` and ``tests/faults/``) and its own
+       temporary folder.
+     - ``make test`` with every file in parallel.
+
 2. Studies
 ==========
 

@@ -66,6 +66,33 @@ fails any more must be removed.
 
 The specification is `signoff/bcam16.limits.toml`, a locked copy that the project never edits.
 
+CI must fit a machine of 2 cores, so its budget is set in CPU minutes, part by part, as the table
+below gives it. With the array's benches in, CI must finish in 20 minutes on 8 cores and in 57
+minutes pinned to 2 (`taskset -c 0,1 bash .ci/run`). After the
+sign-off stage, `bash .ci/run` prints the measured core-minutes of every bench, fault and check
+and of the test files; `tclsh drovel/lib/costs.tcl build/signoff/bcam16 build/tests/files.tsv`
+prints the same table after `make test` and `make signoff`. A bench or a fault is measured as the
+sum of its runs, each from the creation of its log to its last write, and any other check by its
+wall time.
+
+| Part | Runs | CPU minutes |
+|---|---|---|
+| install, netlists, layouts | serial | 3 |
+| `make test` (files in parallel, trends short form) | 27 files | 8 |
+| `drovel verify` | about 10 | 2 |
+| DRC, LVS, extraction of every cell and the array | | 10 |
+| read_snm, read_snm_mc, write_margin (cell) | 15 + 30 + 15 | 5 |
+| hold_snm, hold_snm_mc (column, at most 15 s a run) | 15 + 90 | 26 |
+| standby_cycle (column) | 2 | 2 |
+| faults ax1_half, ax2_half (write), footer_tenth (hold), ml_short (LVS) | 15 + 15 + 15 | 6 |
+| search (array, ss_125) | 1 | 2 |
+| droop (array, every corner, at most 1 minute a run) | 15 | 15 |
+| pattern (array, 3 corners) | 3 | 9 |
+| leakage (array, tt_27 and the stretch row's corners) | 6 | 3 |
+| wakeup (array, 3 corners) | 3 | 3 |
+| array standby cycle (ff_125, fs_125) | 2 | 6 |
+| total | | about 100 |
+
 ## 3. Tests
 
 `make test` runs every `tests/*.test` file in its own tclsh, several files at once, and prints
