@@ -418,7 +418,10 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        dict's cells per footer, which covers the case. With the drawn junctions of R45 the same
        footer reads 176.34, 194.86 and 217.65 mV at tt_125 and loses a neighbour's data at
        fs_125, so the trends' own footer became fingers of 3.0 um, with which the trend falls at
-       fs_125 (90.86, 85.49 and 74.01 mV), and the 0.5 um footer stays as the narrow form.
+       fs_125 (90.86, 85.49 and 74.01 mV), and the 0.5 um footer stays as the narrow form. With
+       fingers of 3.0 um the trend rises at tt_125 too (249.17, 252.72 and 259.48 mV on the bench
+       in passes, 249.29, 252.78 and 259.49 on its reference pass), so ``make trends`` fails there
+       (``drovel:trends``).
      - Test trends-narrow-snm-per (``drovel:miss:trends-narrow-snm-per``) and trends-short-snm-per;
        ``make trends``.
    * - R44
@@ -480,7 +483,7 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
    * - R48
      - The hold bench held its time step to a thirtieth of a ramp step along the whole of each of
        its four 10 ms ramps, 59,408 points a run: 89.7 s of CPU on the extracted column at fs_125
-       (446 MB), 47 to 49 s on the schematic, with the kit's models loading in 1 to 2 s of it. CI
+       (436 MiB), 47 to 49 s on the schematic, with the kit's models loading in 1 to 2 s of it. CI
        ran it about 131 times, about 107 CPU minutes against the 26 of its budget.
      - medium
      - Each ramp runs in passes. A coarse pass (second order, steps of four ramp steps, 495 points

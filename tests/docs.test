@@ -1,5 +1,5 @@
 # ==================================================================================================
-# docs.test -- documents quote the committed sizing only
+# docs.test -- documents quote the committed sizing and hold their checks
 # ==================================================================================================
 
 source [file join [file dirname [info script]] common.tcl]
@@ -127,5 +127,66 @@ test docs-split-cases {a total 6% over the leakage deck, parts 6% under the tota
         [string match "*no section*" $b]
 } -result {{} {} {{tt_125: total in use 0.821 nA against the leakage deck's 0.7745 nA}}\
     {{tt_125: supply 0.590 and bitline 0.182 nA against the total 0.821 nA}} 1 1 1 1}
+
+# --- the hold bench against its reference ---------------------------------------------------------
+
+# Section 7 of the characterisation gives the four lobes of the hold bench beside those of its
+# reference pass, at every corner and at the least Monte Carlo sample of each corner of
+# hold_snm_mc. Returns "WHERE: problem" for each lobe more than TOL mV from the reference's, and
+# the count of rows; an error for a garbled row or a missing section.
+proc reference_problems {text {tol 2.0}} {
+    set at [string first "## 7. The hold bench against its reference" $text]
+    if {$at < 0} { error "docs: no section on the hold bench against its reference" }
+    set out {}
+    set rows 0
+    foreach line [lrange [split [string range $text $at end] \n] 1 end] {
+        if {[string match "## *" $line]} { break }
+        if {![regexp {^\| ([a-z]{2}_(?:125|27|m40)) \|(.*)$} $line -> corner rest]} { continue }
+        set cells [lmap c [lrange [split $rest |] 0 end-1] { string trim $c }]
+        if {[llength $cells] != 7} { error "docs: a reference row of [llength $cells] cells: $line" }
+        lassign $cells seed bench_float bench_held old_float old_held
+        set lobes {}
+        foreach pair [list $bench_float $bench_held $old_float $old_held] {
+            foreach v [split $pair ,] {
+                set v [string trim $v]
+                if {![string is double -strict $v]} { error "docs: '$v' is not a number: $line" }
+                lappend lobes $v
+            }
+        }
+        if {[llength $lobes] != 8} { error "docs: a reference row without four lobes each: $line" }
+        set where [expr {$seed eq "-" ? $corner : "$corner seed $seed"}]
+        foreach name {"floating q = 0" "floating q = 1" "held q = 0" "held q = 1"} \
+                new [lrange $lobes 0 3] old [lrange $lobes 4 7] {
+            if {abs($new - $old) > $tol + 1e-9} {
+                lappend out "$where: $name $new mV against the reference's $old mV"
+            }
+        }
+        incr rows
+    }
+    if {!$rows} { error "docs: no row in the section on the hold bench against its reference" }
+    return [list $out $rows]
+}
+
+test docs-hold-reference {the hold bench's lobes lie within 2 mV of its reference pass's at every
+        corner and at the least sample of each Monte Carlo corner} -body {
+    reference_problems [ngspice::read_file [file join $::root doc characterisation.md]]
+} -result {{} 18}
+
+test docs-hold-reference-cases {a lobe 2.01 mV over or under the reference fails, 2.00 passes; a
+        garbled figure and a missing section are errors} -body {
+    set head "## 7. The hold bench against its reference\n\n"
+    set row {| fs_125 | 15 | 83.41, 90.00 | 300.00, 301.00 | 83.40, 90.00 | 300.00, 301.00 | 0.01 | a, b |}
+    set at [string map {"| 83.41, 90.00 |" "| 83.41, 92.00 |"} $row]
+    set over [string map {"| 83.41, 90.00 |" "| 83.41, 92.01 |"} $row]
+    set under [string map {"| 83.41, 90.00 |" "| 83.41, 87.99 |"} $row]
+    set garbled [string map {"300.00, 301.00 | 83.40" "300.00, 3.01.00 | 83.40"} $row]
+    list [reference_problems "$head$row\n"] [reference_problems "$head$at\n"] \
+        [lindex [reference_problems "$head$over\n"] 0] \
+        [lindex [reference_problems "$head$under\n"] 0] \
+        [catch {reference_problems "$head$garbled\n"} a] [string match "*'3.01.00' is not*" $a] \
+        [catch {reference_problems "## 6. The column's leakage split\n$row\n"} b] \
+        [string match "*no section*" $b]
+} -result {{{} 1} {{} 1} {{fs_125 seed 15: floating q = 1 92.01 mV against the reference's 90.00 mV}}\
+    {{fs_125 seed 15: floating q = 1 87.99 mV against the reference's 90.00 mV}} 1 1 1 1}
 
 cleanupTests

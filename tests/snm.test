@@ -441,7 +441,7 @@ proc hold_fs125 {} {
     set nl [column_schematic]
     set out [exec env SIGNOFF_DIR=$dir SIGNOFF_VRET=0.9 SIGNOFF_HEADER=$dir/header.spice \
         SIGNOFF_NETLIST=$nl [info nameofexecutable] [file join $::root bench snm.tcl] hold $nl \
-        --seevinck]
+        --seevinck 2>@1]
     file delete -force $dir
     set hold_fs125_values [ngspice::values $out]
     return $hold_fs125_values

@@ -4,9 +4,9 @@
 
 namespace eval slots {
     # memory of one run by the cell it simulates, its measured peak with margin, bytes
-    # Peaks on the extracted cells: write margin and read SNM 38 MB, hold SNM 170 MB (the reference
-    # pass 446 MB). The array's stays at the schematic array's 2 GB with margin until an extracted
-    # array run is measured.
+    # Peaks on the extracted cells: write margin and read SNM 37 MiB, hold SNM 155 MiB (its reference
+    # pass 436 MiB), column leakage 361 MiB. The array's stays at the schematic array's 2 GB with
+    # margin until an extracted array run is measured.
     variable slot_bytes    [dict create \
         cell   [expr {512 * 1024 ** 2}] \
         column [expr {1024 ** 3}] \

@@ -25,7 +25,7 @@ The other targets build parts of the same flow.
 | `tclsh drovel/bin/drovel size spec/bcam16.dict --count` | the runs of each stage before any run: those in the record with their measured core-minutes, the new ones with their estimated core-minutes, the total and the wall minutes at the slots free now |
 | `tclsh drovel/bin/drovel size DICT --cell-only` | the cell stage alone, keeping the cell stage's footer (the engine tests' small dicts) |
 | `make plots` | `drovel plot design/sizing.tcl`: ngspice draws the read butterfly and the write trip of the sizing at their worst corners into `doc/plots/` (outside CI) |
-| `make trends` | `tclsh drovel/lib/trends.tcl full`: hold SNM against the footer's fingers and against cells per footer, and leakage per cell against cells per footer, at tt_125 and fs_125 with footer fingers of 3.0 um, each step checked against a stated resolution (about 3 minutes on 4 workers, outside CI; `make test` runs the short form at fs_125 and the narrow form, fingers of 0.5 um at tt_125) |
+| `make trends` | `tclsh drovel/lib/trends.tcl full`: hold SNM against the footer's fingers and against cells per footer, and leakage per cell against cells per footer, at tt_125 and fs_125 with footer fingers of 3.0 um, each step checked against a stated resolution (about 1 minute on 4 workers, outside CI; the cells-per-footer trend at tt_125 rises and fails, `drovel:trends` in `signoff/pending`; `make test` runs the short form at fs_125 and the narrow form, fingers of 0.5 um at tt_125) |
 | `make verify` | `drovel verify design/sizing.tcl`: re-measures the figures in the sizing's header at their corners and checks the dict's digest |
 | `tclsh drovel/bin/drovel leak spec/bcam16.dict` | standby leakage by hand and by ngspice at every corner, after `make netlists` |
 | `tclsh drovel/bin/drovel leak spec/bcam16.dict --bench` | cost of one hand estimate against one ngspice operating point |
@@ -39,9 +39,9 @@ The other targets build parts of the same flow.
 Drovel's runs take one thread each. Every ngspice run holds one of the machine-wide slots of
 `drovel/lib/slots.tcl` (flock on `/var/tmp/drovel-slots` or `$DROVEL_SLOTS`), and `DROVEL_JOBS`
 bounds the runs of one Drovel command further. There are min(cores, (memory - 4 GB) / slot)
-slots, where the slot is the memory of one run of the largest cell simulated: 0.5 GB for the
-bitcell, 1 GB for the column, the size of every run today, and 3 GB for the array until an
-extracted array run is measured. `make signoff` runs signoff holding every free slot, with `-j` set
+slots, where the slot is the memory of one run of the largest cell simulated: 0.5 GiB for the
+bitcell, 1 GiB for the column, the size of every run today, and 3 GiB for the array until an
+extracted array run is measured (section 4 gives the measured peaks). `make signoff` runs signoff holding every free slot, with `-j` set
 to their number.
 
 Netlists and layouts depend on `design/sizing.tcl` alone, so no edit of Drovel's sources or its input
@@ -128,6 +128,18 @@ the same files.
 | `bench/snm.tcl` (hold) | `tclsh bench/snm.tcl hold SCHEMATIC [--seevinck] [--reference]` on a `bcam_column` netlist, with `$SIGNOFF_VRET` in place of `$SIGNOFF_VDD`; cell xr0's loop is opened, the other 15 hold a checkerboard, wake is low; each reading is a 10 ms quasi-static ramp, floating and with vgnd0 held at its standby value, and a run in which any other cell keeps less than 90% of vdd - vgnd0 fails. Each ramp runs in passes: a coarse pass (`coarse/`) finds the trip, and a fine pass packs its time steps about it, again in `passN/` when the trip falls outside its window or a neighbour is lost; `--reference` runs every ramp at a thirtieth of a ramp step instead, about ten times the CPU time | `snm_mv` four times (floating q = 0 and q = 1, then held), `floating_mv` and `held_mv` twice each, `vgnd_mv`; with `--seevinck`, `seevinck_floating_mv` and `seevinck_held_mv` twice each |
 | `bench/column_leakage.sp` | a plain deck on `bcam_column`: three copies at one operating point each (footer in use at vret, footer conducting at vret, idle at 1.8 V), data by `.nodeset` on every q and qb | `supply_na`, `bitline_na`, `ml_na` and `total_na` for each point in that order, then `vgnd_mv`; a cell that keeps less than 90% of its swing voids the run |
 | `bench/standby_cycle.sp` | a plain deck on `bcam_column`: idle, entry (vdd to vret, then wake low), 80 us of standby, wake-up (vdd to 1.8 V, then wake high) | `lost_bits` (sign changed or under 90% of vdd at the end), `vgnd_standby_mv` |
+
+The peak memory of one run on the extracted cells is given below, as GNU time reports the largest
+resident size of the bench's processes. The slots of section 1 are sized from it.
+
+| Bench | Cell | Corner | Peak memory (MiB) |
+|---|---|---|---|
+| write_margin | bcam_cell | tt_27 | 37 |
+| read_snm | bcam_cell | tt_27 | 37 |
+| hold_snm | bcam_column | fs_125, and Monte Carlo sample 16 | 155 |
+| hold_snm, `--reference` | bcam_column | fs_125 | 436 |
+| column | bcam_column | fs_125 | 361 |
+| standby_cycle | bcam_column | ff_125 | 139 |
 
 ## 5. Tools
 
