@@ -160,7 +160,7 @@ The block is built part by part. Every part that is not built yet has a row on `
 | Drovel's input dict and its reader | built (`spec/bcam16.dict`, `drovel/lib/spec.tcl`) |
 | Drovel's hand equations of leakage | built and fitted (`drovel/lib/leakage.tcl`, `doc/leakage.md`) |
 | Drovel's engine | the cell and footer stages (`drovel size`), the record, `--count`, `drovel verify` and `drovel plot` are built; the search stage is not |
-| Drovel's trends | built (`make trends`, footer fingers of 3.0 um); with fingers of 0.5 um at tt_125 (`trends.tcl narrow`) the trend in cells per footer fails on the floating reading and is a listed miss |
+| Drovel's trends | built (`make trends`, footer fingers of 3.0 um); the trend in cells per footer fails on the floating reading at tt_125, with fingers of 3.0 um (`drovel:trends`) and of 0.5 um (`trends.tcl narrow`, a listed miss) |
 | Drovel's views | not built yet |
 
 ## 7. Files
