@@ -34,13 +34,15 @@ The column's two shortest benches ran once on the extracted `bcam_column` of siz
 (footer nfet_01v8_lvt, 10 fingers of 2.5 um): hold SNM at vret 0.81 V (10% low) and 0.9 V, and the
 standby cycle at vdd 1.62 V and 1.8 V, at slow and cold (ss_m40) and at the two hot corners where
 the footer acts (ff_125, fs_125). The runs were made by `study/crossings/run.sh column` at commit
-e4d9654. Each line gives the least value that signoff sim printed over both supplies.
+8e473eb, with the hold bench that runs each ramp in passes (the runs at commit e4d9654, with a
+step of a thirtieth of a ramp step along every ramp, read 287.26, 279.36 and 128.32 mV). Each
+line gives the least value that signoff sim printed over both supplies.
 
 | Corner | Hold SNM, least over vret 0.81 and 0.9 V (mV), min 60 | at vret (V) | Standby cycle, bits lost, max 0 |
 |---|---|---|---|
-| ss_m40 | 287.26 | 0.81 | 0 at 1.62 and 1.8 V |
-| ff_125 | 279.36 | 0.81 | 0 at 1.62 and 1.8 V |
-| fs_125 | 128.32 | 0.81 | 0 at 1.62 and 1.8 V |
+| ss_m40 | 287.30 | 0.81 | 0 at 1.62 and 1.8 V |
+| ff_125 | 279.41 | 0.81 | 0 at 1.62 and 1.8 V |
+| fs_125 | 128.26 | 0.81 | 0 at 1.62 and 1.8 V |
 
-Every crossing keeps both rows. The low retention supply takes 4.9 mV of hold SNM at fs_125, the
-corner that sets the row (133.17 mV at 0.9 V in the signoff run).
+Every crossing keeps both rows. The low retention supply takes 4.8 mV of hold SNM at fs_125, the
+corner that sets the row (133.10 mV at 0.9 V in the signoff run).
