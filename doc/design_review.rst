@@ -506,8 +506,8 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        319.61: the swept cell's output lags the ramp below 27 C, and backward Euler lags by half a
        step. Second order at two ramp steps lost a neighbour inside the window at ff_125 seeds 6,
        18 and 22, where the reference keeps all, and read tt_27 seed 20 1.05 mV high; at one ramp
-       step it read within 0.13 mV there. trtol from 0.5 to 2 moved no figure. A run now takes 9.4
-       to 11.2 s of CPU on the extracted column on an idle machine (fs_125, its sample 16, ss_m40,
+       step it read within 0.13 mV there. trtol from 0.5 to 2 moved no figure. A run now takes 9.6
+       to 11.4 s of CPU on the extracted column on an idle machine (fs_125, its sample 16, ss_m40,
        tt_27) and 6.6 to 7.6 s on the schematic; in CI the 105 runs took 22.6 core-minutes pinned
        to 2 cores and 37.2 on 8, where the runs share the cores' caches.
      - The bench against its reference at every corner on the schematic and at the least Monte
