@@ -508,7 +508,7 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        18 and 22, where the reference keeps all, and read tt_27 seed 20 1.05 mV high; at one ramp
        step it read within 0.13 mV there. trtol from 0.5 to 2 moved no figure. A run now takes 9.6
        to 11.4 s of CPU on the extracted column on an idle machine (fs_125, its sample 16, ss_m40,
-       tt_27) and 6.6 to 7.6 s on the schematic; in CI the 105 runs took 22.6 core-minutes pinned
+       tt_27) and 6.8 to 7.8 s on the schematic; in CI the 105 runs took 22.6 core-minutes pinned
        to 2 cores and 37.2 on 8, where the runs share the cores' caches.
      - The bench against its reference at every corner on the schematic and at the least Monte
        Carlo sample of each corner of hold_snm_mc (*bcam_cell characterisation*, section 7);
