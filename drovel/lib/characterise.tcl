@@ -448,17 +448,6 @@ proc characterise::split_section {spec result} {
 
 # --- 7. the hold bench against its reference -----------------------------------------------------
 
-# largest difference of the hold bench's printed lobes from its reference pass, mV, in the rows
-# of RESULT's hold_reference
-proc characterise::reference_spread {against} {
-    set most 0.0
-    foreach row $against {
-        lassign $row - - new - old
-        foreach a $new b $old { set most [expr {max($most, abs($a - $b))}] }
-    }
-    return $most
-}
-
 proc characterise::reference_section {result} {
     if {![dict exists $result hold_reference] || ![llength [dict get $result hold_reference]]} {
         return {}
@@ -474,17 +463,18 @@ proc characterise::reference_section {result} {
         then held), in mV, and the largest difference." ""
     lappend out "| Corner | Seed | Bench: floating | Bench: held | Reference: floating |\
         Reference: held | Largest difference (mV) | Runs |" "|---|---|---|---|---|---|---|---|"
+    set spread 0.0
     foreach row $against {
         lassign $row c s new new_dir old old_dir
         set most 0.0
         foreach a $new b $old { set most [expr {max($most, abs($a - $b))}] }
+        set spread [expr {max($spread, $most)}]
         lappend out [format "| %s | %s | %.2f, %.2f | %.2f, %.2f | %.2f, %.2f | %.2f, %.2f |\
             %.2f | %s, %s |" $c [expr {$s eq "" ? "-" : $s}] {*}[lrange $new 0 1] \
             {*}[lrange $new 2 3] {*}[lrange $old 0 1] {*}[lrange $old 2 3] $most \
             [file tail $new_dir] [file tail $old_dir]]
     }
-    lappend out "" [format "The bench's lobes lie within %.2f mV of the reference's." \
-        [reference_spread $against]]
+    lappend out "" [format "The bench's lobes lie within %.2f mV of the reference's." $spread]
     return $out
 }
 
