@@ -227,7 +227,7 @@ test leakage-fingers-ngspice {a footer finger's off current per um against the p
     set fs125 [dict create name fs_125 process fs temp 125]
     lassign [dict get $sizes pd1] pd_flavour pd_w pd_l pd_nf
     set body [join [list "* footer finger and pull-down" ".option gmin=1e-21" "Vd d 0 0.9" \
-        [fit::device_line XF d 0 0 0 nfet_01v8 5.0 0.15 10] \
+        [fit::footer_line XF d 0 0 0 nfet_01v8 5.0 0.15 10] \
         [fit::device_line XP d 0 0 0 $pd_flavour $pd_w $pd_l $pd_nf] .control op \
         "let finger = @m.xf.msky130_fd_pr__nfet_01v8\[id\] / 50" \
         "let pull_down = @m.xp.msky130_fd_pr__${pd_flavour}\[id\] / [expr {$pd_w * $pd_nf}]" \
@@ -281,7 +281,7 @@ proc columns_deck {groups footer} {
             lappend nodesets "v(x${name}_$i.q)=[expr {$i % 2 ? 0 : 0.9}]" \
                 "v(x${name}_$i.qb)=[expr {$i % 2 ? 0.9 : 0}]"
         }
-        lappend lines [fit::device_line xf_$name vg_$name vss vss vss $ff $wf $lf $nf]
+        lappend lines [fit::footer_line xf_$name vg_$name vss vss vss $ff $wf $lf $nf]
         lappend prints "let vgnd_$name = v(vg_$name)" "print vgnd_$name"
     }
     return [join [list {*}$lines ".nodeset [join $nodesets]" .control op {*}$prints .endc] \n]

@@ -38,7 +38,7 @@ proc altered {dir re to name} {
 }
 
 test verify-clean {drovel verify passes on a copy of the tree after git clean -xfd, with hold_snm
-        re-measured at its worst corner and the Monte Carlo left} -body {
+        re-measured at its worst corner, the Monte Carlo left and both digests printed} -body {
     clean_copy $copy
     lassign [verify_run $copy verify [file join $copy design sizing.tcl]] code out
     set corner [dict get [record::figures_of [file join $copy design sizing.tcl]] figures \
@@ -46,14 +46,34 @@ test verify-clean {drovel verify passes on a copy of the tree after git clean -x
     list $code [regexp {every figure within 10%} $out] [llength [regexp -all -inline agrees $out]] \
         [file exists [file join $copy build drovel verify bcam_cell.spice]] \
         [regexp -line "^  hold_snm +$corner +\\S+ against +\\S+ mV  agrees$" $out] \
-        [regexp -line {^  hold_snm_mc +\S+ +not re-measured} $out]
-} -result {0 1 4 1 1 1}
+        [regexp -line {^  hold_snm_mc +\S+ +not re-measured} $out] \
+        [regexp -line "^  dict digest +spec/bcam16.dict +\[0-9a-f\]{12}  as in the header$" $out] \
+        [regexp -line "^  sizing digest +sizing.tcl +\[0-9a-f\]{12}  as in the header$" $out]
+} -result {0 1 4 1 1 1 1 1}
 
 test verify-digest {a dict whose digest differs from the header's fails before any run} -body {
     set path [altered $copy {^(# dict \S+ sha256 )[0-9a-f]{4}} {\1ffff} sizing_digest.tcl]
     lassign [verify_run $copy verify $path] code out
     list $code [regexp {has digest \w+, not the ffff} $out] [regexp agrees $out]
 } -result {1 1 0}
+
+test verify-sizing-digest {a sizing digest in the header other than the file's own fails before
+        any run, and a header without one fails} -body {
+    set path [altered $copy {^(# sizing )[0-9a-f]{4}} {\1ffff} sizing_other.tcl]
+    lassign [verify_run $copy verify $path] code out
+    set path [altered $copy {^# sizing .*$} {} sizing_none.tcl]
+    lassign [verify_run $copy verify $path] code2 out2
+    list $code [regexp {has sizing digest [0-9a-f]{12}, not the ffff[0-9a-f]{8} of its header} $out] \
+        [regexp agrees $out] $code2 [regexp {names no sizing digest} $out2]
+} -result {1 1 0 1 1}
+
+test verify-sizing-edited {a size edited after make size fails on the digest, naming both} -body {
+    set path [altered $copy {^(    variable pd1_w +)\S+} {\11.43} sizing_edited.tcl]
+    set stated [dict get [record::figures_of $path] sizing]
+    lassign [verify_run $copy verify $path] code out
+    list $code [regexp "has sizing digest \[0-9a-f\]{12}, not the $stated" $out] \
+        [expr {[record::sizing_digest $path] ne $stated}]
+} -result {1 1 1}
 
 test verify-figure {a header figure 20% over the measured one fails, naming its row} -body {
     set path [altered $copy {^(# figure  write_margin  \S+\s+)(\d+)} {\1999} sizing_figure.tcl]

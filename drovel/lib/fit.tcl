@@ -178,6 +178,27 @@ proc fit::device_line {name d g s b flavour w l nf} {
     return "$line sa=0 sb=0 sd=0 mult=1 m=1"
 }
 
+# footer line as the schematic writes it: one finger of W with mult = NF, each finger taking an
+# NF-th of the shared junctions
+# The model takes its width-dependent threshold shift from the instance's W, so an instance of all
+# the fingers with nf = NF leaks more than the drawn fingers.
+proc fit::footer_line {name d g s b flavour w l nf} {
+    set line "$name $d $g $s $b sky130_fd_pr__$flavour L=$l W=[format %.4g $w] nf=1"
+    set whole [geometry [expr {$w * $nf}] $nf]
+    foreach k {ad as pd ps} {
+        append line " $k=[format %.6g [expr {[dict get $whole $k] / $nf}]]"
+    }
+    foreach k {nrd nrs} { append line " $k=[format %.6g [expr {0.29 / $w}]]" }
+    return "$line sa=0 sb=0 sd=0 mult=$nf m=$nf"
+}
+
+# line of a fit point {flavour w l nf role}: the footer in the schematic's form
+proc fit::point_line {name d g s b point} {
+    lassign $point flavour w l nf role
+    set form [expr {$role eq "footer" ? "footer_line" : "device_line"}]
+    return [$form $name $d $g $s $b $flavour $w $l $nf]
+}
+
 # channel, drain junction and GIDL vectors of point I at every drain bias
 proc fit::vectors {flavour i} {
     variable vds
@@ -209,9 +230,8 @@ proc fit::deck {flavour points corner} {
     }
     set i 0
     foreach pt $points {
-        lassign $pt - w l nf
         for {set j 0} {$j < [llength $vds]} {incr j} {
-            lappend lines [device_line [instance $i $j] d$j g 0 b $flavour $w $l $nf]
+            lappend lines [point_line [instance $i $j] d$j g 0 b $pt]
         }
         incr i
     }

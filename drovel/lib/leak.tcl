@@ -97,7 +97,7 @@ proc leak::deck {sizes footer vret n} {
         lappend bitline "([bitline_sum $sizes xk$i])"
     }
     lassign $footer ff wf lf nff
-    lappend lines [fit::device_line xfoot vgndk vss vss vss $ff $wf $lf $nff]
+    lappend lines [fit::footer_line xfoot vgndk vss vss vss $ff $wf $lf $nff]
     # one let a cell, so that no control line grows too long
     lappend prints "let column_supply = 0" "let column_bitline = 0"
     foreach part $supply {

@@ -1113,10 +1113,13 @@ proc sweep::footer_stage {spec result base workers {measure sweep::measure}} {
 # design/sizing.tcl, doc/characterisation.md and the fault patches under OUT, written to a
 # temporary folder first and renamed into place only when all are written
 proc sweep::write_outputs {spec dict_file source result out build} {
-    set header [record::header $spec $dict_file $source $result]
+    set body [record::sizing_text $spec [dict get $result point] [dict get $result sizes] \
+        [dict get $result footer] {}]
+    set digest [record::text_digest $body]
+    set header [record::header $spec $dict_file $source $result $digest]
     set sizing [record::sizing_text $spec [dict get $result point] [dict get $result sizes] \
         [dict get $result footer] $header]
-    set digest [record::text_digest $sizing]
+    if {[record::text_digest $sizing] ne $digest} { error "sweep: the header changed the digest" }
     set files [dict create design/sizing.tcl $sizing doc/characterisation.md \
         [characterise::document $spec $dict_file $source $result $digest]]
     foreach name [dict keys $record::faults] {

@@ -26,6 +26,18 @@ proc verify::run {sizing base workers} {
         error "verify: $dict_path has digest [string range $sha 0 11], not the\
             [string range [dict get $h sha] 0 11] that $sizing was sized from (make size)"
     }
+    set digest [record::sizing_digest $sizing]
+    if {[dict get $h sizing] eq ""} {
+        error "verify: $sizing names no sizing digest in its header (written before make size\
+            put it there?)"
+    }
+    if {$digest ne [dict get $h sizing]} {
+        error "verify: $sizing has sizing digest $digest, not the [dict get $h sizing] of its\
+            header (edited after make size?)"
+    }
+    set lines [list \
+        [format "  %-13s %-22s %s  as in the header" "dict digest" $dict_path [string range $sha 0 11]] \
+        [format "  %-13s %-22s %s  as in the header" "sizing digest" [file tail $sizing] $digest]]
     set spec [spec::read $full]
     lassign [leak::sizing $sizing] sizes footer point
     file delete -force $base
@@ -47,7 +59,6 @@ proc verify::run {sizing base workers} {
         lappend jobs [lindex [sweep::job $spec $bench $data $corner $base] 1]
     }
     set outputs [ngspice::run_all $jobs $workers]
-    set lines {}
     set bad {}
     foreach {row bench} $benches j $jobs output $outputs {
         set f [dict get $h figures $row]
