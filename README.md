@@ -27,6 +27,7 @@ The other targets build parts of the same flow.
 | `make plots` | `drovel plot design/sizing.tcl`: ngspice draws the read butterfly and the write trip of the sizing at their worst corners into `doc/plots/` (outside CI) |
 | `make trends` | `tclsh drovel/lib/trends.tcl full`: hold SNM against the footer's fingers and against cells per footer, and leakage per cell against cells per footer, at tt_125 and fs_125 with footer fingers of 3.0 um, each step checked against a stated resolution (about 1 minute on 4 workers, outside CI; the cells-per-footer trend at tt_125 rises and fails, `drovel:trends` in `signoff/pending`; `make test` runs the short form at fs_125 and the narrow form, fingers of 0.5 um at tt_125) |
 | `make verify` | `drovel verify design/sizing.tcl`: re-measures the figures in the sizing's header at their corners and checks the dict's digest |
+| `tclsh drovel/bin/drovel measure SIZING [--corners LIST] [--rows LIST]` | an edited copy of `design/sizing.tcl` checked, netlisted and run on the schematic under `build/drovel/measure/`: read_snm, write_margin, hold_snm, standby_cell (no limit) and the committed sizing's least hold_snm_mc sample, each with its limit, margin and verdict, by default at each row's worst corner in the committed header and at tt_27 (under a minute on 2 workers; read_snm_mc is not run) |
 | `tclsh drovel/bin/drovel leak spec/bcam16.dict` | standby leakage by hand and by ngspice at every corner, after `make netlists` |
 | `tclsh drovel/bin/drovel leak spec/bcam16.dict --bench` | cost of one hand estimate against one ngspice operating point |
 | `make leakage-fit` | `drovel fit spec/bcam16.dict drovel/lib/leakage_fit.tcl`: refits the hand equations to the kit's models, every flavour at every corner over the cell's S ranges and the footer's finger widths (outside CI, about 1.5 minutes on 8 cores) |
@@ -35,6 +36,14 @@ The other targets build parts of the same flow.
 | `tclsh study/access_width/run.tcl` | write margin against the access width and the pull-up flavour: the write-margin bench on a grid of points with two ax1 fingers and with one, the square-law hand figures checked against operating points at tt_27, and `study/access_width/report.md` |
 | `study/crossings/run.sh cell\|column\|all` | `signoff sim` of the extracted cell's benches at ss_m40, ff_125, sf_125 and fs_m40, each at vdd 1.62 and 1.8 V, and of the extracted column's hold SNM (vret 0.81 and 0.9 V) and standby cycle (vdd 1.62 and 1.8 V) at ss_m40, ff_125 and fs_125 (outside CI) |
 | `study/review/run.sh op_ic\|op_ic_nohsa\|ml_float\|settle\|standby_entry\|sweep\|check_tmax\|footer_form\|all` | one study of the design review, or all; the decks hold tt_27 (`ml_float.sp`, `op_ic.sp`) and fs_125 with the 60 um lvt footer in mode 0 (`standby_entry.sp`) and fs_125 (`footer_form.sp`) as written, and the runner writes the other variants |
+
+A size can be tried on the schematic without a sizing run. A copy of `design/sizing.tcl` is made,
+its variables are edited (for example `pd1_w` and `pd2_w` at 1.43) and
+`tclsh drovel/bin/drovel measure COPY` is run. Every variable that the schematics read is checked against the dict before
+xschem netlists the copy, so a garbled or missing value fails with the variable's name. The
+figures are printed with their margins to the dict's limits. They are schematic figures and are
+not signed off, because only signoff on the extracted netlists signs off a figure.
+`design/sizing.tcl` itself is written only by `make size`.
 
 Drovel's runs take one thread each. Every ngspice run holds one of the machine-wide slots of
 `drovel/lib/slots.tcl` (flock on `/var/tmp/drovel-slots` or `$DROVEL_SLOTS`), and `DROVEL_JOBS`
