@@ -58,8 +58,12 @@ sweeps Vgs from -0.3 V to 0 and Vsb from 0 to 0.3 V, and records the channel cur
 junction current and the GIDL of each device. The fitted sizes are the cell's at every S of the
 dict's ranges (pull-ups and pull-downs over S_inv, access devices over S_acc, the search stack at
 its minimum) and the footer's finger widths at L = 0.15 um: the grid of footer_w and one width in
-every model bin that the range crosses and no grid width falls in. Footers are fitted at 10 fingers,
-because the kit's models are binned by the width of one finger.
+every model bin that the range crosses and no grid width falls in. Footers are fitted at 10 fingers
+written as the schematic writes the footer, one finger of the width with mult = 10, because the
+kit's models take the bin and the width-dependent threshold shift from the instance's W. One
+instance of all the fingers with nf = 10 reads as a device ten times as wide and leaks more than
+the drawn fingers (*Design review*, R46). The leakage decks of section 3 write the footer the same
+way.
 
 The table keeps, for every model bin, the bin that ngspice reported for each fitted size (a 3.0 um
 finger is placed in the lower bin, against the rule min <= W < max, because of rounding). A fitted
@@ -77,7 +81,7 @@ therefore place the footer's current, and vgnd, wrong.
 The stated error is the greatest |ln(I_hand / I_ngspice)| of the channel current over every fitted
 size of the flavour and the whole bias grid. The table below gives it for each flavour and corner,
 with the error of the bin fit at the same sizes in parentheses. It was made by `make leakage-fit` at
-commit 20bf829 (run folders `build/drovel/fit/fit_FLAVOUR_CORNER.*`), and the table's header repeats
+commit 36d38db (run folders `build/drovel/fit/fit_FLAVOUR_CORNER.*`), and the table's header repeats
 the greatest of each flavour.
 
 | Corner | nfet_01v8 | nfet_01v8_lvt | pfet_01v8 | pfet_01v8_hvt |
@@ -85,27 +89,27 @@ the greatest of each flavour.
 | tt_m40 | 0.46 (1.20) | 0.28 (0.28) | 0.26 (0.26) | 0.20 (0.20) |
 | tt_27 | 0.37 (0.91) | 0.21 (0.21) | 0.25 (0.25) | 0.15 (0.15) |
 | tt_125 | 0.28 (0.70) | 0.15 (0.16) | 0.36 (0.36) | 0.13 (0.13) |
-| ss_m40 | 0.41 (1.43) | 0.28 (0.80) | 0.30 (0.30) | 0.21 (0.21) |
-| ss_27 | 0.32 (1.09) | 0.21 (0.62) | 0.22 (0.22) | 0.16 (0.16) |
-| ss_125 | 0.24 (0.83) | 0.16 (0.45) | 0.29 (0.29) | 0.14 (0.14) |
-| ff_m40 | 0.54 (1.00) | 0.28 (0.71) | 0.27 (0.27) | 0.20 (0.20) |
-| ff_27 | 0.42 (0.76) | 0.21 (0.54) | 0.38 (0.38) | 0.15 (0.15) |
-| ff_125 | 0.30 (0.58) | 0.15 (0.40) | 0.45 (0.45) | 0.13 (0.13) |
-| sf_m40 | 0.46 (1.12) | 0.28 (0.96) | 0.27 (0.27) | 0.20 (0.20) |
-| sf_27 | 0.36 (0.84) | 0.21 (0.74) | 0.20 (0.20) | 0.16 (0.16) |
-| sf_125 | 0.28 (0.65) | 0.15 (0.55) | 0.21 (0.21) | 0.13 (0.13) |
-| fs_m40 | 0.47 (1.27) | 0.29 (1.01) | 0.37 (0.37) | 0.20 (0.20) |
-| fs_27 | 0.37 (0.97) | 0.22 (0.78) | 0.51 (0.51) | 0.15 (0.15) |
-| fs_125 | 0.28 (0.74) | 0.15 (0.57) | 0.46 (0.46) | 0.13 (0.13) |
+| ss_m40 | 0.41 (1.43) | 0.28 (0.29) | 0.30 (0.30) | 0.21 (0.21) |
+| ss_27 | 0.32 (1.09) | 0.21 (0.21) | 0.22 (0.22) | 0.16 (0.16) |
+| ss_125 | 0.24 (0.83) | 0.16 (0.16) | 0.29 (0.29) | 0.14 (0.14) |
+| ff_m40 | 0.54 (1.00) | 0.28 (0.29) | 0.27 (0.27) | 0.20 (0.20) |
+| ff_27 | 0.42 (0.76) | 0.21 (0.22) | 0.38 (0.38) | 0.15 (0.15) |
+| ff_125 | 0.30 (0.58) | 0.15 (0.16) | 0.45 (0.45) | 0.13 (0.13) |
+| sf_m40 | 0.46 (1.12) | 0.28 (0.28) | 0.27 (0.27) | 0.20 (0.20) |
+| sf_27 | 0.36 (0.84) | 0.21 (0.21) | 0.20 (0.20) | 0.16 (0.16) |
+| sf_125 | 0.28 (0.65) | 0.15 (0.15) | 0.21 (0.21) | 0.13 (0.13) |
+| fs_m40 | 0.47 (1.27) | 0.29 (0.29) | 0.37 (0.37) | 0.20 (0.20) |
+| fs_27 | 0.37 (0.97) | 0.22 (0.22) | 0.51 (0.51) | 0.15 (0.15) |
+| fs_125 | 0.28 (0.74) | 0.15 (0.16) | 0.46 (0.46) | 0.13 (0.13) |
 
 Every fitted size is within 0.54 (a factor of 1.7), so the screen resolves a factor of 2. The nfets'
 greatest errors lie at Vgs = -0.3 V, where the current is three to five decades under its value at
 Vgs = 0. The greatest of pfet_01v8 lies at Vgs = 0 and Vds = 1.8 V, where its swing rises towards
 moderate inversion (from 88 to 115 mV a decade over the last 0.3 V at fs_27). The bin fits reach
-1.43 (nfet_01v8, the access devices' bin at ss_m40). They are over ln 2 at 19 of the 60 flavour and
-corner pairs, which is listed as a miss in `signoff/pending`, so the screen is to ask only for sizes
-on the dict's grids, which are all fitted. The drain junctions are fitted within 0.42 (nfet_01v8),
-0.24 (nfet_01v8_lvt) and under 0.01 (both pfets), and the pfets' GIDL within 0.0003.
+1.43 (nfet_01v8, the access devices' bin at ss_m40). They are over ln 2 at 13 of the 60 flavour and
+corner pairs, all of nfet_01v8, which is listed as a miss in `signoff/pending`, so the screen is to
+ask only for sizes on the dict's grids, which are all fitted. The drain junctions are fitted within
+0.41, and the pfets' GIDL within 0.0003.
 
 ## 3. Hand against ngspice
 
@@ -115,8 +119,10 @@ and a column group of the dict's cells per footer at 0.9 V holding a checkerboar
 with its gate low. Stored data is set with .nodeset, and a deck is refused unless every cell holds
 its sign with at least 90% of the swing between its vdd and its vgnd. The ngspice figures are sums
 of the devices' own currents (channel, GIDL and drain junction of the pull-ups and the access
-devices), because the currents of the voltage sources are resolved to about 1e-16 A only. The two
-agree within 1% at 27 C and 125 C (test leakage-device-sums).
+devices), because the currents of the voltage sources are resolved to about 1e-16 A only. Test
+leakage-device-sums holds the two within 1% at 27 C and 125 C. At 125 C they agree, but at tt_27
+the column group's sums and its source differ by about the source's resolution, which is over 1%
+of a group drawing under 0.4 pA, so the case is listed as a miss in `signoff/pending`.
 
 `make size` runs the deck at every corner on the sizing that it picks and writes the comparison,
 the parts that junctions and GIDL carry and the footer fingers' table into *bcam_cell
