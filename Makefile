@@ -11,7 +11,7 @@ CELLS    := bcam_cell sleep_footer bcam_column
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS      := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout test trends signoff size verify plots leakage-fit clean
+.PHONY: all netlists layout test trends signoff rows size verify plots leakage-fit clean
 all: netlists layout signoff
 
 netlists: $(NETLISTS)
@@ -94,6 +94,11 @@ trends:
 # signoff runs while it holds every machine-wide ngspice slot free (at least one), one run a slot
 signoff: netlists layout
 	tclsh drovel/bin/drovel slots --hold signoff run signoff/bcam16.toml -j {n}
+
+# doc/rows.md from the report of the last sign-off run, which must exist (make signoff)
+rows:
+	tclsh drovel/lib/rows.tcl build/signoff/bcam16/report.json signoff/bcam16.limits.toml \
+	  signoff/bcam16.toml signoff/pending design/sizing.tcl doc/rows.md
 
 clean:
 	rm -rf build

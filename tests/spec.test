@@ -4,7 +4,7 @@
 
 source [file join [file dirname [info script]] common.tcl]
 source [file join $::root drovel lib spec.tcl]
-source [file join $::root tests toml.tcl]
+source [file join $::root drovel lib toml.tcl]
 
 set committed [file join $::root spec bcam16.dict]
 set locked    [file join $::root signoff bcam16.limits.toml]

@@ -1,5 +1,5 @@
 # ==================================================================================================
-# toml.tcl -- minimal TOML reader for the sign-off limits
+# toml.tcl -- minimal TOML reader for the sign-off files
 # ==================================================================================================
 
 namespace eval toml {
@@ -18,7 +18,7 @@ proc toml::read {path} {
 }
 
 # dict of TEXT; NAME is given in errors
-# Only the subset that signoff/bcam16.limits.toml uses is read: key = value lines and [[name]]
+# Only the subset that the sign-off files use is read: key = value lines and [[name]]
 # arrays of tables. Any other line is an error naming its line. An array of tables comes back as a
 # list of dicts under its name.
 proc toml::parse {text {name toml}} {
