@@ -8,8 +8,9 @@ next parts were filed), from the runs that built the hand equations of leakage (
 from the runs that built the engine's cell stage (R29 to R31) and from a reading of the cell
 stage's documents and tool as a new user meets them, with its random fault draw (R34 to R37),
 from the runs that built the sleep footer, the column and the hold bench (R38 to R47), from a
-reading after the column (R48 to R52), and from the runs that brought CI back within its budget
-(R53 to R56). Every finding is one row of the table, with its failing case, its severity, the fix or the reason
+reading after the column (R48 to R52), from the runs that brought CI back within its budget
+(R53 to R56), and from a reading of the block's state, tools and documents as a new user meets
+them after the column, with a random fault draw on the footer (R57 to R62). Every finding is one row of the table, with its failing case, its severity, the fix or the reason
 there is none, and the test or run that covers it. The studies that the second round's cases needed follow the table.
 
 1. Findings
@@ -133,8 +134,8 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        at most two back-steps; a resumable record; ``drovel size --count``.
      - Tests engine-resume (a finished sizing makes no run, a record cut by two runs makes two)
        and engine-fake-die, -silent, -garbled; test engine-count (``drovel size --count`` before
-       any run). The runs and core-minutes of the cell stage are given once, by the sizing that
-       wrote them, in *bcam_cell characterisation*, section 5. Footer and search stages and the
+       any run). The runs and core-minutes of every stage are given once, by the sizing that
+       wrote them, in *bcam_cell characterisation*, section 8. The search stage and the
        back-steps: ``drovel:engine``.
    * - R12
      - At 27 C the footer does nothing, so a hold Monte Carlo at tt_27 measures a plain cell, and a
@@ -142,8 +143,9 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - high
      - hold_snm_mc runs at tt_27, ff_125 and fs_125, and the footer stage samples the same corners.
      - The locked limits; the footer stage confirms its pick with 30 samples at each of the three
-       corners (*bcam_cell characterisation*, section 5: least 66.8 mV at fs_125, seed 15, on the
-       schematic); signoff run (hold_snm_mc on the extracted column) and its fault footer_tenth.
+       corners (*bcam_cell characterisation*, section 5, which gives the least sample of the
+       committed sizing on the schematic); signoff run (hold_snm_mc on the extracted column) and
+       its fault footer_tenth.
    * - R13
      - Drovel's workers and signoff's -j together start about 14 array runs of 2 GB in 23 GB; the
        OOM killer ends one and a good point is recorded as dropped.
@@ -241,19 +243,22 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        a junction of zero area a saturation current of 1e-14 A, so such a hand deck holds 10 fA a
        junction, more than a whole cell at -40 C (0.08 fA at 0.9 V, tt_m40).
      - medium
-     - Every hand deck writes the junction geometry by the kit symbol's rule (fit::device_line).
+     - Every hand deck writes the junction geometry by the kit symbol's rule (fit::device_line),
+       and the footer as the schematic writes it (fit::footer_line, R46).
      - Test leakage-junction-ngspice compares each flavour's drain junction with ngspice.
    * - R25
      - Below 125 C the cell's leakage at 1.8 V is the gate-induced drain leakage of the off hvt
-       pull-up (1.91 of 2.02 pA at tt_27), which equation (1) leaves out: equation (1) alone gives
-       a 1.8 V to 0.9 V ratio of 3 at tt_27 where ngspice gives 42.
+       pull-up (1.91 of 2.02 pA at tt_27 for the first sizing, the cell of section 2's studies),
+       which equation (1) leaves out: equation (1) alone gives that cell a 1.8 V to 0.9 V ratio of
+       3 at tt_27 where ngspice gives 42.
      - high
      - The hand equations carry the kit's GIDL form, fitted to the same sweeps.
      - Tests leakage-gidl-ngspice and leakage-ratio-tt27; ``drovel leak`` at every corner.
    * - R26
-     - At 125 C junctions carry most of the standby leakage (71% of a cell at 0.9 V, tt_125) and
-       take current off vgnd and off the middle node of a stack (6.6 of 7.8 pA through two off
-       pull-downs at tt_125), so a subthreshold-only balance places vgnd and the middle node wrong.
+     - At 125 C junctions carry most of the standby leakage (71% of a cell of the first sizing at
+       0.9 V, tt_125) and take current off vgnd and off the middle node of a stack (6.6 of 7.8 pA
+       through two off pull-downs of that sizing at tt_125), so a subthreshold-only balance places
+       vgnd and the middle node wrong.
      - medium
      - The cell, stack and column equations carry the junctions on vdd, the bitlines, qb and vgnd.
      - Test leakage-stack (middle node within 10% of ngspice); ``drovel leak`` (vgnd at every
@@ -268,11 +273,14 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
    * - R28
      - The currents of an operating point's voltage sources are resolved to about 1e-16 A, so at
        -40 C the supply and bitline sources of a group of 16 cells read 4 times what its devices
-       conduct (5.5 fA against 1.3 fA at tt_m40, *Leakage hand equations*, appendix A).
+       conduct (5.5 fA against 1.3 fA at tt_m40, for the first sizing's cell and footer, from a
+       table that *Leakage hand equations* no longer carries).
      - medium
      - The leakage decks sum the devices' own currents (channel, GIDL, drain junction) of the
        pull-ups and access devices, and print the sources' currents beside them.
-     - Test leakage-device-sums (the two agree within 1% at 27 and 125 C).
+     - Test leakage-device-sums (the two within 1% at 27 and 125 C). At tt_27 the column group of
+       the committed sizing reads 1.01% apart, about the source's resolution, and the case is a
+       listed miss (``drovel:miss:leakage-device-sums``).
    * - R29
      - The bitcell generator drew 30 of the 50 points of the cell stage's ranges with an li
        spacing error (li.3): at pull-down widths of 1.32, 1.43 and 1.65 um the vgnd contact stack's
@@ -320,8 +328,8 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
    * - R34
      - Documents quoted figures of an earlier sizing as those of the committed one: *Leakage hand
        equations* gave 0.0481 pA a cell at 0.9 V and a 1.8 V to 0.9 V ratio of 42.0 (first
-       sizing), where the committed sizing gives 0.0241 pA and 69.2; run counts of the sizing
-       disagreed between the review table, the characterisation and ``--count``.
+       sizing), where the sizing committed at 7f94b1a gave 0.0241 pA and 69.2; run counts of the
+       sizing disagreed between the review table, the characterisation and ``--count``.
      - medium
      - The committed sizing's figures are written in one place by ``make size`` (*bcam_cell
        characterisation*, sections 3 and 5, and its two plots); any other document names the
@@ -396,9 +404,10 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - The footer stage of ``drovel size`` picks the least standby current at tt_125 that keeps
        hold SNM 10% inside its limit at every corner and in the Monte Carlo. The footers walked
        differed by under 1.3% in standby current at tt_125, so ties fell to the smaller gate
-       area; the pick is nfet_01v8_lvt, 30 fingers of 0.5 um.
+       area. The first footer stage (commit 261dd48) picked nfet_01v8_lvt, 30 fingers of 0.5 um;
+       with the drawn junctions of R45 it picks nfet_01v8_lvt, 10 fingers of 2.5 um (R47).
      - Column leakage bench (``column``, footer on and off); *bcam_cell characterisation*,
-       section 5.
+       sections 5 and 6.
    * - R42
      - The second review's wake-first entry loss (6 to 7 of 16 bits with 15 to 20 um nfet_01v8
        footers at fs_125) did not reproduce on the committed cell: wake-first entry lost no bit at
@@ -446,10 +455,11 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - high
      - ad, as, pd and ps of every device are the drawn regions of the bitcell generator, each
        region shared between its two devices as Magic extracts it, written as expressions of the
-       sizing; the footer stage was run again on them and picked nfet_01v8_lvt, 10 fingers of
-       2.5 um: 132.46 mV at fs_125 on the schematic (vgnd0 50.1 mV) and 133.17 mV after extraction
-       (vgnd0 47.9 mV). The footer's own schematic junctions stay the kit's formula (14% under
-       the drawn area for 30 fingers of 0.5 um), which leaves vgnd0 higher on the schematic.
+       sizing; the footer stage was run again on them (commit aa66a09) and picked nfet_01v8_lvt,
+       10 fingers of 2.5 um: 132.46 mV at fs_125 on the schematic (vgnd0 50.1 mV) and 133.17 mV
+       after extraction (vgnd0 47.9 mV) on the hold bench of that commit. The footer's own
+       schematic junctions stay the kit's formula (14% under the drawn area for 30 fingers of
+       0.5 um), which leaves vgnd0 higher on the schematic.
      - Test netlist-sch-junctions (the schematic at two sizings against the extracted bitcell and
        column fixtures, every node within 0.5%) and the cases netlist-case-junctions-kit, -past
        and -garbled; signoff run (hold_snm and hold_snm_mc on the extracted column).
@@ -460,15 +470,19 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - medium
      - The footer's schematic is one finger of footer_w with mult = footer_nf, which reads the
        same 268.9 pA as 30 separate instances and matches the drawn fingers in LVS. Drovel's
-       leakage deck and the hand equations' fit still write the footer in the nf form, so the
-       leakage deck's column group holds vgnd0 at 44.13 mV at fs_125 against 50.14 mV in the
-       column deck on the schematic (``drovel:miss:column-second-method``).
+       leakage deck and the hand equations' fit wrote the footer in the nf form, so the leakage
+       deck's column group held vgnd0 at 44.13 mV at fs_125 against 50.14 mV in the column deck.
+       Both now write it as the schematic does (``fit::footer_line``); ``make leakage-fit`` and
+       ``make size`` were run again on it (commit 36d38db), the pick did not change, and the
+       whole-bin fit of nfet_01v8_lvt fell from 1.01 to 0.29 at fs_m40.
      - ``study/review/run.sh footer_form``; signoff run (LVS of sleep_footer and bcam_column);
-       test column-second-method.
+       test column-second-method (the leakage deck's vgnd0 within 5% of the column deck's at
+       fs_125).
    * - R47
      - With the drawn junctions the footer stage's candidates that kept hold SNM at the hot
        corners drew within 1.6% of each other at tt_125 (809.0 to 822.1 pA for the column
-       group), and the Monte Carlo at fs_125 (seed 15 took 52 mV from a nominal 89.3 mV) pushed
+       group, make size at aa66a09), and the Monte Carlo at fs_125 (seed 15 took 52 mV from a
+       nominal 89.3 mV) pushed
        the pick to 25 um of nfet_01v8_lvt, which holds vgnd0 at 50.1 mV or less. The column's
        leakage split then shows the footer in use saving at most 2.3% of the column's standby
        total (fs_125), and 1.3% at tt_27: the plan's standby saving comes from the supply falling
@@ -586,6 +600,53 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        Drovel writes (its build folder, ``design/``, ``doc/`` and ``tests/faults/``) and its own
        temporary folder.
      - ``make test`` with every file in parallel.
+   * - R57
+     - The rows that sign-off judges, their limits and their margins after extraction could be
+       read only in ``build/`` after a 35-minute ``make``, and README's state section carried
+       figures of its own that went stale with each sizing.
+     - medium
+     - ``make rows`` writes *Rows of the specification after extraction* from signoff's report,
+       the locked limits, ``signoff/pending`` and the sizing's header: every row with its limit,
+       corners, worst figure and corner, margin, the report's status, the schematic figure and
+       the open item; the faults beside them. It judges nothing itself, and it fails on a
+       missing report, a garbled figure, a row missing from the report or an unmet row without
+       an open item. README points to it and carries no figures.
+     - Test file ``rows.test`` (a missing report, a garbled figure, a missing row, a missing
+       reason, a case just past a min and a max limit, unequal figures in both orders);
+       ``make rows`` after the sign-off run of the landed commit.
+   * - R58
+     - No command tried a changed size: a designer had to edit ``design/sizing.tcl``, which only
+       ``make size`` may write, and read ngspice's logs.
+     - medium
+     - ``drovel measure SIZING`` checks every variable that the schematics read (a garbled or
+       missing one fails by its name), netlists a copy in a folder of its own and runs the rows'
+       benches on the schematic at each row's worst corner and tt_27, printing each figure
+       against its limit with its margin and saying that schematic figures are not signed off.
+     - Test file ``measure.test`` (a missing file, a garbled width, a missing variable, a bad
+       flavour, an unknown row or corner, margins just under and over a limit, and one real run
+       with pd1_w and pd2_w at 1.43 um).
+   * - R61
+     - Review rows and *Leakage hand equations* quoted figures of earlier sizings as current (R12,
+       R34, R41 and R45 to R47), pointed to sections that had moved (R11, R12, R28), and said that
+       the device sums agree within 1% while that case was a listed miss; section 6 of the
+       characterisation gave nA where section 3 gives pA.
+     - low
+     - Every figure of an earlier sizing names the commit that made it or the first sizing; the
+       sizing's digest is in its generated header, and ``drovel verify`` checks it against the
+       file and prints both digests it checks; section 6 gives pA.
+     - Tests docs-committed-sizing and docs-name-sizing; verify-sizing-digest,
+       verify-sizing-edited and verify-clean.
+   * - R62
+     - A random draw of mutants of the footer (seed 20261225) left two that passed DRC, LVS,
+       extraction and every nominal row: footer_nf 10 -> 5 and footer_l 0.15 -> 0.30 um. After
+       extraction they read 98.52 and 99.27 mV of hold SNM at fs_125, and 67.89 (sample 28) and
+       63.05 mV (sample 27) in the Monte Carlo at fs_125, all over the 60 mV limit.
+     - low
+     - None: both mutants meet the specification, so no row can catch them, and the footer is
+       not made weaker to catch them. They stay listed with their figures.
+     - ``signoff sim signoff/bcam16.toml hold_snm --corner fs_125`` with 0 and 30 samples on a
+       patched copy of 67c4916 (outside CI); ``drovel:draw_footer_nf_half``,
+       ``drovel:draw_footer_long``.
 
 2. Studies
 ==========

@@ -411,26 +411,33 @@ proc characterise::split_section {spec result} {
         out of the bl and blb sources, and the total what every source of the point delivers.\
         The last column but one is the leakage deck's column group (section 3) at the same\
         corner, which holds its bitlines at vret too, for comparison with the total in use." ""
-    lappend out "| Corner | In use: supply (nA) | In use: bitline (nA) | In use: total (nA) |\
-        vgnd (mV) | Not in use: supply (nA) | Not in use: bitline (nA) | Not in use: total (nA) |\
-        Not in use / in use | Idle: total (nA) | Leakage deck, column group (nA) | Run |" \
+    lappend out "| Corner | In use: supply (pA) | In use: bitline (pA) | In use: total (pA) |\
+        vgnd (mV) | Not in use: supply (pA) | Not in use: bitline (pA) | Not in use: total (pA) |\
+        Not in use / in use | Idle: total (pA) | Leakage deck, column group (pA) | Run |" \
         "|---|---|---|---|---|---|---|---|---|---|---|---|"
     set ratios {}
     set floor {}
+    # the bench prints nA, section 3 gives pA
+    set pa 1000.0
     dict for {c entry} $columns {
         set f [dict get $entry figures]
         set on [dict get $f on total]
         lappend ratios [list $c [expr {[dict get $f off total] / $on}] [dict get $f vgnd_mv]]
-        if {$on < 1e-5} { lappend floor $c }
+        if {$on * $pa < 0.01} { lappend floor $c }
         set off [dict get $f off total]
         set ratio [expr {$on > 0 ? [format %.2f [expr {$off / $on}]] : "-"}]
-        set group [expr {[dict get $result leakage $c ngspice column] * 1e9}]
-        lappend out [format "| %s | %s | %s | %s | %.1f | %s | %s | %s | %s | %s | %s | %s |" $c \
-            [leak::number [dict get $f on supply]] [leak::number [dict get $f on bitline]] \
-            [leak::number $on] [dict get $f vgnd_mv] [leak::number [dict get $f off supply]] \
-            [leak::number [dict get $f off bitline]] [leak::number $off] $ratio \
-            [leak::number [dict get $f idle total]] [leak::number $group] \
-            [file tail [dict get $entry dir]]]
+        set group [expr {[dict get $result leakage $c ngspice column] * 1e12}]
+        set cells {}
+        foreach v [list [dict get $f on supply] [dict get $f on bitline] $on] {
+            lappend cells [leak::number [expr {$v * $pa}]]
+        }
+        lappend cells [format %.1f [dict get $f vgnd_mv]]
+        foreach v [list [dict get $f off supply] [dict get $f off bitline] $off] {
+            lappend cells [leak::number [expr {$v * $pa}]]
+        }
+        lappend cells $ratio [leak::number [expr {[dict get $f idle total] * $pa}]] \
+            [leak::number $group] [file tail [dict get $entry dir]]
+        lappend out "| $c | [join $cells { | }] |"
     }
     set best [lindex [lsort -real -decreasing -index 1 $ratios] 0]
     set high [lindex [lsort -real -decreasing -index 2 $ratios] 0]

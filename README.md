@@ -123,8 +123,8 @@ failed and listed-miss counts, wall seconds and CPU seconds.
 A skipped test counts as failed, so a missing ngspice or xschem fails the suite. A failing test whose
 name stands on `signoff/pending` as `drovel:miss:NAME` still runs, and the summary prints it as a
 "listed miss (excused by name)" without counting it as failed; today those are
-`leakage-bin-fit-error`, `leakage-device-sums`, `hold-seevinck-floating`,
-`trends-narrow-snm-per` and `column-second-method`. A listed miss that passes fails the suite, so that its row is removed.
+`leakage-bin-fit-error`, `leakage-device-sums`, `hold-seevinck-floating` and
+`trends-narrow-snm-per`. A listed miss that passes fails the suite, so that its row is removed.
 
 ## 4. Benches
 

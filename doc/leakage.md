@@ -81,7 +81,7 @@ therefore place the footer's current, and vgnd, wrong.
 The stated error is the greatest |ln(I_hand / I_ngspice)| of the channel current over every fitted
 size of the flavour and the whole bias grid. The table below gives it for each flavour and corner,
 with the error of the bin fit at the same sizes in parentheses. It was made by `make leakage-fit` at
-commit 36d38db (run folders `build/drovel/fit/fit_FLAVOUR_CORNER.*`), and the table's header repeats
+commit e387650 (run folders `build/drovel/fit/fit_FLAVOUR_CORNER.*`), and the table's header repeats
 the greatest of each flavour.
 
 | Corner | nfet_01v8 | nfet_01v8_lvt | pfet_01v8 | pfet_01v8_hvt |
