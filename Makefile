@@ -79,7 +79,7 @@ size:
 verify:
 	tclsh drovel/bin/drovel verify design/sizing.tcl
 
-# read butterfly and write trip of the sizing, drawn by ngspice into doc/plots (outside CI)
+# read and hold butterflies and write trip of the sizing into doc/plots (outside CI)
 plots:
 	tclsh drovel/bin/drovel plot design/sizing.tcl
 

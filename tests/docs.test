@@ -47,15 +47,15 @@ test docs-committed-sizing {no document quotes a sizing digest other than the co
     stale_sizings [documents] $digest
 } -result {}
 
-test docs-name-sizing {the generated documents and both plots name the committed sizing} -body {
+test docs-name-sizing {the generated documents and the plots name the committed sizing} -body {
     set named {}
     foreach name {doc/characterisation.md doc/leakage.md doc/plots/read_butterfly.svg
-                  doc/plots/write_trip.svg} {
+                  doc/plots/hold_butterfly.svg doc/plots/write_trip.svg} {
         set text [ngspice::read_file [file join $::root $name]]
         lappend named [regexp "\\msizing $digest\\M" $text]
     }
     set named
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
 
 # --- the check on its own cases -------------------------------------------------------------------
 

@@ -101,6 +101,69 @@ test snm-smooth {a smooth butterfly agrees with a brute-force square search with
     expr {abs($side - $brute) < 0.002 ? "agree" : "$side against $brute"}
 } -result agree
 
+# The hand-made butterfly: the qb inverter falls in a straight line from (0.3, 1) to (0.5, 0),
+# the q inverter from qb = 0.4 to 0.6. The q = 0 square stands on B's corner (0, 0.6) and meets
+# A's slope at side 1.9 / 6; the q = 1 square stands on A's foot (0.5, 0) and meets B's slope at
+# side 2.5 / 6.
+set hand_a {0 1 0.3 1 0.5 0 1 0}
+set hand_b {1 0 1 0.4 0 0.6 0 1}
+
+# the squares of A and B as {side x y} of each lobe, in mV
+proc square_mv {a b} {
+    set out {}
+    dict for {lobe s} [snm::squares $a $b] {
+        lappend out $lobe [lmap key {side x y} { format %.1f [expr {1000 * [dict get $s $key]}] }]
+    }
+    return $out
+}
+
+# a butterfly turned about q = qb: each curve's points with q and qb exchanged, A and B swapped
+proc mirrored {a b} {
+    set ma {}
+    set mb {}
+    foreach {x y} $b { lappend ma $y $x }
+    foreach {x y} $a { lappend mb $y $x }
+    return [list $ma $mb]
+}
+
+test snm-square-hand {the hand-made butterfly's squares: side and lower left corner, mV} -body {
+    square_mv $hand_a $hand_b
+} -result {q0 {316.7 0.0 600.0} q1 {416.7 500.0 0.0}}
+
+test snm-square-mirrored {the same butterfly turned about q = qb swaps the lobes} -body {
+    square_mv {*}[mirrored $hand_a $hand_b]
+} -result {q0 {416.7 0.0 500.0} q1 {316.7 600.0 0.0}}
+
+test snm-square-lobes {the squares' sides are the lobes' sides} -body {
+    set a [tanh_curve 0.85 6.0]
+    set b [tanh_curve 0.95 6.0 1]
+    set squares [snm::squares $a $b]
+    set lobes [snm::lobes $a $b]
+    list [expr {[dict get $squares q0 side] == [dict get $lobes q0]}] \
+        [expr {[dict get $squares q1 side] == [dict get $lobes q1]}]
+} -result {1 1}
+
+test snm-square-on-curves {each square's corners lie on its curves within 0.1 mV} -body {
+    set a [tanh_curve 0.85 6.0]
+    set b [tanh_curve 0.95 6.0 1]
+    # B as q against qb, so that both curves are looked up by their input
+    set b_in {}
+    foreach {q qb} $b { lappend b_in $qb $q }
+    set s [snm::squares $a $b]
+    set out {}
+    # lobe q0 runs from B to A, lobe q1 from A to B
+    foreach lobe {q0 q1} low {B A} high {A B} {
+        set side [dict get $s $lobe side]
+        set x0 [dict get $s $lobe x]
+        set y0 [dict get $s $lobe y]
+        foreach {x y curve} [list $x0 $y0 $low [expr {$x0 + $side}] [expr {$y0 + $side}] $high] {
+            set miss [expr {$curve eq "A" ? [curve_at $a $x] - $y : [curve_at $b_in $y] - $x}]
+            lappend out [expr {abs($miss) < 1e-4}]
+        }
+    }
+    set out
+} -result {1 1 1 1}
+
 test snm-collapsed {a lobe that has vanished gives a negative side, the other stays positive} \
     -body {
     # the qb inverter never pulls qb under 1.0 V, so the q = 1 state does not exist

@@ -54,11 +54,14 @@ proc snm::at {curve u} {
 
 # --- lobes ----------------------------------------------------------------------------------------
 
-# signed side of each lobe, dict {q0 SIDE q1 SIDE} in the unit of the points
+# largest square of each lobe, dict {q0 SQUARE q1 SQUARE}, each {side S x X y Y} in the unit of the
+# points, (X, Y) being the square's lower left corner
 # A: {q qb q qb ...} with qb driven from q; B: {q qb ...} with q driven from qb.
-# Lobe q0 lies at u < 0, where A stands above B, and lobe q1 at u > 0, where B stands above A. A
-# lobe that has vanished leaves the other curve above, so its side comes out negative.
-proc snm::lobes {a b} {
+# Lobe q0 lies at u < 0, where A stands above B, and lobe q1 at u > 0, where B stands above A. The
+# square's diagonal runs along q = qb from the lower curve to the upper one, so its corner lies on
+# B in lobe q0 and on A in lobe q1. A lobe that has vanished leaves the other curve above, so its
+# side comes out negative.
+proc snm::squares {a b} {
     variable root2
     set ca [turned A $a]
     set cb [turned B $b]
@@ -76,11 +79,25 @@ proc snm::lobes {a b} {
     set q0 {}
     set q1 {}
     foreach u $us {
-        set d [expr {[at $ca $u] - [at $cb $u]}]
-        if {$u <= 0 && ($q0 eq "" || $d > $q0)} { set q0 $d }
-        if {$u >= 0 && ($q1 eq "" || -$d > $q1)} { set q1 [expr {-$d}] }
+        set va [at $ca $u]
+        set vb [at $cb $u]
+        set d [expr {$va - $vb}]
+        if {$u <= 0 && ($q0 eq "" || $d > [lindex $q0 0])} { set q0 [list $d $u $vb] }
+        if {$u >= 0 && ($q1 eq "" || -$d > [lindex $q1 0])} { set q1 [list [expr {-$d}] $u $va] }
     }
-    return [dict create q0 [expr {$q0 / $root2}] q1 [expr {$q1 / $root2}]]
+    set out [dict create]
+    foreach lobe {q0 q1} best [list $q0 $q1] {
+        lassign $best d u v
+        dict set out $lobe [dict create side [expr {$d / $root2}] x [expr {($u + $v) / $root2}] \
+            y [expr {($v - $u) / $root2}]]
+    }
+    return $out
+}
+
+# signed side of each lobe, dict {q0 SIDE q1 SIDE} in the unit of the points
+proc snm::lobes {a b} {
+    set squares [squares $a $b]
+    return [dict create q0 [dict get $squares q0 side] q1 [dict get $squares q1 side]]
 }
 
 # the lesser lobe's side
