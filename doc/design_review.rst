@@ -474,7 +474,9 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        deck's column group held vgnd0 at 44.13 mV at fs_125 against 50.14 mV in the column deck.
        Both now write it as the schematic does (``fit::footer_line``); ``make leakage-fit`` and
        ``make size`` were run again on it (commit 36d38db), the pick did not change, and the
-       whole-bin fit of nfet_01v8_lvt fell from 1.01 to 0.29 at fs_m40.
+       whole-bin fit of nfet_01v8_lvt fell from 1.01 to 0.29 at fs_m40. The footer walk's corner
+       of highest hand vgnd for 10 nfet_01v8 fingers of 0.5 um moved from fs_27 to fs_m40 (893
+       against 891 mV by hand, both within 10 mV of vret).
      - ``study/review/run.sh footer_form``; signoff run (LVS of sleep_footer and bcam_column);
        test column-second-method (the leakage deck's vgnd0 within 5% of the column deck's at
        fs_125).

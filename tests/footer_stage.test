@@ -254,9 +254,9 @@ test footer-vgnd-corner {the walk runs each candidate also at its corner of high
     set c [sweep::vgnd_corner $spec $sizes {nfet_01v8 0.5 0.15 10}]
     dict set hold_table [list $a $c] lost
     set r [run_stage]
-    list $a $c [dict get $r extra $a] [string match "walk: hold_snm lost data * at fs_27 *" \
+    list $a $c [dict get $r extra $a] [string match "walk: hold_snm lost data * at fs_m40 *" \
         [dict get $r dropped $a]] [sweep::vgnd_corner $spec $sizes {nfet_01v8_lvt 6.0 0.15 60}]
-} -result {nfet_01v8_w0.5_nf10 fs_27 fs_27 1 fs_125}
+} -result {nfet_01v8_w0.5_nf10 fs_m40 fs_m40 1 fs_125}
 
 # --- hold figures ---------------------------------------------------------------------------------
 

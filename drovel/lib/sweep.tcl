@@ -847,9 +847,9 @@ proc sweep::vgnd_corner {spec sizes footer} {
 # the stage's tables
 # Candidates are ranked by the hand standby current of the column at the footer's leakage corner
 # and walked from the least in batches: hold SNM at the hot corners and at the candidate's corner
-# of highest hand vgnd, then the leakage run of those that pass. A narrow standard-Vt footer lets
-# vgnd float highest at fs_27 (695 mV for 10 fingers of 0.5 um), where cells lose their data, so
-# the hot corners alone do not find it. Those within the stated error of the least measured
+# of highest hand vgnd, then the leakage run of those that pass. By hand a narrow standard-Vt
+# footer lets vgnd float to within 10 mV of vret at fs_m40 and fs_27 (10 fingers of 0.5 um), where
+# cells can lose their data, so the hot corners alone do not find it. Those within the stated error of the least measured
 # current are confirmed in the order of measured current (every corner, then the Monte Carlo), and
 # the first that passes is picked. MEASURE is the command that makes or finds the runs, called as
 # sweep::measure is.
