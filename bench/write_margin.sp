@@ -30,6 +30,9 @@ xw2 bl_w2 blb_w2 wl sl slb ml vgnd vdd vss bcam_cell
 * q - qb at the start and the end of the ramp, which always exist, and the crossing is measured only
 * after a flip, so no measure can fail.
 .control
+* Gear integration: the trapezoidal rule rang by about 40 mV from point to point on the node that
+* rises after the flip.
+option method=gear
 tran 5n 9.4u 0 5n
 
 * write 1: q = 1 -> 0 through bl_w1

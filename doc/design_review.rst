@@ -627,6 +627,23 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - Test file ``measure.test`` (a missing file, a garbled width, a missing variable, a bad
        flavour, an unknown row or corner, margins just under and over a limit, and one real run
        with pd1_w and pd2_w at 1.43 um).
+   * - R60
+     - The plots showed ngspice's vector names and plot prefix, no SNM square and no trip mark,
+       and their SVG carried ``stroke-dasharray="(null)"``, which ImageMagick rejects. Drawn from
+       the bench's own curves, the write trip showed the write bench ringing after the flip: the
+       trapezoidal rule alternated by about 40 mV from point to point on the node that rises
+       (1.7777 and 1.8207 V at fs_m40), after the crossing that wm_mv measures.
+     - low
+     - ``drovel/lib/svg.tcl`` draws the plots from the benches' curves: the read butterfly with
+       both SNM squares and their sides, the hold butterfly at its worst corner floating and held,
+       the write trip with both writes and their trip points, each titled with its corner and the
+       sizing digest; ``drovel plot`` fails when a drawn square or trip differs from the bench's
+       figure. The write bench integrates by gear, which moved wm_mv from 679.28 to 679.19 mV at
+       fs_m40 and from 770.11 to 770.41 and 770.47 mV at tt_27 on the schematic, nearer the DC
+       second method's 770.61 mV.
+     - Test file ``plot.test`` (valid XML, no "(null)", rsvg-convert and ImageMagick render the
+       same small case, a garbled curve fails, the square of a hand-made butterfly within 1 mV);
+       tests snm-square-*; wm-second-method; ``make plots``.
    * - R61
      - Review rows and *Leakage hand equations* quoted figures of earlier sizings as current (R12,
        R34, R41 and R45 to R47), pointed to sections that had moved (R11, R12, R28), and said that
