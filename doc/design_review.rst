@@ -134,9 +134,12 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        at most two back-steps; a resumable record; ``drovel size --count``.
      - Tests engine-resume (a finished sizing makes no run, a record cut by two runs makes two)
        and engine-fake-die, -silent, -garbled; test engine-count (``drovel size --count`` before
-       any run). The runs and core-minutes of every stage are given once, by the sizing that
-       wrote them, in *bcam_cell characterisation*, section 8. The search stage and the
-       back-steps: ``drovel:engine``.
+       any run); tests count-record, count-changed, count-stopped and count-no-record (expected
+       runs with and without a record), count-runs-section and count-characterisation-garbled (a
+       garbled or missing Runs section fails), count-bounds and count-bound-column (the engine's
+       bound), count-rounds, count-align and count-align-output. The runs and core-minutes of
+       every stage are given once, by the sizing that wrote them, in *bcam_cell
+       characterisation*, section 8. The search stage and the back-steps: ``drovel:engine``.
    * - R12
      - At 27 C the footer does nothing, so a hold Monte Carlo at tt_27 measures a plain cell, and a
        footer 10% inside the limit at fs_125 leaves its 30-sample minimum unjudged.
@@ -627,6 +630,22 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - Test file ``measure.test`` (a missing file, a garbled width, a missing variable, a bad
        flavour, an unknown row or corner, margins just under and over a limit, and one real run
        with pd1_w and pd2_w at 1.43 um).
+   * - R59
+     - ``drovel size --count`` bounded the footer stage at 15,048 runs and 3,500 core-minutes
+       where the committed sizing took 431 runs and 117 core-minutes, and its columns ran
+       together. Behind its "15 of 30" corner runs in the record lay a record that mixed two
+       texts of ``bench/snm.tcl``: the bench was edited while ``make size`` ran (64 read_snm and
+       7 hold_snm runs under the older text), because the engine reads each bench's text at every
+       request and takes the commit for the header at the end. A run's digest also covers the
+       corner's name but not its process, temperature or supplies.
+     - medium
+     - ``--count`` walks the record and counts a run whose bench or netlist text changed as new at
+       its recorded cost, gives each stage's expected runs and core-minutes from the record, or
+       from the committed sizing's runs in *bcam_cell characterisation*, section 8, with no
+       record, and the engine's bound (7,704 footer runs) in a column of its own, with every
+       column as wide as its cells. Reading each bench once a sizing and the corner's values in
+       the digest are not built (``drovel:record_texts``).
+     - Test file ``count.test``; tests engine-count and footer-count.
    * - R60
      - The plots showed ngspice's vector names and plot prefix, no SNM square and no trip mark,
        and their SVG carried ``stroke-dasharray="(null)"``, which ImageMagick rejects. Drawn from

@@ -205,25 +205,26 @@ test engine-resume {a finished sizing resumes with no run; a cut record repeats 
         [regexp -line {^size: characterise: 1 runs to make, 1 from the record} $out1]
 } -result {0 0 0 6 0 2 1 1 1 1 1 1}
 
-test engine-count {--count labels measured and estimated core-minutes and ends with the total and
-        the wall minutes; stages past the first unknown run are bounded} -body {
+test engine-count {--count gives each stage's expected runs, measured and estimated core-minutes
+        and bound, the total and the wall minutes; a count with no record walks the first stage}\
+        -body {
     set build [file join $::root build tests engine_resume]
     lassign [drovel_run {} size $small --count --cell-only --build $build] code full
     set empty [file join $::root build tests engine_count_empty]
     file delete -force $empty
     lassign [drovel_run {} size $small --count --cell-only --build $empty] code2 none
     list $code $code2 \
-        [regexp -line {^  stage +runs +in the record \(measured\) +new \(estimated\)$} $full] \
-        [regexp -line {^  total +6 +6 \([\d.]+ core-minutes\) +0 \(0\.0 core-minutes\)$} $full] \
-        [regexp {at most} $full] \
+        [regexp -line {^  stage +expected +in the record \(measured\) +new \(estimated\) +bound +from$} \
+            $full] \
+        [regexp -line {^  total +6 +[\d.]+ +6 +[\d.]+ +0 +0\.0 +10 +[\d.]+$} $full] \
+        [regexp -line {^  characterise +1 +[\d.]+ +1 +[\d.]+ +0 +0\.0 +1 +[\d.]+ +record$} $full] \
         [regexp -line {^  the new runs take about 0\.0 wall minutes, \d+ at once} $full] \
-        [regexp -line {^  corners +4 +0 \(0\.0 core-minutes\) +4 \([\d.]+ core-minutes\)$} $none] \
-        [regexp -line {^  sweep +at most 0 } $none] \
-        [regexp -line {^  the new runs take at most [\d.]+ wall minutes} $none] \
+        [regexp -line {^  corners +4 +[\d.]+ +0 +0\.0 +4 +[\d.]+ +4 +[\d.]+ +record$} $none] \
+        [regexp -line {^  sweep +0 +0\.0 +- +- +0 +0\.0 +0 +0\.0 +characterisation$} $none] \
         [file exists [file join $empty record.dict]]
 } -cleanup {
     file delete -force $empty
-} -result {0 0 1 1 0 1 1 1 1 0}
+} -result {0 0 1 1 1 1 1 1 0}
 
 test engine-verify-fresh {drovel verify passes on the sizing that drovel size just wrote} -body {
     set build [file join $::root build tests engine_resume]

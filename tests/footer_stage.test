@@ -336,8 +336,8 @@ test footer-fault {footer_tenth takes footer_nf to a tenth; a count of fingers t
 
 # --- count ----------------------------------------------------------------------------------------
 
-test footer-count {--count bounds the footer stage: 72 candidates walked at five runs each and 144
-        confirmed at 12 corners and 90 samples each; --cell-only runs none} -body {
+test footer-count {--count bounds the footer stage: 72 candidates walked at five runs each and the
+        same 72 confirmed at 12 corners and 90 samples each; --cell-only runs none} -body {
     set empty [file join $::root build tests footer_count_empty]
     file delete -force $empty
     set d [file join $::root spec bcam16.dict]
@@ -345,8 +345,9 @@ test footer-count {--count bounds the footer stage: 72 candidates walked at five
         --build $empty 2>@1} full]
     set code2 [catch {exec [info nameofexecutable] $drovel size $d --count \
         --cell-only --build $empty 2>@1} cell]
-    set bounded {^  footer +at most 15048 +0 \(0\.0 core-minutes\) +at most 15048 }
-    list $code $code2 [regexp -line $bounded $full] [regexp -line {^  footer +at most 0 } $cell] \
+    set bounded {^  footer +\d+ +[\d.]+ +- +- +\d+ +[\d.]+ +7704 +[\d.]+ +characterisation$}
+    list $code $code2 [regexp -line $bounded $full] \
+        [regexp -line {^  footer +0 +0\.0 +- +- +0 +0\.0 +0 +0\.0 +characterisation$} $cell] \
         [file exists [file join $empty record.dict]]
 } -cleanup {
     file delete -force $empty

@@ -3,6 +3,7 @@
 # ==================================================================================================
 
 namespace eval record {
+    variable digests      [dict create]
     variable cell_devices {pu1 pu2 pd1 pd2 ax1 ax2 m1 m2 m3}
     variable positions    {pu1 pull_up pu2 pull_up pd1 pull_down pd2 pull_down
                            ax1 access ax2 access m1 search m2 search m3 search}
@@ -133,9 +134,16 @@ proc record::content {text} {
 }
 
 # digest of one run: the bench and the netlist without comments, the corner and the seed
+# Each digest is kept by its texts for the life of the process, because drovel size walks every
+# run twice, first to count it, and tcllib's sha256 in plain Tcl takes 0.2 s for a column run.
 proc record::run_digest {bench bench_text netlist_text corner seed} {
-    return [sha [join [list $bench [content $bench_text] [content $netlist_text] $corner $seed] \
-        \n--\n]]
+    variable digests
+    set key [list $bench $bench_text $netlist_text $corner $seed]
+    if {![dict exists $digests $key]} {
+        dict set digests $key [sha [join [list $bench [content $bench_text] \
+            [content $netlist_text] $corner $seed] \n--\n]]
+    }
+    return [dict get $digests $key]
 }
 
 # digest of a sizing file's text: its lines that are not comments, so the header may hold it

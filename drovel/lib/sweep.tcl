@@ -14,9 +14,10 @@ namespace eval sweep {
     variable footer   {nfet_01v8_lvt 2.0 30}
     variable seed     1
     variable leak_corner tt_27
-    # core-seconds of one run, for --count until the record holds measured ones
-    variable seconds  {read_snm 9.0 write_margin 7.0 leak 12.0 hold_snm 18.0 hold_snm_mc 18.0
-                       column_leak 20.0 hold_snm_reference 60.0 hold_snm_mc_reference 60.0}
+    # core-seconds of one run, for --count until the record holds measured ones: the means of the
+    # committed sizing's runs, 8 at once
+    variable seconds  {read_snm 1.4 write_margin 1.2 leak 0.9 hold_snm 21.2 hold_snm_mc 12.9
+                       column_leak 9.5 hold_snm_reference 114.5 hold_snm_mc_reference 80.0}
     # the hold benches, on the column: the rows' own and the reference pass of each
     variable hold_benches {hold_snm hold_snm_mc hold_snm_reference hold_snm_mc_reference}
     # bench name -> row, figure printed, values printed a run
@@ -25,6 +26,8 @@ namespace eval sweep {
         write_margin {row write_margin figure wm_mv  count 2}
     }
     variable stages   {corners sweep leakage confirm footer characterise}
+    # stages that ask for their runs in rounds, so that a count stopped in one has seen only part
+    variable rounds   {confirm footer}
     # footer stage: the hot corners where the footer acts, the corner of its standby current,
     # candidates walked at most and a batch of the walk, candidates confirmed at most
     variable footer_corners {tt_125 ff_125 fs_125}
@@ -281,9 +284,45 @@ proc sweep::in_record {bench digest} {
                   || [dict exists $state(record) $digest figures column_source]}]
 }
 
+# --- changed runs ---------------------------------------------------------------------------------
+
+# what a run measures, without the texts that its digest covers: bench, corner, seed, device and
+# footer sizes
+proc sweep::identity {bench corner run_seed sizes footer} {
+    return [list $bench $corner $run_seed $sizes $footer]
+}
+
+# recorded runs by identity, dict identity -> entry; the last entry of an identity is kept
+proc sweep::twins {record} {
+    set out [dict create]
+    dict for {digest entry} $record {
+        if {[catch {
+            set key [identity [dict get $entry bench] [dict get $entry corner] \
+                [dict get $entry seed] [dict get $entry sizes] [dict get $entry footer]]
+        }]} { continue }
+        dict set out $key $entry
+    }
+    return $out
+}
+
+# the recorded run that a new run of BENCH at CORNER on DATA remakes after its bench or netlist
+# text changed, or ""
+proc sweep::twin {bench data corner run_seed} {
+    variable state
+    variable seed
+    if {$run_seed eq ""} { set run_seed $seed }
+    set key [identity $bench $corner $run_seed [dict get $data sizes] [dict get $data footer]]
+    if {![dict exists $state(twins) $key]} { return "" }
+    return [dict get $state(twins) $key]
+}
+
+# --- measure --------------------------------------------------------------------------------------
+
 # figures of every request {tag bench corner}, from the record or from new runs; dict request ->
 # figures. Each new run is appended to the record as soon as it ends. When only counting, no run
 # is made, and a stage that needs a run not in the record ends with the error code SWEEP UNKNOWN.
+# A counted run that remakes a recorded one whose bench or netlist text has changed is new, and
+# the count goes on with the recorded figures as the expected ones.
 proc sweep::measure {stage spec prepared requests base workers} {
     variable state
     set state(stage) $stage
@@ -301,6 +340,8 @@ proc sweep::measure {stage spec prepared requests base workers} {
             tally $stage repeated 1
             if {[in_record $bench $digest]} {
                 dict set out $request [dict get $state(record) $digest figures]
+            } elseif {[dict exists $state(expected) $digest]} {
+                dict set out $request [dict get $state(expected) $digest]
             } else {
                 set unknown 1
             }
@@ -316,11 +357,22 @@ proc sweep::measure {stage spec prepared requests base workers} {
             continue
         }
         tally $stage new 1
-        tally $stage estimated [run_seconds $bench]
         if {$state(count_only)} {
-            set unknown 1
+            set entry [twin $bench $data $corner $run_seed]
+            if {$entry eq "" || ![dict exists $entry figures]} {
+                tally $stage estimated [run_seconds $bench]
+                set unknown 1
+                continue
+            }
+            tally $stage estimated [expr {[dict exists $entry seconds]
+                                          ? [dict get $entry seconds] : [run_seconds $bench]}]
+            tally $stage changed 1
+            dict incr state(changed) $bench
+            dict set state(expected) $digest [dict get $entry figures]
+            dict set out $request [dict get $entry figures]
             continue
         }
+        tally $stage estimated [run_seconds $bench]
         dict set out $request {}
         lappend state(jobs) [lindex [job $spec $bench $data $corner $base $run_seed] 1]
         lappend state(pending) [list $request $digest [dict get $data point] \
@@ -368,7 +420,8 @@ proc sweep::recorded {index output seconds} {
 
 # VALUE added to KEY of STAGE's tally: asked, repeated (asked before in this sizing), reused (from
 # the record), new, made (seconds of the runs made), measured (recorded seconds of the reused
-# runs), estimated (seconds of the new runs by the mean of the record)
+# runs), estimated (seconds of the new runs by the mean of the record), changed (new runs counted
+# on the figures of a recorded run whose texts changed)
 proc sweep::tally {stage key value} {
     variable state
     set old 0
@@ -411,26 +464,26 @@ proc sweep::inside {spec row value} {
 
 # --- count ----------------------------------------------------------------------------------------
 
-# runs and core-minutes of each stage, before anything runs: a list of dicts {stage runs bound
-# reused measured new estimated}. Stages up to the first that needs a run not in the record are
-# counted exactly from the record; the later ones are bounded by the grid.
-proc sweep::count_rows {spec kept reached {cell_only 0}} {
-    variable stages
+# the most runs and core-seconds of each stage that the engine makes, dict stage -> {runs seconds}
+# Points are confirmed relative to the least leaky survivor of the sweep, not known before the
+# sweep, so the cell stage's bounds take the engine's own limits. The footer stage walks at most
+# footer_walk candidates (hold at the hot corners and at one more, and one leakage run each) and
+# confirms only candidates it walked (every other corner and every sample).
+proc sweep::bounds {spec kept {cell_only 0}} {
     variable benches
+    variable confirm
     variable footer_corners
     variable footer_walk
     variable footer_confirm
-    set tally $sweep::state(tally)
     set corners [llength [dict keys [dict get $spec corners]]]
     set per_point [expr {[run_seconds read_snm] + [run_seconds write_margin]}]
-    # Points are confirmed relative to the least leaky survivor of the sweep, not known yet, so
-    # the bound is the engine's own limit.
-    variable confirm
     set k [expr {min($confirm, [llength $kept])}]
-    # the reference pass of the hold bench: every corner and one sample of each Monte Carlo corner
+
+    # cell stage
     set mc_corners [llength [spec::row_corners $spec hold_snm_mc]]
     set checked [expr {$corners + $mc_corners}]
-    set bounds [dict create \
+    set out [dict create \
+        corners      [list [expr {[dict size $benches] * $corners}] [expr {$corners * $per_point}]] \
         sweep        [list [expr {[dict size $benches] * ([llength $kept] - 1)}] \
                          [expr {([llength $kept] - 1) * $per_point}]] \
         leakage      [list $k [expr {$k * [run_seconds leak]}]] \
@@ -441,38 +494,97 @@ proc sweep::count_rows {spec kept reached {cell_only 0}} {
                    + ($cell_only ? 0 : $corners * ([run_seconds column_leak]
                                                    + [run_seconds hold_snm_reference])
                                        + $mc_corners * [run_seconds hold_snm_mc_reference])}]]]
-    # The footer stage walks at most footer_walk candidates (hold at the hot corners and at one
-    # more, and one leakage run each) and confirms at most footer_confirm (every other corner
-    # and every sample).
+
+    # footer stage
     set hot [llength $footer_corners]
     set samples [dict get $spec rows hold_snm_mc samples]
-    set mc [expr {[llength [spec::row_corners $spec hold_snm_mc]] * $samples}]
-    set walk [expr {$footer_walk * ($hot + 2)}]
-    set confirm_runs [expr {$footer_confirm * ($corners - $hot + $mc)}]
-    dict set bounds footer [list [expr {$walk + $confirm_runs}] \
-        [expr {$footer_walk * (($hot + 1) * [run_seconds hold_snm] + [run_seconds leak])
-               + $footer_confirm * (($corners - $hot) * [run_seconds hold_snm]
-                                    + $mc * [run_seconds hold_snm_mc])}]]
-    if {$cell_only} { dict set bounds footer {0 0.0} }
+    set mc [expr {$mc_corners * $samples}]
+    set walked [expr {min($footer_walk, [llength [footers $spec]])}]
+    set confirmed [expr {min($footer_confirm, $walked)}]
+    dict set out footer [list \
+        [expr {$walked * ($hot + 2) + $confirmed * ($corners - $hot + $mc)}] \
+        [expr {$walked * (($hot + 1) * [run_seconds hold_snm] + [run_seconds leak])
+               + $confirmed * (($corners - $hot) * [run_seconds hold_snm]
+                               + $mc * [run_seconds hold_snm_mc])}]]
+    if {$cell_only} { dict set out footer {0 0.0} }
+    return $out
+}
+
+# runs and core-minutes of each stage, before anything runs: a list of dicts {stage bound
+# bound_minutes from ...}. Stages up to REACHED, where the walk STOPPED when it needed a run that
+# neither the record nor a changed twin holds, are walked on the record (from record, with runs
+# minutes reused measured new estimated changed). The later ones get from "" and only their
+# bounds, and a stage of rounds where the walk stopped gets from "" and, as walked, its part.
+proc sweep::count_rows {spec kept reached stopped {cell_only 0}} {
+    variable stages
+    variable rounds
+    set tally $sweep::state(tally)
+    set bounds [bounds $spec $kept $cell_only]
     set rows {}
     set past 0
     foreach stage $stages {
+        lassign [dict get $bounds $stage] most seconds
+        set row [dict create stage $stage bound $most bound_minutes [expr {$seconds / 60.0}] \
+            from ""]
         if {!$past} {
-            set asked [tallied $tally $stage asked]
-            set repeated [tallied $tally $stage repeated]
-            set new [tallied $tally $stage new]
-            lappend rows [dict create stage $stage runs [expr {$asked - $repeated}] bound "" \
-                reused [tallied $tally $stage reused] \
-                measured [expr {[tallied $tally $stage measured] / 60.0}] new $new \
-                estimated [expr {[tallied $tally $stage estimated] / 60.0}]]
-        } else {
-            lassign [dict get $bounds $stage] n seconds
-            lappend rows [dict create stage $stage runs $n bound "at most" reused 0 \
-                measured 0.0 new $n estimated [expr {$seconds / 60.0}]]
+            set measured [expr {[tallied $tally $stage measured] / 60.0}]
+            set estimated [expr {[tallied $tally $stage estimated] / 60.0}]
+            set walked [dict create \
+                runs [expr {[tallied $tally $stage asked] - [tallied $tally $stage repeated]}] \
+                minutes [expr {$measured + $estimated}] \
+                reused [tallied $tally $stage reused] measured $measured \
+                new [tallied $tally $stage new] estimated $estimated \
+                changed [tallied $tally $stage changed]]
+            if {$stopped && $stage eq $reached && $stage in $rounds} {
+                dict set row part $walked
+            } else {
+                set row [dict merge $row $walked [dict create from record]]
+            }
         }
+        lappend rows $row
         if {$stage eq $reached} { set past 1 }
     }
     return $rows
+}
+
+# ROWS of count_rows with the stages past the walk expected from COMMITTED, dict stage -> {runs
+# minutes} of the committed sizing. A stage that took more runs than its bound here is expected at
+# its bound, and one that the walk stopped in at no fewer runs than it has seen. Every run that
+# the walk has not found in the record counts as new.
+proc sweep::expected_rows {rows committed} {
+    set out {}
+    foreach row $rows {
+        if {[dict get $row from] eq ""} {
+            set stage [dict get $row stage]
+            if {![dict exists $committed $stage]} {
+                error "sweep: the committed sizing gives no runs of stage $stage"
+            }
+            lassign [dict get $committed $stage] runs minutes
+            if {$runs > [dict get $row bound]} {
+                set runs [dict get $row bound]
+                set minutes [dict get $row bound_minutes]
+            }
+            set reused ""
+            set measured ""
+            set new $runs
+            set estimated $minutes
+            if {[dict exists $row part]} {
+                set part [dict get $row part]
+                if {[dict get $part runs] > $runs} {
+                    set runs [dict get $part runs]
+                    set minutes [dict get $part minutes]
+                }
+                set reused [dict get $part reused]
+                set measured [dict get $part measured]
+                set new [expr {$runs - $reused}]
+                set estimated [expr {max(0.0, $minutes - $measured)}]
+            }
+            set row [dict merge $row [dict create from committed runs $runs minutes $minutes \
+                reused $reused measured $measured new $new estimated $estimated changed 0]]
+        }
+        lappend out $row
+    }
+    return $out
 }
 
 # --- the cell stage -------------------------------------------------------------------------------
@@ -488,6 +600,9 @@ proc sweep::cell_stage {spec base workers record_path {count_only 0} {cell_only 
     set state(tally) [dict create]
     set state(seen) [dict create]
     set state(count_only) $count_only
+    set state(twins) [expr {$count_only ? [twins $state(record)] : [dict create]}]
+    set state(expected) [dict create]
+    set state(changed) [dict create]
 
     # screen
     set points [points $spec]
@@ -518,6 +633,7 @@ proc sweep::cell_stage {spec base workers record_path {count_only 0} {cell_only 
     }
 
     set reached [lindex $stages end]
+    set stopped 0
     if {[catch {
         set result [select $spec $prepared $kept $hand $dropped $ranked $base $workers]
         set data [dict get $result data]
@@ -534,14 +650,15 @@ proc sweep::cell_stage {spec base workers record_path {count_only 0} {cell_only 
     } result options]} {
         if {$count_only && [dict get $options -errorcode] eq {SWEEP UNKNOWN}} {
             set reached $state(stage)
+            set stopped 1
         } else {
             return -options $options $result
         }
     }
     if {$count_only} {
-        return [dict create count [count_rows $spec $kept $reached $cell_only] \
-            points [llength $ranked] \
-            kept [llength $kept]]
+        return [dict create count [count_rows $spec $kept $reached $stopped $cell_only] \
+            points [llength $ranked] kept [llength $kept] reached $reached stopped $stopped \
+            recorded [dict size $state(record)] changed $state(changed)]
     }
     dict set result tally $state(tally)
     return $result
@@ -686,6 +803,8 @@ proc sweep::characterise_stage {spec result data base workers} {
         }
     }
     set runs [measure characterise $spec $prepared $requests $base $workers]
+    # A count ends here: its expected runs have no run folder.
+    if {$sweep::state(count_only)} { return $result }
     set leakage [dict create]
     foreach c $corners {
         set m [dict get $runs [list pick leak $c]]

@@ -22,7 +22,7 @@ The other targets build parts of the same flow.
 | `make layout` | Magic writes `build/mag/*.mag` and `build/gds/*.gds`, drawn from `design/sizing.tcl`: the bitcell, then the sleep footer (as wide as the bitcell, rows of fingers), then the 16-cell column (footer xf0 at the foot, cells xr0 to xr15, odd rows mirrored) |
 | `bash .ci/run` | CI: install, netlists, layouts, tests, `drovel verify` and sign-off, then the minutes of each stage and the open items |
 | `make size` | `drovel size spec/bcam16.dict`, then `make plots`: sweeps and picks the cell's sizes, then the footer, and writes `design/sizing.tcl`, `doc/characterisation.md`, the fault patches and the plots (outside CI; a stopped sizing resumes from `build/drovel/record.dict`, and each stage prints its runs done on stderr) |
-| `tclsh drovel/bin/drovel size spec/bcam16.dict --count` | the runs of each stage before any run: those in the record with their measured core-minutes, the new ones with their estimated core-minutes, the total and the wall minutes at the slots free now |
+| `tclsh drovel/bin/drovel size spec/bcam16.dict --count` | the expected runs and core-minutes of each stage before any run, beside the engine's bound: the stages are walked on `build/drovel/record.dict` as far as the record holds their runs (a run whose bench or netlist text changed counts as new and is walked on its recorded figures), and the later stages are expected from the runs of the committed sizing in `doc/characterisation.md` (section 8); then the total and the wall minutes at the slots free now |
 | `tclsh drovel/bin/drovel size DICT --cell-only` | the cell stage alone, keeping the cell stage's footer (the engine tests' small dicts) |
 | `make plots` | `drovel plot design/sizing.tcl`: runs the read SNM, hold SNM and write-margin benches of the sizing at their rows' worst corners and draws their curves as SVG into `doc/plots/` (outside CI, about 10 s on 2 workers) |
 | `make trends` | `tclsh drovel/lib/trends.tcl full`: hold SNM against the footer's fingers and against cells per footer, and leakage per cell against cells per footer, at tt_125 and fs_125 with footer fingers of 3.0 um, each step checked against a stated resolution (about 1 minute on 4 workers, outside CI; the cells-per-footer trend at tt_125 rises and fails, `drovel:trends` in `signoff/pending`; `make test` runs the short form at fs_125 and the narrow form, fingers of 0.5 um at tt_125) |
