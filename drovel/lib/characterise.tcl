@@ -85,8 +85,9 @@ proc characterise::corners {spec result} {
             min [dict get $spec rows $row limit] mV | $bench |"
     }
     lappend out "" "The two figures below are drawn by `make plots` (`drovel plot\
-        design/sizing.tcl`) from the same sizing at each row's worst corner, with the\
-        benches' own decks. Each names its sizing in its title." ""
+        design/sizing.tcl`) from the same sizing at each row's worst corner, from the curves of\
+        the benches' own decks. Each names its sizing in its title, and the read butterfly\
+        carries the largest square of each lobe." ""
     dict for {name p} $plots {
         lassign $p path row title
         lappend out "!\[$title at [dict get $figures $row corner]\]($path)" ""
@@ -387,6 +388,10 @@ proc characterise::footer {spec result} {
             [dict get $f figure] $s [expr {$sum / [dict size $seeds]}] \
             [file tail [sweep::run_dir $spec hold_snm_mc $d $c $s]]]
     }
+    set worst [dict get $result figures hold_snm corner]
+    lappend out "" "The hold butterfly of cell xr0 at $worst, the row's worst corner, is drawn below\
+        by `make plots` from the hold bench's own curves, with vgnd0 floating and held, and the\
+        largest square of each lobe." "" "!\[Hold butterfly at $worst\](plots/hold_butterfly.svg)"
     return $out
 }
 
