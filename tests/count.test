@@ -334,7 +334,9 @@ test count-align-output {every table line of the count of the committed dict sta
                             bound 7 from 9} {
         if {[string first $title $head] != [lindex $columns $column]} { lappend bad $title }
     }
-    list $code [llength $rows] $bad [regexp -line {^  footer +431 } $text]
+    set doc [ngspice::read_file [file join $::root doc characterisation.md]]
+    regexp -line {^\| footer \| \d+ \| (\d+) \|} $doc -> runs
+    list $code [llength $rows] $bad [regexp -line "^  footer +$runs " $text]
 } -result {0 7 {} 1}
 
 file delete -force $base
