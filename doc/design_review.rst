@@ -66,8 +66,8 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - The bench makes both writes and prints wm_mv for each; the faults ax1_half and ax2_half
        halve one device each.
      - ``tests/write_margin.test`` (wm-schematic-tt27, wm-second-method); the faults check of
-       signoff run. At the cell stage's pick both faults still write (516.3 and 515.8 mV worst, at
-       fs_125) and stand as listed misses (``bcam16:faults:ax1_half``,
+       signoff run. At the cell stage's pick both faults still write (515.7 and 516.1 mV worst, at
+       fs_125, signoff run of db5ca14) and stand as listed misses (``bcam16:faults:ax1_half``,
        ``bcam16:faults:ax2_half``); the cell is not weakened for them. ``study/access_width``
        gives the reason: one finger still pulls q to about a quarter of the other inverter's trip
        point, and no point of the ranges brings a half-access cell under 476 mV (schematic).

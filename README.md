@@ -26,7 +26,7 @@ The other targets build parts of the same flow.
 | `tclsh drovel/bin/drovel size DICT --cell-only` | the cell stage alone, keeping the cell stage's footer (the engine tests' small dicts) |
 | `make plots` | `drovel plot design/sizing.tcl`: runs the read SNM, hold SNM and write-margin benches of the sizing at their rows' worst corners and draws their curves as SVG into `doc/plots/` (outside CI, about 10 s on 2 workers) |
 | `make trends` | `tclsh drovel/lib/trends.tcl full`: hold SNM against the footer's fingers and against cells per footer, and leakage per cell against cells per footer, at tt_125 and fs_125 with footer fingers of 3.0 um, each step checked against a stated resolution (about 1 minute on 4 workers, outside CI; the cells-per-footer trend at tt_125 rises and fails, `drovel:trends` in `signoff/pending`; `make test` runs the short form at fs_125 and the narrow form, fingers of 0.5 um at tt_125) |
-| `make verify` | `drovel verify design/sizing.tcl`: re-measures the figures in the sizing's header at their corners and checks the dict's digest |
+| `make verify` | `drovel verify design/sizing.tcl`: checks the dict's digest and the sizing's own digest against the sizing's header, prints both, and re-measures the figures in the header at their corners |
 | `tclsh drovel/bin/drovel measure SIZING [--corners LIST] [--rows LIST]` | an edited copy of `design/sizing.tcl` checked, netlisted and run on the schematic under `build/drovel/measure/`: read_snm, write_margin, hold_snm, standby_cell (no limit) and the committed sizing's least hold_snm_mc sample, each with its limit, margin and verdict, by default at each row's worst corner in the committed header and at tt_27 (under a minute on 2 workers; read_snm_mc is not run) |
 | `make rows` | `tclsh drovel/lib/rows.tcl` writes `doc/rows.md`, the rows of the specification and the faults as the report of the last `make signoff` gives them, and fails when there is no report |
 | `tclsh drovel/bin/drovel leak spec/bcam16.dict` | standby leakage by hand and by ngspice at every corner, after `make netlists` |
@@ -88,7 +88,7 @@ wall time.
 | Part | Runs | CPU minutes |
 |---|---|---|
 | install, netlists, layouts | serial | 3 |
-| `make test` (files in parallel, trends short form) | 27 files | 8 |
+| `make test` (files in parallel, trends short form) | 25 files | 8 |
 | `drovel verify` | about 10 | 2 |
 | DRC, LVS, extraction of every cell and the array | | 10 |
 | read_snm, read_snm_mc, write_margin (cell) | 15 + 30 + 15 | 5 |
