@@ -156,9 +156,18 @@ test rows-case-schematic {the sizing's figures and its digest are cited} -body {
 } -result [list {| `snm` | binding | at least 60 mV | all 2 | 70.0 mV at ss_125 | +16.7% | met | 70.5 mV at ss_125 | - |}\
     {| `snm_mc` | binding | at least 60 mV | tt_27, 2 samples each | 61.5 mV at tt_27, sample 2 | +2.5% | met | 64.25 mV at tt_27, seed 2 | - |} 1]
 
+test rows-committed-sizing {the committed sizing's header is read, its digest that of the file} -body {
+    foreach name {ngspice record} { source [file join $::root drovel lib $name.tcl] }
+    set path [file join $::root design sizing.tcl]
+    set header [rows::sizing_header $path]
+    list [expr {[dict get $header digest] eq [record::sizing_digest $path]}] \
+        [lsort [dict keys [dict get $header figures]]]
+} -result {1 {hold_snm hold_snm_mc read_snm standby_cell write_margin}}
+
 test rows-case-no-digest {a header without a sizing line cites none} -body {
     set path [file join [temporaryDirectory] rows no_digest.tcl]
-    spill $path [string map {"# sizing 0123456789ab\n" ""} [slurp $sizing]]
+    regsub -line {^# sizing .*\n} [slurp $sizing] "" text
+    spill $path $text
     set text [rows::document [case_rows [report_copy no_digest] "" $path] "commit 0000000" TMP 0]
     regexp {sizing [0-9a-f]} $text
 } -result 0
@@ -222,7 +231,7 @@ test rows-garbled-sizing {a garbled figure or sizing line of the header fails} -
     set lines
 } -match glob -result {{rows: */sizing_figure.tcl line 6: not a figure line: # figure  snm *}\
     {rows: */sizing_seed.tcl line 6: not a figure line: # figure  snm *}\
-    {rows: */sizing_digest.tcl line 4: not a sizing line: # sizing 0123456789}}
+    {rows: */sizing_digest.tcl line 4: not a sizing line: # sizing 0123456789, the sha256 *}}
 
 test rows-disagree {a worst value that the report's figure does not repeat fails} -body {
     refusal [report_copy disagree report.json [list {"spec.snm": 70.0} {"spec.snm": 71.0}]]

@@ -241,7 +241,7 @@ proc rows::sizing_header {path} {
                 dict set figures $row [list $corner $value $unit $seed $bench]
             }
             sizing {
-                if {![regexp {^# sizing ([0-9a-f]{12})\s*$} $line -> digest]} {
+                if {![regexp {^# sizing ([0-9a-f]{12})(?:,.*)?$} $line -> digest]} {
                     error "rows: $path line $n: not a sizing line: $line"
                 }
             }
