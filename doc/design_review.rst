@@ -39,7 +39,8 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        both netlists, the number of devices moved checked against the schematic's.
      - Tests snm-open-xschem, snm-open-extracted (an extracted fixture), snm-open-rc, snm-open-none
        and snm-open-count; signoff run measures read_snm on the extracted cell through
-       ``bench/snm.tcl``. The hold case: ``bcam16:spec:hold_snm``.
+       ``bench/snm.tcl``, and hold_snm and hold_snm_mc on the extracted column through the
+       same file.
    * - R2
      - A row with samples and no corners is sampled at tt_m40, the mildest corner for hold.
      - high
@@ -47,7 +48,7 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        tt_27.
      - The locked limits; signoff run's notes on hold_snm_mc and read_snm_mc state the same
        corners. read_snm_mc runs 30 samples at tt_27 on the extracted cell in signoff run (least
-       321.5 mV); hold_snm_mc comes with the hold bench (``bcam16:spec:hold_snm_mc``). Test
+       321.5 mV), and hold_snm_mc 30 samples at each of its corners on the extracted column. Test
        spec-drift holds the input dict's rows and corners equal to the limits file.
    * - R3
      - With 8 cells per footer the engine sizes a footer for 8 cells while the column hangs 16 on
@@ -88,7 +89,7 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - ``tests/write_margin.test`` (wm-noflip on ``tests/cases/wm_noflip.spice``,
        wm-swapped-edge); ``tests/ngspice.test`` (a missing or garbled figure is an error); tests
        snm-collapsed (a vanished lobe reads negative), snm-unequal-a and -b. The tenth footer:
-       ``drovel:fault_footer_tenth``.
+       the fault footer_tenth of signoff run, caught by hold_snm.
    * - R7
      - Half of a 0.42 to 0.67 um access device is under the kit's 0.42 um minimum, so the fault
        cannot be drawn or simulated and is caught by LVS or a crash, not by the write margin.
@@ -195,8 +196,10 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - high
      - .nodeset on every q and qb; the bench fails unless every cell holds its sign with at least
        90% swing.
-     - Study 2.3. The leakage bench and its case without .nodeset:
-       ``bcam16:spec:standby_leakage``, ``drovel:leakage_split``.
+     - Study 2.3. The column leakage bench (``bench/column_leakage.sp``) sets data by .nodeset
+       and fails a run in which a cell keeps less than 90% of its swing (tests in
+       ``tests/column_benches.test``). The array's leakage bench and its case without .nodeset:
+       ``bcam16:spec:standby_leakage``.
    * - R19
      - The record lives in build/, which a clean clone lacks, so ``drovel verify`` in CI compares
        with nothing.
@@ -666,14 +669,15 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
    * - R61
      - Review rows and *Leakage hand equations* quoted figures of earlier sizings as current (R12,
        R34, R41 and R45 to R47), pointed to sections that had moved (R11, R12, R28), and said that
-       the device sums agree within 1% while that case was a listed miss; section 6 of the
-       characterisation gave nA where section 3 gives pA.
+       the device sums agree within 1% while that case was a listed miss, and named open items
+       that had left the list (the tenth-footer fault, the column's leakage split and the hold
+       rows, all built since); section 6 of the characterisation gave nA where section 3 gives pA.
      - low
      - Every figure of an earlier sizing names the commit that made it or the first sizing; the
        sizing's digest is in its generated header, and ``drovel verify`` checks it against the
        file and prints both digests it checks; section 6 gives pA.
-     - Tests docs-committed-sizing and docs-name-sizing; verify-sizing-digest,
-       verify-sizing-edited and verify-clean.
+     - Tests docs-committed-sizing, docs-name-sizing, docs-pending-keys and
+       docs-pending-keys-cases; verify-sizing-digest, verify-sizing-edited and verify-clean.
    * - R62
      - A random draw of mutants of the footer (seed 20261225) left two that passed DRC, LVS,
        extraction and every nominal row: footer_nf 10 -> 5 and footer_l 0.15 -> 0.30 um. After

@@ -69,6 +69,59 @@ test docs-missing {a document that can't be read is an error} -body {
     stale_sizings [list [file join $cases no_such_document.md]] 0123456789ab
 } -returnCodes error -match glob -result {docs: no document */no_such_document.md}
 
+# --- open items named by the documents ------------------------------------------------------------
+
+# keys of open items that TEXT names (NAME:CHECK[:ITEM] of the list's own names), in order
+proc named_keys {text} {
+    set out {}
+    foreach key [regexp -all -inline {\m(?:drovel|bcam16|tcam15|lector):[a-z0-9_:*-]*[a-z0-9_*](?![:A-Za-z0-9_-])} $text] {
+        if {$key ni $out} { lappend out $key }
+    }
+    return $out
+}
+
+# keys of the list of open items in TEXT; an error for a row without a reason
+proc pending_keys {text} {
+    set out {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {[string trim $line] eq "" || [string match "#*" $line]} { continue }
+        if {[llength [regexp -all -inline {\S+} $line]] < 2} {
+            error "docs: pending line $n has a key and no reason: $line"
+        }
+        lappend out [lindex [regexp -all -inline {\S+} $line] 0]
+    }
+    return $out
+}
+
+# every key that FILES name and the list does not hold, as "NAME: KEY"
+proc missing_keys {files pending} {
+    set keys [pending_keys $pending]
+    set out {}
+    foreach path $files {
+        if {![file readable $path]} { error "docs: no document $path" }
+        foreach key [named_keys [ngspice::read_file $path]] {
+            if {$key ni $keys} { lappend out "[file tail $path]: $key" }
+        }
+    }
+    return $out
+}
+
+test docs-pending-keys {every open item that a document names stands on signoff/pending} -body {
+    set files [lsearch -all -inline -not -exact [documents] [file join $::root signoff pending]]
+    missing_keys $files [ngspice::read_file [file join $::root signoff pending]]
+} -result {}
+
+test docs-pending-keys-cases {a named key off the list is found, a key of the list and a form with a
+        placeholder are not; a row without a reason is an error} -body {
+    set pending "# head\ndrovel:ml_sense    cell not drawn\nbcam16:spec:pattern  not built\n"
+    set doc [makeFile "Open as ``drovel:ml_sense`` and bcam16:spec:pattern, but not\
+        ``drovel:sense_amp``; keys of the form drovel:miss:TEST name none." docs_keys.md]
+    list [missing_keys [list $doc] $pending] \
+        [catch {missing_keys [list $doc] "drovel:ml_sense\n"} message] $message
+} -result {{{docs_keys.md: drovel:sense_amp}} 1 {docs: pending line 1 has a key and no reason: drovel:ml_sense}}
+
 # --- the column's leakage split against the leakage deck ------------------------------------------
 
 # Section 6 of the characterisation reports the column's leakage split, which signoff does not run;

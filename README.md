@@ -67,7 +67,7 @@ failed and every one of them stands on `signoff/pending`, the list of open items
 not signed off, and no release is cut while the list holds a row.
 
 A row of `signoff/pending` is a key and a reason. Keys of the form `bcam16:CHECK:ITEM` name what
-signoff judges (for example `bcam16:spec:hold_snm`), and signoff prints the reason beside the item
+signoff judges (for example `bcam16:spec:standby_leakage`), and signoff prints the reason beside the item
 when it fails. Keys `drovel:PART` name the project's own parts, and `drovel:miss:TEST` excuses one
 failing test case by its name. The reason says `not built` for a part or row not built yet, `part`
 for one built in part, `miss` for a case that fails with its best figure and the sizing it was
