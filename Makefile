@@ -7,7 +7,7 @@ PDK      ?= sky130A
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS    := bcam_cell sleep_footer bcam_column
+CELLS    := bcam_cell sleep_footer bcam_column ml_sense sl_driver bcam16x16
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS      := $(CELLS:%=build/gds/%.gds)
 
@@ -46,6 +46,15 @@ build/xschem/bcam_column.sch: xschem/bcam_column.tcl design/sizing.tcl
 	tclsh xschem/bcam_column.tcl design/sizing.tcl $@
 
 build/netlist/bcam_column.spice: xschem/bcam_cell.sch xschem/sleep_footer.sch
+
+# The array's schematic is written by its generator: 16 columns and their periphery.
+build/xschem/bcam16x16.sch: xschem/bcam16x16.tcl
+	@mkdir -p build/xschem
+	tclsh xschem/bcam16x16.tcl $@
+
+build/netlist/bcam16x16.spice: build/xschem/bcam_column.sch xschem/bcam_column.sym \
+  xschem/bcam_cell.sch xschem/sleep_footer.sch xschem/ml_sense.sch xschem/sl_driver.sch \
+  xschem/ml_sense.sym xschem/sl_driver.sym
 
 # --- layouts (Magic) ------------------------------------------------------------------------------
 # Magic's generators raise a parameter below the kit's minimum silently, only saying "must be >="

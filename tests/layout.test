@@ -201,9 +201,9 @@ test layout-pull-up-flavour {the pull-ups are drawn hvt exactly when their flavo
 
 test layout-off-grid {a pull-up width 2.5 nm off the grid is refused and nothing is written} -body {
     set text [point_sizing [lindex $s_inv 0] [lindex $s_acc 0] pfet_01v8_hvt]
-    set from [format "    variable %-14s %s\n" pu1_w 0.44]
+    set from [format "    variable %-16s %s\n" pu1_w 0.44]
     if {[string first $from $text] < 0} { error "no pu1_w 0.44 in the sizing" }
-    set to [format "    variable %-14s %s\n" pu1_w 0.4425]
+    set to [format "    variable %-16s %s\n" pu1_w 0.4425]
     set dir [draw off_grid [string map [list $from $to] $text]]
     list [regexp {0.4425 um is not on the 5 nm grid} [slurp [file join $dir magic.log]]] \
         [file exists [file join $dir build mag bcam_cell.mag]] \

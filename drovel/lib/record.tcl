@@ -72,14 +72,14 @@ proc record::sizing_text {spec point sizes footer header} {
     set base [dict get $spec base]
     variable cell_devices
     set rule "# [string repeat = 98]"
-    set out [list $rule "# sizing.tcl -- device sizes of bcam_cell and its footer" $rule]
+    set out [list $rule "# sizing.tcl -- device sizes of bcam_cell, its footer and periphery" $rule]
     foreach line $header { lappend out [string trimright "# $line"] }
     lappend out "" "namespace eval sizing \{"
     lappend out "    # scale factors and base widths"
-    lappend out [format "    variable %-14s %s" S_inv [dict get $point S_inv]]
-    lappend out [format "    variable %-14s %s" S_acc [dict get $point S_acc]]
+    lappend out [format "    variable %-16s %s" S_inv [dict get $point S_inv]]
+    lappend out [format "    variable %-16s %s" S_acc [dict get $point S_acc]]
     foreach {name position} {W0pu pull_up W0pd pull_down W0ax access} {
-        lappend out [format "    variable %-14s %s" $name [dict get $base $position w]]
+        lappend out [format "    variable %-16s %s" $name [dict get $base $position w]]
     }
     lappend out ""
     set groups {pu1 "pull-ups" pd1 "pull-downs, sources on vgnd"
@@ -92,15 +92,27 @@ proc record::sizing_text {spec point sizes footer header} {
         }
         lassign [dict get $sizes $d] flavour w l nf
         foreach k {flavour w l nf} v [list $flavour $w $l $nf] {
-            lappend out [format "    variable %-14s %s" ${d}_$k $v]
+            lappend out [format "    variable %-16s %s" ${d}_$k $v]
         }
     }
-    lappend out "" [format "    variable %-14s \{%s\}" devices $cell_devices] ""
+    lappend out "" [format "    variable %-16s \{%s\}" devices $cell_devices] ""
     lappend out "    # sleep footer of one column group, gate wake, from vgnd to vss"
     foreach k {flavour w l nf} v $footer {
-        lappend out [format "    variable %-14s %s" footer_$k $v]
+        lappend out [format "    variable %-16s %s" footer_$k $v]
     }
-    lappend out [format "    variable %-14s %s" cells_per_footer [dict get $spec cells_per_footer]]
+    lappend out [format "    variable %-16s %s" cells_per_footer [dict get $spec cells_per_footer]]
+    set about {ml_sense  "ml_sense: ml precharge, standby clamp, wake, sense and match inverters"
+               sl_driver "sl_driver: s inverter, nand gates and the sl and slb drivers"}
+    dict for {block devices} [dict get $spec periphery] {
+        lappend out "" "    # [dict get $about $block]"
+        dict for {d device} $devices {
+            foreach k {flavour w l nf} {
+                set v [dict get $device $k]
+                if {$k in {w l}} { set v [spec::snap $v] }
+                lappend out [format "    variable %-16s %s" ${d}_$k $v]
+            }
+        }
+    }
     lappend out "\}"
     return [join $out \n]\n
 }

@@ -9,7 +9,7 @@ namespace eval spec {
 
     # --- keys of the dict -------------------------------------------------------------------------
     variable top         {kit block vdd vret column_cells cells_per_footer corners rows base ranges
-                          flavours}
+                          flavours periphery}
     variable corner_keys {process temp}
     variable row_keys    {figure sense limit unit samples corners}
     variable device_keys {w l nf}
@@ -17,6 +17,11 @@ namespace eval spec {
     variable positions   {pull_up pull_down access search footer}
     variable range_names {S_inv S_acc footer_w footer_nf}
     variable range_keys  {min max step}
+    variable blocks      {ml_sense  {pre pfet clamp nfet wake_p pfet wake_n nfet sense_p pfet
+                                     sense_n nfet match_p pfet match_n nfet}
+                          sl_driver {inv_p pfet inv_n nfet nand_p pfet nand_n nfet drive_p pfet
+                                     drive_n nfet}}
+    variable fixed_keys  {flavour w l nf}
 
     # --- kit and rules ----------------------------------------------------------------------------
     variable kits        {sky130}
@@ -132,6 +137,7 @@ proc spec::read {path} {
     check_ranges   $spec
     check_lengths  $spec
     check_widths   $spec
+    check_periphery $spec
     return $spec
 }
 
@@ -212,6 +218,17 @@ proc spec::check_keys {spec} {
         fields ranges.$name [dict get $spec ranges $name] $range_keys
     }
     fields flavours [dict get $spec flavours] $positions
+
+    # periphery
+    variable blocks
+    variable fixed_keys
+    fields periphery [dict get $spec periphery] [dict keys $blocks]
+    dict for {block devices} $blocks {
+        fields periphery.$block [dict get $spec periphery $block] [dict keys $devices]
+        foreach d [dict keys $devices] {
+            fields periphery.$block.$d [dict get $spec periphery $block $d] $fixed_keys
+        }
+    }
 }
 
 proc spec::check_numbers {spec} {
@@ -432,6 +449,35 @@ proc spec::check_widths {spec} {
     foreach value [grid [dict get $spec ranges footer_w]] {
         set W [snap $value]
         if {$W < $min_w - 1e-9} { fail ranges.footer_w.min "W is $W um, under $min_w um" }
+    }
+}
+
+# --- periphery ------------------------------------------------------------------------------------
+
+# Fixed periphery sizes: a kit flavour of the device's kind, on the 5 nm grid, at least the least width, and a pfet_01v8_lvt no shorter than its least length
+proc spec::check_periphery {spec} {
+    variable blocks
+    variable min_w
+    variable lvt_min_l
+    set have [kit_flavours]
+    dict for {block devices} $blocks {
+        dict for {d kind} $devices {
+            set key periphery.$block.$d
+            set device [dict get $spec periphery $block $d]
+            set flavour [dict get $device flavour]
+            if {![string match ${kind}_* $flavour]} { fail $key.flavour "$flavour is not a $kind" }
+            if {$flavour ni $have} { fail $key.flavour "the kit has no $flavour" }
+            foreach k {w l} {
+                set v [need_positive $key.$k [dict get $device $k]]
+                if {abs($v - [snap $v]) > 1e-9} { fail $key.$k "$v um is off the 5 nm grid" }
+                set $k $v
+            }
+            need_positive $key.nf [dict get $device nf] integer
+            if {$w < $min_w - 1e-9} { fail $key.w "$w um is under $min_w um" }
+            if {$flavour eq "pfet_01v8_lvt" && $l < $lvt_min_l - 1e-9} {
+                fail $key.l "pfet_01v8_lvt needs L of at least $lvt_min_l um, L is $l um"
+            }
+        }
     }
 }
 
