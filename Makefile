@@ -19,8 +19,10 @@ layout: $(GDS)
 
 # --- netlists (xschem) ----------------------------------------------------------------------------
 # xschem exits 0 even when a tcleval() fails and writes "?" in its place, so every value of the
-# netlist is checked for a number here; a netlist that fails is deleted.
-XSCHEM_TCL := set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem; \
+# netlist is checked for a number here; a netlist that fails is deleted. xschem also writes an empty
+# subcircuit for a symbol whose schematic it does not find (the generated column's, in build/xschem).
+XSCHEM_TCL := set undo_type memory; set top_is_subckt 1; \
+  append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem; \
   source $(CURDIR)/design/sizing.tcl
 
 define netlist_recipe
@@ -32,6 +34,9 @@ define netlist_recipe
 	@if grep -n "^[^*].*[?'@]\|tcleval" $@; then rm -f $@; \
 	  echo "$@: a value is not a number (tcleval failed: sizing.tcl not sourced?)"; exit 1; fi
 	@grep -q "^\.subckt $* " $@ || { rm -f $@; echo "$@: no .subckt $* (top_is_subckt?)"; exit 1; }
+	@awk '/^\.subckt/ { name = $$2; n = 0; next } /^\.ends/ { if (!n) { print name; bad = 1 } next } \
+	  /^[^*+]/ { n++ } END { exit bad }' $@ > build/log/$*.empty || { rm -f $@; \
+	  echo "$@: empty subcircuit $$(cat build/log/$*.empty) (a schematic xschem did not find)"; exit 1; }
 endef
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym design/sizing.tcl
@@ -47,9 +52,11 @@ build/xschem/bcam_column.sch: xschem/bcam_column.tcl design/sizing.tcl
 
 build/netlist/bcam_column.spice: xschem/bcam_cell.sch xschem/sleep_footer.sch
 
-# The array's schematic is written by its generator: 16 columns and their periphery.
-build/xschem/bcam16x16.sch: xschem/bcam16x16.tcl
+# The array's schematic is written by its generator: 16 columns and their periphery. It places
+# the column by a copy of its symbol beside the generated column schematic.
+build/xschem/bcam16x16.sch: xschem/bcam16x16.tcl build/xschem/bcam_column.sch xschem/bcam_column.sym
 	@mkdir -p build/xschem
+	cp xschem/bcam_column.sym build/xschem/bcam_column.sym
 	tclsh xschem/bcam16x16.tcl $@
 
 build/netlist/bcam16x16.spice: build/xschem/bcam_column.sch xschem/bcam_column.sym \

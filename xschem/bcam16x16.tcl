@@ -48,10 +48,13 @@ foreach {pin net} {ipin wl[15:0] ipin s[15:0] opin match[15:0] iopin bl[15:0] io
 }
 
 # columns xcol<j> with their search line drivers xsl<j> above
+# The column's schematic is generated beside this one, with a copy of its symbol: xschem takes a
+# subcircuit's schematic from its symbol's folder, and writes an empty one when it finds none there.
+set column_sym [file join [file dirname [file normalize $out]] bcam_column.sym]
 for {set j 0} {$j < $columns} {incr j} {
     set x0 [expr {$j * 300}]
     place sl_driver xsl$j $x0 -300 $driver_pins [list s s\[$j\] sl sl\[$j\] slb slb\[$j\]]
-    place bcam_column xcol$j $x0 0 $column_pins [list bl bl\[$j\] blb blb\[$j\] sl sl\[$j\] \
+    place [file rootname $column_sym] xcol$j $x0 0 $column_pins [list bl bl\[$j\] blb blb\[$j\] sl sl\[$j\] \
         slb slb\[$j\] wl wl\[15:0\] ml ml\[15:0\]]
 }
 

@@ -1,0 +1,83 @@
+#!/usr/bin/env tclsh
+# ==================================================================================================
+# array_data.tcl -- stored words and .ic blocks of the array decks
+# ==================================================================================================
+
+namespace eval array_data {
+    variable rows    16
+    variable columns 16
+}
+
+# --- stored words ---------------------------------------------------------------------------------
+# Row 0 holds A (1 in the even columns), the odd rows its inverse, the other even rows A with
+# columns 8 to 15 inverted, so a key equal to A matches row 0 alone and misses every other row in
+# 8 or 16 bits. checkerboard holds q = 1 where row + column is even.
+
+# bit of row I, column J of PATTERN
+proc array_data::bit {pattern i j} {
+    switch -- $pattern {
+        search {
+            set a [expr {$j % 2 == 0}]
+            if {$i == 0} { return $a }
+            if {$i % 2} { return [expr {!$a}] }
+            return [expr {$j >= 8 ? !$a : $a}]
+        }
+        checkerboard { return [expr {($i + $j) % 2 == 0}] }
+        default { error "array_data: no pattern '$pattern' (search, checkerboard)" }
+    }
+}
+
+# key bit J of KEY: match (row 0's word) or miss (row 0's word with column 0 inverted)
+proc array_data::key {key j} {
+    set a [bit search 0 $j]
+    switch -- $key {
+        match   { return $a }
+        miss    { return [expr {$j == 0 ? !$a : $a}] }
+        default { error "array_data: no key '$key' (match, miss)" }
+    }
+}
+
+# --- deck lines -----------------------------------------------------------------------------------
+
+# .ic or .nodeset lines (KIND) holding PATTERN on every q and qb of xdut, two cells a line
+proc array_data::lines {kind pattern} {
+    variable rows
+    variable columns
+    if {$kind ni {.ic .nodeset}} { error "array_data: kind '$kind' is not .ic or .nodeset" }
+    set out {}
+    for {set j 0} {$j < $columns} {incr j} {
+        for {set i 0} {$i < $rows} {incr i 2} {
+            set line $kind
+            foreach r [list $i [expr {$i + 1}]] {
+                set b [bit $pattern $r $j]
+                set q  [expr {$b ? "{vdd}" : "0"}]
+                set qb [expr {$b ? "0" : "{vdd}"}]
+                append line " v(xdut.xcol$j.xr$r.q)=$q v(xdut.xcol$j.xr$r.qb)=$qb"
+            }
+            lappend out $line
+        }
+    }
+    return $out
+}
+
+# the s pins of KEY as deck nodes, s[15] first: hi for 1, low for 0
+proc array_data::key_nodes {key} {
+    variable columns
+    set out {}
+    for {set j [expr {$columns - 1}]} {$j >= 0} {incr j -1} {
+        lappend out [expr {[key $key $j] ? "hi" : "low"}]
+    }
+    return $out
+}
+
+# --- command line ---------------------------------------------------------------------------------
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh bench/array_data.tcl .ic|.nodeset search|checkerboard"
+        exit 1
+    }
+    if {[catch {puts [join [array_data::lines {*}$argv] \n]} msg]} {
+        puts stderr $msg
+        exit 1
+    }
+}
