@@ -75,13 +75,15 @@ build/gds/%.gds: layout/%.tcl design/sizing.tcl
 	@! grep -n -i "^error\|invalid command\|can't read" build/log/$*.magic.log
 	@test -s $@ && test -s build/mag/$*.mag || { tail -20 build/log/$*.magic.log; exit 1; }
 
-# The footer takes its width and vgnd track from build/mag/bcam_cell.mag, and the column loads
-# both cells' .mag files as its subcells.
+# The footer, the sense and the search line drivers take their pitch, rails and tracks from
+# build/mag/bcam_cell.mag, and the column loads both cells' .mag files as its subcells.
 build/gds/sleep_footer.gds: build/gds/bcam_cell.gds
+build/gds/ml_sense.gds: build/gds/bcam_cell.gds
+build/gds/sl_driver.gds: build/gds/bcam_cell.gds
 build/gds/bcam_column.gds: build/gds/bcam_cell.gds build/gds/sleep_footer.gds
 
 # --- hand equations (outside CI) -----------------------------------------------------------------
-# Sixty ngspice sweeps, about 1.5 minutes on 8 cores; the table is committed with its generator.
+# Sixty ngspice sweeps, about 2 minutes on 2 workers; the table is committed with its generator.
 leakage-fit:
 	tclsh drovel/bin/drovel fit spec/bcam16.dict drovel/lib/leakage_fit.tcl
 

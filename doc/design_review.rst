@@ -548,7 +548,11 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - A periphery standby budget of at most the 256 cells' own current (about 6 pA at tt_27);
        every device off in standby with vret across it pfet_01v8_hvt, 0.35 um long or stacked, by
        a hand calculation confirmed on the schematic array.
-     - Not built: ``drovel:ml_sense``, ``drovel:sl_driver``, ``bcam16:spec:standby_leakage``.
+     - The hand calculation: tests leakage-array-budget (the periphery's 0.91 pA under the cells'
+       5.6 pA at tt_27, a pfet_01v8 precharge over them), leakage-ml-sense-ngspice and
+       leakage-periphery-ngspice (each block against ngspice); *Leakage hand equations*,
+       section 4. The schematic array and the row are not built: ``drovel:ml_sense``,
+       ``drovel:sl_driver``, ``bcam16:spec:standby_leakage``.
    * - R50
      - The standby input levels were not stated and decide the row: the ml precharge pfet leaks
        5.34 pA into the clamped ml with mlpre_b at vret and 0.147 pA with it at 1.8 V (0.267 or
@@ -557,7 +561,9 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - Every input at 0 V or at the block's own supply, vret in standby, s and d at 0; the leakage
        deck prints each input's level in both operating points, and a case with mlpre_b at 1.8 V
        in standby must read differently.
-     - Not built: ``bcam16:spec:standby_leakage``.
+     - By hand, test leakage-periphery-ngspice (one ml_sense with mlpre_b at 1.8 V in standby,
+       0.171 pA against 0.0266 pA at vret). The deck is not built:
+       ``bcam16:spec:standby_leakage``.
    * - R51
      - ``leakage::device`` refuses the periphery's sizes (pfet_01v8 0.42/0.15, 0.84/0.15, 2.0/0.15
        and 0.42/0.35, pfet_01v8_hvt 0.42/0.15: outside the fitted bins), so the hand calculation of
@@ -565,7 +571,11 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - medium
      - ``make leakage-fit`` covers the periphery's candidate sizes and flavours before they are
        chosen, and the stated error is restated.
-     - Not built: ``drovel:ml_sense``, ``drovel:sl_driver``.
+     - Tests fit-periphery-sizes and leakage-fit-covers-dict (every size of the dict's periphery
+       and the candidates pfet_01v8 0.42/0.15, pfet_01v8_hvt 0.42/0.15 and 0.42/0.35, nfet_01v8
+       0.42/0.15 and 0.42/0.35 in the committed table); *Leakage hand equations*, section 2. The
+       other pfet_01v8 sizes of the failing case (0.84/0.15, 2.0/0.15, 0.42/0.35) are not fitted,
+       because no periphery device takes them.
    * - R52
      - ml floats in every write and read: with mlpre_b high, wake high and se low neither the
        precharge nor the clamp holds ml, so a long read at ff_125 lets it sag and the sense

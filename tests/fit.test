@@ -151,6 +151,38 @@ test fit-footer-widths {the footer's fit widths hold the grid and one width in e
         [llength [lmap x $w {expr {$x > 0.55 && $x < 1.0 ? $x : [continue]}}]]
 } -result {1 1}
 
+# --- periphery sizes ------------------------------------------------------------------------------
+
+test fit-periphery-sizes {every size of the dict's periphery and every candidate is a fit point,\
+        each size once} -body {
+    set points [fit::sizes $spec]
+    set keys [lmap p $points {lrange $p 0 3}]
+    set missing {}
+    dict for {block devices} [dict get $spec periphery] {
+        dict for {d device} $devices {
+            set key [list [dict get $device flavour] [spec::snap [dict get $device w]] \
+                         [spec::snap [dict get $device l]] [dict get $device nf]]
+            if {$key ni $keys} { lappend missing "$block $d" }
+        }
+    }
+    foreach c $fit::candidates {
+        if {[lrange $c 0 3] ni $keys} { lappend missing $c }
+    }
+    list $missing [expr {[llength $keys] == [llength [lsort -unique $keys]]}]
+} -result {{} 1}
+
+test fit-periphery-garbled {a dict without a periphery section, a device without nf and a garbled\
+        width are refused} -body {
+    set no_nf $spec
+    dict unset no_nf periphery ml_sense clamp nf
+    set bad_w $spec
+    dict set bad_w periphery sl_driver drive_p w 0.5.0
+    list [catch {fit::sizes [dict remove $spec periphery]} m1] \
+        [catch {fit::sizes $no_nf} m2] [catch {fit::sizes $bad_w} m3] \
+        [string match "*no periphery section*" $m1] [string match "*clamp has no nf*" $m2] \
+        [string match "*w '0.5.0' is not a number*" $m3]
+} -result {1 1 1 1 1 1}
+
 # --- greatest error -------------------------------------------------------------------------------
 
 test fit-greatest-error {the greatest error is found with unequal values in both orders} -body {

@@ -388,6 +388,267 @@ test leakage-not-falling {the invariant's check names a step that does not fall,
         [leak::not_falling {cell_1.8 1 cell_1.5 2 cell_1.2 3 cell_0.9 4}]
 } -result {{} 1.5->1.2 {1.8->1.5 1.5->1.2 1.2->0.9}}
 
+# --- periphery ------------------------------------------------------------------------------------
+
+set periphery [dict get $spec periphery]
+set vret      [dict get $spec vret]
+set vdd       [dict get $spec vdd]
+
+# cases of the periphery deck, {name block mode vdd mlpre_b}
+set periphery_cases [list \
+    [list ml_standby ml_sense  standby $vret $vret] \
+    [list ml_mlpre   ml_sense  standby $vret $vdd] \
+    [list ml_idle    ml_sense  idle    $vdd  0] \
+    [list sl_standby sl_driver standby $vret {}] \
+    [list sl_idle    sl_driver idle    $vdd  {}]]
+
+# one file of the xschem netlists of ml_sense and sl_driver
+proc periphery_cells {} {
+    set path [file join $::base periphery_cells.spice]
+    set f [open $path w]
+    foreach cell {ml_sense sl_driver} {
+        puts $f [ngspice::read_file [file join $::root build netlist $cell.spice]]
+    }
+    close $f
+    return $path
+}
+
+# deck of CASES, each block on a supply of its own, its supply current printed as current_NAME
+proc periphery_deck {cases} {
+    set lines [list "* ml_sense and sl_driver in standby and idle" \
+        ".option gmin=1e-21 abstol=1e-18" "Vss vss 0 0"]
+    set prints {}
+    foreach c $cases {
+        lassign $c name block mode v mlpre_b
+        set wake [expr {$mode eq "idle" ? $v : 0}]
+        lappend lines "Vdd_$name vdd_$name 0 $v"
+        if {$block eq "ml_sense"} {
+            lappend lines "Vpre_$name pre_$name 0 $mlpre_b" "Vwake_$name wake_$name 0 $wake" \
+                "x_$name ml_$name pre_$name wake_$name match_$name vdd_$name vss ml_sense"
+        } else {
+            lappend lines "x_$name sl_$name slb_$name vss vss vdd_$name vss sl_driver"
+        }
+        lappend prints "let current_$name = -i(Vdd_$name)" "print current_$name"
+    }
+    foreach net {ml_ml_standby match_ml_standby x_ml_standby.ml_b x_ml_standby.wake_b
+                 x_sl_standby.sl_stack x_sl_standby.slb_stack sl_sl_standby slb_sl_standby} {
+        set name [string map {. _} $net]
+        lappend prints "let v_$name = v($net)" "print v_$name"
+    }
+    return [join [list {*}$lines .control op {*}$prints .endc] \n]
+}
+
+# hand figure of one case at CORNER
+proc periphery_hand {c corner} {
+    lassign $c name block mode v mlpre_b
+    if {$block eq "ml_sense"} {
+        set pre [expr {$mode eq "standby" ? $mlpre_b : ""}]
+        return [dict get [leakage::ml_sense $::periphery $corner $v $mode $pre] total]
+    }
+    return [dict get [leakage::sl_driver $::periphery $corner $v $mode] total]
+}
+
+# flavours of BLOCK in the dict's periphery
+proc block_flavours {block} {
+    set out {}
+    dict for {d device} [dict get $::periphery $block] {
+        if {[dict get $device flavour] ni $out} { lappend out [dict get $device flavour] }
+    }
+    return $out
+}
+
+set periphery_values [spice periphery [periphery_deck $periphery_cases] $tt27 [periphery_cells]]
+
+test leakage-ml-sense-ngspice {one ml_sense's supply current in standby at tt_27 by hand agrees\
+        with ngspice within the stated error of its flavours, which is under ln 2, and twice or\
+        half the hand figure does not} -body {
+    set hand [periphery_hand [lindex $periphery_cases 0] $tt27]
+    set spice [ngspice::figure $periphery_values current_ml_standby 1]
+    set tol [leakage::corner_error [block_flavours ml_sense] tt_27]
+    list [expr {[lnratio $hand $spice] <= $tol}] [expr {$tol < $ln2}] \
+        [expr {[lnratio [expr {2 * $hand}] $spice] > $tol}] \
+        [expr {[lnratio [expr {$hand / 2}] $spice] > $tol}]
+} -result {1 1 1 1}
+
+test leakage-periphery-ngspice {ml_sense with mlpre_b at vdd in standby and in idle, and sl_driver\
+        in standby and idle, agree with ngspice at tt_27 within the stated error of their\
+        flavours} -body {
+    set bad {}
+    foreach c [lrange $periphery_cases 1 end] {
+        lassign $c name block
+        set hand [periphery_hand $c $tt27]
+        set spice [ngspice::figure $periphery_values current_$name 1]
+        set e [lnratio $hand $spice]
+        set tol [leakage::corner_error [block_flavours $block] tt_27]
+        if {$e > $tol} { lappend bad "$name: |ln| [format %.3f $e] against $tol" }
+    }
+    set bad
+} -result {}
+
+test leakage-periphery-states {in standby the inner nets sit where the hand equations take them:\
+        ml, match, sl, slb and slb_stack at vss, ml_b and wake_b at vdd, and sl_stack at the hand\
+        stack's middle node within 10%} -body {
+    set out {}
+    foreach name {ml_ml_standby match_ml_standby x_sl_standby_slb_stack sl_sl_standby
+                  slb_sl_standby} {
+        lappend out [expr {abs([ngspice::figure $periphery_values v_$name 1]) < 1e-3}]
+    }
+    foreach name {x_ml_standby_ml_b x_ml_standby_wake_b} {
+        lappend out [expr {abs([ngspice::figure $periphery_values v_$name 1] - $vret) < 1e-3}]
+    }
+    set nand [list {*}[leakage::periphery_device $periphery sl_driver nand_n] 0]
+    set vm [dict get [leakage::stack $tt27 $nand $nand $vret] vm]
+    lappend out [expr {abs($vm / [ngspice::figure $periphery_values v_x_sl_standby_sl_stack 1]
+                           - 1) < 0.1}]
+} -result {1 1 1 1 1 1 1 1}
+
+test leakage-array-column {one column's part of the array by hand agrees with\
+        bench/column_leakage.sp at tt_27 within the stated error, in standby with the footer in\
+        use and in idle with ml at vdd} -body {
+    set c [spec::corner $spec tt_27]
+    set v [ngspice::simulate [file join $::root bench column_leakage.sp] \
+        [file join $::root build netlist bcam_column.spice] $c $base]
+    lassign [ngspice::figure $v total_na 3] on off idle
+    set a [leakage::array $sizes $footer $periphery $tt27 $vdd $vret]
+    set columns $leakage::column_cells
+    set standby [expr {[dict get $a standby cells] / $columns}]
+    set busy [expr {([dict get $a idle cells] + [dict get $a idle ml_pull_down]) / $columns}]
+    set flavours {}
+    foreach row [list {*}[dict values $sizes] $footer] {
+        if {[lindex $row 0] ni $flavours} { lappend flavours [lindex $row 0] }
+    }
+    set tol [leakage::corner_error $flavours tt_27]
+    list [expr {[lnratio $standby [expr {$on * 1e-9}]] <= $tol}] \
+        [expr {[lnratio $busy [expr {$idle * 1e-9}]] <= $tol}]
+} -result {1 1}
+
+test leakage-array-sums {the array's totals are the sums of their parts, the shares are the\
+        periphery's part of each total and the ratio is standby over idle} -body {
+    set a [leakage::array $sizes $footer $periphery $tt27 $vdd $vret]
+    set bad {}
+    foreach {mode parts} {standby {cells ml_sense sl_driver} idle {cells ml_pull_down ml_sense
+                                                                   sl_driver}} {
+        set d [dict get $a $mode]
+        set sum [tcl::mathop::+ {*}[lmap k $parts {dict get $d $k}]]
+        set periphery_part [expr {[dict get $d ml_sense] + [dict get $d sl_driver]}]
+        if {abs($sum / [dict get $d total] - 1) > 1e-12} { lappend bad "$mode total" }
+        if {abs($periphery_part / [dict get $d periphery] - 1) > 1e-12} {
+            lappend bad "$mode periphery"
+        }
+        if {abs([dict get $d share] * [dict get $d total] / $periphery_part - 1) > 1e-12} {
+            lappend bad "$mode share"
+        }
+    }
+    set ratio [expr {[dict get $a standby total] / [dict get $a idle total]}]
+    if {abs([dict get $a ratio] / $ratio - 1) > 1e-12} { lappend bad ratio }
+    set bad
+} -result {}
+
+test leakage-array-budget {at tt_27 the periphery draws less than the 256 cells in standby and\
+        the ratio with the stated error stays under the row's limit; a pfet_01v8 0.42/0.15\
+        precharge draws more than the cells} -body {
+    set limit [dict get $spec rows standby_leakage limit]
+    set a [leakage::array $sizes $footer $periphery $tt27 $vdd $vret]
+    set other $periphery
+    dict set other ml_sense pre {flavour pfet_01v8 w 0.42 l 0.15 nf 1}
+    set b [leakage::array $sizes $footer $other $tt27 $vdd $vret]
+    list [expr {[dict get $a standby periphery] <= [dict get $a standby cells]}] \
+        [expr {[dict get $a ratio] * exp([leakage::stated_error]) <= $limit}] \
+        [expr {[dict get $b standby periphery] <= [dict get $b standby cells]}]
+} -result {1 1 0}
+
+test leakage-array-per-footer {groups of 8 cells take 32 groups' standby; a divisor of 16 is taken,\
+        and 17, 0, 3 and a garbled count are refused} -body {
+    set a [leakage::array $sizes $footer $periphery $tt27 $vdd $vret {per_footer 8}]
+    set group [dict get [leakage::column $sizes $footer $tt27 $vret 8] total]
+    list [expr {abs([dict get $a standby cells] / (32 * $group) - 1) < 1e-12}] \
+        [catch {leakage::array $sizes $footer $periphery $tt27 $vdd $vret {per_footer 16}}] \
+        {*}[lmap n {17 0 3 8x} {
+            expr {[catch {leakage::array $sizes $footer $periphery $tt27 $vdd $vret \
+                              [list per_footer $n]} m] && [string match "*do not divide*" $m]}
+        }]
+} -result {1 0 1 1 1 1}
+
+test leakage-periphery-supply {a supply of 1.8 V, the fit's greatest drain bias, is taken; 1.81 V,\
+        0 and a garbled supply are refused by each block and by the array} -body {
+    set out {}
+    foreach v {1.8 1.81 0 0.9x} {
+        lappend out [catch {leakage::ml_sense $periphery $tt27 $v idle}] \
+            [catch {leakage::sl_driver $periphery $tt27 $v idle}] \
+            [catch {leakage::array $sizes $footer $periphery $tt27 $v $vret}]
+    }
+    set out
+} -result {0 0 0 1 1 1 1 1 1 1 1 1}
+
+test leakage-periphery-mlpre {mlpre_b at vdd and at 1.8 V is taken in standby; 10 mV under vdd,\
+        1.81 V, a garbled value and a high mlpre_b in idle are refused} -body {
+    list [catch {leakage::ml_sense $periphery $tt27 0.9 standby 0.9}] \
+        [catch {leakage::ml_sense $periphery $tt27 0.9 standby 1.8}] \
+        [catch {leakage::ml_sense $periphery $tt27 0.9 standby 0.89} m1] \
+        [string match "*turns the precharge on*" $m1] \
+        [catch {leakage::ml_sense $periphery $tt27 0.9 standby 1.81}] \
+        [catch {leakage::ml_sense $periphery $tt27 0.9 standby 0.9x}] \
+        [catch {leakage::ml_sense $periphery $tt27 1.8 idle 1.8}]
+} -result {0 0 1 1 1 1 1}
+
+test leakage-periphery-mode {a mode other than standby or idle is refused by both blocks} -body {
+    list [catch {leakage::ml_sense $periphery $tt27 0.9 sleep} m1] \
+        [catch {leakage::sl_driver $periphery $tt27 0.9 Standby} m2] \
+        [string match "*neither standby nor idle*" $m1] [string match "*neither*" $m2]
+} -result {1 1 1 1}
+
+test leakage-periphery-garbled {a missing block or device, a device without nf, a garbled width and\
+        a garbled entry are refused, naming the device} -body {
+    set no_block [dict remove $periphery sl_driver]
+    set no_device $periphery
+    dict unset no_device ml_sense match_n
+    set no_nf $periphery
+    dict unset no_nf ml_sense clamp nf
+    set bad_w $periphery
+    dict set bad_w sl_driver drive_p w 0.5.0
+    set bad_entry $periphery
+    dict set bad_entry ml_sense pre {flavour pfet_01v8_hvt w}
+    list [catch {leakage::sl_driver $no_block $tt27 0.9 standby} m1] \
+        [catch {leakage::ml_sense $no_device $tt27 0.9 standby} m2] \
+        [catch {leakage::ml_sense $no_nf $tt27 0.9 idle} m3] \
+        [catch {leakage::sl_driver $bad_w $tt27 0.9 standby} m4] \
+        [catch {leakage::ml_sense $bad_entry $tt27 0.9 standby} m5] \
+        [string match "*no sl_driver inv_p*" $m1] [string match "*no ml_sense match_n*" $m2] \
+        [string match "*clamp has no nf*" $m3] [string match "*drive_p: w '0.5.0'*" $m4] \
+        [string match "*pre: * is garbled*" $m5]
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test leakage-array-limits {vret at vdd is taken; vret 10 mV over vdd, an unknown option, garbled\
+        options and cell sizes without m3 are refused} -body {
+    list [catch {leakage::array $sizes $footer $periphery $tt27 0.9 0.9}] \
+        [catch {leakage::array $sizes $footer $periphery $tt27 0.9 0.91} m1] \
+        [string match "*over vdd*" $m1] \
+        [catch {leakage::array $sizes $footer $periphery $tt27 $vdd $vret {cells 8}} m2] \
+        [string match "*no option 'cells'*" $m2] \
+        [catch {leakage::array $sizes $footer $periphery $tt27 $vdd $vret {per_footer}} m3] \
+        [string match "*garbled*" $m3] \
+        [catch {leakage::array [dict remove $sizes m3] $footer $periphery $tt27 $vdd $vret} m4] \
+        [string match "*no m3*" $m4]
+} -result {0 1 1 1 1 1 1 1 1}
+
+test leakage-corner-error {the tolerance of a block is the greatest channel or junction error of\
+        its flavours, with unequal values in both orders; a flavour without a stated error, or a\
+        garbled one, is an error} -setup {
+    set kept_error $leakage::error
+    set kept_junction $leakage::junction
+    set leakage::error {a {tt_27 {0.2 1 1 0 1 0}} b {tt_27 {0.5 1 1 0 1 0}} c {tt_27 {x 1 1 0 1 0}}}
+    set leakage::junction {a {tt_27 {ja 1 jp 1 error 0.6}} b {tt_27 {ja 1 jp 1 error 0.1}}
+                           c {tt_27 {ja 1 jp 1 error 0.1}}}
+} -body {
+    list [leakage::corner_error {a b} tt_27] [leakage::corner_error {b a} tt_27] \
+        [leakage::corner_error b tt_27] \
+        [catch {leakage::corner_error {a d} tt_27}] [catch {leakage::corner_error a ff_125}] \
+        [catch {leakage::corner_error {b c} tt_27}] [catch {leakage::corner_error {} tt_27}]
+} -cleanup {
+    set leakage::error $kept_error
+    set leakage::junction $kept_junction
+} -result {0.6 0.6 0.5 1 1 1 1}
+
 # --- failures -------------------------------------------------------------------------------------
 
 test leakage-run-fails {a failed ngspice run is an error that names its run folder} -body {

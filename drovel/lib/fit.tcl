@@ -10,11 +10,20 @@ namespace eval fit {
     # gmin far under the least channel current of the sweep (about 1e-21 A at -40 C)
     variable gmin 1e-21
     variable footer_fingers 10
+    # sizes that the periphery's choice is compared with, {flavour w l nf}
+    variable candidates {
+        {pfet_01v8     0.42 0.15 1}
+        {pfet_01v8_hvt 0.42 0.15 1}
+        {pfet_01v8_hvt 0.42 0.35 1}
+        {nfet_01v8     0.42 0.15 1}
+        {nfet_01v8     0.42 0.35 1}
+    }
 }
 
 # --- sizes ----------------------------------------------------------------------------------------
 
-# fit points of the dict: a list of {flavour w l nf role}, w one finger's width
+# fit points: the cell's sizes over the dict's ranges, the footer's widths, the periphery's sizes
+# and the candidates, a list of {flavour w l nf role}, w one finger's width
 proc fit::sizes {spec} {
     set base [dict get $spec base]
     set ranges [dict get $spec ranges]
@@ -44,6 +53,8 @@ proc fit::sizes {spec} {
             lappend points [list $flavour $w [dict get $base footer l] $fit::footer_fingers footer]
         }
     }
+    lappend points {*}[periphery_sizes $spec]
+    foreach c $fit::candidates { lappend points [list {*}$c candidate] }
     # one point per flavour and size
     set seen {}
     set out {}
@@ -54,6 +65,27 @@ proc fit::sizes {spec} {
         lappend out $p
     }
     return $out
+}
+
+# sizes of the dict's periphery section, as fit points {flavour w l nf periphery}
+proc fit::periphery_sizes {spec} {
+    if {![dict exists $spec periphery]} { error "fit: the dict has no periphery section" }
+    set points {}
+    dict for {block devices} [dict get $spec periphery] {
+        dict for {d device} $devices {
+            set p {}
+            foreach k {flavour w l nf} {
+                if {![dict exists $device $k]} { error "fit: periphery $block $d has no $k" }
+                set v [dict get $device $k]
+                if {$k ne "flavour" && ![string is double -strict $v]} {
+                    error "fit: periphery $block $d: $k '$v' is not a number"
+                }
+                lappend p [expr {$k in {w l} ? [spec::snap $v] : $v}]
+            }
+            lappend points [list {*}$p periphery]
+        }
+    }
+    return $points
 }
 
 # footer finger widths: the grid, and the middle of every bin that the range crosses and no grid

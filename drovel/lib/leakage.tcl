@@ -292,6 +292,210 @@ proc leakage::sink {sizes footer corner v n} {
     return [dict create channel $channel junction $j total [expr {$channel + $j}]]
 }
 
+# --- periphery ------------------------------------------------------------------------------------
+
+namespace eval leakage {
+    # the array's cells on one ml (a row) and on one sl pair (a column)
+    variable row_cells     16
+    variable column_cells  16
+    # the greatest drain bias of the fit's grid, V
+    variable vds_greatest  1.8
+}
+
+# VALUE of the supply or input NAME, a voltage above 0 within the fit's drain bias grid
+proc leakage::need_supply {name value} {
+    variable vds_greatest
+    if {![string is double -strict $value] || $value <= 0} {
+        error "leakage: $name '$value' is not a voltage above 0"
+    }
+    if {$value > $vds_greatest + 1e-9} {
+        error "leakage: $name $value V is over the fit's greatest drain bias, $vds_greatest V"
+    }
+    return $value
+}
+
+# size {flavour w l nf} of DEVICE of BLOCK in PERIPHERY, the dict's periphery section
+proc leakage::periphery_device {periphery block device} {
+    if {[catch {dict exists $periphery $block $device} found] || !$found} {
+        error "leakage: the periphery has no $block $device"
+    }
+    set entry [dict get $periphery $block $device]
+    if {[catch {dict size $entry}]} {
+        error "leakage: periphery $block $device: '$entry' is garbled"
+    }
+    set out {}
+    foreach k {flavour w l nf} {
+        if {![dict exists $entry $k]} { error "leakage: periphery $block $device has no $k" }
+        set v [dict get $entry $k]
+        if {$k ne "flavour" && (![string is double -strict $v] || $v <= 0)} {
+            error "leakage: periphery $block $device: $k '$v' is not a number above 0"
+        }
+        lappend out $v
+    }
+    return $out
+}
+
+# reverse current of the drain junction of DEVICE {flavour w l nf} at a bias of V
+proc leakage::drain_junction {device corner v} {
+    lassign $device flavour w l nf
+    lassign [drain_geometry $w $nf] a p
+    return [expr {[junction_current $flavour $corner $a $p]
+                  * (1 - exp(-$v / [thermal [dict get $corner temp]]))}]
+}
+
+# supply current of one off DEVICE {flavour w l nf} whose source and body sit on one rail, with
+# gate and drain at VGS and VDS from that rail in its own sense: channel, GIDL and drain junction
+proc leakage::off {device corner vgs vds} {
+    lassign $device flavour w l nf
+    set channel [device $flavour $corner $w $l $nf $vgs $vds 0]
+    set drain_gidl [gidl $flavour $corner $w $l $nf [expr {$vds - $vgs}] $vds]
+    return [expr {$channel + $drain_gidl + [drain_junction $device $corner $vds]}]
+}
+
+# supply current of one ml_sense in MODE (standby or idle) at VDD, by device, with total
+# In standby wake is low, so wake_b is high, the clamp holds ml at vss, ml_b is high and match
+# low; mlpre_b sits at MLPRE_B, vdd unless given. In idle wake is high and mlpre_b low, so the
+# precharge holds ml at vdd, ml_b is low and match high. Every off device has vdd across it.
+proc leakage::ml_sense {periphery corner vdd mode {mlpre_b ""}} {
+    need_supply vdd $vdd
+    set names {pre clamp wake_p wake_n sense_p sense_n match_p match_n}
+    set out [dict create]
+    foreach d $names {
+        set size($d) [periphery_device $periphery ml_sense $d]
+        dict set out $d 0.0
+    }
+    switch -- $mode {
+        standby {
+            if {$mlpre_b eq ""} { set mlpre_b $vdd }
+            need_supply mlpre_b $mlpre_b
+            if {$mlpre_b < $vdd - 1e-9} {
+                error "leakage: mlpre_b $mlpre_b V under vdd $vdd V turns the precharge on"
+            }
+            # A gate over its source is beyond the fit's Vgs grid, so the channel is extrapolated;
+            # GIDL, in the models' own form, then carries the precharge's current.
+            dict set out pre     [off $size(pre) $corner [expr {$vdd - $mlpre_b}] $vdd]
+            dict set out wake_n  [off $size(wake_n) $corner 0 $vdd]
+            dict set out sense_n [off $size(sense_n) $corner 0 $vdd]
+            dict set out match_p [off $size(match_p) $corner 0 $vdd]
+        }
+        idle {
+            if {$mlpre_b ne "" && $mlpre_b != 0} {
+                error "leakage: mlpre_b is low in idle, not $mlpre_b V"
+            }
+            dict set out clamp   [off $size(clamp) $corner 0 $vdd]
+            dict set out wake_p  [off $size(wake_p) $corner 0 $vdd]
+            dict set out sense_p [off $size(sense_p) $corner 0 $vdd]
+            dict set out match_n [off $size(match_n) $corner 0 $vdd]
+        }
+        default { error "leakage: mode '$mode' is neither standby nor idle" }
+    }
+    dict set out total [tcl::mathop::+ {*}[dict values $out]]
+    return $out
+}
+
+# supply current of one sl_driver in MODE (standby or idle) at VDD, by device, with total
+# se and s are low in both modes, so s_b, sl_b and slb_b are high and sl and slb low. The sl
+# nand's two nfets are both off, a stack whose current is given under the upper one, nsl_ne,
+# where it enters. The slb nand's lower nfet has s_b on its gate, so it holds slb_stack at vss
+# and nslb_ne alone has vdd across it.
+proc leakage::sl_driver {periphery corner vdd mode} {
+    need_supply vdd $vdd
+    if {$mode ni {standby idle}} { error "leakage: mode '$mode' is neither standby nor idle" }
+    foreach d {inv_p inv_n nand_p nand_n drive_p drive_n} {
+        set size($d) [periphery_device $periphery sl_driver $d]
+    }
+    set out [dict create]
+    foreach d {inv_p inv_n nsl_pe nsl_ps nsl_ne nsl_ns dsl_p dsl_n
+               nslb_pe nslb_ps nslb_ne nslb_ns dslb_p dslb_n} {
+        dict set out $d 0.0
+    }
+    dict set out inv_n [off $size(inv_n) $corner 0 $vdd]
+
+    # sl nand stack
+    set nand [list {*}$size(nand_n) 0]
+    set stack [stack $corner $nand $nand $vdd]
+    dict set out nsl_ne [expr {[dict get $stack current]
+                               + [drain_junction $size(nand_n) $corner $vdd]}]
+    dict set out nslb_ne [off $size(nand_n) $corner 0 $vdd]
+
+    # drivers, gates high
+    dict set out dsl_p  [off $size(drive_p) $corner 0 $vdd]
+    dict set out dslb_p [off $size(drive_p) $corner 0 $vdd]
+    dict set out total [tcl::mathop::+ {*}[dict values $out]]
+    return $out
+}
+
+# current of one cell's m3 in idle, with ml at VDD and g at vss (sl and slb low, and m1 or m2 on):
+# its channel and its drain junction on ml
+proc leakage::ml_pull_down {sizes corner vdd} {
+    if {![dict exists $sizes m3]} { error "leakage: the cell's sizes have no m3" }
+    return [off [dict get $sizes m3] $corner 0 $vdd]
+}
+
+# --- array ----------------------------------------------------------------------------------------
+
+# standby and idle supply currents of the array over their parts, with the periphery's share of
+# each and the ratio standby / idle
+# The array is 16 columns of 16 cells, a sleep footer FOOTER under every group of per_footer cells
+# (OPTIONS, 16 unless given), one ml_sense a row and one sl_driver a column; the write drivers
+# are not counted. Standby is at VRET with wake low, so each group's vgnd floats (leakage::column).
+# Idle is at VDD with wake high, so vgnd sits at vss and each cell is leakage::cell at vgnd 0, and
+# ml is at vdd, so each cell's m3 conducts from ml as well. OPTIONS may give mlpre_b in standby.
+# Within this namespace, array names this proc; Tcl's own command is ::array.
+proc leakage::array {sizes footer periphery corner vdd vret {options {}}} {
+    variable row_cells
+    variable column_cells
+    need_supply vdd $vdd
+    need_supply vret $vret
+    if {$vret > $vdd + 1e-9} { error "leakage: vret $vret V is over vdd $vdd V" }
+    set per_footer $column_cells
+    set mlpre_b ""
+    if {[catch {dict size $options}]} { error "leakage: array options '$options' are garbled" }
+    dict for {key value} $options {
+        switch -- $key {
+            per_footer { set per_footer $value }
+            mlpre_b    { set mlpre_b $value }
+            default    { error "leakage: array takes no option '$key'" }
+        }
+    }
+    if {![string is integer -strict $per_footer] || $per_footer < 1
+        || $column_cells % $per_footer} {
+        error "leakage: $per_footer cells per footer do not divide a column of $column_cells"
+    }
+    set cells [expr {$row_cells * $column_cells}]
+
+    # standby
+    set group [column $sizes $footer $corner $vret $per_footer]
+    set standby [dict create \
+        cells     [expr {$cells / $per_footer * [dict get $group total]}] \
+        ml_sense  [expr {$row_cells * [dict get [ml_sense $periphery $corner $vret standby \
+                                                     $mlpre_b] total]}] \
+        sl_driver [expr {$column_cells \
+                         * [dict get [sl_driver $periphery $corner $vret standby] total]}]]
+
+    # idle
+    set idle [dict create \
+        cells        [expr {$cells * [dict get [cell $sizes $corner $vdd 0.0] total]}] \
+        ml_pull_down [expr {$cells * [ml_pull_down $sizes $corner $vdd]}] \
+        ml_sense     [expr {$row_cells \
+                            * [dict get [ml_sense $periphery $corner $vdd idle] total]}] \
+        sl_driver    [expr {$column_cells \
+                            * [dict get [sl_driver $periphery $corner $vdd idle] total]}]]
+
+    # sums and shares
+    foreach mode {standby idle} {
+        upvar 0 $mode parts
+        set periphery_part [expr {[dict get $parts ml_sense] + [dict get $parts sl_driver]}]
+        set total [tcl::mathop::+ {*}[dict values $parts]]
+        dict set parts periphery $periphery_part
+        dict set parts total $total
+        dict set parts share [expr {$periphery_part / $total}]
+    }
+    dict set standby vgnd [dict get $group vgnd]
+    return [dict create standby $standby idle $idle \
+        ratio [expr {[dict get $standby total] / [dict get $idle total]}]]
+}
+
 # --- stated error ---------------------------------------------------------------------------------
 
 # greatest |ln(hand / ngspice)| of the fitted sizes over every flavour and corner of the table
@@ -308,6 +512,29 @@ proc leakage::stated_error {} {
         }
     }
     if {$worst eq ""} { error "leakage: the fitted table states no error (make leakage-fit)" }
+    return $worst
+}
+
+# greatest of the channel's stated error and the junction fit's error over FLAVOURS at CORNER,
+# the tolerance of a block's hand figure against ngspice
+proc leakage::corner_error {flavours corner} {
+    variable error
+    variable junction
+    if {![dict size $error] || ![dict size $junction]} { load_fit }
+    if {![llength $flavours]} { error "leakage: corner_error takes at least one flavour" }
+    set worst {}
+    foreach flavour $flavours {
+        if {![dict exists $error $flavour $corner] || ![dict exists $junction $flavour $corner]} {
+            error "leakage: the fitted table states no error of $flavour at $corner"
+        }
+        foreach e [list [lindex [dict get $error $flavour $corner] 0] \
+                       [dict get $junction $flavour $corner error]] {
+            if {![string is double -strict $e]} {
+                error "leakage: error of $flavour at $corner: '$e'"
+            }
+            if {$worst eq "" || $e > $worst} { set worst $e }
+        }
+    }
     return $worst
 }
 

@@ -19,7 +19,7 @@ The other targets build parts of the same flow.
 | Command | Action |
 |---|---|
 | `make netlists` | xschem writes `build/netlist/*.spice`, sizes from `design/sizing.tcl` |
-| `make layout` | Magic writes `build/mag/*.mag` and `build/gds/*.gds`, drawn from `design/sizing.tcl`: the bitcell, then the sleep footer (as wide as the bitcell, rows of fingers), then the 16-cell column (footer xf0 at the foot, cells xr0 to xr15, odd rows mirrored) |
+| `make layout` | Magic writes `build/mag/*.mag` and `build/gds/*.gds`, drawn from `design/sizing.tcl`: the bitcell, then the sleep footer (as wide as the bitcell, rows of fingers), then the 16-cell column (footer xf0 at the foot, cells xr0 to xr15, odd rows mirrored) and the ml sense (as tall as the bitcell, for the right end of each row) |
 | `bash .ci/run` | CI: install, netlists, layouts, tests, `drovel verify` and sign-off, then the minutes of each stage and the open items |
 | `make size` | `drovel size spec/bcam16.dict`, then `make plots`: sweeps and picks the cell's sizes, then the footer, and writes `design/sizing.tcl`, `doc/characterisation.md`, the fault patches and the plots (outside CI; a stopped sizing resumes from `build/drovel/record.dict`, and each stage prints its runs done on stderr) |
 | `tclsh drovel/bin/drovel size spec/bcam16.dict --count` | the expected runs and core-minutes of each stage before any run, beside the engine's bound: the stages are walked on `build/drovel/record.dict` as far as the record holds their runs (a run whose bench or netlist text changed counts as new and is walked on its recorded figures), and the later stages are expected from the runs of the committed sizing in `doc/characterisation.md` (section 8); then the total and the wall minutes at the slots free now |
@@ -31,7 +31,7 @@ The other targets build parts of the same flow.
 | `make rows` | `tclsh drovel/lib/rows.tcl` writes `doc/rows.md`, the rows of the specification and the faults as the report of the last `make signoff` gives them, and fails when there is no report |
 | `tclsh drovel/bin/drovel leak spec/bcam16.dict` | standby leakage by hand and by ngspice at every corner, after `make netlists` |
 | `tclsh drovel/bin/drovel leak spec/bcam16.dict --bench` | cost of one hand estimate against one ngspice operating point |
-| `make leakage-fit` | `drovel fit spec/bcam16.dict drovel/lib/leakage_fit.tcl`: refits the hand equations to the kit's models, every flavour at every corner over the cell's S ranges and the footer's finger widths (outside CI, about 1.5 minutes on 8 cores) |
+| `make leakage-fit` | `drovel fit spec/bcam16.dict drovel/lib/leakage_fit.tcl`: refits the hand equations to the kit's models, every flavour at every corner over the cell's S ranges, the footer's finger widths, the periphery's sizes and the sizes they were chosen against (outside CI, about 2 minutes on 2 workers) |
 | `study/review/run.sh all` | reruns the simulations of the design review studies under `build/study/` |
 | `study/layout_range/run.sh` | draws the bitcell at every point of the cell stage's ranges and runs signoff's DRC and LVS at the extreme points |
 | `tclsh study/access_width/run.tcl` | write margin against the access width and the pull-up flavour: the write-margin bench on a grid of points with two ax1 fingers and with one, the square-law hand figures checked against operating points at tt_27, and `study/access_width/report.md` |
@@ -88,7 +88,7 @@ wall time.
 | Part | Runs | CPU minutes |
 |---|---|---|
 | install, netlists, layouts | serial | 3 |
-| `make test` (files in parallel, trends short form) | 25 files | 8 |
+| `make test` (files in parallel, trends short form) | 26 files | 8 |
 | `drovel verify` | about 10 | 2 |
 | DRC, LVS, extraction of every cell and the array | | 10 |
 | read_snm, read_snm_mc, write_margin (cell) | 15 + 30 + 15 | 5 |
@@ -169,9 +169,10 @@ from the last sign-off run.
 |---|---|
 | `bcam_cell`, the 9T bitcell | sized by Drovel's cell stage, drawn and signed off with its write-margin and read SNM benches |
 | `sleep_footer`, `bcam_column` | drawn from `design/sizing.tcl`, signed off with the hold SNM, column leakage and standby cycle benches; the column's layout has one footer group (cells_per_footer 16) |
-| `ml_sense`, `write_driver`, `sl_driver`, `bcam16x16` | not drawn yet |
+| `ml_sense`, the match-line sense of one row | drawn from `design/sizing.tcl` to the bitcell's height, rails and ml line, DRC and LVS clean on its own; not yet placed in an array, and no bench runs it |
+| `write_driver`, `sl_driver`, `bcam16x16` | not drawn yet |
 | Drovel's input dict and its reader | built (`spec/bcam16.dict`, `drovel/lib/spec.tcl`) |
-| Drovel's hand equations of leakage | built and fitted (`drovel/lib/leakage.tcl`, `doc/leakage.md`) |
+| Drovel's hand equations of leakage | built and fitted for the cell, the column, `ml_sense`, `sl_driver` and the array's standby ratio (`drovel/lib/leakage.tcl`, `doc/leakage.md`); the write drivers are not counted |
 | Drovel's engine | the cell and footer stages (`drovel size`), the record, `--count`, `drovel verify` and `drovel plot` are built; the search stage is not |
 | Drovel's trends | built (`make trends`, footer fingers of 3.0 um); the trend in cells per footer fails on the floating reading at tt_125, with fingers of 3.0 um (`drovel:trends`) and of 0.5 um (`trends.tcl narrow`, a listed miss) |
 | Drovel's views | not built yet |
@@ -194,4 +195,4 @@ from the last sign-off run.
 | `doc/rows.md` | generated by `make rows`: every row of the specification and every fault as the last sign-off report gives them, with the schematic figures of the sizing's header |
 | `doc/plots/` | generated by `make plots` from the benches' curves, drawn by `drovel/lib/svg.tcl`: `read_butterfly.svg` with both SNM squares, `hold_butterfly.svg` with cell xr0's butterfly at vret in two panels (vgnd0 floating and held) and its squares, and `write_trip.svg` with both writes and their trip points, each at its row's worst corner and titled with the corner and the sizing digest |
 | `doc/design_review.rst` | every design review finding, its severity, its fix and what covers it |
-| `doc/leakage.md` | the hand equations of leakage, their fit and its error, and how they are compared with ngspice |
+| `doc/leakage.md` | the hand equations of leakage, their fit and its error, the periphery's and the array's figures, and how they are compared with ngspice |
