@@ -60,6 +60,23 @@ proc array_data::lines {kind pattern} {
     return $out
 }
 
+# let lines filling held[k] with the swing that cell k holds in PATTERN, q - qb where it stores 1
+# and qb - q where it stores 0, k = 16 * column + row
+proc array_data::held_lines {pattern} {
+    variable rows
+    variable columns
+    set out {}
+    for {set j 0} {$j < $columns} {incr j} {
+        for {set i 0} {$i < $rows} {incr i} {
+            set q  "v(xdut.xcol$j.xr$i.q)"
+            set qb "v(xdut.xcol$j.xr$i.qb)"
+            set pair [expr {[bit $pattern $i $j] ? "$q - $qb" : "$qb - $q"}]
+            lappend out [format "let held\[%d\] = %s" [expr {$j * $rows + $i}] $pair]
+        }
+    }
+    return $out
+}
+
 # the s pins of KEY as deck nodes, s[15] first: hi for 1, low for 0
 proc array_data::key_nodes {key} {
     variable columns
@@ -73,10 +90,13 @@ proc array_data::key_nodes {key} {
 # --- command line ---------------------------------------------------------------------------------
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh bench/array_data.tcl .ic|.nodeset search|checkerboard"
+        puts stderr "usage: tclsh bench/array_data.tcl .ic|.nodeset|held search|checkerboard"
         exit 1
     }
-    if {[catch {puts [join [array_data::lines {*}$argv] \n]} msg]} {
+    lassign $argv kind pattern
+    set command [expr {$kind eq "held" ? [list array_data::held_lines $pattern] \
+                                        : [list array_data::lines $kind $pattern]}]
+    if {[catch {puts [join [{*}$command] \n]} msg]} {
         puts stderr $msg
         exit 1
     }

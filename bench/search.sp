@@ -4,16 +4,18 @@
 
 * --- options --------------------------------------------------------------------------------------
 * The runner (signoff or drovel/lib/ngspice.tcl) adds the models, .temp, bcam16x16 and the
-* parameter vdd. Only the nets that the measures read are saved: every vector of the array took
-* 1.8 GB.
-.option gmin=1e-15
+* parameter vdd. KLU solves the array's matrix in a third of the default solver's time (37 s
+* against 100 s for this transient, schematic at tt_27). Only the nets that the measures read are
+* saved: every vector of the array took 1.8 GB.
+.option gmin=1e-15 klu
 
 * --- phases ---------------------------------------------------------------------------------------
-*   0   - 1n     idle: mlpre_b low, every ml precharged to vdd, key on s, se low
-*   1n  - 2n     mlpre_b high: ml floats at vdd
-*   2n           se rises in 100 ps: sl and slb follow the key
-*   2n  - 12n    row 0 misses in column 0, the column farthest from its sense; delay_ns is taken
-*                from se crossing vdd/2 to match[0] crossing vdd/2
+*   0    - 0.5n  idle: mlpre_b low, every ml precharged to vdd, key on s, se low
+*   0.5n - 1n    mlpre_b high: ml floats at vdd
+*   1n           se rises in 100 ps: sl and slb follow the key
+*   1n   - 5n    row 0 misses in column 0, the column farthest from its sense and from the
+*                drivers' row; delay_ns is taken from se crossing vdd/2 to match[0] crossing
+*                vdd/2, and g_ns from se to node g of the missing cell crossing vdd/2
 
 * --- supplies and inputs --------------------------------------------------------------------------
 * Every input comes from its own source at vdd (hi) or 0 (low); bl and blb sit at vdd, as the
@@ -23,8 +25,8 @@ Vvss   vss     0 0
 Vhi    hi      0 {vdd}
 Vlow   low     0 0
 Vwake  wake    0 {vdd}
-Vpre   mlpre_b 0 pwl(0 0 1n 0 1.1n {vdd})
-Vse    se      0 pwl(0 0 2n 0 2.1n {vdd})
+Vpre   mlpre_b 0 pwl(0 0 0.5n 0 0.6n {vdd})
+Vse    se      0 pwl(0 0 1n 0 1.1n {vdd})
 
 * --- array: wl[15:0] s[15:0] match[15:0] bl[15:0] blb[15:0] se mlpre_b wake vdd vss ---------------
 * The key is row 0's word with column 0 inverted (bench/array_data.tcl, key miss), s[15] first.
@@ -185,23 +187,23 @@ C15 m15 0 5f
 .ic v(xdut.xcol15.xr14.q)={vdd} v(xdut.xcol15.xr14.qb)=0 v(xdut.xcol15.xr15.q)={vdd} v(xdut.xcol15.xr15.qb)=0
 
 * --- transient and figures ------------------------------------------------------------------------
-* The 100 ps edges are corners of their sources, where ngspice steps; the step limit of 20 ps holds
-* only through the search. A missed row that has not switched by 12 ns would void the run through
-* a failed measure, so the window is six times the limit.
+* ngspice steps at the corners of the 100 ps edges and follows the fast nodes by its own error
+* control; a step limit of 50 ps moved delay_ns by under 5 ps. A row that has not switched by 5 ns
+* voids the run through a failed measure, which fails the row, so the window is twice the limit.
 .control
-save v(vdd) v(se) v(m0) v(xdut.sl[0]) v(xdut.ml[0])
-tran 5p 12n 0 20p
+save v(vdd) v(se) v(m0) v(xdut.xcol0.xr0.g)
+tran 10p 5n
 
 meas tran vdd_v    find v(vdd) at=0
 let half = 0.5 * vdd_v
 meas tran t_se     when v(se)=$&half rise=1
 meas tran t_match  when v(m0)=$&half fall=1
-meas tran t_sl     when v(xdut.sl[0])=$&half rise=1
+meas tran t_g      when v(xdut.xcol0.xr0.g)=$&half rise=1
 
 * figures, in this order
 let delay_ns = (t_match - t_se) * 1e9
-let sl_ns    = (t_sl - t_se) * 1e9
+let g_ns     = (t_g - t_se) * 1e9
 print delay_ns
-print sl_ns
+print g_ns
 .endc
 .end

@@ -1,0 +1,246 @@
+* ------------------------------------------------------------------------------------------------
+* droop.sp -- full-match margin of bcam16x16 under a vdd droop
+* ------------------------------------------------------------------------------------------------
+
+* --- options --------------------------------------------------------------------------------------
+* The runner (signoff or drovel/lib/ngspice.tcl) adds the models, .temp, bcam16x16, ml_sense and
+* the parameter vdd. KLU solves the array's matrix in a third of the default solver's time.
+.option gmin=1e-15 klu
+
+* --- phases ---------------------------------------------------------------------------------------
+*   0    - 0.5n  idle: mlpre_b low, every ml precharged to vdd, key on s, se low
+*   0.5n - 1n    mlpre_b high: ml floats at vdd
+*   1n   - 51n   se high for 50 ns, the longest search: row 0 matches in every bit and floats,
+*                every other row misses
+*   25n  - 27.2n vdd dips by 100 mV in 100 ps, stays 2 ns and comes back in 100 ps: the droop
+*                starts 24 ns into the search, in its middle
+* margin_mv is the least of ml[0] over the search, from se crossing vdd/2 to the fall of se, less
+* the sense's DC trip point: the higher of the trip points at vdd and at vdd - 0.1 V, each where
+* match of a separate ml_sense crosses half its supply as its ml is swept.
+
+* --- supplies and inputs --------------------------------------------------------------------------
+* Only the block's vdd pin dips; every input comes from its own source at the nominal vdd (hi) or
+* 0 (low), as the node's logic drives them. bl and blb sit at hi, as the bitline precharge holds
+* them. Each edge of the droop has a corner every 20 ps, where ngspice steps.
+Vvdd   vdd     0 pwl(0 {vdd} 25.00n {vdd-0.00} 25.02n {vdd-0.02} 25.04n {vdd-0.04} 25.06n {vdd-0.06} 25.08n {vdd-0.08} 25.10n {vdd-0.10}
++                 27.10n {vdd-0.10} 27.12n {vdd-0.08} 27.14n {vdd-0.06} 27.16n {vdd-0.04} 27.18n {vdd-0.02} 27.20n {vdd-0.00})
+Vvss   vss     0 0
+Vhi    hi      0 {vdd}
+Vlow   low     0 0
+Vwake  wake    0 {vdd}
+Vpre   mlpre_b 0 pwl(0 0 0.5n 0 0.6n {vdd})
+Vse    se      0 pwl(0 0 1n 0 1.1n {vdd} 51n {vdd} 51.1n 0)
+
+* --- array: wl[15:0] s[15:0] match[15:0] bl[15:0] blb[15:0] se mlpre_b wake vdd vss ---------------
+* The key is row 0's word (bench/array_data.tcl, key match), s[15] first.
+xdut low low low low low low low low low low low low low low low low
++ low hi low hi low hi low hi low hi low hi low hi low hi
++ m15 m14 m13 m12 m11 m10 m9 m8 m7 m6 m5 m4 m3 m2 m1 m0
++ hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi
++ hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi
++ se mlpre_b wake vdd vss bcam16x16
+
+* --- match loads: 5 fF each, a gate and its wire -------------------------------------------------
+C0  m0  0 5f
+C1  m1  0 5f
+C2  m2  0 5f
+C3  m3  0 5f
+C4  m4  0 5f
+C5  m5  0 5f
+C6  m6  0 5f
+C7  m7  0 5f
+C8  m8  0 5f
+C9  m9  0 5f
+C10 m10 0 5f
+C11 m11 0 5f
+C12 m12 0 5f
+C13 m13 0 5f
+C14 m14 0 5f
+C15 m15 0 5f
+
+* --- sense for the trip points: precharge and clamp off, ml swept --------------------------------
+Vtdd   tdd     0 {vdd}
+Vtml   tml     0 0
+xtrip  tml tdd tdd tmatch tdd vss ml_sense
+Ct     tmatch  0 5f
+
+* --- stored words (tclsh bench/array_data.tcl .ic search) -----------------------------------------
+* Row 0 holds the key; every other row misses it in 8 or 16 bits.
+.ic v(xdut.xcol0.xr0.q)={vdd} v(xdut.xcol0.xr0.qb)=0 v(xdut.xcol0.xr1.q)=0 v(xdut.xcol0.xr1.qb)={vdd}
+.ic v(xdut.xcol0.xr2.q)={vdd} v(xdut.xcol0.xr2.qb)=0 v(xdut.xcol0.xr3.q)=0 v(xdut.xcol0.xr3.qb)={vdd}
+.ic v(xdut.xcol0.xr4.q)={vdd} v(xdut.xcol0.xr4.qb)=0 v(xdut.xcol0.xr5.q)=0 v(xdut.xcol0.xr5.qb)={vdd}
+.ic v(xdut.xcol0.xr6.q)={vdd} v(xdut.xcol0.xr6.qb)=0 v(xdut.xcol0.xr7.q)=0 v(xdut.xcol0.xr7.qb)={vdd}
+.ic v(xdut.xcol0.xr8.q)={vdd} v(xdut.xcol0.xr8.qb)=0 v(xdut.xcol0.xr9.q)=0 v(xdut.xcol0.xr9.qb)={vdd}
+.ic v(xdut.xcol0.xr10.q)={vdd} v(xdut.xcol0.xr10.qb)=0 v(xdut.xcol0.xr11.q)=0 v(xdut.xcol0.xr11.qb)={vdd}
+.ic v(xdut.xcol0.xr12.q)={vdd} v(xdut.xcol0.xr12.qb)=0 v(xdut.xcol0.xr13.q)=0 v(xdut.xcol0.xr13.qb)={vdd}
+.ic v(xdut.xcol0.xr14.q)={vdd} v(xdut.xcol0.xr14.qb)=0 v(xdut.xcol0.xr15.q)=0 v(xdut.xcol0.xr15.qb)={vdd}
+.ic v(xdut.xcol1.xr0.q)=0 v(xdut.xcol1.xr0.qb)={vdd} v(xdut.xcol1.xr1.q)={vdd} v(xdut.xcol1.xr1.qb)=0
+.ic v(xdut.xcol1.xr2.q)=0 v(xdut.xcol1.xr2.qb)={vdd} v(xdut.xcol1.xr3.q)={vdd} v(xdut.xcol1.xr3.qb)=0
+.ic v(xdut.xcol1.xr4.q)=0 v(xdut.xcol1.xr4.qb)={vdd} v(xdut.xcol1.xr5.q)={vdd} v(xdut.xcol1.xr5.qb)=0
+.ic v(xdut.xcol1.xr6.q)=0 v(xdut.xcol1.xr6.qb)={vdd} v(xdut.xcol1.xr7.q)={vdd} v(xdut.xcol1.xr7.qb)=0
+.ic v(xdut.xcol1.xr8.q)=0 v(xdut.xcol1.xr8.qb)={vdd} v(xdut.xcol1.xr9.q)={vdd} v(xdut.xcol1.xr9.qb)=0
+.ic v(xdut.xcol1.xr10.q)=0 v(xdut.xcol1.xr10.qb)={vdd} v(xdut.xcol1.xr11.q)={vdd} v(xdut.xcol1.xr11.qb)=0
+.ic v(xdut.xcol1.xr12.q)=0 v(xdut.xcol1.xr12.qb)={vdd} v(xdut.xcol1.xr13.q)={vdd} v(xdut.xcol1.xr13.qb)=0
+.ic v(xdut.xcol1.xr14.q)=0 v(xdut.xcol1.xr14.qb)={vdd} v(xdut.xcol1.xr15.q)={vdd} v(xdut.xcol1.xr15.qb)=0
+.ic v(xdut.xcol2.xr0.q)={vdd} v(xdut.xcol2.xr0.qb)=0 v(xdut.xcol2.xr1.q)=0 v(xdut.xcol2.xr1.qb)={vdd}
+.ic v(xdut.xcol2.xr2.q)={vdd} v(xdut.xcol2.xr2.qb)=0 v(xdut.xcol2.xr3.q)=0 v(xdut.xcol2.xr3.qb)={vdd}
+.ic v(xdut.xcol2.xr4.q)={vdd} v(xdut.xcol2.xr4.qb)=0 v(xdut.xcol2.xr5.q)=0 v(xdut.xcol2.xr5.qb)={vdd}
+.ic v(xdut.xcol2.xr6.q)={vdd} v(xdut.xcol2.xr6.qb)=0 v(xdut.xcol2.xr7.q)=0 v(xdut.xcol2.xr7.qb)={vdd}
+.ic v(xdut.xcol2.xr8.q)={vdd} v(xdut.xcol2.xr8.qb)=0 v(xdut.xcol2.xr9.q)=0 v(xdut.xcol2.xr9.qb)={vdd}
+.ic v(xdut.xcol2.xr10.q)={vdd} v(xdut.xcol2.xr10.qb)=0 v(xdut.xcol2.xr11.q)=0 v(xdut.xcol2.xr11.qb)={vdd}
+.ic v(xdut.xcol2.xr12.q)={vdd} v(xdut.xcol2.xr12.qb)=0 v(xdut.xcol2.xr13.q)=0 v(xdut.xcol2.xr13.qb)={vdd}
+.ic v(xdut.xcol2.xr14.q)={vdd} v(xdut.xcol2.xr14.qb)=0 v(xdut.xcol2.xr15.q)=0 v(xdut.xcol2.xr15.qb)={vdd}
+.ic v(xdut.xcol3.xr0.q)=0 v(xdut.xcol3.xr0.qb)={vdd} v(xdut.xcol3.xr1.q)={vdd} v(xdut.xcol3.xr1.qb)=0
+.ic v(xdut.xcol3.xr2.q)=0 v(xdut.xcol3.xr2.qb)={vdd} v(xdut.xcol3.xr3.q)={vdd} v(xdut.xcol3.xr3.qb)=0
+.ic v(xdut.xcol3.xr4.q)=0 v(xdut.xcol3.xr4.qb)={vdd} v(xdut.xcol3.xr5.q)={vdd} v(xdut.xcol3.xr5.qb)=0
+.ic v(xdut.xcol3.xr6.q)=0 v(xdut.xcol3.xr6.qb)={vdd} v(xdut.xcol3.xr7.q)={vdd} v(xdut.xcol3.xr7.qb)=0
+.ic v(xdut.xcol3.xr8.q)=0 v(xdut.xcol3.xr8.qb)={vdd} v(xdut.xcol3.xr9.q)={vdd} v(xdut.xcol3.xr9.qb)=0
+.ic v(xdut.xcol3.xr10.q)=0 v(xdut.xcol3.xr10.qb)={vdd} v(xdut.xcol3.xr11.q)={vdd} v(xdut.xcol3.xr11.qb)=0
+.ic v(xdut.xcol3.xr12.q)=0 v(xdut.xcol3.xr12.qb)={vdd} v(xdut.xcol3.xr13.q)={vdd} v(xdut.xcol3.xr13.qb)=0
+.ic v(xdut.xcol3.xr14.q)=0 v(xdut.xcol3.xr14.qb)={vdd} v(xdut.xcol3.xr15.q)={vdd} v(xdut.xcol3.xr15.qb)=0
+.ic v(xdut.xcol4.xr0.q)={vdd} v(xdut.xcol4.xr0.qb)=0 v(xdut.xcol4.xr1.q)=0 v(xdut.xcol4.xr1.qb)={vdd}
+.ic v(xdut.xcol4.xr2.q)={vdd} v(xdut.xcol4.xr2.qb)=0 v(xdut.xcol4.xr3.q)=0 v(xdut.xcol4.xr3.qb)={vdd}
+.ic v(xdut.xcol4.xr4.q)={vdd} v(xdut.xcol4.xr4.qb)=0 v(xdut.xcol4.xr5.q)=0 v(xdut.xcol4.xr5.qb)={vdd}
+.ic v(xdut.xcol4.xr6.q)={vdd} v(xdut.xcol4.xr6.qb)=0 v(xdut.xcol4.xr7.q)=0 v(xdut.xcol4.xr7.qb)={vdd}
+.ic v(xdut.xcol4.xr8.q)={vdd} v(xdut.xcol4.xr8.qb)=0 v(xdut.xcol4.xr9.q)=0 v(xdut.xcol4.xr9.qb)={vdd}
+.ic v(xdut.xcol4.xr10.q)={vdd} v(xdut.xcol4.xr10.qb)=0 v(xdut.xcol4.xr11.q)=0 v(xdut.xcol4.xr11.qb)={vdd}
+.ic v(xdut.xcol4.xr12.q)={vdd} v(xdut.xcol4.xr12.qb)=0 v(xdut.xcol4.xr13.q)=0 v(xdut.xcol4.xr13.qb)={vdd}
+.ic v(xdut.xcol4.xr14.q)={vdd} v(xdut.xcol4.xr14.qb)=0 v(xdut.xcol4.xr15.q)=0 v(xdut.xcol4.xr15.qb)={vdd}
+.ic v(xdut.xcol5.xr0.q)=0 v(xdut.xcol5.xr0.qb)={vdd} v(xdut.xcol5.xr1.q)={vdd} v(xdut.xcol5.xr1.qb)=0
+.ic v(xdut.xcol5.xr2.q)=0 v(xdut.xcol5.xr2.qb)={vdd} v(xdut.xcol5.xr3.q)={vdd} v(xdut.xcol5.xr3.qb)=0
+.ic v(xdut.xcol5.xr4.q)=0 v(xdut.xcol5.xr4.qb)={vdd} v(xdut.xcol5.xr5.q)={vdd} v(xdut.xcol5.xr5.qb)=0
+.ic v(xdut.xcol5.xr6.q)=0 v(xdut.xcol5.xr6.qb)={vdd} v(xdut.xcol5.xr7.q)={vdd} v(xdut.xcol5.xr7.qb)=0
+.ic v(xdut.xcol5.xr8.q)=0 v(xdut.xcol5.xr8.qb)={vdd} v(xdut.xcol5.xr9.q)={vdd} v(xdut.xcol5.xr9.qb)=0
+.ic v(xdut.xcol5.xr10.q)=0 v(xdut.xcol5.xr10.qb)={vdd} v(xdut.xcol5.xr11.q)={vdd} v(xdut.xcol5.xr11.qb)=0
+.ic v(xdut.xcol5.xr12.q)=0 v(xdut.xcol5.xr12.qb)={vdd} v(xdut.xcol5.xr13.q)={vdd} v(xdut.xcol5.xr13.qb)=0
+.ic v(xdut.xcol5.xr14.q)=0 v(xdut.xcol5.xr14.qb)={vdd} v(xdut.xcol5.xr15.q)={vdd} v(xdut.xcol5.xr15.qb)=0
+.ic v(xdut.xcol6.xr0.q)={vdd} v(xdut.xcol6.xr0.qb)=0 v(xdut.xcol6.xr1.q)=0 v(xdut.xcol6.xr1.qb)={vdd}
+.ic v(xdut.xcol6.xr2.q)={vdd} v(xdut.xcol6.xr2.qb)=0 v(xdut.xcol6.xr3.q)=0 v(xdut.xcol6.xr3.qb)={vdd}
+.ic v(xdut.xcol6.xr4.q)={vdd} v(xdut.xcol6.xr4.qb)=0 v(xdut.xcol6.xr5.q)=0 v(xdut.xcol6.xr5.qb)={vdd}
+.ic v(xdut.xcol6.xr6.q)={vdd} v(xdut.xcol6.xr6.qb)=0 v(xdut.xcol6.xr7.q)=0 v(xdut.xcol6.xr7.qb)={vdd}
+.ic v(xdut.xcol6.xr8.q)={vdd} v(xdut.xcol6.xr8.qb)=0 v(xdut.xcol6.xr9.q)=0 v(xdut.xcol6.xr9.qb)={vdd}
+.ic v(xdut.xcol6.xr10.q)={vdd} v(xdut.xcol6.xr10.qb)=0 v(xdut.xcol6.xr11.q)=0 v(xdut.xcol6.xr11.qb)={vdd}
+.ic v(xdut.xcol6.xr12.q)={vdd} v(xdut.xcol6.xr12.qb)=0 v(xdut.xcol6.xr13.q)=0 v(xdut.xcol6.xr13.qb)={vdd}
+.ic v(xdut.xcol6.xr14.q)={vdd} v(xdut.xcol6.xr14.qb)=0 v(xdut.xcol6.xr15.q)=0 v(xdut.xcol6.xr15.qb)={vdd}
+.ic v(xdut.xcol7.xr0.q)=0 v(xdut.xcol7.xr0.qb)={vdd} v(xdut.xcol7.xr1.q)={vdd} v(xdut.xcol7.xr1.qb)=0
+.ic v(xdut.xcol7.xr2.q)=0 v(xdut.xcol7.xr2.qb)={vdd} v(xdut.xcol7.xr3.q)={vdd} v(xdut.xcol7.xr3.qb)=0
+.ic v(xdut.xcol7.xr4.q)=0 v(xdut.xcol7.xr4.qb)={vdd} v(xdut.xcol7.xr5.q)={vdd} v(xdut.xcol7.xr5.qb)=0
+.ic v(xdut.xcol7.xr6.q)=0 v(xdut.xcol7.xr6.qb)={vdd} v(xdut.xcol7.xr7.q)={vdd} v(xdut.xcol7.xr7.qb)=0
+.ic v(xdut.xcol7.xr8.q)=0 v(xdut.xcol7.xr8.qb)={vdd} v(xdut.xcol7.xr9.q)={vdd} v(xdut.xcol7.xr9.qb)=0
+.ic v(xdut.xcol7.xr10.q)=0 v(xdut.xcol7.xr10.qb)={vdd} v(xdut.xcol7.xr11.q)={vdd} v(xdut.xcol7.xr11.qb)=0
+.ic v(xdut.xcol7.xr12.q)=0 v(xdut.xcol7.xr12.qb)={vdd} v(xdut.xcol7.xr13.q)={vdd} v(xdut.xcol7.xr13.qb)=0
+.ic v(xdut.xcol7.xr14.q)=0 v(xdut.xcol7.xr14.qb)={vdd} v(xdut.xcol7.xr15.q)={vdd} v(xdut.xcol7.xr15.qb)=0
+.ic v(xdut.xcol8.xr0.q)={vdd} v(xdut.xcol8.xr0.qb)=0 v(xdut.xcol8.xr1.q)=0 v(xdut.xcol8.xr1.qb)={vdd}
+.ic v(xdut.xcol8.xr2.q)=0 v(xdut.xcol8.xr2.qb)={vdd} v(xdut.xcol8.xr3.q)=0 v(xdut.xcol8.xr3.qb)={vdd}
+.ic v(xdut.xcol8.xr4.q)=0 v(xdut.xcol8.xr4.qb)={vdd} v(xdut.xcol8.xr5.q)=0 v(xdut.xcol8.xr5.qb)={vdd}
+.ic v(xdut.xcol8.xr6.q)=0 v(xdut.xcol8.xr6.qb)={vdd} v(xdut.xcol8.xr7.q)=0 v(xdut.xcol8.xr7.qb)={vdd}
+.ic v(xdut.xcol8.xr8.q)=0 v(xdut.xcol8.xr8.qb)={vdd} v(xdut.xcol8.xr9.q)=0 v(xdut.xcol8.xr9.qb)={vdd}
+.ic v(xdut.xcol8.xr10.q)=0 v(xdut.xcol8.xr10.qb)={vdd} v(xdut.xcol8.xr11.q)=0 v(xdut.xcol8.xr11.qb)={vdd}
+.ic v(xdut.xcol8.xr12.q)=0 v(xdut.xcol8.xr12.qb)={vdd} v(xdut.xcol8.xr13.q)=0 v(xdut.xcol8.xr13.qb)={vdd}
+.ic v(xdut.xcol8.xr14.q)=0 v(xdut.xcol8.xr14.qb)={vdd} v(xdut.xcol8.xr15.q)=0 v(xdut.xcol8.xr15.qb)={vdd}
+.ic v(xdut.xcol9.xr0.q)=0 v(xdut.xcol9.xr0.qb)={vdd} v(xdut.xcol9.xr1.q)={vdd} v(xdut.xcol9.xr1.qb)=0
+.ic v(xdut.xcol9.xr2.q)={vdd} v(xdut.xcol9.xr2.qb)=0 v(xdut.xcol9.xr3.q)={vdd} v(xdut.xcol9.xr3.qb)=0
+.ic v(xdut.xcol9.xr4.q)={vdd} v(xdut.xcol9.xr4.qb)=0 v(xdut.xcol9.xr5.q)={vdd} v(xdut.xcol9.xr5.qb)=0
+.ic v(xdut.xcol9.xr6.q)={vdd} v(xdut.xcol9.xr6.qb)=0 v(xdut.xcol9.xr7.q)={vdd} v(xdut.xcol9.xr7.qb)=0
+.ic v(xdut.xcol9.xr8.q)={vdd} v(xdut.xcol9.xr8.qb)=0 v(xdut.xcol9.xr9.q)={vdd} v(xdut.xcol9.xr9.qb)=0
+.ic v(xdut.xcol9.xr10.q)={vdd} v(xdut.xcol9.xr10.qb)=0 v(xdut.xcol9.xr11.q)={vdd} v(xdut.xcol9.xr11.qb)=0
+.ic v(xdut.xcol9.xr12.q)={vdd} v(xdut.xcol9.xr12.qb)=0 v(xdut.xcol9.xr13.q)={vdd} v(xdut.xcol9.xr13.qb)=0
+.ic v(xdut.xcol9.xr14.q)={vdd} v(xdut.xcol9.xr14.qb)=0 v(xdut.xcol9.xr15.q)={vdd} v(xdut.xcol9.xr15.qb)=0
+.ic v(xdut.xcol10.xr0.q)={vdd} v(xdut.xcol10.xr0.qb)=0 v(xdut.xcol10.xr1.q)=0 v(xdut.xcol10.xr1.qb)={vdd}
+.ic v(xdut.xcol10.xr2.q)=0 v(xdut.xcol10.xr2.qb)={vdd} v(xdut.xcol10.xr3.q)=0 v(xdut.xcol10.xr3.qb)={vdd}
+.ic v(xdut.xcol10.xr4.q)=0 v(xdut.xcol10.xr4.qb)={vdd} v(xdut.xcol10.xr5.q)=0 v(xdut.xcol10.xr5.qb)={vdd}
+.ic v(xdut.xcol10.xr6.q)=0 v(xdut.xcol10.xr6.qb)={vdd} v(xdut.xcol10.xr7.q)=0 v(xdut.xcol10.xr7.qb)={vdd}
+.ic v(xdut.xcol10.xr8.q)=0 v(xdut.xcol10.xr8.qb)={vdd} v(xdut.xcol10.xr9.q)=0 v(xdut.xcol10.xr9.qb)={vdd}
+.ic v(xdut.xcol10.xr10.q)=0 v(xdut.xcol10.xr10.qb)={vdd} v(xdut.xcol10.xr11.q)=0 v(xdut.xcol10.xr11.qb)={vdd}
+.ic v(xdut.xcol10.xr12.q)=0 v(xdut.xcol10.xr12.qb)={vdd} v(xdut.xcol10.xr13.q)=0 v(xdut.xcol10.xr13.qb)={vdd}
+.ic v(xdut.xcol10.xr14.q)=0 v(xdut.xcol10.xr14.qb)={vdd} v(xdut.xcol10.xr15.q)=0 v(xdut.xcol10.xr15.qb)={vdd}
+.ic v(xdut.xcol11.xr0.q)=0 v(xdut.xcol11.xr0.qb)={vdd} v(xdut.xcol11.xr1.q)={vdd} v(xdut.xcol11.xr1.qb)=0
+.ic v(xdut.xcol11.xr2.q)={vdd} v(xdut.xcol11.xr2.qb)=0 v(xdut.xcol11.xr3.q)={vdd} v(xdut.xcol11.xr3.qb)=0
+.ic v(xdut.xcol11.xr4.q)={vdd} v(xdut.xcol11.xr4.qb)=0 v(xdut.xcol11.xr5.q)={vdd} v(xdut.xcol11.xr5.qb)=0
+.ic v(xdut.xcol11.xr6.q)={vdd} v(xdut.xcol11.xr6.qb)=0 v(xdut.xcol11.xr7.q)={vdd} v(xdut.xcol11.xr7.qb)=0
+.ic v(xdut.xcol11.xr8.q)={vdd} v(xdut.xcol11.xr8.qb)=0 v(xdut.xcol11.xr9.q)={vdd} v(xdut.xcol11.xr9.qb)=0
+.ic v(xdut.xcol11.xr10.q)={vdd} v(xdut.xcol11.xr10.qb)=0 v(xdut.xcol11.xr11.q)={vdd} v(xdut.xcol11.xr11.qb)=0
+.ic v(xdut.xcol11.xr12.q)={vdd} v(xdut.xcol11.xr12.qb)=0 v(xdut.xcol11.xr13.q)={vdd} v(xdut.xcol11.xr13.qb)=0
+.ic v(xdut.xcol11.xr14.q)={vdd} v(xdut.xcol11.xr14.qb)=0 v(xdut.xcol11.xr15.q)={vdd} v(xdut.xcol11.xr15.qb)=0
+.ic v(xdut.xcol12.xr0.q)={vdd} v(xdut.xcol12.xr0.qb)=0 v(xdut.xcol12.xr1.q)=0 v(xdut.xcol12.xr1.qb)={vdd}
+.ic v(xdut.xcol12.xr2.q)=0 v(xdut.xcol12.xr2.qb)={vdd} v(xdut.xcol12.xr3.q)=0 v(xdut.xcol12.xr3.qb)={vdd}
+.ic v(xdut.xcol12.xr4.q)=0 v(xdut.xcol12.xr4.qb)={vdd} v(xdut.xcol12.xr5.q)=0 v(xdut.xcol12.xr5.qb)={vdd}
+.ic v(xdut.xcol12.xr6.q)=0 v(xdut.xcol12.xr6.qb)={vdd} v(xdut.xcol12.xr7.q)=0 v(xdut.xcol12.xr7.qb)={vdd}
+.ic v(xdut.xcol12.xr8.q)=0 v(xdut.xcol12.xr8.qb)={vdd} v(xdut.xcol12.xr9.q)=0 v(xdut.xcol12.xr9.qb)={vdd}
+.ic v(xdut.xcol12.xr10.q)=0 v(xdut.xcol12.xr10.qb)={vdd} v(xdut.xcol12.xr11.q)=0 v(xdut.xcol12.xr11.qb)={vdd}
+.ic v(xdut.xcol12.xr12.q)=0 v(xdut.xcol12.xr12.qb)={vdd} v(xdut.xcol12.xr13.q)=0 v(xdut.xcol12.xr13.qb)={vdd}
+.ic v(xdut.xcol12.xr14.q)=0 v(xdut.xcol12.xr14.qb)={vdd} v(xdut.xcol12.xr15.q)=0 v(xdut.xcol12.xr15.qb)={vdd}
+.ic v(xdut.xcol13.xr0.q)=0 v(xdut.xcol13.xr0.qb)={vdd} v(xdut.xcol13.xr1.q)={vdd} v(xdut.xcol13.xr1.qb)=0
+.ic v(xdut.xcol13.xr2.q)={vdd} v(xdut.xcol13.xr2.qb)=0 v(xdut.xcol13.xr3.q)={vdd} v(xdut.xcol13.xr3.qb)=0
+.ic v(xdut.xcol13.xr4.q)={vdd} v(xdut.xcol13.xr4.qb)=0 v(xdut.xcol13.xr5.q)={vdd} v(xdut.xcol13.xr5.qb)=0
+.ic v(xdut.xcol13.xr6.q)={vdd} v(xdut.xcol13.xr6.qb)=0 v(xdut.xcol13.xr7.q)={vdd} v(xdut.xcol13.xr7.qb)=0
+.ic v(xdut.xcol13.xr8.q)={vdd} v(xdut.xcol13.xr8.qb)=0 v(xdut.xcol13.xr9.q)={vdd} v(xdut.xcol13.xr9.qb)=0
+.ic v(xdut.xcol13.xr10.q)={vdd} v(xdut.xcol13.xr10.qb)=0 v(xdut.xcol13.xr11.q)={vdd} v(xdut.xcol13.xr11.qb)=0
+.ic v(xdut.xcol13.xr12.q)={vdd} v(xdut.xcol13.xr12.qb)=0 v(xdut.xcol13.xr13.q)={vdd} v(xdut.xcol13.xr13.qb)=0
+.ic v(xdut.xcol13.xr14.q)={vdd} v(xdut.xcol13.xr14.qb)=0 v(xdut.xcol13.xr15.q)={vdd} v(xdut.xcol13.xr15.qb)=0
+.ic v(xdut.xcol14.xr0.q)={vdd} v(xdut.xcol14.xr0.qb)=0 v(xdut.xcol14.xr1.q)=0 v(xdut.xcol14.xr1.qb)={vdd}
+.ic v(xdut.xcol14.xr2.q)=0 v(xdut.xcol14.xr2.qb)={vdd} v(xdut.xcol14.xr3.q)=0 v(xdut.xcol14.xr3.qb)={vdd}
+.ic v(xdut.xcol14.xr4.q)=0 v(xdut.xcol14.xr4.qb)={vdd} v(xdut.xcol14.xr5.q)=0 v(xdut.xcol14.xr5.qb)={vdd}
+.ic v(xdut.xcol14.xr6.q)=0 v(xdut.xcol14.xr6.qb)={vdd} v(xdut.xcol14.xr7.q)=0 v(xdut.xcol14.xr7.qb)={vdd}
+.ic v(xdut.xcol14.xr8.q)=0 v(xdut.xcol14.xr8.qb)={vdd} v(xdut.xcol14.xr9.q)=0 v(xdut.xcol14.xr9.qb)={vdd}
+.ic v(xdut.xcol14.xr10.q)=0 v(xdut.xcol14.xr10.qb)={vdd} v(xdut.xcol14.xr11.q)=0 v(xdut.xcol14.xr11.qb)={vdd}
+.ic v(xdut.xcol14.xr12.q)=0 v(xdut.xcol14.xr12.qb)={vdd} v(xdut.xcol14.xr13.q)=0 v(xdut.xcol14.xr13.qb)={vdd}
+.ic v(xdut.xcol14.xr14.q)=0 v(xdut.xcol14.xr14.qb)={vdd} v(xdut.xcol14.xr15.q)=0 v(xdut.xcol14.xr15.qb)={vdd}
+.ic v(xdut.xcol15.xr0.q)=0 v(xdut.xcol15.xr0.qb)={vdd} v(xdut.xcol15.xr1.q)={vdd} v(xdut.xcol15.xr1.qb)=0
+.ic v(xdut.xcol15.xr2.q)={vdd} v(xdut.xcol15.xr2.qb)=0 v(xdut.xcol15.xr3.q)={vdd} v(xdut.xcol15.xr3.qb)=0
+.ic v(xdut.xcol15.xr4.q)={vdd} v(xdut.xcol15.xr4.qb)=0 v(xdut.xcol15.xr5.q)={vdd} v(xdut.xcol15.xr5.qb)=0
+.ic v(xdut.xcol15.xr6.q)={vdd} v(xdut.xcol15.xr6.qb)=0 v(xdut.xcol15.xr7.q)={vdd} v(xdut.xcol15.xr7.qb)=0
+.ic v(xdut.xcol15.xr8.q)={vdd} v(xdut.xcol15.xr8.qb)=0 v(xdut.xcol15.xr9.q)={vdd} v(xdut.xcol15.xr9.qb)=0
+.ic v(xdut.xcol15.xr10.q)={vdd} v(xdut.xcol15.xr10.qb)=0 v(xdut.xcol15.xr11.q)={vdd} v(xdut.xcol15.xr11.qb)=0
+.ic v(xdut.xcol15.xr12.q)={vdd} v(xdut.xcol15.xr12.qb)=0 v(xdut.xcol15.xr13.q)={vdd} v(xdut.xcol15.xr13.qb)=0
+.ic v(xdut.xcol15.xr14.q)={vdd} v(xdut.xcol15.xr14.qb)=0 v(xdut.xcol15.xr15.q)={vdd} v(xdut.xcol15.xr15.qb)=0
+
+* --- trip points, transient and figures -----------------------------------------------------------
+* The sweeps solve the array too, at 10 mV a point from 0 to 2 V; the trip is interpolated between
+* points, on a transfer curve whose gain near the trip keeps the error under 1 mV.
+.control
+* Each analysis starts a plot of its own, where the vectors of the one before are not seen, so the
+* figures are kept in shell variables.
+save v(vdd) v(se) v(tdd) v(tmatch) v(xdut.ml[0]) v(m0)
+
+* trip points at the nominal vdd and 100 mV under it
+let vnom = @vtdd[dc]
+set vnom = "$&vnom"
+let half = vnom / 2
+set half = "$&half"
+let vlow = vnom - 0.1
+set vlow = "$&vlow"
+let half = vlow / 2
+set half_low = "$&half"
+dc vtml 0 2 0.01
+meas dc trip_nom_v when v(tmatch)=$half rise=1
+set trip_nom = "$&trip_nom_v"
+alter vtdd dc = $vlow
+dc vtml 0 2 0.01
+meas dc trip_low_v when v(tmatch)=$half_low rise=1
+set trip_low = "$&trip_low_v"
+alter vtdd dc = $vnom
+
+* the search
+tran 20p 52n
+meas tran t_se     when v(se)=$half rise=1
+meas tran t_se_off when v(se)=$half fall=1
+meas tran ml_min_v min v(xdut.ml[0]) from=$&t_se to=$&t_se_off
+meas tran m0_min_v min v(m0) from=$&t_se to=$&t_se_off
+meas tran vdd_min_v min v(vdd)
+
+* figures, in this order
+let trip_v = $trip_nom
+if $trip_low gt $trip_nom
+  let trip_v = $trip_low
+end
+let margin_mv    = 1000 * (ml_min_v - trip_v)
+let trip_mv      = 1000 * trip_v
+let droop_mv     = 1000 * ($vnom - vdd_min_v)
+let match_min_mv = 1000 * m0_min_v
+print margin_mv
+print trip_mv
+print droop_mv
+print match_min_mv
+.endc
+.end
