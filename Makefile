@@ -75,12 +75,17 @@ build/gds/%.gds: layout/%.tcl design/sizing.tcl
 	@! grep -n -i "^error\|invalid command\|can't read" build/log/$*.magic.log
 	@test -s $@ && test -s build/mag/$*.mag || { tail -20 build/log/$*.magic.log; exit 1; }
 
-# The footer, the sense and the search line drivers take their pitch, rails and tracks from
-# build/mag/bcam_cell.mag, and the column loads both cells' .mag files as its subcells.
+# The footer takes its width and vgnd track from build/mag/bcam_cell.mag, the sense its height,
+# rails, ml line and n-well, the search line drivers their width and m2 tracks, and the column
+# loads both cells' .mag files as its subcells.
 build/gds/sleep_footer.gds: build/gds/bcam_cell.gds
 build/gds/ml_sense.gds: build/gds/bcam_cell.gds
 build/gds/sl_driver.gds: build/gds/bcam_cell.gds
 build/gds/bcam_column.gds: build/gds/bcam_cell.gds build/gds/sleep_footer.gds
+
+# The array loads the column, ml_sense and sl_driver as its subcells, and reads the edges of the
+# bitcell and the footer from their .mag files, which the column's rule makes.
+build/gds/bcam16x16.gds: build/gds/bcam_column.gds build/gds/ml_sense.gds build/gds/sl_driver.gds
 
 # --- hand equations (outside CI) -----------------------------------------------------------------
 # Sixty ngspice sweeps, about 2 minutes on 2 workers; the table is committed with its generator.

@@ -63,7 +63,7 @@ test faults-listed {every fault of signoff/bcam16.toml names a patch under tests
     close $f
     set names [lmap {- p} [regexp -all -inline -line {^patch\s*=\s*"([^"]+)"} $toml] { set p }]
     list [llength $names] [lmap p $names { file exists [file join $::root $p] }]
-} -result {3 {1 1 1}}
+} -result {4 {1 1 1 1}}
 
 test faults-apply {every patch under tests/faults applies exactly to the committed tree} -body {
     set bad {}

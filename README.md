@@ -19,7 +19,7 @@ The other targets build parts of the same flow.
 | Command | Action |
 |---|---|
 | `make netlists` | xschem writes `build/netlist/*.spice`, sizes from `design/sizing.tcl` |
-| `make layout` | Magic writes `build/mag/*.mag` and `build/gds/*.gds`, drawn from `design/sizing.tcl`: the bitcell, then the sleep footer (as wide as the bitcell, rows of fingers), then the 16-cell column (footer xf0 at the foot, cells xr0 to xr15, odd rows mirrored) and the ml sense (as tall as the bitcell, for the right end of each row) |
+| `make layout` | Magic writes `build/mag/*.mag` and `build/gds/*.gds`, drawn from `design/sizing.tcl`: the bitcell, then the sleep footer (as wide as the bitcell, rows of fingers), then the 16-cell column (footer xf0 at the foot, cells xr0 to xr15, odd rows mirrored), the ml sense (as tall as the bitcell, for the right end of each row) and the search line driver (as wide as the bitcell, for the top of each column), then the array (columns xcol0 to xcol15, driver xsl<j> on column j, sense xsense<i> beside row i and mirrored with it) |
 | `bash .ci/run` | CI: install, netlists, layouts, tests, `drovel verify` and sign-off, then the minutes of each stage and the open items |
 | `make size` | `drovel size spec/bcam16.dict`, then `make plots`: sweeps and picks the cell's sizes, then the footer, and writes `design/sizing.tcl`, `doc/characterisation.md`, the fault patches and the plots (outside CI; a stopped sizing resumes from `build/drovel/record.dict`, and each stage prints its runs done on stderr) |
 | `tclsh drovel/bin/drovel size spec/bcam16.dict --count` | the expected runs and core-minutes of each stage before any run, beside the engine's bound: the stages are walked on `build/drovel/record.dict` as far as the record holds their runs (a run whose bench or netlist text changed counts as new and is walked on its recorded figures), and the later stages are expected from the runs of the committed sizing in `doc/characterisation.md` (section 8); then the total and the wall minutes at the slots free now |
@@ -88,7 +88,7 @@ wall time.
 | Part | Runs | CPU minutes |
 |---|---|---|
 | install, netlists, layouts | serial | 3 |
-| `make test` (files in parallel, trends short form) | 26 files | 8 |
+| `make test` (files in parallel, trends short form) | 28 files | 8 |
 | `drovel verify` | about 10 | 2 |
 | DRC, LVS, extraction of every cell and the array | | 10 |
 | read_snm, read_snm_mc, write_margin (cell) | 15 + 30 + 15 | 5 |
@@ -169,8 +169,10 @@ from the last sign-off run.
 |---|---|
 | `bcam_cell`, the 9T bitcell | sized by Drovel's cell stage, drawn and signed off with its write-margin and read SNM benches |
 | `sleep_footer`, `bcam_column` | drawn from `design/sizing.tcl`, signed off with the hold SNM, column leakage and standby cycle benches; the column's layout has one footer group (cells_per_footer 16) |
-| `ml_sense`, the match-line sense of one row | drawn from `design/sizing.tcl` to the bitcell's height, rails and ml line, DRC and LVS clean on its own; not yet placed in an array, and no bench runs it |
-| `write_driver`, `sl_driver`, `bcam16x16` | not drawn yet |
+| `ml_sense`, the match-line sense of one row | drawn from `design/sizing.tcl` to the bitcell's height, rails and ml line, DRC and LVS clean on its own and in the array; no bench runs it |
+| `sl_driver`, the search line driver of one column | drawn from `design/sizing.tcl` to the bitcell's width and m2 tracks, DRC and LVS clean on its own and in the array; no bench runs it |
+| `bcam16x16`, the array | drawn from the column, the senses and the drivers, DRC and LVS clean; it has no write drivers yet, and no bench runs it |
+| `write_driver` | not drawn yet |
 | Drovel's input dict and its reader | built (`spec/bcam16.dict`, `drovel/lib/spec.tcl`) |
 | Drovel's hand equations of leakage | built and fitted for the cell, the column, `ml_sense`, `sl_driver` and the array's standby ratio (`drovel/lib/leakage.tcl`, `doc/leakage.md`); the write drivers are not counted |
 | Drovel's engine | the cell and footer stages (`drovel size`), the record, `--count`, `drovel verify` and `drovel plot` are built; the search stage is not |
