@@ -14,9 +14,10 @@
 *                every other row misses
 *   25n  - 27.2n vdd dips by 100 mV in 100 ps, stays 2 ns and comes back in 100 ps: the droop
 *                starts 24 ns into the search, in its middle
-* margin_mv is the least of ml[0] over the search, from se crossing vdd/2 to the fall of se, less
-* the sense's DC trip point: the higher of the trip points at vdd and at vdd - 0.1 V, each the ml
-* level at which match of a separate ml_sense sits at half its supply.
+* ml_min_mv is the least of ml[0] over the search, from se crossing vdd/2 to the fall of se;
+* margin_mv, printed after the run by bench/droop_trip.tcl, is ml_min_mv less the sense's DC trip
+* point: the higher of the trip points at vdd and at vdd - 0.1 V, each the ml level at which match
+* of the run's ml_sense crosses half its supply.
 
 * --- supplies and inputs --------------------------------------------------------------------------
 * Only the block's vdd pin dips; every input comes from its own source at the nominal vdd (hi) or
@@ -58,23 +59,11 @@ C13 m13 0 5f
 C14 m14 0 5f
 C15 m15 0 5f
 
-* --- senses for the trip points: precharge and clamp off, ml set by a servo --------------------
-* Two more ml_sense, on supplies of their own at vdd and at vdd - 0.1 V, each with its ml held by a
-* servo at the level where its match sits at half its supply: the DC trip point, which the
-* operating point before the transient solves. The servo's gain of 100 leaves match within 2 mV
-* of half, and its 1 ms pole holds ml there through the search. A DC sweep in this run would solve
-* the whole array at every point, 80 s a sweep of 201 points (schematic, tt_27).
-Vtnom  tnom    0 {vdd}
-Vtlow  tlow    0 {vdd-0.1}
-Bsnom  snom    0 V = {vdd}/2 + 10 * ({vdd}/2 - v(mnom))
-Bslow  slow    0 V = ({vdd}-0.1)/2 + 10 * (({vdd}-0.1)/2 - v(mlow))
-Rsnom  snom    mlnom 1g
-Rslow  slow    mllow 1g
-Csnom  mlnom   0 1p
-Cslow  mllow   0 1p
-xtnom  mlnom tnom tnom mnom tnom vss ml_sense
-xtlow  mllow tlow tlow mlow tlow vss ml_sense
-.nodeset v(mlnom)={vdd/2} v(mllow)={(vdd-0.1)/2} v(mnom)={vdd/2} v(mlow)={(vdd-0.1)/2}
+* --- sense for the trip points -------------------------------------------------------------------
+* bench/droop_trip.tcl sweeps ml of the run's ml_sense after the run, in a deck of its own: a DC
+* sweep here would solve the whole array at every point, 80 s a sweep of 201 points (schematic,
+* tt_27). This instance, held off, makes the runner supply that ml_sense.
+xsense_dc low low low sense_dc low vss ml_sense
 
 * --- stored words (tclsh bench/array_data.tcl .ic search) -----------------------------------------
 * Row 0 holds the key; every other row misses it in 8 or 16 bits.
@@ -211,42 +200,22 @@ xtlow  mllow tlow tlow mlow tlow vss ml_sense
 * The sweeps solve the array too, at 10 mV a point from 0 to 2 V; the trip is interpolated between
 * points, on a transfer curve whose gain near the trip keeps the error under 1 mV.
 .control
-save v(vdd) v(se) v(mlnom) v(mllow) v(mnom) v(mlow) v(xdut.ml[0]) v(m0)
+save v(vdd) v(se) v(xdut.ml[0]) v(m0)
 tran 0.5n 52n
 
-* trip points: the servos' ml at the start, and their match there
-meas tran trip_nom_v  find v(mlnom) at=0
-meas tran trip_low_v  find v(mllow) at=0
-meas tran match_nom_v find v(mnom)  at=0
-meas tran match_low_v find v(mlow)  at=0
-meas tran trip_end_v  find v(mlnom) at=52n
-
-* the search
-let vnom = @vtnom[dc]
+let vnom = @vhi[dc]
 let half = vnom / 2
-meas tran t_se     when v(se)=$&half rise=1
-meas tran t_se_off when v(se)=$&half fall=1
-meas tran ml_min_v min v(xdut.ml[0]) from=$&t_se to=$&t_se_off
-meas tran m0_min_v min v(m0) from=$&t_se to=$&t_se_off
+meas tran t_se      when v(se)=$&half rise=1
+meas tran t_se_off  when v(se)=$&half fall=1
+meas tran ml_min_v  min v(xdut.ml[0]) from=$&t_se to=$&t_se_off
+meas tran m0_min_v  min v(m0) from=$&t_se to=$&t_se_off
 meas tran vdd_min_v min v(vdd)
 
-* figures, in this order
-let trip_v = trip_nom_v
-if trip_low_v gt trip_nom_v
-  let trip_v = trip_low_v
-end
-let margin_mv    = 1000 * (ml_min_v - trip_v)
-let trip_mv      = 1000 * trip_v
-let trip_nom_mv  = 1000 * trip_nom_v
-let trip_low_mv  = 1000 * trip_low_v
-let servo_mv     = 1000 * (trip_end_v - trip_nom_v)
+* figures, in this order; bench/droop_trip.tcl adds the trip points and margin_mv
+let ml_min_mv    = 1000 * ml_min_v
 let droop_mv     = 1000 * (vnom - vdd_min_v)
 let match_min_mv = 1000 * m0_min_v
-print margin_mv
-print trip_mv
-print trip_nom_mv
-print trip_low_mv
-print servo_mv
+print ml_min_mv
 print droop_mv
 print match_min_mv
 .endc

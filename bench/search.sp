@@ -188,11 +188,12 @@ C15 m15 0 5f
 
 * --- transient and figures ------------------------------------------------------------------------
 * ngspice steps at the corners of the 100 ps edges and follows the fast nodes by its own error
-* control; a step limit of 50 ps moved delay_ns by under 5 ps. A row that has not switched by 5 ns
+* control under a step limit of 100 ps, which read delay_ns 11 ps above a limit of 10 ps (641.7
+* against 630.2 ps, schematic, tt_27) in 30 s against 45 s. A row that has not switched by 5 ns
 * voids the run through a failed measure, which fails the row, so the window is twice the limit.
 .control
 save v(vdd) v(se) v(m0) v(xdut.xcol0.xr0.g)
-tran 10p 5n
+tran 0.1n 5n
 
 meas tran vdd_v    find v(vdd) at=0
 let half = 0.5 * vdd_v
