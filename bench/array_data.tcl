@@ -39,7 +39,10 @@ proc array_data::key {key j} {
 
 # --- deck lines -----------------------------------------------------------------------------------
 
-# .ic or .nodeset lines (KIND) holding PATTERN on every q and qb of xdut, two cells a line
+# .ic or .nodeset lines (KIND) holding PATTERN on xdut, two cells a line
+# .ic sets q alone: the cell's own inverter sets qb in the operating point before the transient,
+# and every .ic entry cost about 70 ms of that operating point on the extracted array (36 s for
+# 512 entries, ff_125). .nodeset, a guess for a DC operating point, gives both nodes.
 proc array_data::lines {kind pattern} {
     variable rows
     variable columns
@@ -52,7 +55,8 @@ proc array_data::lines {kind pattern} {
                 set b [bit $pattern $r $j]
                 set q  [expr {$b ? "{vdd}" : "0"}]
                 set qb [expr {$b ? "0" : "{vdd}"}]
-                append line " v(xdut.xcol$j.xr$r.q)=$q v(xdut.xcol$j.xr$r.qb)=$qb"
+                append line " v(xdut.xcol$j.xr$r.q)=$q"
+                if {$kind eq ".nodeset"} { append line " v(xdut.xcol$j.xr$r.qb)=$qb" }
             }
             lappend out $line
         }

@@ -67,134 +67,134 @@ xsense_dc low low low sense_dc low vss ml_sense
 
 * --- stored words (tclsh bench/array_data.tcl .ic search) -----------------------------------------
 * Row 0 holds the key; every other row misses it in 8 or 16 bits.
-.ic v(xdut.xcol0.xr0.q)={vdd} v(xdut.xcol0.xr0.qb)=0 v(xdut.xcol0.xr1.q)=0 v(xdut.xcol0.xr1.qb)={vdd}
-.ic v(xdut.xcol0.xr2.q)={vdd} v(xdut.xcol0.xr2.qb)=0 v(xdut.xcol0.xr3.q)=0 v(xdut.xcol0.xr3.qb)={vdd}
-.ic v(xdut.xcol0.xr4.q)={vdd} v(xdut.xcol0.xr4.qb)=0 v(xdut.xcol0.xr5.q)=0 v(xdut.xcol0.xr5.qb)={vdd}
-.ic v(xdut.xcol0.xr6.q)={vdd} v(xdut.xcol0.xr6.qb)=0 v(xdut.xcol0.xr7.q)=0 v(xdut.xcol0.xr7.qb)={vdd}
-.ic v(xdut.xcol0.xr8.q)={vdd} v(xdut.xcol0.xr8.qb)=0 v(xdut.xcol0.xr9.q)=0 v(xdut.xcol0.xr9.qb)={vdd}
-.ic v(xdut.xcol0.xr10.q)={vdd} v(xdut.xcol0.xr10.qb)=0 v(xdut.xcol0.xr11.q)=0 v(xdut.xcol0.xr11.qb)={vdd}
-.ic v(xdut.xcol0.xr12.q)={vdd} v(xdut.xcol0.xr12.qb)=0 v(xdut.xcol0.xr13.q)=0 v(xdut.xcol0.xr13.qb)={vdd}
-.ic v(xdut.xcol0.xr14.q)={vdd} v(xdut.xcol0.xr14.qb)=0 v(xdut.xcol0.xr15.q)=0 v(xdut.xcol0.xr15.qb)={vdd}
-.ic v(xdut.xcol1.xr0.q)=0 v(xdut.xcol1.xr0.qb)={vdd} v(xdut.xcol1.xr1.q)={vdd} v(xdut.xcol1.xr1.qb)=0
-.ic v(xdut.xcol1.xr2.q)=0 v(xdut.xcol1.xr2.qb)={vdd} v(xdut.xcol1.xr3.q)={vdd} v(xdut.xcol1.xr3.qb)=0
-.ic v(xdut.xcol1.xr4.q)=0 v(xdut.xcol1.xr4.qb)={vdd} v(xdut.xcol1.xr5.q)={vdd} v(xdut.xcol1.xr5.qb)=0
-.ic v(xdut.xcol1.xr6.q)=0 v(xdut.xcol1.xr6.qb)={vdd} v(xdut.xcol1.xr7.q)={vdd} v(xdut.xcol1.xr7.qb)=0
-.ic v(xdut.xcol1.xr8.q)=0 v(xdut.xcol1.xr8.qb)={vdd} v(xdut.xcol1.xr9.q)={vdd} v(xdut.xcol1.xr9.qb)=0
-.ic v(xdut.xcol1.xr10.q)=0 v(xdut.xcol1.xr10.qb)={vdd} v(xdut.xcol1.xr11.q)={vdd} v(xdut.xcol1.xr11.qb)=0
-.ic v(xdut.xcol1.xr12.q)=0 v(xdut.xcol1.xr12.qb)={vdd} v(xdut.xcol1.xr13.q)={vdd} v(xdut.xcol1.xr13.qb)=0
-.ic v(xdut.xcol1.xr14.q)=0 v(xdut.xcol1.xr14.qb)={vdd} v(xdut.xcol1.xr15.q)={vdd} v(xdut.xcol1.xr15.qb)=0
-.ic v(xdut.xcol2.xr0.q)={vdd} v(xdut.xcol2.xr0.qb)=0 v(xdut.xcol2.xr1.q)=0 v(xdut.xcol2.xr1.qb)={vdd}
-.ic v(xdut.xcol2.xr2.q)={vdd} v(xdut.xcol2.xr2.qb)=0 v(xdut.xcol2.xr3.q)=0 v(xdut.xcol2.xr3.qb)={vdd}
-.ic v(xdut.xcol2.xr4.q)={vdd} v(xdut.xcol2.xr4.qb)=0 v(xdut.xcol2.xr5.q)=0 v(xdut.xcol2.xr5.qb)={vdd}
-.ic v(xdut.xcol2.xr6.q)={vdd} v(xdut.xcol2.xr6.qb)=0 v(xdut.xcol2.xr7.q)=0 v(xdut.xcol2.xr7.qb)={vdd}
-.ic v(xdut.xcol2.xr8.q)={vdd} v(xdut.xcol2.xr8.qb)=0 v(xdut.xcol2.xr9.q)=0 v(xdut.xcol2.xr9.qb)={vdd}
-.ic v(xdut.xcol2.xr10.q)={vdd} v(xdut.xcol2.xr10.qb)=0 v(xdut.xcol2.xr11.q)=0 v(xdut.xcol2.xr11.qb)={vdd}
-.ic v(xdut.xcol2.xr12.q)={vdd} v(xdut.xcol2.xr12.qb)=0 v(xdut.xcol2.xr13.q)=0 v(xdut.xcol2.xr13.qb)={vdd}
-.ic v(xdut.xcol2.xr14.q)={vdd} v(xdut.xcol2.xr14.qb)=0 v(xdut.xcol2.xr15.q)=0 v(xdut.xcol2.xr15.qb)={vdd}
-.ic v(xdut.xcol3.xr0.q)=0 v(xdut.xcol3.xr0.qb)={vdd} v(xdut.xcol3.xr1.q)={vdd} v(xdut.xcol3.xr1.qb)=0
-.ic v(xdut.xcol3.xr2.q)=0 v(xdut.xcol3.xr2.qb)={vdd} v(xdut.xcol3.xr3.q)={vdd} v(xdut.xcol3.xr3.qb)=0
-.ic v(xdut.xcol3.xr4.q)=0 v(xdut.xcol3.xr4.qb)={vdd} v(xdut.xcol3.xr5.q)={vdd} v(xdut.xcol3.xr5.qb)=0
-.ic v(xdut.xcol3.xr6.q)=0 v(xdut.xcol3.xr6.qb)={vdd} v(xdut.xcol3.xr7.q)={vdd} v(xdut.xcol3.xr7.qb)=0
-.ic v(xdut.xcol3.xr8.q)=0 v(xdut.xcol3.xr8.qb)={vdd} v(xdut.xcol3.xr9.q)={vdd} v(xdut.xcol3.xr9.qb)=0
-.ic v(xdut.xcol3.xr10.q)=0 v(xdut.xcol3.xr10.qb)={vdd} v(xdut.xcol3.xr11.q)={vdd} v(xdut.xcol3.xr11.qb)=0
-.ic v(xdut.xcol3.xr12.q)=0 v(xdut.xcol3.xr12.qb)={vdd} v(xdut.xcol3.xr13.q)={vdd} v(xdut.xcol3.xr13.qb)=0
-.ic v(xdut.xcol3.xr14.q)=0 v(xdut.xcol3.xr14.qb)={vdd} v(xdut.xcol3.xr15.q)={vdd} v(xdut.xcol3.xr15.qb)=0
-.ic v(xdut.xcol4.xr0.q)={vdd} v(xdut.xcol4.xr0.qb)=0 v(xdut.xcol4.xr1.q)=0 v(xdut.xcol4.xr1.qb)={vdd}
-.ic v(xdut.xcol4.xr2.q)={vdd} v(xdut.xcol4.xr2.qb)=0 v(xdut.xcol4.xr3.q)=0 v(xdut.xcol4.xr3.qb)={vdd}
-.ic v(xdut.xcol4.xr4.q)={vdd} v(xdut.xcol4.xr4.qb)=0 v(xdut.xcol4.xr5.q)=0 v(xdut.xcol4.xr5.qb)={vdd}
-.ic v(xdut.xcol4.xr6.q)={vdd} v(xdut.xcol4.xr6.qb)=0 v(xdut.xcol4.xr7.q)=0 v(xdut.xcol4.xr7.qb)={vdd}
-.ic v(xdut.xcol4.xr8.q)={vdd} v(xdut.xcol4.xr8.qb)=0 v(xdut.xcol4.xr9.q)=0 v(xdut.xcol4.xr9.qb)={vdd}
-.ic v(xdut.xcol4.xr10.q)={vdd} v(xdut.xcol4.xr10.qb)=0 v(xdut.xcol4.xr11.q)=0 v(xdut.xcol4.xr11.qb)={vdd}
-.ic v(xdut.xcol4.xr12.q)={vdd} v(xdut.xcol4.xr12.qb)=0 v(xdut.xcol4.xr13.q)=0 v(xdut.xcol4.xr13.qb)={vdd}
-.ic v(xdut.xcol4.xr14.q)={vdd} v(xdut.xcol4.xr14.qb)=0 v(xdut.xcol4.xr15.q)=0 v(xdut.xcol4.xr15.qb)={vdd}
-.ic v(xdut.xcol5.xr0.q)=0 v(xdut.xcol5.xr0.qb)={vdd} v(xdut.xcol5.xr1.q)={vdd} v(xdut.xcol5.xr1.qb)=0
-.ic v(xdut.xcol5.xr2.q)=0 v(xdut.xcol5.xr2.qb)={vdd} v(xdut.xcol5.xr3.q)={vdd} v(xdut.xcol5.xr3.qb)=0
-.ic v(xdut.xcol5.xr4.q)=0 v(xdut.xcol5.xr4.qb)={vdd} v(xdut.xcol5.xr5.q)={vdd} v(xdut.xcol5.xr5.qb)=0
-.ic v(xdut.xcol5.xr6.q)=0 v(xdut.xcol5.xr6.qb)={vdd} v(xdut.xcol5.xr7.q)={vdd} v(xdut.xcol5.xr7.qb)=0
-.ic v(xdut.xcol5.xr8.q)=0 v(xdut.xcol5.xr8.qb)={vdd} v(xdut.xcol5.xr9.q)={vdd} v(xdut.xcol5.xr9.qb)=0
-.ic v(xdut.xcol5.xr10.q)=0 v(xdut.xcol5.xr10.qb)={vdd} v(xdut.xcol5.xr11.q)={vdd} v(xdut.xcol5.xr11.qb)=0
-.ic v(xdut.xcol5.xr12.q)=0 v(xdut.xcol5.xr12.qb)={vdd} v(xdut.xcol5.xr13.q)={vdd} v(xdut.xcol5.xr13.qb)=0
-.ic v(xdut.xcol5.xr14.q)=0 v(xdut.xcol5.xr14.qb)={vdd} v(xdut.xcol5.xr15.q)={vdd} v(xdut.xcol5.xr15.qb)=0
-.ic v(xdut.xcol6.xr0.q)={vdd} v(xdut.xcol6.xr0.qb)=0 v(xdut.xcol6.xr1.q)=0 v(xdut.xcol6.xr1.qb)={vdd}
-.ic v(xdut.xcol6.xr2.q)={vdd} v(xdut.xcol6.xr2.qb)=0 v(xdut.xcol6.xr3.q)=0 v(xdut.xcol6.xr3.qb)={vdd}
-.ic v(xdut.xcol6.xr4.q)={vdd} v(xdut.xcol6.xr4.qb)=0 v(xdut.xcol6.xr5.q)=0 v(xdut.xcol6.xr5.qb)={vdd}
-.ic v(xdut.xcol6.xr6.q)={vdd} v(xdut.xcol6.xr6.qb)=0 v(xdut.xcol6.xr7.q)=0 v(xdut.xcol6.xr7.qb)={vdd}
-.ic v(xdut.xcol6.xr8.q)={vdd} v(xdut.xcol6.xr8.qb)=0 v(xdut.xcol6.xr9.q)=0 v(xdut.xcol6.xr9.qb)={vdd}
-.ic v(xdut.xcol6.xr10.q)={vdd} v(xdut.xcol6.xr10.qb)=0 v(xdut.xcol6.xr11.q)=0 v(xdut.xcol6.xr11.qb)={vdd}
-.ic v(xdut.xcol6.xr12.q)={vdd} v(xdut.xcol6.xr12.qb)=0 v(xdut.xcol6.xr13.q)=0 v(xdut.xcol6.xr13.qb)={vdd}
-.ic v(xdut.xcol6.xr14.q)={vdd} v(xdut.xcol6.xr14.qb)=0 v(xdut.xcol6.xr15.q)=0 v(xdut.xcol6.xr15.qb)={vdd}
-.ic v(xdut.xcol7.xr0.q)=0 v(xdut.xcol7.xr0.qb)={vdd} v(xdut.xcol7.xr1.q)={vdd} v(xdut.xcol7.xr1.qb)=0
-.ic v(xdut.xcol7.xr2.q)=0 v(xdut.xcol7.xr2.qb)={vdd} v(xdut.xcol7.xr3.q)={vdd} v(xdut.xcol7.xr3.qb)=0
-.ic v(xdut.xcol7.xr4.q)=0 v(xdut.xcol7.xr4.qb)={vdd} v(xdut.xcol7.xr5.q)={vdd} v(xdut.xcol7.xr5.qb)=0
-.ic v(xdut.xcol7.xr6.q)=0 v(xdut.xcol7.xr6.qb)={vdd} v(xdut.xcol7.xr7.q)={vdd} v(xdut.xcol7.xr7.qb)=0
-.ic v(xdut.xcol7.xr8.q)=0 v(xdut.xcol7.xr8.qb)={vdd} v(xdut.xcol7.xr9.q)={vdd} v(xdut.xcol7.xr9.qb)=0
-.ic v(xdut.xcol7.xr10.q)=0 v(xdut.xcol7.xr10.qb)={vdd} v(xdut.xcol7.xr11.q)={vdd} v(xdut.xcol7.xr11.qb)=0
-.ic v(xdut.xcol7.xr12.q)=0 v(xdut.xcol7.xr12.qb)={vdd} v(xdut.xcol7.xr13.q)={vdd} v(xdut.xcol7.xr13.qb)=0
-.ic v(xdut.xcol7.xr14.q)=0 v(xdut.xcol7.xr14.qb)={vdd} v(xdut.xcol7.xr15.q)={vdd} v(xdut.xcol7.xr15.qb)=0
-.ic v(xdut.xcol8.xr0.q)={vdd} v(xdut.xcol8.xr0.qb)=0 v(xdut.xcol8.xr1.q)=0 v(xdut.xcol8.xr1.qb)={vdd}
-.ic v(xdut.xcol8.xr2.q)=0 v(xdut.xcol8.xr2.qb)={vdd} v(xdut.xcol8.xr3.q)=0 v(xdut.xcol8.xr3.qb)={vdd}
-.ic v(xdut.xcol8.xr4.q)=0 v(xdut.xcol8.xr4.qb)={vdd} v(xdut.xcol8.xr5.q)=0 v(xdut.xcol8.xr5.qb)={vdd}
-.ic v(xdut.xcol8.xr6.q)=0 v(xdut.xcol8.xr6.qb)={vdd} v(xdut.xcol8.xr7.q)=0 v(xdut.xcol8.xr7.qb)={vdd}
-.ic v(xdut.xcol8.xr8.q)=0 v(xdut.xcol8.xr8.qb)={vdd} v(xdut.xcol8.xr9.q)=0 v(xdut.xcol8.xr9.qb)={vdd}
-.ic v(xdut.xcol8.xr10.q)=0 v(xdut.xcol8.xr10.qb)={vdd} v(xdut.xcol8.xr11.q)=0 v(xdut.xcol8.xr11.qb)={vdd}
-.ic v(xdut.xcol8.xr12.q)=0 v(xdut.xcol8.xr12.qb)={vdd} v(xdut.xcol8.xr13.q)=0 v(xdut.xcol8.xr13.qb)={vdd}
-.ic v(xdut.xcol8.xr14.q)=0 v(xdut.xcol8.xr14.qb)={vdd} v(xdut.xcol8.xr15.q)=0 v(xdut.xcol8.xr15.qb)={vdd}
-.ic v(xdut.xcol9.xr0.q)=0 v(xdut.xcol9.xr0.qb)={vdd} v(xdut.xcol9.xr1.q)={vdd} v(xdut.xcol9.xr1.qb)=0
-.ic v(xdut.xcol9.xr2.q)={vdd} v(xdut.xcol9.xr2.qb)=0 v(xdut.xcol9.xr3.q)={vdd} v(xdut.xcol9.xr3.qb)=0
-.ic v(xdut.xcol9.xr4.q)={vdd} v(xdut.xcol9.xr4.qb)=0 v(xdut.xcol9.xr5.q)={vdd} v(xdut.xcol9.xr5.qb)=0
-.ic v(xdut.xcol9.xr6.q)={vdd} v(xdut.xcol9.xr6.qb)=0 v(xdut.xcol9.xr7.q)={vdd} v(xdut.xcol9.xr7.qb)=0
-.ic v(xdut.xcol9.xr8.q)={vdd} v(xdut.xcol9.xr8.qb)=0 v(xdut.xcol9.xr9.q)={vdd} v(xdut.xcol9.xr9.qb)=0
-.ic v(xdut.xcol9.xr10.q)={vdd} v(xdut.xcol9.xr10.qb)=0 v(xdut.xcol9.xr11.q)={vdd} v(xdut.xcol9.xr11.qb)=0
-.ic v(xdut.xcol9.xr12.q)={vdd} v(xdut.xcol9.xr12.qb)=0 v(xdut.xcol9.xr13.q)={vdd} v(xdut.xcol9.xr13.qb)=0
-.ic v(xdut.xcol9.xr14.q)={vdd} v(xdut.xcol9.xr14.qb)=0 v(xdut.xcol9.xr15.q)={vdd} v(xdut.xcol9.xr15.qb)=0
-.ic v(xdut.xcol10.xr0.q)={vdd} v(xdut.xcol10.xr0.qb)=0 v(xdut.xcol10.xr1.q)=0 v(xdut.xcol10.xr1.qb)={vdd}
-.ic v(xdut.xcol10.xr2.q)=0 v(xdut.xcol10.xr2.qb)={vdd} v(xdut.xcol10.xr3.q)=0 v(xdut.xcol10.xr3.qb)={vdd}
-.ic v(xdut.xcol10.xr4.q)=0 v(xdut.xcol10.xr4.qb)={vdd} v(xdut.xcol10.xr5.q)=0 v(xdut.xcol10.xr5.qb)={vdd}
-.ic v(xdut.xcol10.xr6.q)=0 v(xdut.xcol10.xr6.qb)={vdd} v(xdut.xcol10.xr7.q)=0 v(xdut.xcol10.xr7.qb)={vdd}
-.ic v(xdut.xcol10.xr8.q)=0 v(xdut.xcol10.xr8.qb)={vdd} v(xdut.xcol10.xr9.q)=0 v(xdut.xcol10.xr9.qb)={vdd}
-.ic v(xdut.xcol10.xr10.q)=0 v(xdut.xcol10.xr10.qb)={vdd} v(xdut.xcol10.xr11.q)=0 v(xdut.xcol10.xr11.qb)={vdd}
-.ic v(xdut.xcol10.xr12.q)=0 v(xdut.xcol10.xr12.qb)={vdd} v(xdut.xcol10.xr13.q)=0 v(xdut.xcol10.xr13.qb)={vdd}
-.ic v(xdut.xcol10.xr14.q)=0 v(xdut.xcol10.xr14.qb)={vdd} v(xdut.xcol10.xr15.q)=0 v(xdut.xcol10.xr15.qb)={vdd}
-.ic v(xdut.xcol11.xr0.q)=0 v(xdut.xcol11.xr0.qb)={vdd} v(xdut.xcol11.xr1.q)={vdd} v(xdut.xcol11.xr1.qb)=0
-.ic v(xdut.xcol11.xr2.q)={vdd} v(xdut.xcol11.xr2.qb)=0 v(xdut.xcol11.xr3.q)={vdd} v(xdut.xcol11.xr3.qb)=0
-.ic v(xdut.xcol11.xr4.q)={vdd} v(xdut.xcol11.xr4.qb)=0 v(xdut.xcol11.xr5.q)={vdd} v(xdut.xcol11.xr5.qb)=0
-.ic v(xdut.xcol11.xr6.q)={vdd} v(xdut.xcol11.xr6.qb)=0 v(xdut.xcol11.xr7.q)={vdd} v(xdut.xcol11.xr7.qb)=0
-.ic v(xdut.xcol11.xr8.q)={vdd} v(xdut.xcol11.xr8.qb)=0 v(xdut.xcol11.xr9.q)={vdd} v(xdut.xcol11.xr9.qb)=0
-.ic v(xdut.xcol11.xr10.q)={vdd} v(xdut.xcol11.xr10.qb)=0 v(xdut.xcol11.xr11.q)={vdd} v(xdut.xcol11.xr11.qb)=0
-.ic v(xdut.xcol11.xr12.q)={vdd} v(xdut.xcol11.xr12.qb)=0 v(xdut.xcol11.xr13.q)={vdd} v(xdut.xcol11.xr13.qb)=0
-.ic v(xdut.xcol11.xr14.q)={vdd} v(xdut.xcol11.xr14.qb)=0 v(xdut.xcol11.xr15.q)={vdd} v(xdut.xcol11.xr15.qb)=0
-.ic v(xdut.xcol12.xr0.q)={vdd} v(xdut.xcol12.xr0.qb)=0 v(xdut.xcol12.xr1.q)=0 v(xdut.xcol12.xr1.qb)={vdd}
-.ic v(xdut.xcol12.xr2.q)=0 v(xdut.xcol12.xr2.qb)={vdd} v(xdut.xcol12.xr3.q)=0 v(xdut.xcol12.xr3.qb)={vdd}
-.ic v(xdut.xcol12.xr4.q)=0 v(xdut.xcol12.xr4.qb)={vdd} v(xdut.xcol12.xr5.q)=0 v(xdut.xcol12.xr5.qb)={vdd}
-.ic v(xdut.xcol12.xr6.q)=0 v(xdut.xcol12.xr6.qb)={vdd} v(xdut.xcol12.xr7.q)=0 v(xdut.xcol12.xr7.qb)={vdd}
-.ic v(xdut.xcol12.xr8.q)=0 v(xdut.xcol12.xr8.qb)={vdd} v(xdut.xcol12.xr9.q)=0 v(xdut.xcol12.xr9.qb)={vdd}
-.ic v(xdut.xcol12.xr10.q)=0 v(xdut.xcol12.xr10.qb)={vdd} v(xdut.xcol12.xr11.q)=0 v(xdut.xcol12.xr11.qb)={vdd}
-.ic v(xdut.xcol12.xr12.q)=0 v(xdut.xcol12.xr12.qb)={vdd} v(xdut.xcol12.xr13.q)=0 v(xdut.xcol12.xr13.qb)={vdd}
-.ic v(xdut.xcol12.xr14.q)=0 v(xdut.xcol12.xr14.qb)={vdd} v(xdut.xcol12.xr15.q)=0 v(xdut.xcol12.xr15.qb)={vdd}
-.ic v(xdut.xcol13.xr0.q)=0 v(xdut.xcol13.xr0.qb)={vdd} v(xdut.xcol13.xr1.q)={vdd} v(xdut.xcol13.xr1.qb)=0
-.ic v(xdut.xcol13.xr2.q)={vdd} v(xdut.xcol13.xr2.qb)=0 v(xdut.xcol13.xr3.q)={vdd} v(xdut.xcol13.xr3.qb)=0
-.ic v(xdut.xcol13.xr4.q)={vdd} v(xdut.xcol13.xr4.qb)=0 v(xdut.xcol13.xr5.q)={vdd} v(xdut.xcol13.xr5.qb)=0
-.ic v(xdut.xcol13.xr6.q)={vdd} v(xdut.xcol13.xr6.qb)=0 v(xdut.xcol13.xr7.q)={vdd} v(xdut.xcol13.xr7.qb)=0
-.ic v(xdut.xcol13.xr8.q)={vdd} v(xdut.xcol13.xr8.qb)=0 v(xdut.xcol13.xr9.q)={vdd} v(xdut.xcol13.xr9.qb)=0
-.ic v(xdut.xcol13.xr10.q)={vdd} v(xdut.xcol13.xr10.qb)=0 v(xdut.xcol13.xr11.q)={vdd} v(xdut.xcol13.xr11.qb)=0
-.ic v(xdut.xcol13.xr12.q)={vdd} v(xdut.xcol13.xr12.qb)=0 v(xdut.xcol13.xr13.q)={vdd} v(xdut.xcol13.xr13.qb)=0
-.ic v(xdut.xcol13.xr14.q)={vdd} v(xdut.xcol13.xr14.qb)=0 v(xdut.xcol13.xr15.q)={vdd} v(xdut.xcol13.xr15.qb)=0
-.ic v(xdut.xcol14.xr0.q)={vdd} v(xdut.xcol14.xr0.qb)=0 v(xdut.xcol14.xr1.q)=0 v(xdut.xcol14.xr1.qb)={vdd}
-.ic v(xdut.xcol14.xr2.q)=0 v(xdut.xcol14.xr2.qb)={vdd} v(xdut.xcol14.xr3.q)=0 v(xdut.xcol14.xr3.qb)={vdd}
-.ic v(xdut.xcol14.xr4.q)=0 v(xdut.xcol14.xr4.qb)={vdd} v(xdut.xcol14.xr5.q)=0 v(xdut.xcol14.xr5.qb)={vdd}
-.ic v(xdut.xcol14.xr6.q)=0 v(xdut.xcol14.xr6.qb)={vdd} v(xdut.xcol14.xr7.q)=0 v(xdut.xcol14.xr7.qb)={vdd}
-.ic v(xdut.xcol14.xr8.q)=0 v(xdut.xcol14.xr8.qb)={vdd} v(xdut.xcol14.xr9.q)=0 v(xdut.xcol14.xr9.qb)={vdd}
-.ic v(xdut.xcol14.xr10.q)=0 v(xdut.xcol14.xr10.qb)={vdd} v(xdut.xcol14.xr11.q)=0 v(xdut.xcol14.xr11.qb)={vdd}
-.ic v(xdut.xcol14.xr12.q)=0 v(xdut.xcol14.xr12.qb)={vdd} v(xdut.xcol14.xr13.q)=0 v(xdut.xcol14.xr13.qb)={vdd}
-.ic v(xdut.xcol14.xr14.q)=0 v(xdut.xcol14.xr14.qb)={vdd} v(xdut.xcol14.xr15.q)=0 v(xdut.xcol14.xr15.qb)={vdd}
-.ic v(xdut.xcol15.xr0.q)=0 v(xdut.xcol15.xr0.qb)={vdd} v(xdut.xcol15.xr1.q)={vdd} v(xdut.xcol15.xr1.qb)=0
-.ic v(xdut.xcol15.xr2.q)={vdd} v(xdut.xcol15.xr2.qb)=0 v(xdut.xcol15.xr3.q)={vdd} v(xdut.xcol15.xr3.qb)=0
-.ic v(xdut.xcol15.xr4.q)={vdd} v(xdut.xcol15.xr4.qb)=0 v(xdut.xcol15.xr5.q)={vdd} v(xdut.xcol15.xr5.qb)=0
-.ic v(xdut.xcol15.xr6.q)={vdd} v(xdut.xcol15.xr6.qb)=0 v(xdut.xcol15.xr7.q)={vdd} v(xdut.xcol15.xr7.qb)=0
-.ic v(xdut.xcol15.xr8.q)={vdd} v(xdut.xcol15.xr8.qb)=0 v(xdut.xcol15.xr9.q)={vdd} v(xdut.xcol15.xr9.qb)=0
-.ic v(xdut.xcol15.xr10.q)={vdd} v(xdut.xcol15.xr10.qb)=0 v(xdut.xcol15.xr11.q)={vdd} v(xdut.xcol15.xr11.qb)=0
-.ic v(xdut.xcol15.xr12.q)={vdd} v(xdut.xcol15.xr12.qb)=0 v(xdut.xcol15.xr13.q)={vdd} v(xdut.xcol15.xr13.qb)=0
-.ic v(xdut.xcol15.xr14.q)={vdd} v(xdut.xcol15.xr14.qb)=0 v(xdut.xcol15.xr15.q)={vdd} v(xdut.xcol15.xr15.qb)=0
+.ic v(xdut.xcol0.xr0.q)={vdd} v(xdut.xcol0.xr1.q)=0
+.ic v(xdut.xcol0.xr2.q)={vdd} v(xdut.xcol0.xr3.q)=0
+.ic v(xdut.xcol0.xr4.q)={vdd} v(xdut.xcol0.xr5.q)=0
+.ic v(xdut.xcol0.xr6.q)={vdd} v(xdut.xcol0.xr7.q)=0
+.ic v(xdut.xcol0.xr8.q)={vdd} v(xdut.xcol0.xr9.q)=0
+.ic v(xdut.xcol0.xr10.q)={vdd} v(xdut.xcol0.xr11.q)=0
+.ic v(xdut.xcol0.xr12.q)={vdd} v(xdut.xcol0.xr13.q)=0
+.ic v(xdut.xcol0.xr14.q)={vdd} v(xdut.xcol0.xr15.q)=0
+.ic v(xdut.xcol1.xr0.q)=0 v(xdut.xcol1.xr1.q)={vdd}
+.ic v(xdut.xcol1.xr2.q)=0 v(xdut.xcol1.xr3.q)={vdd}
+.ic v(xdut.xcol1.xr4.q)=0 v(xdut.xcol1.xr5.q)={vdd}
+.ic v(xdut.xcol1.xr6.q)=0 v(xdut.xcol1.xr7.q)={vdd}
+.ic v(xdut.xcol1.xr8.q)=0 v(xdut.xcol1.xr9.q)={vdd}
+.ic v(xdut.xcol1.xr10.q)=0 v(xdut.xcol1.xr11.q)={vdd}
+.ic v(xdut.xcol1.xr12.q)=0 v(xdut.xcol1.xr13.q)={vdd}
+.ic v(xdut.xcol1.xr14.q)=0 v(xdut.xcol1.xr15.q)={vdd}
+.ic v(xdut.xcol2.xr0.q)={vdd} v(xdut.xcol2.xr1.q)=0
+.ic v(xdut.xcol2.xr2.q)={vdd} v(xdut.xcol2.xr3.q)=0
+.ic v(xdut.xcol2.xr4.q)={vdd} v(xdut.xcol2.xr5.q)=0
+.ic v(xdut.xcol2.xr6.q)={vdd} v(xdut.xcol2.xr7.q)=0
+.ic v(xdut.xcol2.xr8.q)={vdd} v(xdut.xcol2.xr9.q)=0
+.ic v(xdut.xcol2.xr10.q)={vdd} v(xdut.xcol2.xr11.q)=0
+.ic v(xdut.xcol2.xr12.q)={vdd} v(xdut.xcol2.xr13.q)=0
+.ic v(xdut.xcol2.xr14.q)={vdd} v(xdut.xcol2.xr15.q)=0
+.ic v(xdut.xcol3.xr0.q)=0 v(xdut.xcol3.xr1.q)={vdd}
+.ic v(xdut.xcol3.xr2.q)=0 v(xdut.xcol3.xr3.q)={vdd}
+.ic v(xdut.xcol3.xr4.q)=0 v(xdut.xcol3.xr5.q)={vdd}
+.ic v(xdut.xcol3.xr6.q)=0 v(xdut.xcol3.xr7.q)={vdd}
+.ic v(xdut.xcol3.xr8.q)=0 v(xdut.xcol3.xr9.q)={vdd}
+.ic v(xdut.xcol3.xr10.q)=0 v(xdut.xcol3.xr11.q)={vdd}
+.ic v(xdut.xcol3.xr12.q)=0 v(xdut.xcol3.xr13.q)={vdd}
+.ic v(xdut.xcol3.xr14.q)=0 v(xdut.xcol3.xr15.q)={vdd}
+.ic v(xdut.xcol4.xr0.q)={vdd} v(xdut.xcol4.xr1.q)=0
+.ic v(xdut.xcol4.xr2.q)={vdd} v(xdut.xcol4.xr3.q)=0
+.ic v(xdut.xcol4.xr4.q)={vdd} v(xdut.xcol4.xr5.q)=0
+.ic v(xdut.xcol4.xr6.q)={vdd} v(xdut.xcol4.xr7.q)=0
+.ic v(xdut.xcol4.xr8.q)={vdd} v(xdut.xcol4.xr9.q)=0
+.ic v(xdut.xcol4.xr10.q)={vdd} v(xdut.xcol4.xr11.q)=0
+.ic v(xdut.xcol4.xr12.q)={vdd} v(xdut.xcol4.xr13.q)=0
+.ic v(xdut.xcol4.xr14.q)={vdd} v(xdut.xcol4.xr15.q)=0
+.ic v(xdut.xcol5.xr0.q)=0 v(xdut.xcol5.xr1.q)={vdd}
+.ic v(xdut.xcol5.xr2.q)=0 v(xdut.xcol5.xr3.q)={vdd}
+.ic v(xdut.xcol5.xr4.q)=0 v(xdut.xcol5.xr5.q)={vdd}
+.ic v(xdut.xcol5.xr6.q)=0 v(xdut.xcol5.xr7.q)={vdd}
+.ic v(xdut.xcol5.xr8.q)=0 v(xdut.xcol5.xr9.q)={vdd}
+.ic v(xdut.xcol5.xr10.q)=0 v(xdut.xcol5.xr11.q)={vdd}
+.ic v(xdut.xcol5.xr12.q)=0 v(xdut.xcol5.xr13.q)={vdd}
+.ic v(xdut.xcol5.xr14.q)=0 v(xdut.xcol5.xr15.q)={vdd}
+.ic v(xdut.xcol6.xr0.q)={vdd} v(xdut.xcol6.xr1.q)=0
+.ic v(xdut.xcol6.xr2.q)={vdd} v(xdut.xcol6.xr3.q)=0
+.ic v(xdut.xcol6.xr4.q)={vdd} v(xdut.xcol6.xr5.q)=0
+.ic v(xdut.xcol6.xr6.q)={vdd} v(xdut.xcol6.xr7.q)=0
+.ic v(xdut.xcol6.xr8.q)={vdd} v(xdut.xcol6.xr9.q)=0
+.ic v(xdut.xcol6.xr10.q)={vdd} v(xdut.xcol6.xr11.q)=0
+.ic v(xdut.xcol6.xr12.q)={vdd} v(xdut.xcol6.xr13.q)=0
+.ic v(xdut.xcol6.xr14.q)={vdd} v(xdut.xcol6.xr15.q)=0
+.ic v(xdut.xcol7.xr0.q)=0 v(xdut.xcol7.xr1.q)={vdd}
+.ic v(xdut.xcol7.xr2.q)=0 v(xdut.xcol7.xr3.q)={vdd}
+.ic v(xdut.xcol7.xr4.q)=0 v(xdut.xcol7.xr5.q)={vdd}
+.ic v(xdut.xcol7.xr6.q)=0 v(xdut.xcol7.xr7.q)={vdd}
+.ic v(xdut.xcol7.xr8.q)=0 v(xdut.xcol7.xr9.q)={vdd}
+.ic v(xdut.xcol7.xr10.q)=0 v(xdut.xcol7.xr11.q)={vdd}
+.ic v(xdut.xcol7.xr12.q)=0 v(xdut.xcol7.xr13.q)={vdd}
+.ic v(xdut.xcol7.xr14.q)=0 v(xdut.xcol7.xr15.q)={vdd}
+.ic v(xdut.xcol8.xr0.q)={vdd} v(xdut.xcol8.xr1.q)=0
+.ic v(xdut.xcol8.xr2.q)=0 v(xdut.xcol8.xr3.q)=0
+.ic v(xdut.xcol8.xr4.q)=0 v(xdut.xcol8.xr5.q)=0
+.ic v(xdut.xcol8.xr6.q)=0 v(xdut.xcol8.xr7.q)=0
+.ic v(xdut.xcol8.xr8.q)=0 v(xdut.xcol8.xr9.q)=0
+.ic v(xdut.xcol8.xr10.q)=0 v(xdut.xcol8.xr11.q)=0
+.ic v(xdut.xcol8.xr12.q)=0 v(xdut.xcol8.xr13.q)=0
+.ic v(xdut.xcol8.xr14.q)=0 v(xdut.xcol8.xr15.q)=0
+.ic v(xdut.xcol9.xr0.q)=0 v(xdut.xcol9.xr1.q)={vdd}
+.ic v(xdut.xcol9.xr2.q)={vdd} v(xdut.xcol9.xr3.q)={vdd}
+.ic v(xdut.xcol9.xr4.q)={vdd} v(xdut.xcol9.xr5.q)={vdd}
+.ic v(xdut.xcol9.xr6.q)={vdd} v(xdut.xcol9.xr7.q)={vdd}
+.ic v(xdut.xcol9.xr8.q)={vdd} v(xdut.xcol9.xr9.q)={vdd}
+.ic v(xdut.xcol9.xr10.q)={vdd} v(xdut.xcol9.xr11.q)={vdd}
+.ic v(xdut.xcol9.xr12.q)={vdd} v(xdut.xcol9.xr13.q)={vdd}
+.ic v(xdut.xcol9.xr14.q)={vdd} v(xdut.xcol9.xr15.q)={vdd}
+.ic v(xdut.xcol10.xr0.q)={vdd} v(xdut.xcol10.xr1.q)=0
+.ic v(xdut.xcol10.xr2.q)=0 v(xdut.xcol10.xr3.q)=0
+.ic v(xdut.xcol10.xr4.q)=0 v(xdut.xcol10.xr5.q)=0
+.ic v(xdut.xcol10.xr6.q)=0 v(xdut.xcol10.xr7.q)=0
+.ic v(xdut.xcol10.xr8.q)=0 v(xdut.xcol10.xr9.q)=0
+.ic v(xdut.xcol10.xr10.q)=0 v(xdut.xcol10.xr11.q)=0
+.ic v(xdut.xcol10.xr12.q)=0 v(xdut.xcol10.xr13.q)=0
+.ic v(xdut.xcol10.xr14.q)=0 v(xdut.xcol10.xr15.q)=0
+.ic v(xdut.xcol11.xr0.q)=0 v(xdut.xcol11.xr1.q)={vdd}
+.ic v(xdut.xcol11.xr2.q)={vdd} v(xdut.xcol11.xr3.q)={vdd}
+.ic v(xdut.xcol11.xr4.q)={vdd} v(xdut.xcol11.xr5.q)={vdd}
+.ic v(xdut.xcol11.xr6.q)={vdd} v(xdut.xcol11.xr7.q)={vdd}
+.ic v(xdut.xcol11.xr8.q)={vdd} v(xdut.xcol11.xr9.q)={vdd}
+.ic v(xdut.xcol11.xr10.q)={vdd} v(xdut.xcol11.xr11.q)={vdd}
+.ic v(xdut.xcol11.xr12.q)={vdd} v(xdut.xcol11.xr13.q)={vdd}
+.ic v(xdut.xcol11.xr14.q)={vdd} v(xdut.xcol11.xr15.q)={vdd}
+.ic v(xdut.xcol12.xr0.q)={vdd} v(xdut.xcol12.xr1.q)=0
+.ic v(xdut.xcol12.xr2.q)=0 v(xdut.xcol12.xr3.q)=0
+.ic v(xdut.xcol12.xr4.q)=0 v(xdut.xcol12.xr5.q)=0
+.ic v(xdut.xcol12.xr6.q)=0 v(xdut.xcol12.xr7.q)=0
+.ic v(xdut.xcol12.xr8.q)=0 v(xdut.xcol12.xr9.q)=0
+.ic v(xdut.xcol12.xr10.q)=0 v(xdut.xcol12.xr11.q)=0
+.ic v(xdut.xcol12.xr12.q)=0 v(xdut.xcol12.xr13.q)=0
+.ic v(xdut.xcol12.xr14.q)=0 v(xdut.xcol12.xr15.q)=0
+.ic v(xdut.xcol13.xr0.q)=0 v(xdut.xcol13.xr1.q)={vdd}
+.ic v(xdut.xcol13.xr2.q)={vdd} v(xdut.xcol13.xr3.q)={vdd}
+.ic v(xdut.xcol13.xr4.q)={vdd} v(xdut.xcol13.xr5.q)={vdd}
+.ic v(xdut.xcol13.xr6.q)={vdd} v(xdut.xcol13.xr7.q)={vdd}
+.ic v(xdut.xcol13.xr8.q)={vdd} v(xdut.xcol13.xr9.q)={vdd}
+.ic v(xdut.xcol13.xr10.q)={vdd} v(xdut.xcol13.xr11.q)={vdd}
+.ic v(xdut.xcol13.xr12.q)={vdd} v(xdut.xcol13.xr13.q)={vdd}
+.ic v(xdut.xcol13.xr14.q)={vdd} v(xdut.xcol13.xr15.q)={vdd}
+.ic v(xdut.xcol14.xr0.q)={vdd} v(xdut.xcol14.xr1.q)=0
+.ic v(xdut.xcol14.xr2.q)=0 v(xdut.xcol14.xr3.q)=0
+.ic v(xdut.xcol14.xr4.q)=0 v(xdut.xcol14.xr5.q)=0
+.ic v(xdut.xcol14.xr6.q)=0 v(xdut.xcol14.xr7.q)=0
+.ic v(xdut.xcol14.xr8.q)=0 v(xdut.xcol14.xr9.q)=0
+.ic v(xdut.xcol14.xr10.q)=0 v(xdut.xcol14.xr11.q)=0
+.ic v(xdut.xcol14.xr12.q)=0 v(xdut.xcol14.xr13.q)=0
+.ic v(xdut.xcol14.xr14.q)=0 v(xdut.xcol14.xr15.q)=0
+.ic v(xdut.xcol15.xr0.q)=0 v(xdut.xcol15.xr1.q)={vdd}
+.ic v(xdut.xcol15.xr2.q)={vdd} v(xdut.xcol15.xr3.q)={vdd}
+.ic v(xdut.xcol15.xr4.q)={vdd} v(xdut.xcol15.xr5.q)={vdd}
+.ic v(xdut.xcol15.xr6.q)={vdd} v(xdut.xcol15.xr7.q)={vdd}
+.ic v(xdut.xcol15.xr8.q)={vdd} v(xdut.xcol15.xr9.q)={vdd}
+.ic v(xdut.xcol15.xr10.q)={vdd} v(xdut.xcol15.xr11.q)={vdd}
+.ic v(xdut.xcol15.xr12.q)={vdd} v(xdut.xcol15.xr13.q)={vdd}
+.ic v(xdut.xcol15.xr14.q)={vdd} v(xdut.xcol15.xr15.q)={vdd}
 
 * --- trip points, transient and figures -----------------------------------------------------------
 * The sweeps solve the array too, at 10 mV a point from 0 to 2 V; the trip is interpolated between

@@ -87,11 +87,15 @@ proc droop_trip::figures {dir} {
     cd $here
     set log [slurp [file join $trip_dir trip.log]]
     if {$rc} { error "droop_trip: ngspice failed in $trip_dir: $msg" }
-    set nom [expr {1000 * [printed $log trip_nom_v]}]
-    set low [expr {1000 * [printed $log trip_low_v]}]
+    return [margin $ml_min [expr {1000 * [printed $log trip_nom_v]}] \
+                [expr {1000 * [printed $log trip_low_v]}]]
+}
+
+# figures from the least ml ML_MIN and the trip points NOM and LOW, all in mV: the higher trip
+# point counts
+proc droop_trip::margin {ml_min nom low} {
     set trip [expr {max($nom, $low)}]
-    return [list trip_nom_mv $nom trip_low_mv $low trip_mv $trip \
-                 margin_mv [expr {$ml_min - $trip}]]
+    return [list trip_nom_mv $nom trip_low_mv $low trip_mv $trip margin_mv [expr {$ml_min - $trip}]]
 }
 
 # --- command line ---------------------------------------------------------------------------------

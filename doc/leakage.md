@@ -84,31 +84,31 @@ therefore place the footer's current, and vgnd, wrong.
 The stated error is the greatest |ln(I_hand / I_ngspice)| of the channel current over every fitted
 size of the flavour and the whole bias grid. The table below gives it for each flavour and corner,
 with the error of the bin fit at the same sizes in parentheses. It was made by `make leakage-fit` on
-2 workers at commit 22c84d0 with the periphery's sizes added (run folders
-`build/drovel/fit/fit_FLAVOUR_CORNER.*`, 1.8 minutes), and the table's header repeats the greatest
+4 workers at commit b037157, with the periphery's sizes (run folders
+`build/drovel/fit/fit_FLAVOUR_CORNER.*`, 1.7 minutes), and the table's header repeats the greatest
 of each flavour.
 
 | Corner | nfet_01v8 | nfet_01v8_lvt | pfet_01v8 | pfet_01v8_hvt |
 |---|---|---|---|---|
 | tt_m40 | 0.46 (1.20) | 0.28 (0.28) | 0.26 (0.26) | 0.20 (0.20) |
-| tt_27 | 0.37 (0.91) | 0.21 (0.21) | 0.25 (0.25) | 0.17 (0.17) |
-| tt_125 | 0.28 (0.70) | 0.15 (0.16) | 0.36 (0.36) | 0.15 (0.15) |
+| tt_27 | 0.37 (0.91) | 0.21 (0.21) | 0.32 (0.32) | 0.17 (0.17) |
+| tt_125 | 0.28 (0.70) | 0.15 (0.16) | 0.42 (0.42) | 0.15 (0.15) |
 | ss_m40 | 0.41 (1.43) | 0.28 (0.29) | 0.30 (0.30) | 0.23 (0.23) |
 | ss_27 | 0.32 (1.09) | 0.21 (0.21) | 0.22 (0.22) | 0.18 (0.18) |
-| ss_125 | 0.24 (0.83) | 0.16 (0.16) | 0.29 (0.29) | 0.16 (0.16) |
-| ff_m40 | 0.54 (1.00) | 0.28 (0.29) | 0.31 (0.31) | 0.20 (0.20) |
-| ff_27 | 0.42 (0.76) | 0.21 (0.22) | 0.43 (0.43) | 0.17 (0.17) |
-| ff_125 | 0.30 (0.58) | 0.15 (0.16) | 0.45 (0.45) | 0.14 (0.14) |
+| ss_125 | 0.24 (0.83) | 0.16 (0.16) | 0.31 (0.31) | 0.16 (0.16) |
+| ff_m40 | 0.54 (1.00) | 0.28 (0.29) | 0.44 (0.44) | 0.20 (0.20) |
+| ff_27 | 0.42 (0.76) | 0.21 (0.22) | 0.61 (0.61) | 0.17 (0.17) |
+| ff_125 | 0.30 (0.58) | 0.15 (0.16) | 0.51 (0.51) | 0.14 (0.14) |
 | sf_m40 | 0.46 (1.12) | 0.28 (0.28) | 0.27 (0.27) | 0.21 (0.21) |
 | sf_27 | 0.36 (0.84) | 0.21 (0.21) | 0.21 (0.21) | 0.17 (0.17) |
-| sf_125 | 0.28 (0.65) | 0.15 (0.15) | 0.21 (0.21) | 0.15 (0.15) |
-| fs_m40 | 0.47 (1.27) | 0.29 (0.29) | 0.42 (0.42) | 0.20 (0.20) |
-| fs_27 | 0.37 (0.97) | 0.22 (0.22) | 0.51 (0.51) | 0.17 (0.17) |
+| sf_125 | 0.28 (0.65) | 0.15 (0.15) | 0.26 (0.26) | 0.15 (0.15) |
+| fs_m40 | 0.47 (1.27) | 0.29 (0.29) | 0.55 (0.55) | 0.20 (0.20) |
+| fs_27 | 0.37 (0.97) | 0.22 (0.22) | 0.64 (0.64) | 0.17 (0.17) |
 | fs_125 | 0.28 (0.74) | 0.15 (0.16) | 0.46 (0.46) | 0.14 (0.14) |
 
-Every fitted size is within 0.54 (a factor of 1.7), so the screen resolves a factor of 2. The nfets'
+Every fitted size is within 0.64 (a factor of 1.9), so the screen resolves a factor of 2. The nfets'
 greatest errors lie at Vgs = -0.3 V, where the current is three to five decades under its value at
-Vgs = 0. The greatest of pfet_01v8 lies at Vgs = 0 and Vds = 1.8 V (W 0.42 um, L 0.15 um, fs_27),
+Vgs = 0. The greatest of pfet_01v8, 0.64, lies at Vgs = 0 and Vds = 1.8 V (W 0.48 um, L 0.15 um, the sense's pull-up, fs_27),
 where its swing rises towards moderate inversion. The greatest of pfet_01v8_hvt, 0.23, lies at its
 0.42/0.35 size (ss_m40, Vgs = -0.3 V, Vds = 20 mV). The bin fits reach
 1.43 (nfet_01v8, the access devices' bin at ss_m40). They are over ln 2 at 13 of the 60 flavour and
