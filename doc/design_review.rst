@@ -10,7 +10,9 @@ stage's documents and tool as a new user meets them, with its random fault draw 
 from the runs that built the sleep footer, the column and the hold bench (R38 to R47), from a
 reading after the column (R48 to R52), from the runs that brought CI back within its budget
 (R53 to R56), and from a reading of the block's state, tools and documents as a new user meets
-them after the column, with a random fault draw on the footer (R57 to R62). Every finding is one row of the table, with its failing case, its severity, the fix or the reason
+them after the column, with a random fault draw on the footer (R57 to R62), and from the runs
+that drew the array and its search path, with a random fault draw on the search stack and its corner crossings
+(R63 to R68). Every finding is one row of the table, with its failing case, its severity, the fix or the reason
 there is none, and the test or run that covers it. The studies that the second round's cases needed follow the table.
 
 1. Findings
@@ -189,7 +191,9 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - se is high for at most 50 ns; match is valid from the search delay to the fall of se; the
        droop sits in the middle and the margin is the least over the whole window.
      - Study 2.2 (the case did not show at this sizing for windows up to 1 us with a mid-rail
-       sense). The droop bench over the full window: ``bcam16:spec:match_margin``.
+       sense). The droop bench (``bench/droop.sp``) holds row 0's full match over the whole 50 ns
+       window with the droop in its middle; row match_margin in signoff run (least 852 mV at
+       fs_125 after extraction, commit of R64).
    * - R18
      - .op ignores .ic, so a leakage bench of two operating points measures cells at q = qb and the
        ratio passes with no data stored.
@@ -198,8 +202,9 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        90% swing.
      - Study 2.3. The column leakage bench (``bench/column_leakage.sp``) sets data by .nodeset
        and fails a run in which a cell keeps less than 90% of its swing (tests in
-       ``tests/column_benches.test``). The array's leakage bench and its case without .nodeset:
-       ``bcam16:spec:standby_leakage``.
+       ``tests/column_benches.test``). The array's leakage deck (``bench/leakage.sp``) sets the
+       checkerboard by .nodeset and prints lost_bits, 0 on the schematic array at tt_27; its
+       sign-off and its case without .nodeset: ``bcam16:spec:standby_leakage``.
    * - R19
      - The record lives in build/, which a clean clone lacks, so ``drovel verify`` in CI compares
        with nothing.
@@ -230,10 +235,12 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        stage budgets summed to 63 min.
      - medium
      - Slots of 3 GB until the peak is measured, set in one place; budgets of 57 min on 2 cores;
-       fault builds remake only what their row needs.
+       fault builds remake only what their row needs. The extracted array's search and droop runs
+       peaked at 2.05 GiB (GNU time), so an array slot is 2.5 GiB, and the array's is the kind
+       that sizes the machine's slots.
      - ``.ci/run`` prints the minutes of each stage. The slot size is one variable of
-       ``drovel/lib/slots.tcl``, 3 GB until the extracted array's peak is measured
-       (``drovel:slots``).
+       ``drovel/lib/slots.tcl``; tests slots-count-memory, slots-count-machine and
+       slots-count-kinds.
    * - R23
      - A leakage fit at the cell's sizes misplaces the footer's vgnd: off-current per um differs
        0.6x to 5.7x between the cell's and the footer's fingers at 125 C.
@@ -319,8 +326,10 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - high
      - ml is held at a rail whenever no search runs (mlpre_b low in idle); the leakage deck fails
        when an ml or sense input stands more than 10% of vdd from a rail.
-     - Not built: the leakage deck with its floating-ml case (``bcam16:spec:standby_leakage``)
-       and ``ml_sense`` (``drovel:ml_sense``).
+     - ``ml_sense`` holds ml at vss by its clamp while wake is low, and at vdd by its precharge
+       while mlpre_b is low; the leakage deck counts floating_ml over both points, 0 on the
+       schematic array at tt_27. The deck's sign-off and its floating-ml case:
+       ``bcam16:spec:standby_leakage``.
    * - R33
      - A DC sweep of the floating hold butterfly fell at 8 to 49 of 451 points onto a solution with
        every other cell at q = qb and vgnd near 0.5 V.
@@ -551,8 +560,11 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - The hand calculation: tests leakage-array-budget (the periphery's 0.91 pA under the cells'
        5.6 pA at tt_27, a pfet_01v8 precharge over them), leakage-ml-sense-ngspice and
        leakage-periphery-ngspice (each block against ngspice); *Leakage hand equations*,
-       section 4. The schematic array and the row are not built: ``drovel:ml_sense``,
-       ``drovel:sl_driver``, ``bcam16:spec:standby_leakage``.
+       section 4. The leakage deck on the schematic array at tt_27 with the first periphery sizes
+       (commit 5844b3c): ratio 0.0082 (hand 0.0078), standby 6.63 pA of which the periphery
+       0.98 pA (hand 0.91), idle 811.7 pA; the committed sizing's figures in *bcam_cell
+       characterisation*, the array's section. The row's sign-off with the write drivers:
+       ``bcam16:spec:standby_leakage``.
    * - R50
      - The standby input levels were not stated and decide the row: the ml precharge pfet leaks
        5.34 pA into the clamped ml with mlpre_b at vret and 0.147 pA with it at 1.8 V (0.267 or
@@ -562,8 +574,10 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        deck prints each input's level in both operating points, and a case with mlpre_b at 1.8 V
        in standby must read differently.
      - By hand, test leakage-periphery-ngspice (one ml_sense with mlpre_b at 1.8 V in standby,
-       0.171 pA against 0.0266 pA at vret). The deck is not built:
-       ``bcam16:spec:standby_leakage``.
+       0.171 pA against 0.0266 pA at vret). The array's leakage deck drives every input from a
+       source at 0 V or at the point's supply and prints each level in both points (test
+       array-decks-blocks holds its blocks to the generator); its case with mlpre_b at 1.8 V and
+       its sign-off: ``bcam16:spec:standby_leakage``.
    * - R51
      - ``leakage::device`` refuses the periphery's sizes (pfet_01v8 0.42/0.15, 0.84/0.15, 2.0/0.15
        and 0.42/0.35, pfet_01v8_hvt 0.42/0.15: outside the fitted bins), so the hand calculation of
@@ -582,7 +596,10 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        inverter draws crossbar current.
      - high
      - mlpre_b is low in write and read (se low keeps g low, so nothing fights the precharge).
-     - Not built: ``bcam16:spec:pattern`` (the pattern deck checks ml at a rail outside searches).
+       The array's decks hold mlpre_b low outside a search, and the leakage deck's idle point
+       holds every ml at vdd (floating_ml 0).
+     - The write and read: ``bcam16:spec:pattern`` (the pattern deck checks ml at a rail outside
+       searches).
    * - R53
      - Drovel's decks loaded the kit's models through ``.lib`` of the combined library, which took
        13.7 s for the extracted column at fs_125 and 14.4 s with a Monte Carlo section, against
@@ -699,6 +716,79 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - ``signoff sim signoff/bcam16.toml hold_snm --corner fs_125`` with 0 and 30 samples on a
        patched copy of 67c4916 (outside CI); ``drovel:draw_footer_nf_half``,
        ``drovel:draw_footer_long``.
+   * - R63
+     - xschem takes a subcircuit's schematic from its symbol's folder, and the column's schematic
+       is generated under ``build/xschem``, so the array's netlist held an empty ``bcam_column``
+       and xschem exited 0. The search deck's 512 .ic lines then named nodes that did not exist.
+     - high
+     - The array's schematic places the column by a copy of its symbol beside the generated
+       column schematic, and the netlist rule fails, and deletes the netlist, when any
+       subcircuit of it is empty.
+     - Test netlist-empty-subcircuit (an array schematic that places the column by its symbol in
+       ``xschem/`` must fail); ``make netlists``.
+   * - R64
+     - With the first periphery sizes (sense_p pfet_01v8_hvt 0.42/0.15, the drivers' pull-ups
+       pfet_01v8_hvt 2 x 0.5/0.35) search_delay read 0.846 ns at ss_125 on the schematic but
+       1.932 ns after extraction, 3% inside the 2 ns limit: node g of the missing cell crossed
+       vdd/2 0.92 ns after se (0.44 ns on the schematic), and ml fell to a trip point of 0.79 V
+       through one m3.
+     - high
+     - The drivers' pull-ups are 0.15 um long (still pfet_01v8_hvt, 0.003 pA each at tt_27 in
+       standby), and sense_p, which is on in standby, is a pfet_01v8 0.48/0.15, which lifts the
+       trip point to 0.83 to 0.90 V; search_delay reads 1.372 ns at ss_125 after extraction
+       (g at 0.52 ns).
+     - Row search_delay in signoff run; ``signoff sim signoff/bcam16.toml search --corner
+       ss_125`` at commits 5844b3c and b037157.
+   * - R65
+     - The array's decks ran over the plan's CPU budget: ngspice holds its step to the print step
+       when that is under a fiftieth of the run (10 ps for the search, 20 ps for the droop's 52
+       ns: 88 s of transient on the schematic); the sparse solver took 100 s where KLU took 37 s;
+       the operating point before the transient took 36 s on the extracted array for its 512 .ic
+       entries and 0.9 s without them; and a DC sweep of the sense in the droop run solved the
+       whole array at each point, 80 s for 201 points.
+     - medium
+     - The decks use KLU, print steps of 0.1 ns (search) and 0.5 ns (droop) with pwl corners every
+       20 ps through the droop's edges, and .ic on q alone; the droop's trip points come from a
+       DC sweep of the run's ml_sense in a deck of its own after the run (``bench/droop_trip.tcl``,
+       786.66 mV at tt_27 on the schematic, against 785.1 mV by a 10 mV sweep in the array's run
+       and 786.70 mV by a servo in it). On the extracted array a search run took 57 s of CPU and
+       a droop run 59 s alone and 78 to 92 s four at once, with 2.05 GiB at peak.
+     - Tests array-decks-blocks, array-ic-q-only, droop-trip-run, droop-margin-higher-trip,
+       droop-printed, droop-header-missing, droop-trip-no-log; the CPU table of ``.ci/run``.
+   * - R66
+     - ngspice's control language dropped the leakage deck's first point: each operating point
+       starts a plot of its own, where the vectors of the one before are not seen, and ``let``
+       cannot read a net whose name holds brackets (``xdut.ml[0]``), while ``meas`` can.
+     - medium
+     - The deck keeps each point's figures in shell variables and reads ml through quoted names;
+       the droop deck measures ml with ``meas``.
+     - The leakage deck's run on the schematic array (both points' figures printed, lost_bits
+       and floating_ml 0); the array's section of *bcam_cell characterisation*.
+   * - R67
+     - A random draw of mutants of the search stack left two that no bench ran: m3 at twice its
+       length (L 0.15 -> 0.30 um) and at twice its width (W 0.42 -> 0.84 um). After extraction
+       they read search_delay 1.748 and 1.121 ns at ss_125 (limit 2 ns) and match_margin
+       851.63 and 845.32 mV at fs_125, the sound array's least corner (974.73 and 968.61 mV at
+       ff_125).
+     - low
+     - None: both meet the specification, so no row catches them, and the design is not made
+       weaker to catch them. The long m3 takes 27% more search delay; they stay listed with
+       their figures.
+     - ``signoff sim signoff/bcam16.toml search --corner ss_125`` and ``droop --corner fs_125``
+       and ``ff_125`` on patched copies of b037157 (outside CI); ``drovel:draw_m3_long``,
+       ``drovel:draw_m3_wide``.
+   * - R68
+     - At the corner crossings the search misses its 2 ns at vdd 1.62 V at the cold corners with a
+       slow p-device: 3.638 ns at ss_m40 and 4.480 ns at fs_m40 after extraction, most of it the
+       match line's fall after node g rises. At 1.8 V the cold corners are slower than the row's
+       own corner, ss_125 (1.753 ns at ss_m40 against 1.372 ns), so the row's single corner is
+       not the search's worst.
+     - medium
+     - Not mended in this work: the search stage, which sizes m3 and the sense against the
+       search rows, is not built, and m3 is the bitcell's. The crossings stay listed with their
+       figures.
+     - *bcam_cell, bcam_column and bcam16x16 at the corner crossings*, section 3
+       (``study/crossings/run.sh array``, outside CI); ``drovel:corners``, ``drovel:engine``.
 
 2. Studies
 ==========

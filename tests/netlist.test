@@ -251,6 +251,31 @@ test netlist-build {make -B netlists, with an empty HOME, writes the netlist} -b
     file delete -force $copy
 } -match regexp -result {^[1-9][0-9]*$}
 
+# xschem writes an empty subcircuit, and exits 0, for a symbol whose schematic it does not find;
+# the copy's array schematic is made to place the column by the symbol in xschem/, beside no
+# schematic of the column.
+test netlist-empty-subcircuit {an array netlist with an empty bcam_column fails and is deleted} -body {
+    set copy [file join [temporaryDirectory] netlist_empty]
+    set home [file join $copy home]
+    file delete -force $copy
+    file mkdir $home
+    foreach part {Makefile xschem design} { file copy [file join $::root $part] $copy }
+    exec env HOME=$home make -C $copy build/xschem/bcam16x16.sch 2>@1
+    set sch [file join $copy build xschem bcam16x16.sch]
+    set f [open $sch]
+    set text [read $f]
+    close $f
+    set f [open $sch w]
+    puts -nonewline $f [regsub -all {C \{[^\}]*/build/xschem/bcam_column\.sym\}} $text {C {bcam_column.sym}}]
+    close $f
+    set code [catch {exec env HOME=$home make -C $copy -o build/xschem/bcam16x16.sch \
+        build/netlist/bcam16x16.spice 2>@1} out]
+    list $code [regexp {empty subcircuit bcam_column} $out] \
+        [file exists [file join $copy build netlist bcam16x16.spice]]
+} -cleanup {
+    file delete -force $copy
+} -result {1 1 0}
+
 test netlist-ports {.subckt bcam_cell has the cell's ports in their fixed order} -body {
     set f [open $netlist]
     set p [nlcheck::ports [nlcheck::lines [read $f]] bcam_cell]

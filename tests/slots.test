@@ -9,6 +9,7 @@ set slot_dir [file join [temporaryDirectory] slots]
 file delete -force $slot_dir
 set ::env(DROVEL_SLOTS) $slot_dir
 set gib [expr {1024 ** 3}]
+set array [expr {5 * $gib / 2}]
 
 # --- helpers --------------------------------------------------------------------------------------
 
@@ -39,34 +40,34 @@ proc bin_with {folder names} {
 
 test slots-count-memory {memory for exactly N array slots gives N, one byte under gives N - 1} \
         -body {
-    set count_exact [expr {4 * $gib + 6 * 3 * $gib}]
+    set count_exact [expr {4 * $gib + 6 * $array}]
     list [slots::count 64 $count_exact array] [slots::count 64 [expr {$count_exact - 1}] array] \
-        [slots::count 64 [expr {4 * $gib + 3 * $gib}] array] \
-        [slots::count 64 [expr {4 * $gib + 3 * $gib - 1}] array]
+        [slots::count 64 [expr {4 * $gib + $array}] array] \
+        [slots::count 64 [expr {4 * $gib + $array - 1}] array]
 } -result {6 5 1 1}
 
 test slots-count-cores {the least of cores and memory, in both orders and at the cores'\
         limit} -body {
-    set count_six [expr {4 * $gib + 6 * 3 * $gib}]
+    set count_six [expr {4 * $gib + 6 * $array}]
     list [slots::count 2 $count_six array] [slots::count 5 $count_six array] \
         [slots::count 6 $count_six array] [slots::count 7 $count_six array] \
-        [slots::count 8 [expr {4 * $gib + 3 * 3 * $gib}] array]
+        [slots::count 8 [expr {4 * $gib + 3 * $array}] array]
 } -result {2 5 6 6 3}
 
 test slots-count-kinds {a column run takes 1 GiB and a cell run 0.5 GiB, exactly N and one byte\
-        under; the column's is the default} -body {
+        under; the array's is the default} -body {
     set column_ten [expr {4 * $gib + 10 * $gib}]
     list [slots::count 64 $column_ten column] [slots::count 64 [expr {$column_ten - 1}] column] \
         [slots::count 64 $column_ten cell] [slots::count 64 [expr {$column_ten - 1}] cell] \
         [slots::count 64 $column_ten]
-} -result {10 9 20 19 10}
+} -result {10 9 20 19 4}
 
-test slots-count-machine {8 cores and 23 GiB run 8 cell or column runs at once and 6 array runs} \
+test slots-count-machine {8 cores and 23 GiB run 8 cell or column runs at once and 7 array runs} \
         -body {
     set memory [expr {23 * $gib}]
     list [slots::count 8 $memory cell] [slots::count 8 $memory column] \
         [slots::count 8 $memory array]
-} -result {8 8 6}
+} -result {8 8 7}
 
 test slots-count-kind-unknown {a kind of run that has no slot size is an error} -body {
     slots::count 8 [expr {23 * $gib}] bitcell

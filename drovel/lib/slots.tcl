@@ -5,14 +5,14 @@
 namespace eval slots {
     # memory of one run by the cell it simulates, its measured peak with margin, bytes
     # Peaks on the extracted cells: write margin and read SNM 37 MiB, hold SNM 155 MiB (its reference
-    # pass 436 MiB), column leakage 361 MiB. The array's stays at the schematic array's 2 GB with
-    # margin until an extracted array run is measured.
+    # pass 436 MiB), column leakage 361 MiB; on the extracted array, search 2.05 GiB and droop
+    # 2.05 GiB (ss_125 and ff_125), the schematic array's leakage deck 1.81 GiB.
     variable slot_bytes    [dict create \
         cell   [expr {512 * 1024 ** 2}] \
         column [expr {1024 ** 3}] \
-        array  [expr {3 * 1024 ** 3}]]
+        array  [expr {5 * 1024 ** 3 / 2}]]
     # kind of the runs that Drovel and signoff make today, the largest of them
-    variable kind          column
+    variable kind          array
     # memory kept for the system and the sessions' own processes, bytes
     variable reserve_bytes [expr {4 * 1024 ** 3}]
     variable machine_dir   /var/tmp/drovel-slots

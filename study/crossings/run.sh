@@ -12,8 +12,8 @@ make netlists layout > /dev/null
 # --- runs ---------------------------------------------------------------------------------------
 what=${1:-all}
 case $what in
-  cell|column|all) ;;
-  *) echo "usage: study/crossings/run.sh cell|column|all" >&2; exit 2;;
+  cell|column|array|all) ;;
+  *) echo "usage: study/crossings/run.sh cell|column|array|all" >&2; exit 2;;
 esac
 
 # Slow and cold, fast and hot, and the two skewed corners that set the cell's rows, each at vdd
@@ -35,5 +35,22 @@ case $what in column|all)
       | grep '^row '
     signoff sim signoff/bcam16.toml standby_cycle --corner "$corner" --at vdd=1.62,1.8 \
       --samples 0 | grep '^row '
+  done;;
+esac
+
+# The array's shortest bench, the search, at vdd 1.62 V at slow and cold, fast and hot and the
+# skewed corners, with ss_125 (its row's corner) and the cold corners at 1.8 V too; the droop at
+# 1.62 V where the full-match margin is least (fs_125), fast and hot, and slow and cold.
+case $what in array|all)
+  for corner in ss_125 ss_m40 ff_125 sf_125 fs_m40 sf_m40 fs_125; do
+    signoff sim signoff/bcam16.toml search --corner "$corner" --at vdd=1.62 --samples 0 \
+      | grep '^row ' || true
+  done
+  for corner in ss_m40 fs_m40; do
+    signoff sim signoff/bcam16.toml search --corner "$corner" --samples 0 | grep '^row '
+  done
+  for corner in fs_125 ff_125 ss_m40; do
+    signoff sim signoff/bcam16.toml droop --corner "$corner" --at vdd=1.62 --samples 0 \
+      | grep '^row '
   done;;
 esac

@@ -50,9 +50,9 @@ Drovel's runs take one thread each. Every ngspice run holds one of the machine-w
 `drovel/lib/slots.tcl` (flock on `/var/tmp/drovel-slots` or `$DROVEL_SLOTS`), and `DROVEL_JOBS`
 bounds the runs of one Drovel command further. There are min(cores, (memory - 4 GB) / slot)
 slots, where the slot is the memory of one run of the largest cell simulated: 0.5 GiB for the
-bitcell, 1 GiB for the column, the size of every run today, and 3 GiB for the array until an
-extracted array run is measured (section 4 gives the measured peaks). `make signoff` runs signoff holding every free slot, with `-j` set
-to their number.
+bitcell, 1 GiB for the column and 2.5 GiB for the array, the size of every slot today, because
+signoff runs the array's benches (section 4 gives the measured peaks). `make signoff` runs
+signoff holding every free slot, with `-j` set to their number.
 
 Netlists and layouts depend on `design/sizing.tcl` alone, so no edit of Drovel's sources or its input
 starts a sizing.
@@ -138,6 +138,16 @@ the same files.
 | `bench/snm.tcl` (hold) | `tclsh bench/snm.tcl hold SCHEMATIC [--seevinck] [--reference]` on a `bcam_column` netlist, with `$SIGNOFF_VRET` in place of `$SIGNOFF_VDD`; cell xr0's loop is opened, the other 15 hold a checkerboard, wake is low; each reading is a 10 ms quasi-static ramp, floating and with vgnd0 held at its standby value, and a run in which any other cell keeps less than 90% of vdd - vgnd0 fails. Each ramp runs in passes: a coarse pass (`coarse/`) finds the trip, and a fine pass packs its time steps about it, again in `passN/` when the trip falls outside its window or a neighbour is lost; `--reference` runs every ramp at a thirtieth of a ramp step instead, about ten times the CPU time | `snm_mv` four times (floating q = 0 and q = 1, then held), `floating_mv` and `held_mv` twice each, `vgnd_mv`; with `--seevinck`, `seevinck_floating_mv` and `seevinck_held_mv` twice each |
 | `bench/column_leakage.sp` | a plain deck on `bcam_column`: three copies at one operating point each (footer in use at vret, footer conducting at vret, idle at 1.8 V), data by `.nodeset` on every q and qb | `supply_na`, `bitline_na`, `ml_na` and `total_na` for each point in that order, then `vgnd_mv`; a cell that keeps less than 90% of its swing voids the run |
 | `bench/standby_cycle.sp` | a plain deck on `bcam_column`: idle, entry (vdd to vret, then wake low), 80 us of standby, wake-up (vdd to 1.8 V, then wake high) | `lost_bits` (sign changed or under 90% of vdd at the end), `vgnd_standby_mv` |
+| `bench/search.sp` | a plain deck on `bcam16x16`: the stored words by .ic on every q, a key that misses row 0 in column 0 alone, se rising 1 ns after the precharge and ml released | `delay_ns` (se at vdd/2 to match[0] at vdd/2), `g_ns` (se to node g of the missing cell) |
+| `bench/droop.sp` | a plain deck on `bcam16x16`: row 0 matches in full through a 50 ns search, every other row misses, and only the block's vdd dips by 100 mV for 2 ns (100 ps edges) 24 ns into it; the inputs come from sources of their own at the nominal vdd. `post = "tclsh bench/droop_trip.tcl"` then sweeps the run's ml_sense alone at vdd and at vdd - 0.1 V | `ml_min_mv` (least ml[0] over the search), `droop_mv`, `match_min_mv`; the post script `trip_nom_mv`, `trip_low_mv`, `trip_mv` (the higher) and `margin_mv` (ml_min_mv - trip_mv) |
+| `bench/leakage.sp` | a plain deck on `bcam16x16` and a copy of its 16 senses and 16 drivers on a supply of their own: standby (vret, wake low, mlpre_b at vret, every other input at 0) and idle (1.8 V, wake high, mlpre_b low) by `alter`, the checkerboard by .nodeset; run by `drovel size` on the xschem array, not signed off yet | `standby_ratio`, `standby_na`, `standby_pa`, `idle_pa`, `periphery_standby_pa`, `periphery_idle_pa`, `lost_bits`, `floating_ml`, and each input's level in both points |
+
+The array decks' stored words and their .ic, .nodeset and hold-check lines are written by
+`tclsh bench/array_data.tcl KIND PATTERN` and pasted into the decks, whose names signoff maps to
+the extracted nets; a test holds the decks to the generator. A search lasts at most 50 ns from
+the rise of se. match is valid, and may be sampled, from the search delay after se (row
+search_delay, its figure after extraction in `doc/rows.md`) to the fall of se, and the droop
+bench holds the full-match margin over that whole window.
 
 The peak memory of one run on the extracted cells is given below, as GNU time reports the largest
 resident size of the bench's processes. The slots of section 1 are sized from it.
@@ -150,6 +160,9 @@ resident size of the bench's processes. The slots of section 1 are sized from it
 | hold_snm, `--reference` | bcam_column | fs_125 | 436 |
 | column | bcam_column | fs_125 | 361 |
 | standby_cycle | bcam_column | ff_125 | 139 |
+| search | bcam16x16 | ss_125 | 2,052 |
+| droop | bcam16x16 | every corner | 2,064 |
+| leakage (xschem array) | bcam16x16 | tt_27 | 1,855 |
 
 ## 5. Tools
 
@@ -169,9 +182,9 @@ from the last sign-off run.
 |---|---|
 | `bcam_cell`, the 9T bitcell | sized by Drovel's cell stage, drawn and signed off with its write-margin and read SNM benches |
 | `sleep_footer`, `bcam_column` | drawn from `design/sizing.tcl`, signed off with the hold SNM, column leakage and standby cycle benches; the column's layout has one footer group (cells_per_footer 16) |
-| `ml_sense`, the match-line sense of one row | drawn from `design/sizing.tcl` to the bitcell's height, rails and ml line, DRC and LVS clean on its own and in the array; no bench runs it |
-| `sl_driver`, the search line driver of one column | drawn from `design/sizing.tcl` to the bitcell's width and m2 tracks, DRC and LVS clean on its own and in the array; no bench runs it |
-| `bcam16x16`, the array | drawn from the column, the senses and the drivers, DRC and LVS clean; it has no write drivers yet, and no bench runs it |
+| `ml_sense`, the match-line sense of one row | drawn from `design/sizing.tcl` to the bitcell's height, rails and ml line, DRC and LVS clean on its own and in the array |
+| `sl_driver`, the search line driver of one column | drawn from `design/sizing.tcl` to the bitcell's width and m2 tracks, DRC and LVS clean on its own and in the array |
+| `bcam16x16`, the array | drawn from the column, the senses and the drivers, DRC and LVS clean, signed off with the search and droop benches; it has no write drivers yet, so bl and blb are pins, and the leakage deck runs on its schematic only |
 | `write_driver` | not drawn yet |
 | Drovel's input dict and its reader | built (`spec/bcam16.dict`, `drovel/lib/spec.tcl`) |
 | Drovel's hand equations of leakage | built and fitted for the cell, the column, `ml_sense`, `sl_driver` and the array's standby ratio (`drovel/lib/leakage.tcl`, `doc/leakage.md`); the write drivers are not counted |

@@ -170,8 +170,15 @@ vdd, and each cell's m3, whose gate node g is held at vss by m1 or m2, conducts 
 well. At tt_27 that is 1.03 pA a cell, against 1.68 pA for the rest of the cell. The write drivers
 are not counted. The ratio is the standby total over the idle total.
 
-The hand figures of one block at tt_27, from the dict's periphery, are given below by device.
-Devices that are on, or that have no bias across them, draw nothing and are left out.
+The figures of this section were made at commit 22c84d0 with the first periphery sizes, in which
+sense_p was a pfet_01v8_hvt 0.42/0.15 and the drivers' pull-ups were 0.35 um long; the search
+bench after extraction then moved sense_p to a pfet_01v8 0.48/0.15 and the pull-ups to 0.15 um
+(*Design review*, R64). sense_p is on in standby, and a pull-up of 0.15 um leaks about 0.003 pA
+at tt_27 against 0.0006 pA (ngspice, pfet_01v8_hvt 1.0/0.15 and 1.0/0.35 at 0.9 V), which adds
+about 0.08 pA to the 32 pull-ups' standby current; the committed sizing's figures, by hand and by the leakage deck on
+the array, are in *bcam_cell characterisation*, the array's section. The hand figures of one
+block at tt_27 are given below by device. Devices that are on, or that have no bias across them,
+draw nothing and are left out.
 
 | Block | Mode | Current by device (pA) | Total (pA) |
 |---|---|---|---|

@@ -1,4 +1,4 @@
-# bcam_cell and bcam_column at the corner crossings
+# bcam_cell, bcam_column and bcam16x16 at the corner crossings
 
 ## 1. Runs
 
@@ -46,3 +46,42 @@ line gives the least value that signoff sim printed over both supplies.
 
 Every crossing keeps both rows. The low retention supply takes 4.8 mV of hold SNM at fs_125, the
 corner that sets the row (133.10 mV at 0.9 V in the signoff run).
+
+## 3. The array
+
+The array's shortest bench, the one-bit-miss search, ran once on the extracted `bcam16x16` at
+vdd 1.62 V at slow and cold, fast and hot, ss_125 (the corner of its row) and the skewed
+corners, and at 1.8 V at the two cold corners, where it proved slowest. The droop bench ran at
+1.62 V at fs_125, where its margin is least at 1.8 V, and at ff_125 and ss_m40. The runs were
+made at commit b037157 by the `signoff sim` commands that `study/crossings/run.sh array` holds,
+started by a separate script four or five at a time. They are not part of CI. The search's
+window ends 4 ns after se, so a delay beyond it voids the run; the two such runs were repeated
+on a copy of the deck with a 20 ns window to read their figures.
+
+| Corner | vdd (V) | Search delay (ns), max 2 | g at vdd/2 after se (ns) |
+|---|---|---|---|
+| ss_125 | 1.80 | 1.372 | 0.521 |
+| ss_125 | 1.62 | 1.910 | 0.635 |
+| ss_m40 | 1.80 | 1.753 | 0.580 |
+| ss_m40 | 1.62 | 3.638 (miss) | 0.843 |
+| fs_m40 | 1.80 | 1.567 | 0.396 |
+| fs_m40 | 1.62 | 4.480 (miss, 20 ns window) | 0.638 |
+| sf_m40 | 1.62 | 1.390 | 0.737 |
+| ff_125 | 1.62 | 0.851 | 0.373 |
+| sf_125 | 1.62 | 1.079 | 0.538 |
+| fs_125 | 1.62 | 1.685 | 0.461 |
+
+| Corner | vdd (V) | Full-match margin (mV), min 150 |
+|---|---|---|
+| fs_125 | 1.62 | 730.45 |
+| ff_125 | 1.62 | 852.18 |
+| ss_m40 | 1.62 | 885.59 |
+
+The full-match margin holds with room at every crossing. The search misses its 2 ns at the cold
+corners with a slow p-device at 1.62 V: 3.64 ns at ss_m40 and 4.48 ns at fs_m40. Most of the time
+is the match line's fall after node g rises (2.8 and 3.8 ns): at -40 C and 1.62 V the missing
+cell's m3 sees its gate only as high as the pass device lets sl through, and the sense's pull-up
+is a slow p-device. At 1.8 V the cold corners are also slower than the row's corner (1.753 ns at
+ss_m40 against 1.372 ns at ss_125). Both misses are listed in `signoff/pending`
+(`drovel:corners`); the mend is the search stage's (m3's width and the sense's trip point against
+the cold corners), which is not built (`drovel:engine`).
