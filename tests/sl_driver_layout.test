@@ -274,8 +274,8 @@ test sl-driver-drive-p-long {drive pfets of 0.45 um fill the pitch; 0.455 um is 
     list [fits drive_p_450 {drive_p_l 0.45}] [refused drive_p_455 {drive_p_l 0.455}]
 } -result {{1 {}} {{sl_driver layout: drive_p needs 3.23 um, more than the 3.21 um that the pitch leaves} 0 0}}
 
-test sl-driver-drive-p-fingers {three drive pfet fingers a side are refused} -body {
-    lindex [refused drive_p_3 {drive_p_nf 3}] 0
+test sl-driver-drive-p-fingers {three drive pfet fingers a side of 0.35 um are refused} -body {
+    lindex [refused drive_p_3 {drive_p_nf 3 drive_p_l 0.35}] 0
 } -result {sl_driver layout: drive_p needs 4.07 um, more than the 3.21 um that the pitch leaves}
 
 test sl-driver-drive-n-long {drive nfets of 0.305 um leave room for sl_b; 0.31 um is refused} -body {

@@ -235,6 +235,29 @@ test spec-integers {a fraction where an integer is expected is refused; an integ
                {spec: ranges.footer_nf.min: '10.0' is not an integer} \
                {spec: column_cells: '016' has a leading zero (Tcl reads it as octal)} ok]
 
+# --- periphery ------------------------------------------------------------------------------------
+
+test spec-periphery-limits {a periphery width just under 0.42 um, a size off the grid, a device of
+        the wrong kind and a missing or unknown device are refused by their paths} -body {
+    list [outcome narrow {set periphery ml_sense pre w 0.415}] \
+        [outcome least {set periphery ml_sense pre w 0.42}] \
+        [outcome off_grid {set periphery sl_driver drive_p l 0.152}] \
+        [outcome kind {set periphery ml_sense clamp flavour pfet_01v8}] \
+        [outcome no_kit {set periphery ml_sense clamp flavour nfet_01v8_hvt}] \
+        [outcome lvt_short {set periphery ml_sense match_p flavour pfet_01v8_lvt} \
+            {set periphery ml_sense match_p l 0.345}] \
+        [outcome no_device {unset periphery sl_driver drive_n}] \
+        [outcome extra {set periphery sl_driver keeper {flavour pfet_01v8 w 0.42 l 0.15 nf 1}}] \
+        [outcome nf {set periphery sl_driver drive_p nf 1.5}]
+} -result [list {spec: periphery.ml_sense.pre.w: 0.415 um is under 0.42 um} ok \
+               {spec: periphery.sl_driver.drive_p.l: 0.152 um is off the 5 nm grid} \
+               {spec: periphery.ml_sense.clamp.flavour: pfet_01v8 is not an nfet} \
+               {spec: periphery.ml_sense.clamp.flavour: the kit has no nfet_01v8_hvt} \
+               {spec: periphery.ml_sense.match_p.l: pfet_01v8_lvt needs L of at least 0.35 um, L is 0.345 um} \
+               {spec: periphery.sl_driver.drive_n: missing} \
+               {spec: periphery.sl_driver.keeper: unknown key (known: inv_p inv_n nand_p nand_n drive_p drive_n)} \
+               {spec: periphery.sl_driver.drive_p.nf: '1.5' is not an integer}]
+
 test spec-supplies {vdd and vret are above 0 and vret is below vdd} -body {
     list [outcome vret_eq {set vret 1.8}] [outcome vret_below {set vret 1.79}] \
         [outcome vdd_zero {set vdd 0}] [outcome vret_neg {set vret -0.9}]

@@ -465,7 +465,10 @@ proc spec::check_periphery {spec} {
             set key periphery.$block.$d
             set device [dict get $spec periphery $block $d]
             set flavour [dict get $device flavour]
-            if {![string match ${kind}_* $flavour]} { fail $key.flavour "$flavour is not a $kind" }
+            set article [expr {$kind eq "nfet" ? "an" : "a"}]
+            if {![string match ${kind}_* $flavour]} {
+                fail $key.flavour "$flavour is not $article $kind"
+            }
             if {$flavour ni $have} { fail $key.flavour "the kit has no $flavour" }
             foreach k {w l} {
                 set v [need_positive $key.$k [dict get $device $k]]
