@@ -39,14 +39,20 @@ proc array_data::key {key j} {
 
 # --- deck lines -----------------------------------------------------------------------------------
 
-# .ic or .nodeset lines (KIND) holding PATTERN on xdut, two cells a line
+# .ic or .nodeset lines (KIND) holding PATTERN on xdut, two cells a line; NAMES is hier for the
+# schematic's nets (xdut.xcol0.xr0.q) or flat for the extracted ones (xdut.xcol0_xr0_q)
 # .ic sets q alone: the cell's own inverter sets qb in the operating point before the transient,
 # and every .ic entry cost about 70 ms of that operating point on the extracted array (36 s for
 # 512 entries, ff_125). .nodeset, a guess for a DC operating point, gives both nodes.
-proc array_data::lines {kind pattern} {
+proc array_data::lines {kind pattern {names hier}} {
     variable rows
     variable columns
     if {$kind ni {.ic .nodeset}} { error "array_data: kind '$kind' is not .ic or .nodeset" }
+    switch -- $names {
+        hier    { set dot . }
+        flat    { set dot _ }
+        default { error "array_data: names '$names' are neither hier nor flat" }
+    }
     set out {}
     for {set j 0} {$j < $columns} {incr j} {
         for {set i 0} {$i < $rows} {incr i 2} {
@@ -55,8 +61,9 @@ proc array_data::lines {kind pattern} {
                 set b [bit $pattern $r $j]
                 set q  [expr {$b ? "{vdd}" : "0"}]
                 set qb [expr {$b ? "0" : "{vdd}"}]
-                append line " v(xdut.xcol$j.xr$r.q)=$q"
-                if {$kind eq ".nodeset"} { append line " v(xdut.xcol$j.xr$r.qb)=$qb" }
+                set cell xdut.xcol$j${dot}xr$r
+                append line " v($cell${dot}q)=$q"
+                if {$kind eq ".nodeset"} { append line " v($cell${dot}qb)=$qb" }
             }
             lappend out $line
         }
@@ -93,13 +100,15 @@ proc array_data::key_nodes {key} {
 
 # --- command line ---------------------------------------------------------------------------------
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh bench/array_data.tcl .ic|.nodeset|held search|checkerboard"
+    if {[llength $argv] ni {2 3} || ([llength $argv] == 3 && [lindex $argv 0] eq "held")} {
+        puts stderr "usage: tclsh bench/array_data.tcl .ic|.nodeset|held search|checkerboard\
+            \[hier|flat\]"
         exit 1
     }
-    lassign $argv kind pattern
+    lassign $argv kind pattern names
+    if {$names eq ""} { set names hier }
     set command [expr {$kind eq "held" ? [list array_data::held_lines $pattern] \
-                                        : [list array_data::lines $kind $pattern]}]
+                                        : [list array_data::lines $kind $pattern $names]}]
     if {[catch {puts [join [{*}$command] \n]} msg]} {
         puts stderr $msg
         exit 1

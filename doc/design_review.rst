@@ -142,7 +142,7 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        garbled or missing Runs section fails), count-bounds and count-bound-column (the engine's
        bound), count-rounds, count-align and count-align-output. The runs and core-minutes of
        every stage are given once, by the sizing that wrote them, in *bcam_cell
-       characterisation*, section 8. The search stage and the back-steps: ``drovel:engine``.
+       characterisation*, section 9. The search stage and the back-steps: ``drovel:engine``.
    * - R12
      - At 27 C the footer does nothing, so a hold Monte Carlo at tt_27 measures a plain cell, and a
        footer 10% inside the limit at fs_125 leaves its 30-sample minimum unjudged.
@@ -671,7 +671,7 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - medium
      - ``--count`` walks the record and counts a run whose bench or netlist text changed as new at
        its recorded cost, gives each stage's expected runs and core-minutes from the record, or
-       from the committed sizing's runs in *bcam_cell characterisation*, section 8, with no
+       from the committed sizing's runs in *bcam_cell characterisation*, section 9, with no
        record, and the engine's bound (7,704 footer runs) in a column of its own, with every
        column as wide as its cells. Reading each bench once a sizing and the corner's values in
        the digest are not built (``drovel:record_texts``).

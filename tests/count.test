@@ -236,7 +236,7 @@ test count-bounds {the bound of each stage is the engine's limit: 72 footers wal
     set few [sweep::bounds $spec [lrepeat 5 p]]
     list $runs $grid [lindex [dict get $few leakage] 0] [lindex [dict get $few confirm] 0] \
         [lindex [dict get [sweep::bounds $spec $kept 1] footer] 0]
-} -result {{corners 30 sweep 98 leakage 12 confirm 360 characterise 47 footer 7704}\
+} -result {{corners 30 sweep 98 leakage 12 confirm 360 characterise 85 footer 7704}\
     {7597 7704 7704} 5 150 0}
 
 test count-bound-column {the bound column holds the engine's bound of each stage and their sum}\

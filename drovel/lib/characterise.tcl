@@ -10,6 +10,31 @@ namespace eval characterise {
         read_butterfly {plots/read_butterfly.svg read_snm "Read butterfly"}
         write_trip     {plots/write_trip.svg write_margin "Write trip"}
     }
+    # instances that each device of the dict's periphery sizes, and their state in standby (wake,
+    # se and s low, mlpre_b at the supply)
+    variable standby_states {
+        ml_sense {
+            pre     {mpre                               "off"}
+            clamp   {mclamp                             "on, holds ml at vss"}
+            wake_p  {mwake_p                            "on, holds wake_b at vdd"}
+            wake_n  {mwake_n                            "off"}
+            sense_p {msense_p                           "on, holds ml_b at vdd"}
+            sense_n {msense_n                           "off"}
+            match_p {mmatch_p                           "off"}
+            match_n {mmatch_n                           "on, holds match at vss"}
+        }
+        sl_driver {
+            inv_p   {minv_p                             "on, holds s_b at vdd"}
+            inv_n   {minv_n                             "off"}
+            nand_p  {{mnsl_pe mnsl_ps mnslb_pe mnslb_ps} "on, hold sl_b and slb_b at vdd, but\
+                                                          mnslb_ps (gate s_b) is off"}
+            nand_n  {{mnsl_ne mnsl_ns mnslb_ne mnslb_ns} "off, but mnslb_ns (gate s_b) is on"}
+            drive_p {{mdsl_p mdslb_p}                   "off"}
+            drive_n {{mdsl_n mdslb_n}                   "on, hold sl and slb at vss"}
+        }
+    }
+    # inputs whose levels the array's leakage deck prints, and the pins each stands for
+    variable level_pins {vdd vdd bl {bl blb} wake wake mlpre_b mlpre_b se se s_wl {s wl}}
 }
 
 # --- document -------------------------------------------------------------------------------------
@@ -28,7 +53,12 @@ proc characterise::document {spec dict_path source result digest} {
     lappend out {*}[footer $spec $result]
     lappend out {*}[split_section $spec $result]
     lappend out {*}[reference_section $result]
-    lappend out {*}[runs $result]
+    set next 8
+    if {[dict exists $result array]} {
+        lappend out {*}[array_section $spec $result $next]
+        incr next
+    }
+    lappend out {*}[runs $result $next]
     return [join $out \n]\n
 }
 
@@ -493,12 +523,298 @@ proc characterise::reference_section {result} {
     return $out
 }
 
+# --- 8. the array ---------------------------------------------------------------------------------
+
+# the array's section, numbered NUMBER: its leakage by ngspice and by hand, the periphery's sizes,
+# the sense's trip point and the sl driver's rise at every corner, and the search against the hand
+# time of the match line's fall
+proc characterise::array_section {spec result number} {
+    set a [dict get $result array]
+    set out [list "" "## $number. The array" ""]
+    lappend out "The figures of this section are taken on the xschem netlist of bcam16x16 at the\
+        pick, 16 of the pick's columns with an sl_driver on each and an ml_sense on each row,\
+        sized by the dict's periphery (section $number.2). Only the match line's capacitance in\
+        section $number.3 is taken from the extracted array."
+    lappend out {*}[array_leakage $spec $a $number]
+    lappend out {*}[periphery_section $spec $a $number]
+    lappend out {*}[search_section $spec $a $number]
+    return $out
+}
+
+# text of a current in pA and of its hand figure with ln(hand / ngspice), as "HAND (LN)"
+proc characterise::against {hand measured} {
+    foreach x [list $hand $measured] {
+        if {![string is double -strict $x] || $x <= 0} {
+            error "characterise: '$x' is not a current or ratio above 0"
+        }
+    }
+    return [format "%s (%.2f)" [leak::number $hand] [expr {log($hand / $measured)}]]
+}
+
+# the levels of the inputs in each point of the array's leakage runs LEAKAGE, as a dict point ->
+# {pins level ...}, from the first corner; an error when another corner printed other levels
+proc characterise::levels {leakage} {
+    variable level_pins
+    set first [lindex [dict keys $leakage] 0]
+    set out [dict create]
+    foreach point {standby idle} {
+        foreach {key pins} $level_pins {
+            set name ${point}_${key}_v
+            set v [dict get $leakage $first figures $name]
+            dict for {c entry} $leakage {
+                set other [dict get $entry figures $name]
+                if {![string is double -strict $other] || abs($other - $v) > 1e-3} {
+                    error "characterise: $name of the array's leakage runs is $v V at $first and\
+                        $other at $c"
+                }
+            }
+            dict set out $point $pins $v
+        }
+    }
+    return $out
+}
+
+# NAMES as "a, b and c"
+proc characterise::series {names} {
+    if {[llength $names] < 2} { return [join $names] }
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+}
+
+# a sentence giving the levels of POINT's inputs, LEVELS {pins level ...}, the highest first
+proc characterise::level_sentence {label levels} {
+    set groups [dict create]
+    dict for {pins v} $levels {
+        dict lappend groups [format %g [expr {round($v * 1000) / 1000.0}]] {*}$pins
+    }
+    set parts {}
+    foreach v [lsort -real -decreasing [dict keys $groups]] {
+        set verb [expr {[llength $parts] ? "" : " sit"}]
+        lappend parts "[series [dict get $groups $v]]$verb at $v V"
+    }
+    return "$label [series $parts]."
+}
+
+# the leakage deck on the array at its corners, beside the hand equations
+proc characterise::array_leakage {spec a number} {
+    set leakage [dict get $a leakage]
+    set corners [dict keys $leakage]
+    set levels [levels $leakage]
+    set out [list "" "### $number.1 Standby and idle leakage" ""]
+    lappend out "`bench/leakage.sp` ran on the array at [series $corners], the corners of the\
+        standby_current row. [level_sentence {In standby} [dict get $levels standby]]\
+        [level_sentence {In idle} [dict get $levels idle]] Both points hold a\
+        checkerboard set by .nodeset, and the periphery's current is that of a copy of the 16\
+        ml_sense and 16 sl_driver on a supply of its own with the same inputs. A run in which a\
+        cell loses its stored bit or a match line leaves its rail stops the sizing."
+    lappend out "" "The table below gives the figures of ngspice at each corner, each followed by\
+        the hand figure of leakage::array (*Leakage hand equations*, section 4) with\
+        ln(hand / ngspice) in parentheses. The periphery's currents are given with their share\
+        of the array's. The stated error is the greatest fitted error of the array's flavours at\
+        the corner, channel or junction." ""
+    lappend out "| Corner | Standby ratio | Hand (ln) | Standby (pA) | Standby (nA) |\
+        Hand, pA (ln) | Idle (pA) | Hand, pA (ln) | Periphery in standby, pA (share) |\
+        Hand, pA (ln) | Periphery in idle, pA (share) | Hand, pA (ln) | lost_bits | floating_ml |\
+        Stated error | Run |" "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    set beyond {}
+    foreach c $corners {
+        set entry [dict get $leakage $c]
+        set m [dict get $entry figures]
+        set h [dict get $entry hand]
+        set e [dict get $entry error]
+        set pairs [list ratio [dict get $m standby_ratio] [dict get $h ratio] \
+            standby [dict get $m standby_pa] [expr {[dict get $h standby total] * 1e12}] \
+            idle [dict get $m idle_pa] [expr {[dict get $h idle total] * 1e12}] \
+            "periphery in standby" [dict get $m periphery_standby_pa] \
+                [expr {[dict get $h standby periphery] * 1e12}] \
+            "periphery in idle" [dict get $m periphery_idle_pa] \
+                [expr {[dict get $h idle periphery] * 1e12}]]
+        set cells {}
+        foreach {what measured hand} $pairs {
+            lappend cells [leak::number $measured] [against $hand $measured]
+            if {abs(log($hand / $measured)) > $e} {
+                lappend beyond [format "%s at %s (%.2f)" $what $c [expr {log($hand / $measured)}]]
+            }
+        }
+        # standby in nA beside pA, and each periphery current with its share
+        set cells [linsert $cells 3 [leak::number [dict get $m standby_na]]]
+        foreach {at total} {7 standby_pa 9 idle_pa} key {periphery_standby_pa periphery_idle_pa} {
+            lset cells $at [format "%s (%.1f%%)" [lindex $cells $at] \
+                [expr {100.0 * [dict get $m $key] / [dict get $m $total]}]]
+        }
+        lappend out "| $c | [join $cells { | }] | [format %g [dict get $m lost_bits]] |\
+            [format %g [dict get $m floating_ml]] | [format %.2f $e] |\
+            [file tail [dict get $entry dir]] |"
+    }
+    lappend out ""
+    if {[llength $beyond]} {
+        lappend out "ln(hand / ngspice) lies beyond the stated error for [series $beyond]."
+    } else {
+        lappend out "ln(hand / ngspice) lies within the stated error for every figure at every\
+            corner."
+    }
+    set row standby_leakage
+    foreach c [spec::row_corners $spec $row] {
+        if {![dict exists $leakage $c]} { continue }
+        lappend out [format "At %s, the corner of the %s row (max %s), the standby ratio is %s." \
+            $c $row [dict get $spec rows $row limit] \
+            [leak::number [dict get $leakage $c figures standby_ratio]]]
+    }
+    lassign [pick $leakage greatest {figures standby_na}] c v
+    lassign [pick $leakage greatest {figures periphery_standby_pa}] pc pv
+    set share [expr {100.0 * $pv / [dict get $leakage $pc figures standby_pa]}]
+    lappend out "The standby current, the stretch row standby_current, is greatest at $c,\
+        [leak::number $v] nA. The periphery draws at most [leak::number $pv] pA in standby (at\
+        $pc), [format %.1f $share]% of the array's."
+    return $out
+}
+
+# {key value} of the least or the greatest (WHICH) of the figure at PATH in each entry of ENTRIES,
+# a dict key -> entry; ties keep the first key, and a missing or garbled figure is an error
+proc characterise::pick {entries which path} {
+    set best {}
+    dict for {key entry} $entries {
+        if {![dict exists $entry {*}$path]} { error "characterise: $key has no figure $path" }
+        set v [dict get $entry {*}$path]
+        if {![string is double -strict $v]} {
+            error "characterise: figure $path of $key is '$v', not a number"
+        }
+        if {$best eq "" || ($which eq "least" ? $v < [lindex $best 1] : $v > [lindex $best 1])} {
+            set best [list $key $v]
+        }
+    }
+    if {$best eq ""} { error "characterise: no figure $path to pick from" }
+    return $best
+}
+
+# the periphery's sizes and state in standby, the sense's trip point and the sl driver's rise
+proc characterise::periphery_section {spec a number} {
+    variable standby_states
+    set out [list "" "### $number.2 The periphery" ""]
+    lappend out "The periphery's devices take the first sizes given by the dict's periphery\
+        section, which no stage of drovel size sweeps yet. They are listed below with the\
+        instances of the schematic that each sizes (W is one finger's width) and their state in\
+        standby, where wake, se and s are low and mlpre_b sits at the supply." ""
+    lappend out "| Block | Device | Instances | Flavour | W (um) | L (um) | Fingers |\
+        State in standby |" "|---|---|---|---|---|---|---|---|"
+    set periphery [dict get $spec periphery]
+    dict for {block devices} $periphery {
+        dict for {d device} $devices {
+            if {![dict exists $standby_states $block $d]} {
+                error "characterise: no state in standby is known for $block $d"
+            }
+            lassign [leakage::periphery_device $periphery $block $d] flavour w l nf
+            lassign [dict get $standby_states $block $d] instances state
+            lappend out "| $block | $d | [join $instances {, }] | $flavour |\
+                [spec::snap $w] | [spec::snap $l] | $nf | $state |"
+        }
+    }
+
+    # trip point
+    set vdd [dict get $spec vdd]
+    set low [format %g [expr {$vdd - 0.1}]]
+    set trips [dict get $a trips]
+    lappend out "" "`bench/sense_trip.sp` takes the DC trip point of one ml_sense alone, on a\
+        supply of its own with mlpre_b and wake at that supply. ml is swept from 0 to the supply\
+        in steps of under 1 mV, and the trip point is the ml level at which match crosses half\
+        the supply. It ran at every corner at vdd ($vdd V) and at vdd - 0.1 V ($low V)." ""
+    lappend out "| Corner | Trip at $vdd V (mV) | Trip at $low V (mV) | Run |" "|---|---|---|---|"
+    set drops [dict create]
+    dict for {c entry} $trips {
+        set f [dict get $entry figures]
+        lappend out [format "| %s | %.1f | %.1f | %s |" $c [dict get $f trip_mv] \
+            [dict get $f trip_low_mv] [file tail [dict get $entry dir]]]
+        dict set drops $c [list drop [expr {[dict get $f trip_mv] - [dict get $f trip_low_mv]}]]
+    }
+    lassign [pick $trips least {figures trip_mv}] lc lv
+    lassign [pick $trips greatest {figures trip_mv}] gc gv
+    lassign [pick $drops least drop] dlc dlv
+    lassign [pick $drops greatest drop] dgc dgv
+    lappend out "" [format "At vdd the trip point lies between %.1f mV (%s) and %.1f mV (%s). A\
+        supply 0.1 V lower lowers it by %.1f mV (%s) to %.1f mV (%s)." $lv $lc $gv $gc $dlv $dlc \
+        $dgv $dgc]
+
+    # sl drive
+    set drives [dict get $a drives]
+    lappend out "" "`bench/sl_drive.sp` drives the sl and slb of one column of the pick from one\
+        sl_driver, with every wl low, ml and the bitlines at vdd and a checkerboard set by .ic, so\
+        that sl and slb each carry eight search devices that conduct. se rises in 100 ps, once\
+        with s high, where sl rises, and once with s low, where slb rises. Each time runs from se\
+        at vdd/2 to the line at vdd/2." ""
+    lappend out "| Corner | sl (ns) | slb (ns) | Run |" "|---|---|---|---|"
+    set lines [dict create]
+    dict for {c entry} $drives {
+        set f [dict get $entry figures]
+        lappend out [format "| %s | %.3f | %.3f | %s |" $c [dict get $f sl_ns] \
+            [dict get $f slb_ns] [file tail [dict get $entry dir]]]
+        dict set lines "sl at $c" [list t [dict get $f sl_ns]]
+        dict set lines "slb at $c" [list t [dict get $f slb_ns]]
+    }
+    lassign [pick $lines greatest t] sc sv
+    lassign [pick $lines least t] fc fv
+    lappend out "" [format "The slowest rise is %.3f ns (%s), the fastest %.3f ns (%s)." $sv $sc \
+        $fv $fc]
+    return $out
+}
+
+# the search on the schematic array beside the hand time of the match line's fall
+proc characterise::search_section {spec a number} {
+    set vdd [dict get $spec vdd]
+    set out {}
+    dict for {c s} [dict get $a search] {
+        set search [dict get $s search]
+        set stack [dict get $s stack]
+        set cap [dict get $s cap]
+        lappend out "" "### $number.3 Search at $c" ""
+        lappend out "`bench/search.sp` ran on the schematic array at $c, the corner of the\
+            search_delay row. One bit of row 0 misses in column 0, delay_ns runs from se at vdd/2\
+            to match\[0\] at vdd/2 and g_ns from se to node g of the missing cell at vdd/2.\
+            Between the two the match line falls from vdd to the sense's trip point through one\
+            m3, which takes C_ml (vdd - trip) / I_stack by hand. C_ml is the capacitance of\
+            ml\[0\] in the extracted array, from `bench/ml_cap.sp`: ml\[0\] is a port of a copy of\
+            the extracted netlist, every input sits at its level before se rises (mlpre_b high,\
+            se low, wake high) and a source ramps ml\[0\] from vdd to the trip point in 10 ns.\
+            C_ml is the source's current over the ramp's slope at its middle. I_stack is the\
+            current of one cell's m3 from `bench/search_stack.sp`, an operating point of one\
+            xschem bcam_cell that stores q = 0 with sl at vdd, which m1 passes to node g, and ml\
+            held at the mean of vdd and the trip point." ""
+        lappend out "The figures are given below with the run that gave each." ""
+        lappend out "| Figure | Value | Run |" "|---|---|---|"
+        set search_run [file tail [dict get $s search_dir]]
+        set stack_run [file tail [dict get $s stack_dir]]
+        set cap_run [file tail [dict get $s cap_dir]]
+        foreach {what value run} [list \
+            "delay_ns" [format "%.3f ns" [dict get $search delay_ns]] $search_run \
+            "g_ns" [format "%.3f ns" [dict get $search g_ns]] $search_run \
+            "delay_ns - g_ns" [format "%.3f ns" [dict get $s bench_ns]] $search_run \
+            "trip point at vdd" [format "%.1f mV" [dict get $s trip_mv]] \
+                [file tail [dict get $a trips $c dir]] \
+            "C_ml, extracted" [format "%.2f fF" [dict get $cap c_ml_ff]] $cap_run \
+            "off current into ml\[0\] at vdd" [format "%s nA" [leak::number \
+                [dict get $cap off_na]]] $cap_run \
+            "ml level of I_stack" [format "%.1f mV" [expr {1000 * [dict get $stack ml_v]}]] \
+                $stack_run \
+            "node g" [format "%.1f mV" [expr {1000 * [dict get $stack g_v]}]] $stack_run \
+            "I_stack" [format "%.2f uA" [dict get $stack stack_ua]] $stack_run \
+            "hand time C_ml (vdd - trip) / I_stack" [format "%.3f ns" [dict get $s hand_ns]] - \
+            "hand / bench" [format "%.2f" [dict get $s ratio]] -] {
+            lappend out "| $what | $value | $run |"
+        }
+        lappend out "" [format "The hand time is %.2f times the bench's delay_ns - g_ns, within\
+            the factor of %g that the sizing requires. The bench's time also covers the sense's two\
+            inverters after ml crosses the trip point, while the hand time takes node g at its\
+            final level. Sign-off's\
+            search delay on the extracted array is given in *Rows of the specification after\
+            extraction*, section 1." [dict get $s ratio] $sweep::search_factor]
+    }
+    return $out
+}
+
 # --- 8. runs --------------------------------------------------------------------------------------
 
-proc characterise::runs {result} {
+proc characterise::runs {result {number 8}} {
     variable runs_header
     set tally [dict get $result tally]
-    set out [list "" "## 8. Runs" ""]
+    set out [list "" "## $number. Runs" ""]
     lappend out "The runs of each stage are given below. A run asked for again by a later stage\
         (the reference point's runs, the pick's leakage at $sweep::leak_corner and at\
         $sweep::footer_leak, the footer candidates' hold SNM at the hot corners) is counted once,\
@@ -524,6 +840,17 @@ proc characterise::runs {result} {
     lappend out [format "| total | %d | %d | %d | %d | %.1f |" [dict get $sums asked] \
         [dict get $sums distinct] [dict get $sums new] [dict get $sums reused] \
         [expr {[dict get $sums seconds] / 60.0}]]
+    if {[dict exists $result array]} {
+        set a [dict get $result array]
+        set leak [dict size [dict get $a leakage]]
+        set trips [dict size [dict get $a trips]]
+        set drives [dict size [dict get $a drives]]
+        set searches [dict size [dict get $a search]]
+        set all [expr {$leak + $trips + $drives + 3 * $searches}]
+        lappend out "" "The characterise stage holds the array's $all runs: the leakage deck at\
+            $leak corners, the sense's trip point at $trips, the sl driver's rise at $drives, and\
+            the search, the search stack and the match line's capacitance at $searches."
+    }
     lappend out "" [format "This sizing took %.1f minutes of wall time with %d runs at once." \
         [expr {[dict get $result wall_seconds] / 60.0}] [dict get $result workers]]
     return $out

@@ -65,6 +65,78 @@ proc netlist::column {sizing_file dir {per ""}} {
     return [xschem bcam_column $sizing_file $dir $sch]
 }
 
+# netlist of bcam16x16 with the sizes of SIZING_FILE, its schematic and the column's generated into
+# DIR beside a copy of the column's symbol, as the Makefile writes them; returns
+# DIR/bcam16x16.spice
+proc netlist::array {sizing_file dir} {
+    variable root
+    column $sizing_file $dir
+    set dir [file normalize $dir]
+    file copy -force [file join $root xschem bcam_column.sym] [file join $dir bcam_column.sym]
+    set sch [file join $dir bcam16x16.sch]
+    if {[catch {exec [info nameofexecutable] [file join $root xschem bcam16x16.tcl] $sch 2>@1} \
+             msg]} {
+        error "netlist: the array schematic: $msg"
+    }
+    set out [xschem bcam16x16 $sizing_file $dir $sch]
+    set empty [empty_subckts [ngspice::read_file $out]]
+    if {[llength $empty]} {
+        error "netlist: $out has an empty subcircuit ([join $empty {, }]), a schematic that xschem\
+            did not find"
+    }
+    return $out
+}
+
+# names of the subcircuits of TEXT that hold no element
+proc netlist::empty_subckts {text} {
+    set out {}
+    set name ""
+    foreach line [lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set key [string tolower [lindex $words 0]]
+        if {$key eq ".subckt"} {
+            set name [lindex $words 1]
+            set elements 0
+        } elseif {$key eq ".ends"} {
+            if {$name ne "" && !$elements} { lappend out $name }
+            set name ""
+        } elseif {$name ne "" && $key ne "" && ![string match {[*.]*} $key]} {
+            incr elements
+        }
+    }
+    return $out
+}
+
+# TEXT with NET, a net inside CELL, added as the last port of .subckt CELL
+proc netlist::add_port {text cell net} {
+    set out {}
+    set found 0
+    set inside 0
+    set used 0
+    foreach line [lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set key [string tolower [lindex $words 0]]
+        if {$key eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            if {$inside} {
+                incr found
+                if {$net in [lrange $words 2 end]} {
+                    error "netlist: $net is a port of $cell already"
+                }
+                append line " $net"
+            }
+        } elseif {$key eq ".ends"} {
+            set inside 0
+        } elseif {$inside && ![string match {[*.]*} $key] && $net in [lrange $words 1 end]} {
+            set used 1
+        }
+        lappend out $line
+    }
+    if {$found != 1} { error "netlist: $found definitions of .subckt $cell" }
+    if {!$used} { error "netlist: no element of $cell is on $net" }
+    return [join $out \n]
+}
+
 # --- opening the loop -----------------------------------------------------------------------------
 
 # logical lines of a SPICE text, continuations joined

@@ -15,9 +15,11 @@ namespace eval sweep {
     variable seed     1
     variable leak_corner tt_27
     # core-seconds of one run, for --count until the record holds measured ones: the means of the
-    # committed sizing's runs, 8 at once
+    # committed sizing's runs, 8 at once, and of the array's runs, 2 at once
     variable seconds  {read_snm 1.4 write_margin 1.2 leak 0.9 hold_snm 21.2 hold_snm_mc 12.9
-                       column_leak 9.5 hold_snm_reference 114.5 hold_snm_mc_reference 80.0}
+                       column_leak 9.5 hold_snm_reference 114.5 hold_snm_mc_reference 80.0
+                       array_leak 150.1 sense_trip 10.4 sl_drive 5.6 search 66.1
+                       search_stack 0.4 ml_cap 98.9}
     # the hold benches, on the column: the rows' own and the reference pass of each
     variable hold_benches {hold_snm hold_snm_mc hold_snm_reference hold_snm_mc_reference}
     # bench name -> row, figure printed, values printed a run
@@ -26,6 +28,22 @@ namespace eval sweep {
         write_margin {row write_margin figure wm_mv  count 2}
     }
     variable stages   {corners sweep leakage confirm footer characterise}
+    # the array's decks in the characterise stage, each with the figures that it prints once
+    variable array_benches {
+        array_leak   {deck leakage.sp figures {standby_ratio standby_na standby_pa idle_pa
+                      periphery_standby_pa periphery_idle_pa lost_bits floating_ml standby_vdd_v
+                      standby_bl_v standby_wake_v standby_mlpre_b_v standby_se_v standby_s_wl_v
+                      idle_vdd_v idle_bl_v idle_wake_v idle_mlpre_b_v idle_se_v idle_s_wl_v}}
+        sense_trip   {deck sense_trip.sp   figures {trip_mv trip_low_mv}}
+        sl_drive     {deck sl_drive.sp     figures {sl_ns slb_ns}}
+        search       {deck search.sp       figures {delay_ns g_ns}}
+        search_stack {deck search_stack.sp figures {stack_ua g_v ml_v q_v qb_v}}
+        ml_cap       {deck ml_cap.sp       figures {c_ml_ff off_na}}
+    }
+    # the extracted array that signoff writes, whose ml[0] the capacitance run takes
+    variable extracted build/extracted/bcam16x16.spice
+    # the hand time of the match line's fall and the search bench's must agree within this factor
+    variable search_factor 2.0
     # stages that ask for their runs in rounds, so that a count stopped in one has seen only part
     variable rounds   {confirm footer}
     # footer stage: the hot corners where the footer acts, the corner of its standby current,
@@ -107,11 +125,24 @@ proc sweep::hand {spec sizes} {
 # text of BENCH that a run's digest covers: the command bench's script, the deck, the leak body
 proc sweep::bench_text {spec bench data} {
     variable root
+    variable array_benches
     switch -- $bench {
         read_snm - hold_snm - hold_snm_mc - hold_snm_reference - hold_snm_mc_reference {
             return [ngspice::read_file [file join $root bench snm.tcl]]
         }
         write_margin { return [ngspice::read_file [file join $root bench write_margin.sp]] }
+        array_leak - sense_trip - sl_drive - search - search_stack - ml_cap {
+            set text [ngspice::read_file \
+                [file join $root bench [dict get $array_benches $bench deck]]]
+            # The parameters of the run (the trip that ml_cap ramps to, the ml level of
+            # search_stack) are part of its text, so its digest covers them.
+            if {[dict exists $data params]} {
+                dict for {name value} [dict get $data params] {
+                    append text ".param $name=$value\n"
+                }
+            }
+            return $text
+        }
         column_leak { return [ngspice::read_file [file join $root bench column_leakage.sp]] }
         leak {
             return [leak::deck [dict get $data sizes] [dict get $data footer] \
@@ -187,7 +218,7 @@ proc sweep::job {spec bench data corner_name base {run_seed ""}} {
             set job [dict create dir $dir env $env \
                 command [list [info nameofexecutable] $script read $netlist]]
         }
-        write_margin {
+        write_margin - array_leak - sense_trip - sl_drive - search - search_stack - ml_cap {
             set text [bench_text $spec $bench $data]
             set dir [ngspice::rundir [file join $base runs] ${bench}_${tag}_$corner_name]
             set job [dict create dir $dir deck [ngspice::deck $text $netlist $corner] \
@@ -224,6 +255,10 @@ proc sweep::figures {spec bench output dir} {
     variable hold_benches
     if {$bench in $hold_benches} { return [hold_figures $output $dir] }
     if {$bench eq "column_leak"} { return [column_figures $output $dir] }
+    variable array_benches
+    if {[dict exists $array_benches $bench]} {
+        return [array_figures $spec $bench $output $dir]
+    }
     set b [dict get $benches $bench]
     if {[catch {ngspice::figure [ngspice::values $output] [dict get $b figure] \
                     [dict get $b count]} list]} {
@@ -271,6 +306,30 @@ proc sweep::column_figures {output dir} {
         dict set out vgnd_mv [lindex [ngspice::figure $values vgnd_mv 1] 0]
     } msg]} {
         error "sweep: column_leak in $dir: $msg"
+    }
+    return $out
+}
+
+# figures of one run of an array deck: a dict of the figures that BENCH prints, each exactly once
+# The search stack's cell must hold q = 0 with at least 90% of vdd across it, or m1 passes no sl
+# to node g and the current is not the stack's.
+proc sweep::array_figures {spec bench output dir} {
+    variable array_benches
+    if {[catch {
+        set values [ngspice::values $output]
+        set out [dict create]
+        foreach name [dict get $array_benches $bench figures] {
+            dict set out $name [lindex [ngspice::figure $values $name 1] 0]
+        }
+    } msg]} {
+        error "sweep: $bench in $dir: $msg"
+    }
+    if {$bench eq "search_stack"} {
+        set swing [expr {[dict get $out qb_v] - [dict get $out q_v]}]
+        if {$swing < 0.9 * [dict get $spec vdd]} {
+            error "sweep: search_stack in $dir: the cell holds [format %.3f $swing] V from qb to\
+                q, under 90% of vdd"
+        }
     }
     return $out
 }
@@ -479,9 +538,10 @@ proc sweep::bounds {spec kept {cell_only 0}} {
     set per_point [expr {[run_seconds read_snm] + [run_seconds write_margin]}]
     set k [expr {min($confirm, [llength $kept])}]
 
-    # cell stage
+    # cell stage, and the characterisation with the column's and the array's runs
     set mc_corners [llength [spec::row_corners $spec hold_snm_mc]]
     set checked [expr {$corners + $mc_corners}]
+    lassign [expr {$cell_only ? {0 0.0} : [array_bound $spec]}] array_runs array_seconds
     set out [dict create \
         corners      [list [expr {[dict size $benches] * $corners}] [expr {$corners * $per_point}]] \
         sweep        [list [expr {[dict size $benches] * ([llength $kept] - 1)}] \
@@ -489,11 +549,13 @@ proc sweep::bounds {spec kept {cell_only 0}} {
         leakage      [list $k [expr {$k * [run_seconds leak]}]] \
         confirm      [list [expr {[dict size $benches] * $corners * $k}] \
                          [expr {$k * $corners * $per_point}]] \
-        characterise [list [expr {$corners - 1 + ($cell_only ? 0 : $corners + $checked)}] \
+        characterise [list \
+            [expr {$corners - 1 + ($cell_only ? 0 : $corners + $checked) + $array_runs}] \
             [expr {($corners - 1) * [run_seconds leak]
                    + ($cell_only ? 0 : $corners * ([run_seconds column_leak]
                                                    + [run_seconds hold_snm_reference])
-                                       + $mc_corners * [run_seconds hold_snm_mc_reference])}]]]
+                                       + $mc_corners * [run_seconds hold_snm_mc_reference])
+                   + $array_seconds}]]]
 
     # footer stage
     set hot [llength $footer_corners]
@@ -802,7 +864,18 @@ proc sweep::characterise_stage {spec result data base workers} {
                 [list pick hold_snm${mc}_reference $c {*}$s]
         }
     }
+    # The array's decks run on the pick's array where the footer stage ran. The search stack and
+    # the match line's capacitance follow the sense's trip point, so they run in a second round.
+    set array_runs [expr {[llength $checked] > 0}]
+    if {$array_runs} {
+        dict set prepared array [array_data $spec $data $base]
+        lappend requests {*}[array_requests $spec]
+    }
     set runs [measure characterise $spec $prepared $requests $base $workers]
+    if {$array_runs} {
+        lassign [array_second $spec $data $runs $base] second requests
+        set runs [dict merge $runs [measure characterise $spec $second $requests $base $workers]]
+    }
     # A count ends here: its expected runs have no run folder.
     if {$sweep::state(count_only)} { return $result }
     set leakage [dict create]
@@ -844,7 +917,257 @@ proc sweep::characterise_stage {spec result data base workers} {
     }
     dict set result hold_reference $against
     dict set result footer [dict get $data footer]
+    if {$array_runs} {
+        dict set result array [array_result $spec [dict get $prepared array] $runs $second]
+    }
     return $result
+}
+
+# --- the array --------------------------------------------------------------------------------
+
+# the pick's array: DATA with the xschem netlist of bcam16x16 at its sizes, written under BASE
+proc sweep::array_data {spec data base} {
+    set dir [file join $base array [data_name $data]]
+    file mkdir $dir
+    set sizing [file join $dir sizing.tcl]
+    set f [open $sizing w]
+    puts -nonewline $f [record::sizing_text $spec [dict get $data point] [dict get $data sizes] \
+        [dict get $data footer] [list "The pick's array, from drovel size's characterise stage."]]
+    close $f
+    set netlist [netlist::array $sizing $dir]
+    return [dict merge $data [dict create netlist $netlist text [ngspice::read_file $netlist]]]
+}
+
+# corners of the array's leakage deck (those of the stretch row standby_current) and of its
+# search deck (those of search_delay)
+proc sweep::array_corners {spec} {
+    return [list [spec::row_corners $spec standby_current] [spec::row_corners $spec search_delay]]
+}
+
+# the first round of the array's runs: the leakage deck at its corners, the sense's trip point
+# and the sl driver's rise at every corner, the search at its corners
+proc sweep::array_requests {spec} {
+    lassign [array_corners $spec] leak search
+    set corners [dict keys [dict get $spec corners]]
+    set out [lmap c $leak { list array array_leak $c }]
+    lappend out {*}[lmap c $corners { list array sense_trip $c }]
+    lappend out {*}[lmap c $corners { list array sl_drive $c }]
+    lappend out {*}[lmap c $search { list array search $c }]
+    return $out
+}
+
+# runs of the array's decks that the engine makes at most: {runs seconds}
+proc sweep::array_bound {spec} {
+    lassign [array_corners $spec] leak search
+    set n [llength [dict keys [dict get $spec corners]]]
+    set runs [expr {[llength $leak] + 2 * $n + 3 * [llength $search]}]
+    set seconds [expr {[llength $leak] * [run_seconds array_leak]
+        + $n * ([run_seconds sense_trip] + [run_seconds sl_drive])
+        + [llength $search] * ([run_seconds search] + [run_seconds search_stack]
+                               + [run_seconds ml_cap])}]
+    return [list $runs $seconds]
+}
+
+# the second round of the array's runs, at each search corner: the search stack of the pick's cell
+# with ml at the mean of vdd and the trip point, and the capacitance of ml[0] in the extracted array
+# from vdd to the trip point; returns {prepared requests}. RUNS holds the first round's figures.
+# A count that finds no extracted array stops here, as at a run not made yet.
+proc sweep::array_second {spec data runs base} {
+    variable root
+    variable extracted
+    set path [file join $root $extracted]
+    if {![file isfile $path]} {
+        set message "sweep: no extracted array $path (make layout, then signoff extract\
+            signoff/bcam16.toml bcam16x16)"
+        if {$sweep::state(count_only)} {
+            return -code error -errorcode {SWEEP UNKNOWN} $message
+        }
+        error $message
+    }
+    set text [ngspice::read_file $path]
+    extracted_check $text [dict get $data sizes] [dict get $spec periphery] $path
+    set dir [file join $base array [data_name $data]]
+    file mkdir $dir
+    set copy [file join $dir bcam16x16_ml0.spice]
+    set f [open $copy w]
+    puts $f [netlist::add_port $text bcam16x16 ml\[0\]]
+    close $f
+    set copy_text [ngspice::read_file $copy]
+    set vdd [dict get $spec vdd]
+    set prepared [dict create]
+    set requests {}
+    foreach c [lindex [array_corners $spec] 1] {
+        set trip [expr {[dict get $runs [list array sense_trip $c] trip_mv] / 1000.0}]
+        dict set prepared stack_$c [dict merge $data [dict create \
+            params [list ml_level [format %.5f [expr {($vdd + $trip) / 2}]]]]]
+        dict set prepared cap_$c [dict merge $data [dict create netlist $copy text $copy_text \
+            params [list ml_end [format %.5f $trip]]]]
+        lappend requests [list stack_$c search_stack $c] [list cap_$c ml_cap $c]
+    }
+    return [list $prepared $requests]
+}
+
+# an error unless the devices on ml[0] of the extracted array TEXT at PATH are those of the pick:
+# the m3 of every column (gate on a node g) with the cell's m3 flavour, length and total width,
+# and the sense's precharge (gate mlpre_b) with its own
+proc sweep::extracted_check {text sizes periphery path} {
+    set m3 [dict get $sizes m3]
+    set pre [leakage::periphery_device $periphery ml_sense pre]
+    set found [dict create m3 {} pre {}]
+    foreach line [netlist::lines $text] {
+        set t [netlist::transistor $line]
+        if {![llength $t]} { continue }
+        lassign $t name d g s b model params
+        if {$d ne "ml\[0\]" && $s ne "ml\[0\]"} { continue }
+        set w ""
+        set l ""
+        foreach p $params {
+            regexp -nocase {^w=(\S+)$} $p -> w
+            regexp -nocase {^l=(\S+)$} $p -> l
+        }
+        if {![string is double -strict $w] || ![string is double -strict $l]} {
+            error "sweep: $path: $name on ml\[0\] has no plain W and L: $line"
+        }
+        if {[regexp {_g$} $g]} {
+            dict lappend found m3 [list $model $w $l]
+        } elseif {$g eq "mlpre_b"} {
+            dict lappend found pre [list $model $w $l]
+        }
+    }
+    foreach {key size count} [list m3 $m3 $leakage::row_cells pre $pre 1] {
+        lassign $size flavour w l nf
+        set devices [dict get $found $key]
+        set width 0.0
+        set why {}
+        foreach device $devices {
+            lassign $device model dw dl
+            if {$model ne "sky130_fd_pr__$flavour" || abs($dl - $l) > 1e-6} {
+                lappend why "$model L $dl"
+            }
+            set width [expr {$width + $dw}]
+        }
+        if {![llength $devices] || [llength $why]
+            || abs($width - $count * $w * $nf) > 1e-6 * $count} {
+            set models [expr {[llength $why] ? " ([join [lsort -unique $why] {, }])" : ""}]
+            error "sweep: the extracted array $path is not of the pick: its $key on ml\[0\] is\
+                [llength $devices] device(s) of [format %.3f $width] um in all$models, against\
+                $count of $flavour, $nf x $w um by $l um (make layout, then signoff extract\
+                signoff/bcam16.toml bcam16x16, on the pick's sizing)"
+        }
+    }
+}
+
+# run folder of a recorded run of BENCH at CORNER on DATA; an error when the record holds none
+proc sweep::recorded_dir {spec bench data corner} {
+    set dir [run_dir $spec $bench $data $corner]
+    if {$dir eq ""} { error "sweep: the record holds no run of $bench at $corner" }
+    return $dir
+}
+
+# the flavours of the array's devices: the cell's, the footer's and the periphery's, each once
+proc sweep::array_flavours {spec sizes footer} {
+    set out [lmap {d size} $sizes { lindex $size 0 }]
+    lappend out [lindex $footer 0]
+    dict for {block devices} [dict get $spec periphery] {
+        dict for {d device} $devices { lappend out [dict get $device flavour] }
+    }
+    return [lsort -unique $out]
+}
+
+# an error naming CORNER when the array's leakage run FIGURES in DIR lost a stored bit or left a
+# match line off its rail, since the figures of such a run are not those of the array at rest
+proc sweep::array_leak_check {corner figures dir} {
+    set why {}
+    foreach {key what} {lost_bits "cell(s) lost their stored bit" floating_ml
+                        "match line(s) floated off their rail"} {
+        set n [dict get $figures $key]
+        if {![regexp $ngspice::number $n]} { error "sweep: $key '$n' of the array at $corner" }
+        if {$n != 0} { lappend why "[format %g $n] $what" }
+    }
+    if {[llength $why]} {
+        error "sweep: the array's leakage run at $corner is void: [join $why { and }] (run\
+            [file tail $dir])"
+    }
+}
+
+# hand time of the match line's fall, ns: C_ML_FF (fF) discharged from VDD (V) to the trip point
+# TRIP_MV (mV) by the stack current STACK_UA (uA)
+proc sweep::ml_fall {c_ml_ff vdd trip_mv stack_ua} {
+    foreach {name value} [list C_ml $c_ml_ff vdd $vdd trip $trip_mv I_stack $stack_ua] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "sweep: $name '$value' is not a figure above 0"
+        }
+    }
+    set swing [expr {$vdd - $trip_mv / 1000.0}]
+    if {$swing <= 0} { error "sweep: the trip point $trip_mv mV is not under vdd $vdd V" }
+    return [expr {$c_ml_ff * 1e-15 * $swing / ($stack_ua * 1e-6) * 1e9}]
+}
+
+# HAND / BENCH, the hand time of the match line's fall over the search bench's delay_ns - g_ns at
+# CORNER; an error when they differ by more than the search factor either way
+proc sweep::search_check {corner hand bench} {
+    variable search_factor
+    foreach {name value} [list "the hand time" $hand "delay_ns - g_ns" $bench] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "sweep: $name '$value' at $corner is not a time above 0"
+        }
+    }
+    set ratio [expr {$hand / $bench}]
+    if {$ratio > $search_factor || $ratio < 1.0 / $search_factor} {
+        error [format "sweep: the hand time of the match line's fall at %s, %.3f ns, and the\
+            search bench's delay_ns - g_ns, %.3f ns, differ by more than a factor of %g (ratio\
+            %.3f)" $corner $hand $bench $search_factor $ratio]
+    }
+    return $ratio
+}
+
+# the array's figures for the characterisation: the leakage deck beside leakage::array at each of
+# its corners, the trip point and the sl drive at every corner, and the search with the hand time
+# of the match line's fall; an error when a leakage run lost a bit or left an ml floating, or when
+# the hand time and the bench's disagree by more than the search factor
+proc sweep::array_result {spec array runs second} {
+    lassign [array_corners $spec] leak_corners search_corners
+    set out [dict create leakage {} trips {} drives {} search {}]
+
+    # leakage by ngspice and by hand
+    set flavours [array_flavours $spec [dict get $array sizes] [dict get $array footer]]
+    foreach c $leak_corners {
+        set m [dict get $runs [list array array_leak $c]]
+        set dir [recorded_dir $spec array_leak $array $c]
+        array_leak_check $c $m $dir
+        set corner [spec::corner $spec $c]
+        set hand [leakage::array [dict get $array sizes] [dict get $array footer] \
+            [dict get $spec periphery] $corner [dict get $spec vdd] [dict get $spec vret] \
+            [list per_footer [dict get $spec cells_per_footer]]]
+        dict set out leakage $c [dict create figures $m hand $hand \
+            error [leakage::corner_error $flavours $c] dir $dir]
+    }
+
+    # trip point and drive at every corner
+    foreach c [dict keys [dict get $spec corners]] {
+        foreach {key bench} {trips sense_trip drives sl_drive} {
+            dict set out $key $c [dict create figures [dict get $runs [list array $bench $c]] \
+                dir [recorded_dir $spec $bench $array $c]]
+        }
+    }
+
+    # search and the hand time of the match line's fall
+    foreach c $search_corners {
+        set search [dict get $runs [list array search $c]]
+        set stack [dict get $runs [list stack_$c search_stack $c]]
+        set cap [dict get $runs [list cap_$c ml_cap $c]]
+        set trip [dict get $runs [list array sense_trip $c] trip_mv]
+        set hand [ml_fall [dict get $cap c_ml_ff] [dict get $spec vdd] $trip \
+            [dict get $stack stack_ua]]
+        set bench [expr {[dict get $search delay_ns] - [dict get $search g_ns]}]
+        set ratio [search_check $c $hand $bench]
+        dict set out search $c [dict create search $search stack $stack cap $cap trip_mv $trip \
+            hand_ns $hand bench_ns $bench ratio $ratio \
+            search_dir [recorded_dir $spec search $array $c] \
+            stack_dir [recorded_dir $spec search_stack [dict get $second stack_$c] $c] \
+            cap_dir [recorded_dir $spec ml_cap [dict get $second cap_$c] $c]]
+    }
+    return $out
 }
 
 # the points of RANKED (in order of hand leakage) within twice the STATED error of the first

@@ -22,7 +22,7 @@ The other targets build parts of the same flow.
 | `make layout` | Magic writes `build/mag/*.mag` and `build/gds/*.gds`, drawn from `design/sizing.tcl`: the bitcell, then the sleep footer (as wide as the bitcell, rows of fingers), then the 16-cell column (footer xf0 at the foot, cells xr0 to xr15, odd rows mirrored), the ml sense (as tall as the bitcell, for the right end of each row) and the search line driver (as wide as the bitcell, for the top of each column), then the array (columns xcol0 to xcol15, driver xsl<j> on column j, sense xsense<i> beside row i and mirrored with it) |
 | `bash .ci/run` | CI: install, netlists, layouts, tests, `drovel verify` and sign-off, then the minutes of each stage and the open items |
 | `make size` | `drovel size spec/bcam16.dict`, then `make plots`: sweeps and picks the cell's sizes, then the footer, and writes `design/sizing.tcl`, `doc/characterisation.md`, the fault patches and the plots (outside CI; a stopped sizing resumes from `build/drovel/record.dict`, and each stage prints its runs done on stderr) |
-| `tclsh drovel/bin/drovel size spec/bcam16.dict --count` | the expected runs and core-minutes of each stage before any run, beside the engine's bound: the stages are walked on `build/drovel/record.dict` as far as the record holds their runs (a run whose bench or netlist text changed counts as new and is walked on its recorded figures), and the later stages are expected from the runs of the committed sizing in `doc/characterisation.md` (section 8); then the total and the wall minutes at the slots free now |
+| `tclsh drovel/bin/drovel size spec/bcam16.dict --count` | the expected runs and core-minutes of each stage before any run, beside the engine's bound: the stages are walked on `build/drovel/record.dict` as far as the record holds their runs (a run whose bench or netlist text changed counts as new and is walked on its recorded figures), and the later stages are expected from the runs of the committed sizing in `doc/characterisation.md` (section 9); then the total and the wall minutes at the slots free now |
 | `tclsh drovel/bin/drovel size DICT --cell-only` | the cell stage alone, keeping the cell stage's footer (the engine tests' small dicts) |
 | `make plots` | `drovel plot design/sizing.tcl`: runs the read SNM, hold SNM and write-margin benches of the sizing at their rows' worst corners and draws their curves as SVG into `doc/plots/` (outside CI, about 10 s on 2 workers) |
 | `make trends` | `tclsh drovel/lib/trends.tcl full`: hold SNM against the footer's fingers and against cells per footer, and leakage per cell against cells per footer, at tt_125 and fs_125 with footer fingers of 3.0 um, each step checked against a stated resolution (about 1 minute on 4 workers, outside CI; the cells-per-footer trend at tt_125 rises and fails, `drovel:trends` in `signoff/pending`; `make test` runs the short form at fs_125 and the narrow form, fingers of 0.5 um at tt_125) |
@@ -88,7 +88,7 @@ wall time.
 | Part | Runs | CPU minutes |
 |---|---|---|
 | install, netlists, layouts | serial | 3 |
-| `make test` (files in parallel, trends short form) | 28 files | 8 |
+| `make test` (files in parallel, trends short form) | 30 files | 8 |
 | `drovel verify` | about 10 | 2 |
 | DRC, LVS, extraction of every cell and the array | | 10 |
 | read_snm, read_snm_mc, write_margin (cell) | 15 + 30 + 15 | 5 |
@@ -149,6 +149,15 @@ the rise of se. match is valid, and may be sampled, from the search delay after 
 search_delay, its figure after extraction in `doc/rows.md`) to the fall of se, and the droop
 bench holds the full-match margin over that whole window.
 
+Drovel runs four more decks of its own on the xschem netlists of the pick (the extracted array for `ml_cap.sp`), for the array's section of the characterisation. signoff runs none of them.
+
+| Bench | Run | Prints |
+|---|---|---|
+| `bench/sense_trip.sp` | a plain deck on `ml_sense` alone: two copies on supplies of vdd and vdd - 0.1 V, mlpre_b and wake at their supply, ml swept by `dc` from 0 to the supply in steps of 0.9 mV | `trip_mv`, `trip_low_mv`, the ml level at which match crosses half its supply |
+| `bench/sl_drive.sp` | a plain deck: two `sl_driver`, each driving one `bcam_column` (every wl low, checkerboard by `.ic`), se rising in 100 ps with s high and with s low | `sl_ns`, `slb_ns`, se at vdd/2 to the line at vdd/2 |
+| `bench/search_stack.sp` | a plain deck on `bcam_cell` storing q = 0: sl at vdd, ml at `ml_level`, a parameter that Drovel adds | `stack_ua` (m3's current), `g_v`, `ml_v`, `q_v`, `qb_v` |
+| `bench/ml_cap.sp` | a plain deck on a copy of the extracted `bcam16x16` with ml[0] as its last port: search levels before se rises, ml[0] ramped from vdd to `ml_end` in 10 ns | `c_ml_ff` at the ramp's middle, `off_na` |
+
 The peak memory of one run on the extracted cells is given below, as GNU time reports the largest
 resident size of the bench's processes. The slots of section 1 are sized from it.
 
@@ -200,13 +209,13 @@ from the last sign-off run.
 | `spec/bcam16.dict` | Drovel's input: the specification's rows and corners, supplies, cells per footer, search ranges and flavours |
 | `xschem/` | schematics and symbols, kit symbols, sizes through `tcleval()`; `bcam_column.tcl` writes the column's schematic into `build/xschem/` from the sizing's cells per footer |
 | `layout/` | Magic generators (painted geometry); `make layout` runs each in `build/mag` with sizes from `design/sizing.tcl` |
-| `bench/` | benches that signoff and Drovel run: `write_margin.sp`, `column_leakage.sp` and `standby_cycle.sp` (plain decks) and `snm.tcl` (command bench, read and hold, the loop opened by net) |
+| `bench/` | benches that signoff and Drovel run: `write_margin.sp`, `column_leakage.sp` and `standby_cycle.sp` (plain decks) and `snm.tcl` (command bench, read and hold, the loop opened by net); the array's decks `search.sp`, `droop.sp` and `leakage.sp` and their data generator `array_data.tcl`; Drovel's own `sense_trip.sp`, `sl_drive.sp`, `search_stack.sp` and `ml_cap.sp` |
 | `drovel/` | the tool: `bin/drovel`, and in `lib/` the dict reader, the ngspice runner and its slots, the hand equations with their fitted table (`leakage_fit.tcl`, generated by `make leakage-fit`), the leakage comparison, the netlister and loop opener, the SNM of a butterfly, the sweep and pick, the record, the characterisation document, the SVG writer and the plots, and the verify stage |
 | `signoff/` | `bcam16.toml` (cells, benches, faults), the locked limits, `pending` |
 | `tests/` | `all.tcl` and `*.test`; `cases/` holds the project's own inputs, `fixtures/` files from elsewhere (an extracted bitcell and column), `faults/` the planted bugs (generated by `make size`) |
 | `study/review/` | the simulations of the design review studies and their runner |
 | `study/layout_range/`, `study/access_width/`, `study/crossings/` | the bitcell drawn over the search ranges, write margin against the access width, and the cell's benches at the corner crossings, each with its runner and report |
-| `doc/characterisation.md` | generated by `make size`: the one place for the figures of the committed sizing (the cell's figures at every corner, its leakage by hand and by ngspice, the cell stage's sweep, the footer stage, the column's leakage split and the runs), each with the run that made it |
+| `doc/characterisation.md` | generated by `make size`: the one place for the figures of the committed sizing (the cell's figures at every corner, its leakage by hand and by ngspice, the cell stage's sweep, the footer stage, the column's leakage split, the array's leakage, periphery, trip points, sl drive and search against its hand figure, and the runs), each with the run that made it |
 | `doc/rows.md` | generated by `make rows`: every row of the specification and every fault as the last sign-off report gives them, with the schematic figures of the sizing's header |
 | `doc/plots/` | generated by `make plots` from the benches' curves, drawn by `drovel/lib/svg.tcl`: `read_butterfly.svg` with both SNM squares, `hold_butterfly.svg` with cell xr0's butterfly at vret in two panels (vgnd0 floating and held) and its squares, and `write_trip.svg` with both writes and their trip points, each at its row's worst corner and titled with the corner and the sizing digest |
 | `doc/design_review.rst` | every design review finding, its severity, its fix and what covers it |
