@@ -187,7 +187,7 @@ draw nothing and are left out.
 | `sl_driver` | standby | inv_n 0.0128, sl nand stack 0.0033, nslb_ne 0.0128, dsl_p 0.00059, dslb_p 0.00059 | 0.0300 |
 | `sl_driver` | idle | inv_n 0.047, sl nand stack 0.0040, nslb_ne 0.047, dsl_p 2.14, dslb_p 2.14 | 4.38 |
 
-The array's figures at tt_27 with the cells and footer of sizing 77ea02d51291 are given below,
+The array's figures at tt_27 with the cells and footer of commit 22c84d0 are given below,
 with the two choices that the periphery was compared against: a pfet_01v8 0.42/0.15 precharge,
 and mlpre_b at 1.8 V in standby. Currents are in pA.
 
@@ -238,7 +238,7 @@ current of 1e-14 A (test leakage-zero-area-junction).
 
 ## 6. Cost
 
-`drovel leak spec/bcam16.dict --bench` at commit e54dac8, on the cell of sizing b8478afc3d7b (its bcam_cell device sizes are those of that
+`drovel leak spec/bcam16.dict --bench` at commit e54dac8, on the cell of sizing 4131e864a983 (its bcam_cell device sizes are those of that
 commit), timed 2000 hand
 estimates of one cell at tt_27 at 44.1 us each, and one ngspice operating point of the same cell
 (run `build/drovel/leak/bench_tt_27.18167.1`, most of it the loading of the kit's models) at 3.29

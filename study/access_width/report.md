@@ -10,7 +10,7 @@ mV at every corner. After extraction the cell writes at 638 mV at its worst corn
 766 mV at tt_27. The planted faults ax1_half and ax2_half give one access device a single finger,
 and the extracted cell with either fault still writes at 516 mV (fs_125), so both faults are listed
 misses and the cell is not weakened for them. The extracted figures are those of signoff run on
-the cell of sizing b8478afc3d7b, whose bcam_cell layout has not changed since that run.
+the cell of sizing 4131e864a983, whose bcam_cell layout has not changed since that run.
 
 Every simulated figure of this report is from a schematic netlist that xschem wrote with the sizes
 of the point, and the extracted figures are those quoted above. The half-access cell has ax1 at one

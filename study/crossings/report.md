@@ -6,7 +6,7 @@ The cell's two benches ran once on the extracted `bcam_cell` at the corner cross
 ranges allow, each at a supply 10% under the nominal 1.8 V and at 1.8 V. Slow and cold is ss_m40,
 fast and hot is ff_125, and sf_125 and fs_m40 are the skewed corners at which read SNM and write
 margin are least. The runs were made by `study/crossings/run.sh` (signoff sim with
-`--at vdd=1.62,1.8`) at commit 145dcf3 on the cell of sizing b8478afc3d7b (S_inv 1.2, S_acc 1.2,
+`--at vdd=1.62,1.8`) at commit 145dcf3 on the cell of sizing 4131e864a983 (S_inv 1.2, S_acc 1.2,
 hvt pull-ups; bcam_cell's layout has not changed since that commit). They are not part of CI.
 
 ## 2. Results
@@ -30,7 +30,7 @@ and between 5 and 42 mV of read SNM.
 
 ## 3. The column
 
-The column's two shortest benches ran once on the extracted `bcam_column` of sizing b8478afc3d7b
+The column's two shortest benches ran once on the extracted `bcam_column` of sizing 4131e864a983
 (footer nfet_01v8_lvt, 10 fingers of 2.5 um): hold SNM at vret 0.81 V (10% low) and 0.9 V, and the
 standby cycle at vdd 1.62 V and 1.8 V, at slow and cold (ss_m40) and at the two hot corners where
 the footer acts (ff_125, fs_125). The runs were made by `study/crossings/run.sh column` at commit
