@@ -21,7 +21,7 @@ The other targets build parts of the same flow.
 | `make netlists` | xschem writes `build/netlist/*.spice`, sizes from `design/sizing.tcl` |
 | `make layout` | Magic writes `build/mag/*.mag` and `build/gds/*.gds`, drawn from `design/sizing.tcl`: the bitcell, then the sleep footer (as wide as the bitcell, rows of fingers), then the 16-cell column (footer xf0 at the foot, cells xr0 to xr15, odd rows mirrored), the ml sense (as tall as the bitcell, for the right end of each row) and the search line driver (as wide as the bitcell, for the top of each column), then the array (columns xcol0 to xcol15, driver xsl<j> on column j, sense xsense<i> beside row i and mirrored with it) |
 | `bash .ci/run` | CI: install, netlists, layouts, tests, `drovel verify` and sign-off, then the minutes of each stage and the open items |
-| `make size` | `drovel size spec/bcam16.dict`, then `make plots`: sweeps and picks the cell's sizes, then the footer, and writes `design/sizing.tcl`, `doc/characterisation.md`, the fault patches and the plots (outside CI; a stopped sizing resumes from `build/drovel/record.dict`, and each stage prints its runs done on stderr) |
+| `make size` | `drovel size spec/bcam16.dict`, then `make plots`: sweeps and picks the cell's sizes, then the footer, and writes `design/sizing.tcl`, `doc/characterisation.md`, the fault patches and the plots (outside CI; the array's section takes the match line's capacitance from the extracted array, so `make layout` and `signoff extract signoff/bcam16.toml bcam16x16` come first; a stopped sizing resumes from `build/drovel/record.dict`, and each stage prints its runs done on stderr) |
 | `tclsh drovel/bin/drovel size spec/bcam16.dict --count` | the expected runs and core-minutes of each stage before any run, beside the engine's bound: the stages are walked on `build/drovel/record.dict` as far as the record holds their runs (a run whose bench or netlist text changed counts as new and is walked on its recorded figures), and the later stages are expected from the runs of the committed sizing in `doc/characterisation.md` (section 9); then the total and the wall minutes at the slots free now |
 | `tclsh drovel/bin/drovel size DICT --cell-only` | the cell stage alone, keeping the cell stage's footer (the engine tests' small dicts) |
 | `make plots` | `drovel plot design/sizing.tcl`: runs the read SNM, hold SNM and write-margin benches of the sizing at their rows' worst corners and draws their curves as SVG into `doc/plots/` (outside CI, about 10 s on 2 workers) |
