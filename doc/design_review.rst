@@ -754,7 +754,9 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
        and 786.70 mV by a servo in it). On the extracted array a search run took 57 s of CPU and
        a droop run 59 s alone and 78 to 92 s four at once, with 2.05 GiB at peak.
      - Tests array-decks-blocks, array-ic-q-only, droop-trip-run, droop-margin-higher-trip,
-       droop-printed, droop-header-missing, droop-trip-no-log; the CPU table of ``.ci/run``.
+       droop-printed, droop-header-missing, droop-trip-no-log; the CPU table of ``.ci/run``. In
+       the 8-core CI of 6b20299 the 15 droop runs took 26.8 core-minutes, over the plan's 15
+       (``drovel:budget_droop``).
    * - R66
      - ngspice's control language dropped the leakage deck's first point: each operating point
        starts a plot of its own, where the vectors of the one before are not seen, and ``let``
