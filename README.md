@@ -138,16 +138,19 @@ the same files.
 | `bench/snm.tcl` (hold) | `tclsh bench/snm.tcl hold SCHEMATIC [--seevinck] [--reference]` on a `bcam_column` netlist, with `$SIGNOFF_VRET` in place of `$SIGNOFF_VDD`; cell xr0's loop is opened, the other 15 hold a checkerboard, wake is low; each reading is a 10 ms quasi-static ramp, floating and with vgnd0 held at its standby value, and a run in which any other cell keeps less than 90% of vdd - vgnd0 fails. Each ramp runs in passes: a coarse pass (`coarse/`) finds the trip, and a fine pass packs its time steps about it, again in `passN/` when the trip falls outside its window or a neighbour is lost; `--reference` runs every ramp at a thirtieth of a ramp step instead, about ten times the CPU time | `snm_mv` four times (floating q = 0 and q = 1, then held), `floating_mv` and `held_mv` twice each, `vgnd_mv`; with `--seevinck`, `seevinck_floating_mv` and `seevinck_held_mv` twice each |
 | `bench/column_leakage.sp` | a plain deck on `bcam_column`: three copies at one operating point each (footer in use at vret, footer conducting at vret, idle at 1.8 V), data by `.nodeset` on every q and qb | `supply_na`, `bitline_na`, `ml_na` and `total_na` for each point in that order, then `vgnd_mv`; a cell that keeps less than 90% of its swing voids the run |
 | `bench/standby_cycle.sp` | a plain deck on `bcam_column`: idle, entry (vdd to vret, then wake low), 80 us of standby, wake-up (vdd to 1.8 V, then wake high) | `lost_bits` (sign changed or under 90% of vdd at the end), `vgnd_standby_mv` |
-| `bench/search.sp` | a plain deck on `bcam16x16`: the stored words by .ic on every q, a key that misses row 0 in column 0 alone, se rising 1 ns after the precharge and ml released | `delay_ns` (se at vdd/2 to match[0] at vdd/2), `g_ns` (se to node g of the missing cell) |
+| `bench/search.sp` | a plain deck on `bcam16x16`: the stored words by .ic on every q, a key that misses row 0 in column 0 alone, where 8 of the column's 16 cells mismatch, 5 fF on each match output, se rising 1 ns after the precharge and ml released | `delay_ns` (se at vdd/2 to match[0] at vdd/2), `g_ns` (se to node g of the missing cell) |
 | `bench/droop.sp` | a plain deck on `bcam16x16`: row 0 matches in full through a 50 ns search, every other row misses, and only the block's vdd dips by 100 mV for 2 ns (100 ps edges) 24 ns into it; the inputs come from sources of their own at the nominal vdd. `post = "tclsh bench/droop_trip.tcl"` then sweeps the run's ml_sense alone at vdd and at vdd - 0.1 V | `ml_min_mv` (least ml[0] over the search), `droop_mv`, `match_min_mv`; the post script `trip_nom_mv`, `trip_low_mv`, `trip_mv` (the higher) and `margin_mv` (ml_min_mv - trip_mv) |
 | `bench/leakage.sp` | a plain deck on `bcam16x16` and a copy of its 16 senses and 16 drivers on a supply of their own: standby (vret, wake low, mlpre_b at vret, every other input at 0) and idle (1.8 V, wake high, mlpre_b low) by `alter`, the checkerboard by .nodeset; run by `drovel size` on the xschem array, not signed off yet | `standby_ratio`, `standby_na`, `standby_pa`, `idle_pa`, `periphery_standby_pa`, `periphery_idle_pa`, `lost_bits`, `floating_ml`, and each input's level in both points |
 
 The array decks' stored words and their .ic, .nodeset and hold-check lines are written by
 `tclsh bench/array_data.tcl KIND PATTERN` and pasted into the decks, whose names signoff maps to
 the extracted nets; a test holds the decks to the generator. A search lasts at most 50 ns from
-the rise of se. match is valid, and may be sampled, from the search delay after se (row
-search_delay, its figure after extraction in `doc/rows.md`) to the fall of se, and the droop
-bench holds the full-match margin over that whole window.
+the rise of se. The search delay in `doc/rows.md` (row search_delay) is taken on the search
+bench's data, in which 8 of the 16 cells of the missing column mismatch, with 5 fF on each match
+output. A single-bit miss in a column where more cells mismatch, or a larger load on match, is
+slower. A sample taken that long after se gave wrong match outputs at ss_125 for a miss in a
+column where every cell mismatched, and with an inverter and 20 fF on match. The droop bench
+holds the full-match margin over the whole window, to the fall of se.
 
 Drovel runs four more decks of its own on the xschem netlists of the pick (the extracted array for `ml_cap.sp`), for the array's section of the characterisation. signoff runs none of them.
 
