@@ -188,10 +188,9 @@ yet, the last column names the part and its key in ``signoff/pending``. Tests ar
      - ml floats during a search with no keeper, and the window had no length, so a long se reads
        a full match as a miss.
      - high
-     - se is high for at most 50 ns; the search delay holds for the search bench's data (8 of 16
-       cells of the missing column mismatch) and 5 fF on match, and more mismatching cells or a
-       larger load are slower; the droop sits in the middle and the margin is the least over the
-       whole window to the fall of se.
+     - se is high for at most 50 ns; the search delay holds for the search bench's data and load
+       alone (*Drovel*, section 4), and more mismatching cells or a larger load on match are
+       slower; the droop sits in the middle and the margin is the least over the whole window.
      - Study 2.2 (the case did not show at this sizing for windows up to 1 us with a mid-rail
        sense). The droop bench (``bench/droop.sp``) holds row 0's full match over the whole 50 ns
        window with the droop in its middle; row match_margin in signoff run (least 852 mV at

@@ -145,12 +145,12 @@ the same files.
 The array decks' stored words and their .ic, .nodeset and hold-check lines are written by
 `tclsh bench/array_data.tcl KIND PATTERN` and pasted into the decks, whose names signoff maps to
 the extracted nets; a test holds the decks to the generator. A search lasts at most 50 ns from
-the rise of se. The search delay in `doc/rows.md` (row search_delay) is taken on the search
-bench's data, in which 8 of the 16 cells of the missing column mismatch, with 5 fF on each match
-output. A single-bit miss in a column where more cells mismatch, or a larger load on match, is
-slower. A sample taken that long after se gave wrong match outputs at ss_125 for a miss in a
-column where every cell mismatched, and with an inverter and 20 fF on match. The droop bench
-holds the full-match margin over the whole window, to the fall of se.
+the rise of se. The search delay in `doc/rows.md` (row search_delay) is taken on the data and
+load of `bench/search.sp` in the table above. A single-bit miss in a column where more cells
+mismatch, or a larger load on match, is slower. A sample taken that long after se gave wrong
+match outputs at ss_125 for a miss in a column where every cell mismatched, and with an inverter
+and 20 fF on match. The droop bench holds the full-match margin over the whole window, to the
+fall of se.
 
 Drovel runs four more decks of its own on the xschem netlists of the pick (the extracted array for `ml_cap.sp`), for the array's section of the characterisation. signoff runs none of them.
 
